@@ -1,0 +1,57 @@
+PYTHON312 ?= $(PYENV_ROOT)/versions/3.12.1/bin/python
+VENV := build/venv
+PY := $(VENV)/bin/python
+GENERATED := build/generated
+export UV_CACHE_DIR ?= $(CURDIR)/build/uv-cache
+
+SOURCES := $(wildcard axrail/*.py) axrail/slice.toml $(wildcard cells/*.sp)
+LAYOUTS := $(wildcard views/layout/*.py)
+
+.PHONY: all env generated views gds build test signoff clean
+
+all: views
+	$(MAKE) --no-print-directory gds
+
+# ENVIRONMENT
+$(VENV)/ready: pyproject.toml
+	uv venv -q --allow-existing -p $(PYTHON312) $(VENV)
+	VIRTUAL_ENV=$(VENV) uv pip install -q -r pyproject.toml
+	VIRTUAL_ENV=$(VENV) uv pip install -q --no-deps ihp-gdsfactory==2.0.1
+	touch $@
+
+env: $(VENV)/ready
+
+# VIEWS
+# Views are generated under build/ and copied into the tree only by `make views`,
+# so signoff's rebuilt check compares the committed copies with fresh ones.
+$(GENERATED)/ready: $(VENV)/ready $(SOURCES)
+	rm -rf $(GENERATED)
+	$(PY) -m axrail.views $(GENERATED)
+	touch $@
+
+generated: $(GENERATED)/ready
+
+views: $(GENERATED)/ready
+	cp -r $(GENERATED)/views/. views/
+	cp -r $(GENERATED)/doc/. doc/
+
+# LAYOUT
+build/gds/ready: $(VENV)/ready $(LAYOUTS)
+	rm -rf build/gds
+	$(PY) -m axrail.gds build/gds $(LAYOUTS)
+	touch $@
+
+gds: build/gds/ready
+
+build: generated gds
+
+# TESTS AND SIGN-OFF
+test: build
+	$(PY) -m pytest -q
+	$(MAKE) --no-print-directory signoff
+
+signoff:
+	signoff run signoff/axrail.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+import argparse
+import importlib.util
+import sys
+import time
+from pathlib import Path
+
+
+def load(path):
+    spec = importlib.util.spec_from_file_location(f"axrail_layout_{path.stem}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return getattr(module, path.stem)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m axrail.gds")
+    parser.add_argument("out", type=Path, help="folder for NAME.gds")
+    parser.add_argument("sources", nargs="+", type=Path, help="layout sources, views/layout/NAME.py")
+    args = parser.parse_args(argv)
+
+    # One process imports gdsfactory once for every cell
+    start = time.monotonic()
+    import gdsfactory  # noqa: F401
+    import ihp
+
+    # gdsfactory would otherwise take the PDK environment variable, which names another kit on this machine
+    ihp.PDK.activate()
+    print(f"axrail.gds: imports took {time.monotonic() - start:.1f} s")
+
+    args.out.mkdir(parents=True, exist_ok=True)
+    failed = 0
+    for path in args.sources:
+        target = args.out / f"{path.stem}.gds"
+        target.unlink(missing_ok=True)
+        try:
+            component = load(path)()
+            component.write_gds(target)
+        except Exception as error:  # a broken source stops its own cell only
+            print(f"axrail.gds: {path}: {error}", file=sys.stderr)
+            target.unlink(missing_ok=True)
+            failed += 1
+            continue
+        print(f"axrail.gds: {target}")
+    print(f"axrail.gds: {len(args.sources) - failed} cells in {time.monotonic() - start:.1f} s")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

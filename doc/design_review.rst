@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before design work, and the faults found are listed below with their fixes, which the plan now carries. A second review of the plan, by reading only, raised the cases S1 to S4. Where a covering test belongs to a part that is not built yet, the test is named by its row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - R1
+     - high
+     - With only ``precharge``, signoff drives S = SN = 1, where node x is the AND of Ip1 and Ip2, so both outputs sit high at ss while the function says 0.
+     - ``legal = "!(S & SN) & (Ip1 ^ Ip1N) & (Ip2 ^ Ip2N)"`` beside the precharge, and each arc's ``when`` names the select that is low.
+     - signoff ``logic`` and ``liberty`` on axrail_sdmlp_1 at tt and ss, and the swap-S-Ip1 fault; not built yet (``axrail:logic:axrail_sdmlp_1/*``, ``axrail:liberty``, ``plan:fault:swap_s_ip1``).
+   * - R2
+     - high
+     - Diffusion bounded only by Act.b/2 puts a gate end 0.075 um past the rail line, into the flipped row's gate, and a tap's pSD band 0.18 um from an NMOS gate against pSD.j of 0.30 um.
+     - Bound diffusion at the largest of Gat.c + Gat.b/2, the tie's half-height + Act.b, and the tie's implant edge + pSD.j (NMOS) or pSD.i (PMOS), 0.48 um on both sides.
+     - ``tests/test_slice.py::test_edges_against_a_hand_calculation``; signoff ``abutment`` with the widest fold beside the tap, once axrail_einvn_2 is drawn (``axrail:abutment:axrail_einvn_2``).
+   * - R3
+     - high
+     - Level clocks from a buffer chain delay the falling edge too, so a parent sees its selected input fall under a high select and raises a second rail (31.0 against 13.7 fJ per cycle at tt in the reviewer's two-cell deck).
+     - Each level's clock is CLK gated with a delayed copy of the level below's clock, so rises cascade upward and every fall comes straight from CLK.
+     - A bench that counts rail rises per cycle over every input at tt and ss; not built yet (``plan:bench:rail_rises``).
+   * - R4
+     - high
+     - ORFS runs ``remove_buffers`` in timing-driven global placement and removed a three-buffer chain in front of a mux select (RSZ-0026).
+     - Dont-touch on the delay chains, the pre-discharge buffers and the one-of-each instances; cell counts compared after routing; level delays timed at ss.
+     - The block's count comparison and its OpenSTA level-delay report; not built yet (``axrail:routed``, ``plan:block:level_delays``).
+   * - R5
+     - high
+     - The rule reader asked the JSON for M2 rules, which it keeps under ``Mn_*``, and the running decks print values from variables.
+     - Map M2.x to Mn_x, check each value against the literal of ``sg13g2_maximal.drc`` (or, where that deck has none, the rule's comment in the running deck), and read M2.c1 from the maximal deck.
+     - ``tests/test_rules.py``: every used rule resolves; garbled, missing, disagreeing and nokit cases stop with the rule's or the path's name.
+   * - R6
+     - medium
+     - An NWell edge from NW.c, NW.e, pSD.i and pSD.j alone puts NMOS 0.30 um from it, which fails NW.d (0.31 um) in every logic cell.
+     - NMOS side from NW.d and pSD.j, PMOS side from NW.c and pSD.i; N to P diffusion at least 0.62 um.
+     - ``tests/test_slice.py::test_sides_are_not_swapped`` and the hand calculation; signoff ``drc`` on axrail_tap now and on each cell as it is drawn.
+   * - R7
+     - medium
+     - S and SN are both self-symmetric, but only one pin column lies on the axis.
+     - S and SN pins on the two columns beside the axis, mirror images of each other; the balance bench reports S against SN.
+     - The balance bench's S/SN figure; not built yet (``axrail:spec:balance_sdmlp_out``).
+   * - R8
+     - medium
+     - A budget of 40 runs per cell and corner misses the kit's mux4 (98 decks per corner); characterisation and signoff had no line in CI's time.
+     - Budget by CPU per timing group on the kit's 7 x 7 grid; CI prints each stage's time.
+     - CI's printed stage times; the characterisation stage is not built yet (``axrail:arcs``).
+   * - R9
+     - medium
+     - Importing gdsfactory with ihp-gdsfactory takes about 26 s a process, so one script per cell costs minutes.
+     - One driver process (``axrail.gds``) imports once and builds every cell.
+     - The ``layout`` stage time that ``.ci/run`` prints.
+   * - R10
+     - medium
+     - Magic's capacitance moves by up to 0.8 % with orientation, half of the 2 % target.
+     - Extract each dual-rail cell as drawn and mirrored and report the worse; at most 1 % for the artefact; the cut-Outbar fault makes at least 4 %.
+     - The balance bench on both orientations and the cut-Outbar fault; not built yet (``axrail:spec:balance_sdmlp_out``, ``plan:fault:cut_outbar``).
