@@ -2,21 +2,22 @@ PYTHON312 ?= $(PYENV_ROOT)/versions/3.12.1/bin/python
 VENV := build/venv
 PY := $(VENV)/bin/python
 GENERATED := build/generated
+UV ?= uv
 export UV_CACHE_DIR ?= $(CURDIR)/build/uv-cache
 
 SOURCES := $(wildcard axrail/*.py) axrail/slice.toml $(wildcard cells/*.sp)
 LAYOUTS := $(wildcard views/layout/*.py)
 
-.PHONY: all env generated views gds build test signoff clean
+.PHONY: all env generated views gds build test signoff clean review
 
 all: views
 	$(MAKE) --no-print-directory gds
 
 # ENVIRONMENT
 $(VENV)/ready: pyproject.toml
-	uv venv -q --allow-existing -p $(PYTHON312) $(VENV)
-	VIRTUAL_ENV=$(VENV) uv pip install -q -r pyproject.toml
-	VIRTUAL_ENV=$(VENV) uv pip install -q --no-deps ihp-gdsfactory==2.0.1
+	$(UV) venv -q --allow-existing -p $(PYTHON312) $(VENV)
+	VIRTUAL_ENV=$(VENV) $(UV) pip install -q -r pyproject.toml
+	VIRTUAL_ENV=$(VENV) $(UV) pip install -q --no-deps ihp-gdsfactory==2.0.1
 	touch $@
 
 env: $(VENV)/ready
@@ -55,3 +56,16 @@ signoff:
 
 clean:
 	rm -rf build
+
+# SECOND REVIEW
+# Schematic decks for the review's cases, each run in its own folder with the kit's .spiceinit
+REVIEW_DECKS := $(wildcard benches/review/*.sp)
+
+review:
+	@for deck in $(REVIEW_DECKS); do \
+	    run=build/review/$$(basename $$deck .sp); \
+	    rm -rf $$run && mkdir -p $$run && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$run/; \
+	    echo "=== $$deck"; \
+	    (cd $$run && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$$deck > ngspice.log 2>&1) || { cat $$run/ngspice.log; exit 1; }; \
+	    grep -E '^[a-z_]+ = ' $$run/ngspice.log || { echo "$$deck printed no figure"; exit 1; }; \
+	done

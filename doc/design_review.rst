@@ -62,3 +62,23 @@ The plan was reviewed before design work, and the faults found are listed below 
      - Magic's capacitance moves by up to 0.8 % with orientation, half of the 2 % target.
      - Extract each dual-rail cell as drawn and mirrored and report the worse; at most 1 % for the artefact; the cut-Outbar fault makes at least 4 %.
      - The balance bench on both orientations and the cut-Outbar fault; not built yet (``axrail:spec:balance_sdmlp_out``, ``plan:fault:cut_outbar``).
+   * - S1
+     - high
+     - The SDMLp cell inverts, but the plan's tiler reads Out as the true rail. A schematic deck of f = a ? b·c : d gave the wrong value in 8 of 16 input cases at tt (``make review``, ``tiler_polarity``), and no planned check compares the block with its function.
+     - Ip1 and Ip2 take each child's complement rail and Ip1N and Ip2N its true rail, so Out is the node's value (all 16 cases right in the same deck); the tiled block is simulated against its truth table. Written in ``doc/tiler.md``.
+     - Not built yet (``plan:tiler:truth_table``).
+   * - S2
+     - high
+     - Upper-level selects fall through one more gate than the bottom level's. In a schematic deck a parent select 60 ps late gave a second rail rise in 8 of 16 cycles at tt (``make review``, ``select_fall_order``), and only the rising cascade was to be timed.
+     - The same gating cell on every level, the bottom one included; after routing, timing at tt and ss shows each parent's select low before any child rail falls. Written in ``doc/tiler.md``.
+     - Not built yet (``plan:block:select_fall_order``).
+   * - S3
+     - medium
+     - Energy per cycle did not say whether input and select drivers count. At tt the select pins took 5.0 fJ a cycle beside 12.3 fJ from the cell's VDD (``make review``, ``select_energy``), so a VDD-only bench favours SDMLp and misleads the sizing sweep.
+     - Energy is that from the cell's VDD plus that delivered into every input and select pin over a whole cycle, for both styles and in the sweep. Written in ``doc/energy.md``.
+     - Not built yet (``plan:study:energy_definition``).
+   * - S4
+     - medium
+     - The plan made bare literal nodes into wires, against the rule that every non-terminal node is one SDMLp cell, and a wired pair held for two cycles has no rail rise in the second. Found by reading; no simulation serves before the tiler exists.
+     - Every non-terminal node is a cell, a literal node taking tie outputs as data; only complement nodes are shared. The brute-force count follows the same rule. Written in ``doc/tiler.md``.
+     - Not built yet (``plan:tiler:literal_nodes``).
