@@ -49,6 +49,12 @@ class Slice:
     def track_y(self, track):
         return round(track * self.track_pitch, 6)
 
+    @property
+    def longest_gate(self):
+        """Longest gate that fits between contacts one site apart either side."""
+        r = self.rules
+        return round(2 * (self.site_width - r["Cnt.f"] - r["Cnt.a"] / 2), 6)
+
     def contacted_pitch(self, length):
         return self.rules.snap_up(length + 2 * self.rules["Cnt.f"] + self.rules["Cnt.a"])
 

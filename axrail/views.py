@@ -2,13 +2,15 @@ import argparse
 import sys
 from pathlib import Path
 
-from axrail import netlist, rules, slice as slice_template, slice_doc, tap, writers
+from axrail import netlist, rules, slice as slice_template, slice_doc, static, tap, writers
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Each cell drawn so far, by the function that draws it
+# Each cell drawn so far, by the function that draws it from its subcircuit and the slice
 DRAWN = {
-    "axrail_tap": tap.draw,
+    "axrail_tap": lambda circuit, slice_: tap.draw(slice_),
+    "axrail_mux2_1": static.synthesise,
+    "axrail_einvn_2": static.synthesise,
 }
 
 SOURCES = "axrail/slice.toml and the kit's rule values"
@@ -16,7 +18,7 @@ SOURCES = "axrail/slice.toml and the kit's rule values"
 
 def cell_views(name, slice_, cells=ROOT / "cells"):
     circuit = netlist.read_cell(cells, name)
-    layout = DRAWN[name](slice_)
+    layout = DRAWN[name](circuit, slice_)
     ports = [pin.name for pin in layout.pins]
     if sorted(ports) != sorted(circuit.ports):
         raise netlist.NetlistError(f"{name}: layout pins {ports} differ from the subcircuit's {circuit.ports}")
@@ -73,7 +75,7 @@ def main(argv=None):
     for name in names:
         try:
             files = cell_views(name, slice_, args.netlists)
-        except (netlist.NetlistError, ValueError) as error:
+        except (netlist.NetlistError, static.SynthesisError, ValueError) as error:
             remove_views(args.out, name)
             print(f"axrail.views: {name}: {error}", file=sys.stderr)
             failed += 1

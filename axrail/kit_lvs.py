@@ -1,0 +1,275 @@
+import argparse
+import os
+import re
+import shutil
+import signal
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db
+
+from axrail import KIT
+
+TAP = "axrail_tap"
+SUPPLIES = ("VDD", "VSS")
+BOUNDARY = (189, 4)  # prBoundary
+METAL1_TEXT = (8, 25)
+KIT_LVS = Path("libs.tech/klayout/tech/lvs/run_lvs.py")
+TIMEOUT = 120  # seconds for one row
+
+# Lines the kit's deck writes into its layout log, the same ones its own summary looks for
+MATCH_LINE = "Congratulations! Netlists match."
+MISMATCH_LINE = "ERROR : Netlists don't match"
+MATCHED = ("Match", "MatchWithWarning")
+
+
+class RowError(Exception):
+    pass
+
+
+# ROW LAYOUT
+def read_cell(gds, name):
+    path = gds / f"{name}.gds"
+    if not path.is_file():
+        raise RowError(f"no GDS {path}")
+    layout = klayout.db.Layout()
+    layout.read(str(path))
+    tops = [cell for cell in layout.top_cells() if cell.name == name]
+    if not tops:
+        raise RowError(f"{path} has no top cell {name}")
+    layer = layout.find_layer(*BOUNDARY)
+    boundary = tops[0].bbox(layer) if layer is not None else klayout.db.Box()
+    if boundary.empty():
+        raise RowError(f"{path} has no prBoundary ({BOUNDARY[0]}/{BOUNDARY[1]})")
+    return layout, tops[0], boundary
+
+
+def supply_labels(layout, cell):
+    texts = layout.find_layer(*METAL1_TEXT)
+    labels = {}
+    if texts is not None:
+        for shape in cell.shapes(texts).each():
+            if shape.is_text() and shape.text_string in SUPPLIES:
+                labels.setdefault(shape.text_string, shape.text_trans)
+    return labels
+
+
+def build_row(gds, name, target):
+    row = klayout.db.Layout()
+    top = None
+    copies = {}
+    x = 0
+    height = None
+    labels = None
+    for member in (TAP, name, TAP):
+        layout, cell, boundary = read_cell(gds, member)
+        if top is None:
+            row.dbu = layout.dbu
+            top = row.create_cell(f"{name}_row")
+        elif layout.dbu != row.dbu:
+            raise RowError(f"{member}: database unit {layout.dbu} differs from the tap's {row.dbu}")
+        if height is None:
+            height = boundary.height()
+        elif boundary.height() != height:
+            raise RowError(f"{member}: height {boundary.height()} differs from the tap's {height}")
+        if member not in copies:
+            copies[member] = row.create_cell(member)
+            copies[member].copy_tree(cell)
+        shift = klayout.db.Trans(x - boundary.left, -boundary.bottom)
+        top.insert(klayout.db.CellInstArray(copies[member].cell_index(), shift))
+        if labels is None:
+            labels = {text: shift * trans for text, trans in supply_labels(layout, cell).items()}
+        x += boundary.width()
+
+    missing = [text for text in SUPPLIES if text not in labels]
+    if missing:
+        raise RowError(f"{TAP} labels no {' or '.join(missing)} on {METAL1_TEXT[0]}/{METAL1_TEXT[1]}")
+
+    # Flat, so the cell's own pin labels sit in the top cell and become the row's pins
+    top.flatten(True)
+    texts = top.shapes(row.layer(*METAL1_TEXT))
+    for shape in [shape for shape in texts.each() if shape.is_text() and shape.text_string in SUPPLIES]:
+        texts.erase(shape)
+    for text in SUPPLIES:
+        texts.insert(klayout.db.Text(text, labels[text]))
+
+    row.write(str(target))
+    return target
+
+
+# ROW SCHEMATIC
+def read_subckt(cdl, name):
+    path = cdl / f"{name}.cdl"
+    if not path.is_file():
+        raise RowError(f"no CDL {path}")
+    text = path.read_text(encoding="utf-8")
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].upper() == ".SUBCKT" and words[1] == name:
+            return text, [word for word in words[2:] if "=" not in word]
+    raise RowError(f"{path} has no .SUBCKT {name}")
+
+
+def write_row_netlist(cdl, name, target):
+    tap_text, tap_ports = read_subckt(cdl, TAP)
+    cell_text, cell_ports = read_subckt(cdl, name)
+    ports = [port for port in cell_ports if port not in SUPPLIES] + list(SUPPLIES)
+
+    lines = [f"* {TAP}, {name} and {TAP} abutted on one row", "", tap_text.rstrip(), ""]
+    if name != TAP:
+        lines += [cell_text.rstrip(), ""]
+    lines += [
+        f".SUBCKT {name}_row {' '.join(ports)}",
+        f"Xleft {' '.join(tap_ports)} {TAP}",
+        f"Xcell {' '.join(cell_ports)} {name}",
+        f"Xright {' '.join(tap_ports)} {TAP}",
+        ".ENDS",
+    ]
+    target.write_text("\n".join(lines) + "\n", encoding="utf-8")
+    return target
+
+
+# KIT RUN
+def kit_command(layout, netlist, run_dir, topcell):
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        raise RowError("PYTHON_EXE is not set")
+    script = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / KIT / KIT_LVS
+    if not script.is_file():
+        raise RowError(f"no {script}")
+    # Every other switch stays at the kit's default on purpose. Simplify (on by default) already makes
+    # top-level pins, purges and combines fingers. --ignore_top_ports_mismatch would let a mislabelled
+    # pin through, and --implicit_nets would hide a broken rail, which the abutted row is there to catch.
+    return [
+        python, str(script),
+        f"--layout={layout}",
+        f"--netlist={netlist}",
+        f"--run_dir={run_dir}",
+        f"--topcell={topcell}",  # named, so the script never picks a top cell itself
+        "--run_mode=deep",  # hierarchical mode
+    ]
+
+
+def run_kit(command, run_dir, timeout):
+    # run_lvs.py starts klayout through a shell, so the whole session is killed on a time-out
+    with open(run_dir / "run_lvs.txt", "w", encoding="utf-8") as console:
+        process = subprocess.Popen(command, cwd=run_dir, stdout=console, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, start_new_session=True)
+        try:
+            returncode = process.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            raise RowError(f"timed out after {timeout} s") from None
+    if returncode != 0:
+        raise RowError(f"run_lvs.py exited with {returncode}, see {run_dir / 'run_lvs.txt'}")
+
+
+# RESULT
+def report_problems(report):
+    lvs = klayout.db.LayoutVsSchematic()
+    lvs.read(str(report))
+    xref = lvs.xref()
+    if xref is None:
+        raise ValueError("it holds no comparison")
+    pairs = list(xref.each_circuit_pair())
+    if not pairs:
+        layout = lvs.netlist()
+        empty = layout is None or not list(layout.each_circuit())
+        return ["nothing compared, the row extracts to no devices" if empty else "no circuit compared"]
+
+    def named(pair):
+        item = pair.first() or pair.second()
+        return item.expanded_name() if hasattr(item, "expanded_name") else item.name
+
+    problems = []
+    for circuit in pairs:
+        if circuit.status().to_s() in MATCHED:
+            continue
+        problems.append(f"circuit {named(circuit)} {circuit.status().to_s()}")
+        for kind, each_pair in (("net", xref.each_net_pair), ("device", xref.each_device_pair),
+                                ("pin", xref.each_pin_pair), ("subcircuit", xref.each_subcircuit_pair)):
+            for pair in each_pair(circuit):
+                if pair.first() is None:
+                    problems.append(f"{kind} {named(pair)} in the schematic only")
+                elif pair.second() is None:
+                    problems.append(f"{kind} {named(pair)} in the layout only")
+                elif pair.status().to_s() not in MATCHED:
+                    problems.append(f"{kind} {named(pair)} {pair.status().to_s()}")
+
+    # The Python API gives no circuit log, so the port check's errors are read from the text
+    text = report.read_text(encoding="utf-8", errors="replace")
+    for message in re.findall(r"M\(E B\('((?:[^'\\]|\\.)*)'\)\)", text):
+        problems.append(message.replace("\\'", "'"))
+    return problems
+
+
+def read_result(run_dir):
+    """Return (matched, reason) from the reports the kit's run_lvs.py left in run_dir."""
+    run_dir = Path(run_dir)
+    reports = sorted(run_dir.glob("*.lvsdb"))
+    if not reports:
+        return False, f"no .lvsdb report in {run_dir}"
+    if len(reports) > 1:
+        return False, f"{len(reports)} .lvsdb reports in {run_dir}"
+    report = reports[0]
+    log = report.with_suffix(".log")
+    if not log.is_file():
+        return False, f"no log {log.name} beside {report.name}"
+
+    said = log.read_text(encoding="utf-8", errors="replace")
+    matched, mismatched = MATCH_LINE in said, MISMATCH_LINE in said
+    if matched == mismatched:
+        return False, f"{log.name} states no single outcome"
+
+    try:
+        problems = report_problems(report)
+    except Exception as error:
+        return False, f"{report.name} cannot be read: {str(error).splitlines()[0]}"
+
+    if matched and not problems:
+        return True, "netlists match"
+    if matched:
+        return False, f"{log.name} states a match but {report.name} lists {problems[0]}"
+    shown = problems[:3] + ([f"{len(problems) - 3} more"] if len(problems) > 3 else [])
+    return False, "; ".join(shown) if shown else "netlists don't match"
+
+
+# CHECK
+def check(name, gds, cdl, out, timeout=TIMEOUT):
+    run_dir = (out / name).resolve()
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    topcell = f"{name}_row"
+    try:
+        layout = build_row(gds, name, run_dir / f"{topcell}.gds")
+        netlist = write_row_netlist(cdl, name, run_dir / f"{topcell}.cdl")
+        run_kit(kit_command(layout, netlist, run_dir, topcell), run_dir, timeout)
+    except RowError as error:
+        return False, str(error)
+    except Exception as error:  # a crash fails its own cell only
+        return False, f"{type(error).__name__}: {error}"
+    return read_result(run_dir)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m axrail.kit_lvs")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of NAME.gds")
+    parser.add_argument("--cdl", type=Path, default=Path("views/cdl"), help="folder of NAME.cdl")
+    parser.add_argument("--out", type=Path, default=Path("build/kit_lvs"), help="folder of the run folders")
+    parser.add_argument("--timeout", type=int, default=TIMEOUT, help="seconds for each row")
+    args = parser.parse_args(argv)
+
+    failed = 0
+    for name in args.cells:
+        matched, reason = check(name, args.gds, args.cdl, args.out, args.timeout)
+        print(f"kit LVS {name}: match" if matched else f"kit LVS {name}: MISMATCH ({reason})", flush=True)
+        failed += not matched
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,163 @@
+import itertools
+from dataclasses import dataclass
+from functools import lru_cache
+
+
+@dataclass(frozen=True)
+class Placed:
+    finger: object
+    left: str
+    right: str
+
+
+@dataclass(frozen=True)
+class Column:
+    nmos: Placed = None
+    pmos: Placed = None
+    gap_before: bool = False    # an empty column pair breaks the diffusion before this one
+
+    @property
+    def gate(self):
+        return (self.nmos or self.pmos).finger.gate
+
+
+def orientations(finger):
+    if finger is None:
+        return [None]
+    ends = [(finger.source, finger.drain)]
+    if finger.source != finger.drain:
+        ends.append((finger.drain, finger.source))
+    return [Placed(finger, left, right) for left, right in ends]
+
+
+def pairings(fingers):
+    """Every way to pair NMOS and PMOS fingers of the same gate net in one column."""
+    by_gate = {}
+    for finger in fingers:
+        by_gate.setdefault(finger.gate, ([], []))[finger.kind == "pmos"].append(finger)
+
+    choices = []
+    for gate in sorted(by_gate):
+        nmos, pmos = by_gate[gate]
+        options = []
+        if len(nmos) <= len(pmos):
+            for chosen in itertools.permutations(pmos, len(nmos)):
+                rest = [finger for finger in pmos if finger not in chosen]
+                options.append([(n, p) for n, p in zip(nmos, chosen)] + [(None, p) for p in rest])
+        else:
+            for chosen in itertools.permutations(nmos, len(pmos)):
+                rest = [finger for finger in nmos if finger not in chosen]
+                options.append([(n, p) for n, p in zip(chosen, pmos)] + [(n, None) for n in rest])
+        choices.append(options)
+
+    seen = set()
+    for combination in itertools.product(*choices):
+        columns = tuple(sorted((pair for group in combination for pair in group), key=pair_key))
+        if columns not in seen:
+            seen.add(columns)
+            yield columns
+
+
+def pair_key(pair):
+    return tuple(finger.name if finger else "" for finger in pair)
+
+
+def junction(last, placed, adjacent):
+    """Cost of a side at a junction: 0 shared or free, 1 for a break between adjacent fingers."""
+    if placed is None or last is None:
+        return 0
+    if last == placed.left:
+        return 0
+    return 1 if adjacent else 0
+
+
+def best_order(columns):
+    count = len(columns)
+    everything = (1 << count) - 1
+
+    @lru_cache(maxsize=None)
+    def search(used, last_index, n_right, p_right):
+        if used == everything:
+            return 0, ()
+        previous = columns[last_index] if last_index is not None else (None, None)
+        best = None
+        for index in range(count):
+            if used & (1 << index):
+                continue
+            nmos, pmos = columns[index]
+            for n_placed in orientations(nmos):
+                for p_placed in orientations(pmos):
+                    n_break = junction(n_right, n_placed, previous[0] is not None)
+                    p_break = junction(p_right, p_placed, previous[1] is not None)
+                    cost = max(n_break, p_break)
+                    rest_cost, rest = search(used | (1 << index), index,
+                                             n_placed.right if n_placed else n_right,
+                                             p_placed.right if p_placed else p_right)
+                    total = cost + rest_cost
+                    if best is None or total < best[0]:
+                        best = (total, (Column(n_placed, p_placed, cost > 0),) + rest)
+        return best
+
+    return search(0, None, None, None)
+
+
+def span(sequence):
+    """Sum over signal nets of the distance between their first and last column."""
+    reach = {}
+    for index, column in enumerate(sequence):
+        for placed in (column.nmos, column.pmos):
+            if placed is None:
+                continue
+            for net in (placed.left, placed.finger.gate, placed.right):
+                low, high = reach.get(net, (index, index))
+                reach[net] = (min(low, index), max(high, index))
+    return sum(high - low for net, (low, high) in reach.items() if net not in ("VDD", "VSS"))
+
+
+def every_order(columns, limit):
+    """Each sequence of the columns with at most limit breaks, by depth-first search."""
+    count = len(columns)
+    found = []
+
+    def extend(sequence, used, n_right, p_right, breaks):
+        if len(sequence) == count:
+            found.append(tuple(sequence))
+            return
+        previous = sequence[-1] if sequence else Column()
+        for index in range(count):
+            if used & (1 << index):
+                continue
+            nmos, pmos = columns[index]
+            for n_placed in orientations(nmos):
+                for p_placed in orientations(pmos):
+                    cost = max(junction(n_right, n_placed, previous.nmos is not None),
+                               junction(p_right, p_placed, previous.pmos is not None))
+                    if breaks + cost > limit:
+                        continue
+                    sequence.append(Column(n_placed, p_placed, cost > 0))
+                    extend(sequence, used | (1 << index), n_placed.right if n_placed else n_right,
+                           p_placed.right if p_placed else p_right, breaks + cost)
+                    sequence.pop()
+
+    extend([], 0, None, None, 0)
+    return found
+
+
+def order(fingers, exhaustive=8):
+    """Fewest diffusion breaks first, then the shortest nets where the cell is small enough to search."""
+    candidates = []
+    for columns in pairings(fingers):
+        cost, sequence = best_order(columns)
+        candidates.append((cost, columns, sequence))
+    fewest = min(cost for cost, _, _ in candidates)
+
+    best = None
+    for cost, columns, sequence in candidates:
+        if cost != fewest:
+            continue
+        options = every_order(columns, fewest) if len(columns) <= exhaustive else [sequence]
+        for option in options:
+            key = (span(option), [column.gate for column in option])
+            if best is None or key < best[0]:
+                best = (key, list(option))
+    return best[1]
