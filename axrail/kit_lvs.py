@@ -1,4 +1,5 @@
 import argparse
+import contextlib
 import os
 import re
 import shutil
@@ -160,7 +161,8 @@ def run_kit(command, run_dir, timeout):
         try:
             returncode = process.wait(timeout=timeout)
         except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
+            with contextlib.suppress(ProcessLookupError):
+                os.killpg(process.pid, signal.SIGKILL)
             process.wait()
             raise RowError(f"timed out after {timeout} s") from None
     if returncode != 0:
@@ -189,15 +191,17 @@ def report_problems(report):
         if circuit.status().to_s() in MATCHED:
             continue
         problems.append(f"circuit {named(circuit)} {circuit.status().to_s()}")
-        for kind, each_pair in (("net", xref.each_net_pair), ("device", xref.each_device_pair),
-                                ("pin", xref.each_pin_pair), ("subcircuit", xref.each_subcircuit_pair)):
+        # Devices first, since the mismatches of their nets follow from them
+        for kind, each_pair in (("device", xref.each_device_pair), ("subcircuit", xref.each_subcircuit_pair),
+                                ("pin", xref.each_pin_pair), ("net", xref.each_net_pair)):
             for pair in each_pair(circuit):
+                status = pair.status().to_s()
                 if pair.first() is None:
                     problems.append(f"{kind} {named(pair)} in the schematic only")
                 elif pair.second() is None:
                     problems.append(f"{kind} {named(pair)} in the layout only")
-                elif pair.status().to_s() not in MATCHED:
-                    problems.append(f"{kind} {named(pair)} {pair.status().to_s()}")
+                elif status != "Match":
+                    problems.append(f"{kind} {named(pair)} {status}")
 
     # The Python API gives no circuit log, so the port check's errors are read from the text
     text = report.read_text(encoding="utf-8", errors="replace")

@@ -21,7 +21,7 @@ The plan was reviewed before design work, and the faults found are listed below 
      - high
      - Diffusion bounded only by Act.b/2 puts a gate end 0.075 um past the rail line, into the flipped row's gate, and a tap's pSD band 0.18 um from an NMOS gate against pSD.j of 0.30 um.
      - Bound diffusion at the largest of Gat.c + Gat.b/2, the tie's half-height + Act.b, and the tie's implant edge + pSD.j (NMOS) or pSD.i (PMOS), 0.48 um on both sides.
-     - ``tests/test_slice.py::test_edges_against_a_hand_calculation``; signoff ``abutment`` with the widest fold beside the tap, once axrail_einvn_2 is drawn (``axrail:abutment:axrail_einvn_2``).
+     - ``tests/test_slice.py::test_edges_against_a_hand_calculation``; signoff ``abutment``, which puts every drawn cell beside the tap and itself in every flip. Each NMOS finger starts at the bound and each PMOS finger ends at it, folded ones in axrail_einvn_2 included, so every abutment item tests the bound.
    * - R3
      - high
      - Level clocks from a buffer chain delay the falling edge too, so a parent sees its selected input fall under a high select and raises a second rail (31.0 against 13.7 fJ per cycle at tt in the reviewer's two-cell deck).
@@ -41,7 +41,7 @@ The plan was reviewed before design work, and the faults found are listed below 
      - medium
      - An NWell edge from NW.c, NW.e, pSD.i and pSD.j alone puts NMOS 0.30 um from it, which fails NW.d (0.31 um) in every logic cell.
      - NMOS side from NW.d and pSD.j, PMOS side from NW.c and pSD.i; N to P diffusion at least 0.62 um.
-     - ``tests/test_slice.py::test_sides_are_not_swapped`` and the hand calculation; signoff ``drc`` on axrail_tap now and on each cell as it is drawn.
+     - ``tests/test_slice.py::test_sides_are_not_swapped`` and the hand calculation; signoff ``drc`` on every drawn cell (axrail_tap, axrail_mux2_1 and axrail_einvn_2 today).
    * - R7
      - medium
      - S and SN are both self-symmetric, but only one pin column lies on the axis.

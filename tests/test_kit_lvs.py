@@ -62,7 +62,8 @@ def test_reads_a_match():
 def test_reads_a_mismatch():
     matched, reason = kit_lvs.read_result(CASES / "mismatch")
     assert not matched
-    assert reason.startswith(f"circuit {INVERTER}_row NoMatch")
+    # MN1 sits beside MN0, so the schematic's combined NMOS is twice as wide as the drawn one
+    assert reason.startswith(f"circuit {INVERTER}_row NoMatch; device $1 MatchWithWarning")
 
 
 def test_reads_a_port_mismatch():

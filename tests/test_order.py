@@ -1,0 +1,50 @@
+from axrail import fold, order
+
+
+def finger(name, kind, gate, source, drain, width=0.5):
+    model = "sg13_lv_nmos" if kind == "nmos" else "sg13_lv_pmos"
+    body = "VSS" if kind == "nmos" else "VDD"
+    return fold.Finger(name, 0, kind, model, gate, source, drain, body, width, 0.13)
+
+
+def chains(sequence):
+    return ["".join(f"{placed.left}|{placed.finger.gate}|{placed.right} " if placed else "- "
+                    for placed in [getattr(column, side) for column in sequence]).strip()
+            for side in ("nmos", "pmos")]
+
+
+def test_nand2_shares_every_diffusion():
+    fingers = [finger("Xna", "nmos", "A", "n1", "Y"), finger("Xnb", "nmos", "B", "VSS", "n1"),
+               finger("Xpa", "pmos", "A", "VDD", "Y"), finger("Xpb", "pmos", "B", "VDD", "Y")]
+    sequence = order.order(fingers)
+    assert [column.gate for column in sequence] == ["A", "B"]
+    assert not any(column.gap_before for column in sequence)
+    assert chains(sequence) == ["Y|A|n1 n1|B|VSS", "VDD|A|Y Y|B|VDD"]
+
+
+def test_three_high_stack_in_series_order():
+    fingers = [finger("Xna", "nmos", "A", "n1", "Y"), finger("Xnb", "nmos", "B", "n2", "n1"),
+               finger("Xnc", "nmos", "C", "VSS", "n2"),
+               finger("Xpa", "pmos", "A", "VDD", "Y"), finger("Xpb", "pmos", "B", "VDD", "Y"),
+               finger("Xpc", "pmos", "C", "VDD", "Y")]
+    sequence = order.order(fingers)
+    assert [column.gate for column in sequence] == ["A", "B", "C"]
+    assert not any(column.gap_before for column in sequence)
+    assert chains(sequence)[0] == "Y|A|n1 n1|B|n2 n2|C|VSS"
+
+
+def test_unshareable_neighbours_get_a_gap():
+    # Two inverters on different outputs: their VSS sides can meet, but one junction must break
+    fingers = [finger("Xn1", "nmos", "A", "VSS", "Y1"), finger("Xp1", "pmos", "A", "VDD", "Y1"),
+               finger("Xn2", "nmos", "B", "VSS", "Y2"), finger("Xp2", "pmos", "B", "VDD", "Y2"),
+               finger("Xn3", "nmos", "C", "VSS", "Y3"), finger("Xp3", "pmos", "C", "VDD", "Y3")]
+    sequence = order.order(fingers)
+    assert sum(column.gap_before for column in sequence) == 1
+
+
+def test_single_sided_columns_pair_what_they_can():
+    fingers = [finger("Xn1", "nmos", "A", "VSS", "Y"), finger("Xp1", "pmos", "A", "VDD", "Y"),
+               finger("Xp2", "pmos", "A", "VDD", "Y")]
+    sequence = order.order(fingers)
+    assert len(sequence) == 2
+    assert sum(column.nmos is not None for column in sequence) == 1

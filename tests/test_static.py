@@ -1,0 +1,56 @@
+import pytest
+
+from axrail import netlist, route, slice as slice_template, static, views
+
+
+@pytest.fixture(scope="module")
+def slice_():
+    return slice_template.build()
+
+
+@pytest.mark.parametrize("name", ["axrail_mux2_1", "axrail_einvn_2"])
+def test_pins_sit_on_pin_columns_and_tracks(slice_, name):
+    cell = static.synthesise(netlist.read_cell(views.ROOT / "cells", name), slice_)
+    assert round(cell.width / slice_.site_width, 6) == int(round(cell.width / slice_.site_width))
+    columns = {round(slice_.column_x(k), 4) for k in range(int(round(cell.width / slice_.site_width)))}
+    low, high = slice_.track_y(slice_.pin_tracks[0]), slice_.track_y(slice_.pin_tracks[-1])
+    for pin in cell.pins:
+        if pin.use != "SIGNAL":
+            continue
+        assert any(round((box.x0 + box.x1) / 2, 4) in columns for box in pin.boxes), pin.name
+        assert any(box.y0 <= high and box.y1 >= low for box in pin.boxes), pin.name
+    assert [pin.name for pin in cell.pins] == netlist.read_cell(views.ROOT / "cells", name).ports
+
+
+def test_spacing_check_just_past_the_limit():
+    grid = route.Grid(columns=2, tracks=2, x=[0.24, 0.72], y=[0, 0.42], wire={0: 0.21, 1: 0.20},
+                      via_end={0: 0.145, 1: 0.155}, space={0: 0.18, 1: 0.21}, via=0.19, via_space=0.22,
+                      m1_tracks={0, 1}, m2_tracks={0, 1},
+                      fixed=[(route.M1, "A", route.Box(0, 0, 0.1, 0.1))])
+    router = route.Router(grid)
+    assert router.clear(route.M1, route.Box(0.28, 0, 0.4, 0.1), "B")
+    assert not router.clear(route.M1, route.Box(0.275, 0, 0.4, 0.1), "B")
+    assert router.clear(route.M1, route.Box(0.1, 0, 0.2, 0.1), "A")
+
+
+def test_blocked_terminal_stops_routing():
+    grid = route.Grid(columns=3, tracks=1, x=[0.24, 0.72, 1.2], y=[0.84], wire={0: 0.21, 1: 0.20},
+                      via_end={0: 0.145, 1: 0.155}, space={0: 0.18, 1: 0.21}, via=0.19, via_space=0.22,
+                      m1_tracks={0}, m2_tracks=set(),
+                      fixed=[(route.M1, "B", route.Box(0.62, 0.7, 0.82, 1.0))])
+    with pytest.raises(route.RouteError, match="A"):
+        route.Router(grid).route("A", [{(0, 0, route.M1)}, {(2, 0, route.M1)}])
+
+
+def test_device_that_cannot_fold_leaves_no_view(tmp_path, capsys):
+    netlists = tmp_path / "cells"
+    netlists.mkdir()
+    text = (views.ROOT / "cells" / "axrail_mux2_1.sp").read_text()
+    (netlists / "axrail_mux2_1.sp").write_text(text.replace("Xn0 SN S VSS VSS sg13_lv_nmos w=0.42u l=0.13u",
+                                                            "Xn0 SN S VSS VSS sg13_lv_nmos w=0.42u l=0.60u"))
+    stale = tmp_path / "views" / "lef" / "axrail_mux2_1.lef"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("stale\n")
+    assert views.main([str(tmp_path), "axrail_mux2_1", "--netlists", str(netlists)]) == 1
+    assert "Xn0" in capsys.readouterr().err
+    assert not list((tmp_path / "views").rglob("axrail_mux2_1.*"))

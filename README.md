@@ -18,11 +18,22 @@ Views are generated into `build/generated/` and copied into the tree by `make`. 
 
 ## Cells
 
-| cell | function | state |
-|---|---|---|
-| axrail_tap | NWell and substrate ties, 0.96 um wide | drawn, clean in signoff's drc, abutment, lvs, pex and lef |
+| cell | function | width (um) | state |
+|---|---|---|---|
+| axrail_tap | NWell and substrate ties | 0.96 | drawn |
+| axrail_mux2_1 | static 2:1 mux, X = S ? A1 : A0 | 7.20 | drawn |
+| axrail_einvn_2 | tri-state inverter, Z = !A while TE_B is low | 7.20 | drawn |
 
-Every other cell of the first release is listed in `signoff/pending` until it is drawn.
+The drawn cells pass signoff's drc, abutment, lvs, pex, lef and original checks. Every other cell of the first release, and every view still to come (Verilog, Liberty, datasheets), is listed in `signoff/pending`. [doc/area.md](doc/area.md) compares the areas with the kit's cells.
+
+## The synthesiser
+
+A static cell is drawn in one pass from its subcircuit (`axrail/static.py`):
+
+1. Each device wider than the slice's largest finger is folded into the fewest equal fingers that fit (`axrail/fold.py`).
+2. The fingers are ordered into columns, NMOS and PMOS gates of one net sharing a column, with the fewest diffusion breaks and then the shortest nets (`axrail/order.py`).
+3. Gates sit on alternate pin columns, with a contacted diffusion column on each side. Contacts sit at the rail side of each diffusion, so the middle tracks stay free for Metal1.
+4. A maze router (`axrail/route.py`) joins each net on a grid of pin columns and Metal2 tracks, Metal1 and Metal2 both ways, with Via1 pads along x. Every move is checked against the other nets' metal with the kit's spacing rules. Each port then gets a pin on a column that no other net's Metal2 crosses, so the block can reach it with a vertical Metal2 wire.
 
 ## Setup
 

@@ -1,0 +1,12 @@
+# Area beside the kit
+
+Our cells are compared with their neighbours in the kit's standard cell library. Each of our areas is the figure `CELL.area_um2` that `signoff run signoff/axrail.toml` printed on the cells as now drawn. Each kit area is the SIZE of the cell in `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, read with `grep -A5 "^MACRO sg13g2_mux2_1$"` and the same for sg13g2_einvn_2.
+
+| cell | width (um) | area (um2) | kit neighbour | width (um) | area (um2) | ours over the kit's |
+|---|---|---|---|---|---|---|
+| axrail_mux2_1 | 7.20 | 27.216 | sg13g2_mux2_1 | 4.80 | 18.144 | 1.50 |
+| axrail_einvn_2 | 7.20 | 27.216 | sg13g2_einvn_2 | 4.32 | 16.330 | 1.67 |
+
+Our cells are tapless, while each kit cell carries its own ties under the rails, so a row of ours also pays for one 0.96 um `axrail_tap` at least every 36 um.
+
+The difference comes mostly from the gate pitch. The synthesiser places every gate on a pin column with a contacted diffusion column on each side, so each gate costs 0.96 um of width, where the kit draws gates at about half that. A diffusion break costs another 0.96 um (one in axrail_mux2_1). Two gates in series on shared, uncontacted diffusion need only 0.31 um between them, and packing such pairs is the first area step for the synthesiser.
