@@ -7,8 +7,10 @@ export UV_CACHE_DIR ?= $(CURDIR)/build/uv-cache
 
 SOURCES := $(wildcard axrail/*.py) axrail/slice.toml $(wildcard cells/*.sp)
 LAYOUTS := $(wildcard views/layout/*.py)
+# Cells with devices; a row of taps or fill has nothing for the kit's LVS to compare
+LOGIC_CELLS := $(filter-out axrail_tap axrail_fill_%,$(notdir $(basename $(LAYOUTS))))
 
-.PHONY: all env generated views gds build test signoff clean review
+.PHONY: all env generated views gds build kit-lvs test signoff clean review
 
 all: views
 	$(MAKE) --no-print-directory gds
@@ -46,8 +48,16 @@ gds: build/gds/ready
 
 build: generated gds
 
+# KIT LVS
+# Each logic cell between two taps, through the kit's own KLayout LVS
+build/kit_lvs/ready: build/gds/ready $(wildcard views/cdl/*.cdl)
+	$(PY) -m axrail.kit_lvs --gds build/gds --cdl views/cdl --out build/kit_lvs $(LOGIC_CELLS)
+	touch $@
+
+kit-lvs: build/kit_lvs/ready
+
 # TESTS AND SIGN-OFF
-test: build
+test: build kit-lvs
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory signoff
 

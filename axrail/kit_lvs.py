@@ -2,7 +2,6 @@ import argparse
 import contextlib
 import os
 import re
-import shutil
 import signal
 import subprocess
 import sys
@@ -244,9 +243,13 @@ def read_result(run_dir):
 # CHECK
 def check(name, gds, cdl, out, timeout=TIMEOUT):
     run_dir = (out / name).resolve()
-    shutil.rmtree(run_dir, ignore_errors=True)
-    run_dir.mkdir(parents=True)
     topcell = f"{name}_row"
+
+    # Only the files of an earlier run are removed, so a stale report is never read
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for pattern in (f"{topcell}.*", f"{topcell}_extracted.cir", "lvs_run_*.log", "run_lvs.txt"):
+        for stale in run_dir.glob(pattern):
+            stale.unlink()
     try:
         layout = build_row(gds, name, run_dir / f"{topcell}.gds")
         netlist = write_row_netlist(cdl, name, run_dir / f"{topcell}.cdl")

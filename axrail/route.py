@@ -26,6 +26,7 @@ class Grid:
     fixed: list = field(default_factory=list)       # (layer, net, Box)
     no_via: set = field(default_factory=set)        # (column, track) where a Via1 may not land
     pin_columns: dict = field(default_factory=dict)  # column -> net whose pin sits on it
+    only: dict = field(default_factory=dict)         # column -> the only nets that may use it
 
     def inside(self, node):
         column, track, layer = node
@@ -87,6 +88,8 @@ class Router:
         if not grid.inside(node):
             return False
         if node[2] == M2 and grid.pin_columns.get(node[0], net) != net:
+            return False
+        if node[0] in grid.only and net not in grid.only[node[0]]:
             return False
         return True
 

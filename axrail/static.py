@@ -48,7 +48,8 @@ def contact_x(slice_, column, columns):
     return um(min(max(slice_.column_x(column), edge), columns * slice_.site_width - edge))
 
 
-def place(sequence, slice_):
+def place(sequence, slice_, total=None):
+    """Grid columns for the sequence; total is the whole cell's column count where it is wider."""
     grid_columns = []
     column = 0
     for item in sequence:
@@ -77,8 +78,8 @@ def place(sequence, slice_):
                     region.y0, region.y1 = max(region.y0, y0), min(region.y1, y1)
                 else:
                     regions[key] = Region(side, sd_column, net, y0, y1)
-            left = contact_x(slice_, gate_column - 1, count) - enclosure
-            right = contact_x(slice_, gate_column + 1, count) + enclosure
+            left = contact_x(slice_, gate_column - 1, total or count) - enclosure
+            right = contact_x(slice_, gate_column + 1, total or count) + enclosure
             placement.activ.append((side, Box(um(left), y0, um(right), y1)))
     placement.regions = [regions[key] for key in sorted(regions, key=lambda key: (key[1], key[0]))]
     return placement
@@ -138,26 +139,34 @@ def access_tracks(slice_):
     return tracks[0], tracks[-1]
 
 
-def synthesise(circuit, slice_):
-    r = slice_.rules
-    for port in circuit.ports:
-        if port not in circuit.directions:
-            raise SynthesisError(f"{port}: no direction")
+@dataclass
+class Drawn:
+    """Devices drawn into a cell, with what the router needs."""
+    cell: CellLayout
+    placement: Placement
+    gate_track: int
+    fixed: list = field(default_factory=list)        # (layer, net, Box) of fixed metal
+    terminals: dict = field(default_factory=dict)    # net -> list of node sets
+    pin_options: dict = field(default_factory=dict)  # net -> list of (column, node set)
+    no_via: set = field(default_factory=set)
 
+
+def plan(devices, slice_):
     try:
-        fingers = fold.fold_all(circuit.devices, slice_)
+        fingers = fold.fold_all(devices, slice_)
     except fold.FoldError as error:
         raise SynthesisError(str(error)) from None
-    sequence = order.order(fingers)
-    placement = place(sequence, slice_)
+    return order.order(fingers)
+
+
+def draw_devices(cell, placement, circuit, slice_, columns=None):
+    """Diffusion, poly, contacts, straps and gate pads; columns is the whole cell's count for the edges."""
+    r = slice_.rules
+    columns = columns or placement.columns
     mark_contacts(placement, circuit)
     track_g = gate_track(slice_, placement)
     y_gate = slice_.track_y(track_g)
-
-    cell = CellLayout(circuit.name, placement.width, slice_.height)
-    fixed = []          # (layer, net, Box) of fixed metal
-    terminals = {}      # net -> list of node sets
-    pin_options = {}    # net -> list of (column, node set)
+    drawn = Drawn(cell, placement, track_g)
     half_wire = WIRE[route.M1] / 2
     n_access, p_access = access_tracks(slice_)
 
@@ -174,7 +183,7 @@ def synthesise(circuit, slice_):
             continue
         x = slice_.column_x(region.column)
         limit = n_limit if region.side == "n" else p_limit
-        contacts = contact_stack(slice_, region, contact_x(slice_, region.column, placement.columns), limit)
+        contacts = contact_stack(slice_, region, contact_x(slice_, region.column, columns), limit)
         for contact in contacts:
             cell.add("Contdrawing", contact)
         y0 = um(contacts[0].y0 - r["M1.c1"])
@@ -184,7 +193,7 @@ def synthesise(circuit, slice_):
             if region.net != expected:
                 raise SynthesisError(f"column {region.column}: {region.net} on the {region.side} side")
             y0, y1 = (0.0, y1) if region.net == "VSS" else (y0, slice_.height)
-            fixed.append((route.M1, region.net, Box(um(x - half_wire), y0, um(x + half_wire), y1)))
+            drawn.fixed.append((route.M1, region.net, Box(um(x - half_wire), y0, um(x + half_wire), y1)))
             continue
         track = n_access if region.side == "n" else p_access
         y_track = slice_.track_y(track)
@@ -193,15 +202,13 @@ def synthesise(circuit, slice_):
             y0, y1 = (y0, um(y0 + shortest)) if region.side == "n" else (um(y1 - shortest), y1)
         if (region.side == "n" and y1 > n_limit + 1e-9) or (region.side == "p" and y0 < p_limit - 1e-9):
             raise SynthesisError(f"column {region.column}: the strap reaches the routing tracks")
-        strap = Box(um(x - half_wire), y0, um(x + half_wire), y1)
-        fixed.append((route.M1, region.net, strap))
+        drawn.fixed.append((route.M1, region.net, Box(um(x - half_wire), y0, um(x + half_wire), y1)))
         nodes = {(region.column, track, route.M1)}
-        terminals.setdefault(region.net, []).append(nodes)
-        pin_options.setdefault(region.net, []).append((region.column, nodes))
+        drawn.terminals.setdefault(region.net, []).append(nodes)
+        drawn.pin_options.setdefault(region.net, []).append((region.column, nodes))
 
     # GATES
     poly_pad = r["Cnt.a"] / 2 + r["Cnt.d"]
-    no_via = set()
     for column, item in placement.gates:
         x = slice_.column_x(column)
         if item.nmos and item.pmos and item.nmos.finger.gate != item.pmos.finger.gate:
@@ -214,50 +221,82 @@ def synthesise(circuit, slice_):
         cell.add("Contdrawing", Box(um(x - r["Cnt.a"] / 2), um(y_gate - r["Cnt.a"] / 2),
                                     um(x + r["Cnt.a"] / 2), um(y_gate + r["Cnt.a"] / 2)))
         pad = Box(um(x - VIA_END[route.M1]), um(y_gate - half_wire), um(x + VIA_END[route.M1]), um(y_gate + half_wire))
-        fixed.append((route.M1, item.gate, pad))
+        drawn.fixed.append((route.M1, item.gate, pad))
 
         # A gate pad alone is under M1.d, so its net always leaves it on Metal1
-        no_via.add((column, track_g))
+        drawn.no_via.add((column, track_g))
         node = (column, track_g, route.M1)
-        terminals.setdefault(item.gate, []).append({node})
-        pin_options.setdefault(item.gate, []).append((column, {node}))
-    for net, found in terminals.items():
-        if len(found) == 1 and found[0] <= {(column, track_g, route.M1) for column, _ in placement.gates}:
+        drawn.terminals.setdefault(item.gate, []).append({node})
+        drawn.pin_options.setdefault(item.gate, []).append((column, {node}))
+    pads = {(column, track_g, route.M1) for column, _ in placement.gates}
+    for net, found in drawn.terminals.items():
+        if len(found) == 1 and found[0] <= pads:
             column = next(iter(found[0]))[0]
             found.append({(column, track_g + 1, route.M1), (column, track_g - 1, route.M1)})
+    return drawn
 
-    # ROUTING
-    rails(cell, slice_)
-    grid = route.Grid(
-        columns=placement.columns, tracks=slice_.track_count + 1,
-        x=[slice_.column_x(column) for column in range(placement.columns)],
+
+def routing_grid(drawn, slice_, columns):
+    r = slice_.rules
+    n_access, p_access = access_tracks(slice_)
+    rails_fixed = [(route.M1, pin.name, pin.boxes[0]) for pin in drawn.cell.pins if pin.use != "SIGNAL"]
+    return route.Grid(
+        columns=columns, tracks=slice_.track_count + 1,
+        x=[slice_.column_x(column) for column in range(columns)],
         y=[slice_.track_y(track) for track in range(slice_.track_count + 1)],
         wire=WIRE, via_end=VIA_END, space={route.M1: r["M1.b"], route.M2: r["M2.b"]},
         via=r["V1.a"], via_space=r["V1.b"],
         m1_tracks=set(range(n_access, p_access + 1)), m2_tracks=set(range(1, slice_.track_count)),
-        fixed=fixed + [(route.M1, pin.name, pin.boxes[0]) for pin in cell.pins], no_via=no_via)
-    router, pins = route_nets(grid, circuit, terminals, pin_options, set(slice_.pin_tracks))
+        fixed=drawn.fixed + rails_fixed, no_via=drawn.no_via)
 
-    # DRAW
-    draw_routes(cell, grid, router)
+
+def pin_boxes(drawn, grid, router, net, column):
+    boxes = [box for layer, owner, box in drawn.fixed if owner == net and layer == route.M1
+             and box.x0 < grid.x[column] < box.x1]
+    for start, end in sorted(router.edges.get(net, ())):
+        if start[2] != route.M1 or not start[0] <= column <= end[0]:
+            continue
+        if start[0] == end[0]:
+            boxes.append(grid.bar(start, end))
+        else:
+            boxes.append(grid.bar((column, start[1], route.M1), (column, start[1], route.M1)))
+    return boxes
+
+
+def finish(cell, slice_):
+    cell.add("NWelldrawing", Box(0, slice_.nwell_edge, cell.width, slice_.nwell_top))
+    cell.add("pSDdrawing", Box(0, slice_.nwell_edge, cell.width, slice_.psd_top))
+    cell.add(BOUNDARY_LAYER, Box(0, 0, cell.width, slice_.height))
+
+
+def add_fixed(cell, fixed):
     for layer, net, box in fixed:
         cell.add(LAYER[layer], box)
         if net in SUPPLIES:
             next(pin for pin in cell.pins if pin.name == net).boxes.append(box)
+
+
+def synthesise(circuit, slice_):
+    for port in circuit.ports:
+        if port not in circuit.directions:
+            raise SynthesisError(f"{port}: no direction")
+    placement = place(plan(circuit.devices, slice_), slice_)
+    cell = CellLayout(circuit.name, placement.width, slice_.height)
+    rails(cell, slice_)
+    drawn = draw_devices(cell, placement, circuit, slice_)
+
+    # ROUTING
+    grid = routing_grid(drawn, slice_, placement.columns)
+    ports = [port for port in circuit.ports if port not in SUPPLIES]
+    router, pins = route_nets(grid, ports, drawn.terminals, drawn.pin_options, set(slice_.pin_tracks))
+
+    # DRAW
+    draw_routes(cell, grid, router)
+    add_fixed(cell, drawn.fixed)
     for net, column in pins.items():
-        boxes = [box for layer, owner, box in fixed if owner == net and layer == route.M1
-                 and box.x0 < grid.x[column] < box.x1]
-        for start, end in sorted(router.edges.get(net, ())):
-            if start[2] != route.M1 or not start[0] <= column <= end[0]:
-                continue
-            if start[0] == end[0]:
-                boxes.append(grid.bar(start, end))
-            else:
-                boxes.append(grid.bar((column, start[1], route.M1), (column, start[1], route.M1)))
-        cell.add_pin(Pin(net, circuit.directions[net], "SIGNAL", "Metal1drawing", boxes))
-    cell.add("NWelldrawing", Box(0, slice_.nwell_edge, cell.width, slice_.nwell_top))
-    cell.add("pSDdrawing", Box(0, slice_.nwell_edge, cell.width, slice_.psd_top))
-    cell.add(BOUNDARY_LAYER, Box(0, 0, cell.width, slice_.height))
+        cell.add_pin(Pin(net, circuit.directions[net], "SIGNAL", "Metal1drawing",
+                         pin_boxes(drawn, grid, router, net, column)))
+    finish(cell, slice_)
     cell.pins.sort(key=lambda pin: circuit.ports.index(pin.name))
     return cell
 
@@ -304,9 +343,8 @@ def pin_columns(router, grid, port, pin_tracks, fixed_columns):
     return columns
 
 
-def route_nets(grid, circuit, terminals, pin_options, pin_tracks):
+def route_nets(grid, ports, terminals, pin_options, pin_tracks):
     nets = sorted((net for net in terminals if net not in SUPPLIES), key=lambda net: (-len(terminals[net]), net))
-    ports = [port for port in circuit.ports if port not in SUPPLIES]
     for port in ports:
         if port not in pin_options:
             raise SynthesisError(f"{port}: the port reaches no gate or diffusion")
@@ -316,7 +354,7 @@ def route_nets(grid, circuit, terminals, pin_options, pin_tracks):
     reserved = {}
     failure = None
     for _ in range(len(ports) + 1):
-        grid.pin_columns = dict(reserved)
+        grid.pin_columns = {**grid.pin_columns, **reserved}
         router, failure = route_all(grid, nets, terminals)
         if router is None:
             break

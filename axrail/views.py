@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from axrail import netlist, rules, slice as slice_template, slice_doc, static, tap, writers
+from axrail import mirror, netlist, rules, slice as slice_template, slice_doc, static, tap, writers
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -11,6 +11,7 @@ DRAWN = {
     "axrail_tap": lambda circuit, slice_: tap.draw(slice_),
     "axrail_mux2_1": static.synthesise,
     "axrail_einvn_2": static.synthesise,
+    "axrail_sdmlp_1": mirror.synthesise,
 }
 
 SOURCES = "axrail/slice.toml and the kit's rule values"

@@ -4,6 +4,7 @@
 * pair Ip1 Ip1N
 * pair Ip2 Ip2N
 * pair x xbar
+* pair p pbar
 * pair Out Outbar
 * pair S SN
 

@@ -1,0 +1,111 @@
+import itertools
+
+from axrail import route, static
+from axrail.geometry import Box, CellLayout, Pin, um
+from axrail.netlist import Subcircuit
+from axrail.static import SUPPLIES, SynthesisError
+from axrail.tap import rails
+
+AXIS = "(axis)"
+
+
+def device_key(device, mapping):
+    terminals = tuple(sorted((mapping.get(device.drain, device.drain), mapping.get(device.source, device.source))))
+    return (device.kind, mapping.get(device.gate, device.gate), terminals, device.width, device.length,
+            device.fingers)
+
+
+def split(circuit):
+    """The mirror map of net names and the two halves it swaps; shared nets map to themselves."""
+    best = None
+    for chosen in itertools.product((False, True), repeat=len(circuit.pairs)):
+        mapping = {}
+        for (first, second), swapped in zip(circuit.pairs, chosen):
+            if swapped:
+                mapping[first], mapping[second] = second, first
+        keys = [device_key(device, {}) for device in circuit.devices]
+        images = [device_key(device, mapping) for device in circuit.devices]
+        if sorted(keys) != sorted(images) or any(key == image for key, image in zip(keys, images)):
+            continue
+        firsts = {first for (first, second), swapped in zip(circuit.pairs, chosen) if swapped}
+        half = [device for device in circuit.devices
+                if {device.drain, device.gate, device.source} & firsts]
+        other = [device for device in circuit.devices if device not in half]
+        if len(half) != len(other):
+            continue
+        if best is None or sum(chosen) > best[0]:
+            best = (sum(chosen), mapping, half, other)
+    if best is None:
+        raise SynthesisError(f"{circuit.name}: no mirror map from its pair hints")
+    return best[1], best[2], best[3]
+
+
+def mirrored(box, axis_x):
+    return Box(um(2 * axis_x - box.x1), box.y0, um(2 * axis_x - box.x0), box.y1)
+
+
+def synthesise(circuit, slice_):
+    """Lay out one half, route it, and reflect it about a pin column in the middle of the cell."""
+    mapping, half, _ = split(circuit)
+    shared = sorted({net for device in half for net in (device.drain, device.gate, device.source)}
+                    - set(mapping) - set(SUPPLIES), key=circuit.ports.index)
+    sequence = static.plan(half, slice_)
+    axis = static.place(sequence, slice_).columns   # the half ends on diffusion; the axis is an empty gate column
+    columns = 2 * axis + 1
+    placement = static.place(sequence, slice_, total=columns)
+    width = um(columns * slice_.site_width)
+    axis_x = slice_.column_x(axis)
+
+    half_nets = {net for device in half for net in (device.drain, device.gate, device.source, device.body)}
+    half_ports = [port for port in circuit.ports if port in half_nets]
+    half_circuit = Subcircuit(f"{circuit.name}_half", half_ports, dict(circuit.directions), half)
+    cell = CellLayout(circuit.name, width, slice_.height)
+    rails(cell, slice_)
+    left = CellLayout(circuit.name, width, slice_.height)
+    drawn = static.draw_devices(left, placement, half_circuit, slice_, columns=columns)
+
+    # ROUTING
+    # Shared nets cross the axis on Metal1, so their mirror images meet there. The columns
+    # beside the axis carry their pins, so no Metal2 crosses them.
+    drawn.cell.pins = cell.pins
+    grid = static.routing_grid(drawn, slice_, axis + 1)
+    grid.pin_columns = {axis - 1: AXIS, axis: AXIS}
+    grid.only = {axis: set(shared)}
+    terminals = dict(drawn.terminals)
+    for net in shared:
+        terminals[net] = terminals.get(net, []) + [{(axis, track, route.M1) for track in grid.m1_tracks}]
+    ports = [port for port in half_ports if port not in SUPPLIES and port not in shared]
+    router, pins = static.route_nets(grid, ports, terminals, drawn.pin_options, set(slice_.pin_tracks))
+
+    # DRAW
+    static.draw_routes(left, grid, router)
+    static.add_fixed(left, [item for item in drawn.fixed if item[1] not in SUPPLIES])
+    for layer, boxes in left.shapes.items():
+        for box in boxes:
+            cell.add(layer, box)
+            cell.add(layer, mirrored(box, axis_x))
+    for layer, net, box in drawn.fixed:
+        if net in SUPPLIES:
+            for piece in (box, mirrored(box, axis_x)):
+                cell.add(static.LAYER[layer], piece)
+                next(pin for pin in cell.pins if pin.name == net).boxes.append(piece)
+
+    # PINS
+    for net, column in pins.items():
+        boxes = static.pin_boxes(drawn, grid, router, net, column)
+        cell.add_pin(Pin(net, circuit.directions[net], "SIGNAL", "Metal1drawing", boxes))
+        image = mapping[net]
+        cell.add_pin(Pin(image, circuit.directions[image], "SIGNAL", "Metal1drawing",
+                         [mirrored(box, axis_x) for box in boxes]))
+    if len(shared) > 2:
+        raise SynthesisError(f"{circuit.name}: {len(shared)} shared nets, but only two columns beside the axis")
+    for index, net in enumerate(shared):
+        boxes = static.pin_boxes(drawn, grid, router, net, axis - 1)
+        if not boxes:
+            raise SynthesisError(f"{net}: no Metal1 beside the axis for its pin")
+        if index == 1:
+            boxes = [mirrored(box, axis_x) for box in boxes]
+        cell.add_pin(Pin(net, circuit.directions[net], "SIGNAL", "Metal1drawing", boxes))
+    static.finish(cell, slice_)
+    cell.pins.sort(key=lambda pin: circuit.ports.index(pin.name))
+    return cell

@@ -1,7 +1,0 @@
-* sg13g2_inv_1 from the kit's sg13g2_stdcell.cdl with MN1 added, so the row cannot match
-.SUBCKT sg13g2_inv_1 Y A VDD VSS
-*.PININFO A:I Y:O VDD:B VSS:B
-MN0 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
-MN1 Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-.ENDS

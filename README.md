@@ -23,8 +23,9 @@ Views are generated into `build/generated/` and copied into the tree by `make`. 
 | axrail_tap | NWell and substrate ties | 0.96 | drawn |
 | axrail_mux2_1 | static 2:1 mux, X = S ? A1 : A0 | 7.20 | drawn |
 | axrail_einvn_2 | tri-state inverter, Z = !A while TE_B is low | 7.20 | drawn |
+| axrail_sdmlp_1 | SDMLp dual-rail precharged 2:1 mux | 9.12 | drawn, mirrored about its middle pin column |
 
-The drawn cells pass signoff's drc, abutment, lvs, pex, lef and original checks. Every other cell of the first release, and every view still to come (Verilog, Liberty, datasheets), is listed in `signoff/pending`. [doc/area.md](doc/area.md) compares the areas with the kit's cells.
+The drawn cells pass signoff's drc, abutment, lvs, pex, lef and original checks, and each logic cell also passes the kit's own KLayout LVS between two taps (`make kit-lvs`). The tap has no device for that run to compare, so signoff's lvs alone checks it. Every other cell of the first release, and every view still to come (Verilog, Liberty, datasheets), is listed in `signoff/pending`. [doc/area.md](doc/area.md) compares the areas with the kit's cells.
 
 ## The synthesiser
 
