@@ -10,7 +10,7 @@ LAYOUTS := $(wildcard views/layout/*.py)
 # Cells with devices; a row of taps or fill has nothing for the kit's LVS to compare
 LOGIC_CELLS := $(filter-out axrail_tap axrail_fill_%,$(notdir $(basename $(LAYOUTS))))
 
-.PHONY: all env generated views gds build kit-lvs test signoff clean review
+.PHONY: all env generated views gds build kit-lvs balance pex-compare test signoff clean review
 
 all: views
 	$(MAKE) --no-print-directory gds
@@ -18,8 +18,8 @@ all: views
 # ENVIRONMENT
 $(VENV)/ready: pyproject.toml
 	$(UV) venv -q --allow-existing -p $(PYTHON312) $(VENV)
-	VIRTUAL_ENV=$(VENV) $(UV) pip install -q -r pyproject.toml
-	VIRTUAL_ENV=$(VENV) $(UV) pip install -q --no-deps ihp-gdsfactory==2.0.1
+	$(UV) pip install -q --python $(VENV)/bin/python -r pyproject.toml
+	$(UV) pip install -q --python $(VENV)/bin/python --no-deps ihp-gdsfactory==2.0.1
 	touch $@
 
 env: $(VENV)/ready
@@ -56,8 +56,42 @@ build/kit_lvs/ready: build/gds/ready $(wildcard views/cdl/*.cdl)
 
 kit-lvs: build/kit_lvs/ready
 
+# RAIL BALANCE
+# Every drawn cell with pair hints, extracted by signoff as drawn and mirrored
+DUAL_RAIL := $(filter $(LOGIC_CELLS),$(notdir $(basename $(shell grep -l '^\* pair' cells/*.sp))))
+
+balance: build/gds/ready
+	@for cell in $(DUAL_RAIL); do \
+	    for side in drawn mirrored; do \
+	        gds=build/gds; [ $$side = mirrored ] && gds=build/gds/mirrored; \
+	        signoff extract signoff/axrail.toml $$cell -D gds=$$gds --to build/balance/$$side \
+	            --out build/balance/$$side/log > /dev/null || exit 1; \
+	    done; \
+	    $(PY) -m axrail.balance $$cell --netlist build/balance/drawn/$$cell.spice \
+	        --mirrored build/balance/mirrored/$$cell.spice --table || exit 1; \
+	done
+
+# SECOND EXTRACTION
+# klayout-pex (2.5D engine) beside Magic on Out and Outbar of the SDMLp cell
+KPEX_VENV := build/kpex-venv
+KPEX_RUN := build/pex_compare
+
+$(KPEX_VENV)/ready:
+	$(UV) venv -q --allow-existing -p $(PYTHON312) $(KPEX_VENV)
+	$(UV) pip install -q --python $(KPEX_VENV)/bin/python klayout-pex==0.6.12
+	touch $@
+
+pex-compare: $(KPEX_VENV)/ready build/gds/ready
+	rm -rf $(KPEX_RUN)
+	signoff extract signoff/axrail.toml axrail_sdmlp_1 --to $(KPEX_RUN)/magic --out $(KPEX_RUN)/magic/log > /dev/null
+	$(KPEX_VENV)/bin/kpex extract --pdk ihp_sg13g2 --2.5D --threads 1 --gds build/gds/axrail_sdmlp_1.gds \
+	    --schematic views/cdl/axrail_sdmlp_1.cdl --cell axrail_sdmlp_1 --out-dir $(KPEX_RUN)/kpex \
+	    > $(KPEX_RUN)/kpex.log 2>&1 || { tail -20 $(KPEX_RUN)/kpex.log; exit 1; }
+	$(PY) -m axrail.pex_compare axrail_sdmlp_1 --magic $(KPEX_RUN)/magic/axrail_sdmlp_1.spice \
+	    --other $(KPEX_RUN)/kpex/axrail_sdmlp_1__axrail_sdmlp_1/axrail_sdmlp_1_k25d_pex_netlist.spice
+
 # TESTS AND SIGN-OFF
-test: build kit-lvs
+test: build kit-lvs pex-compare
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory signoff
 

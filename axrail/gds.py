@@ -12,6 +12,20 @@ def load(path):
     return getattr(module, path.stem)
 
 
+def write_mirrored(source, target):
+    """The cell reflected about a vertical line through its middle, under the same name."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    boundary = layout.layer(189, 4)
+    width = top.bbox_per_layer(boundary).right
+    top.transform(db.Trans(db.Trans.M90, width, 0))
+    target.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(target))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m axrail.gds")
     parser.add_argument("out", type=Path, help="folder for NAME.gds")
@@ -31,13 +45,17 @@ def main(argv=None):
     failed = 0
     for path in args.sources:
         target = args.out / f"{path.stem}.gds"
+        reflected = args.out / "mirrored" / f"{path.stem}.gds"
         target.unlink(missing_ok=True)
+        reflected.unlink(missing_ok=True)
         try:
             component = load(path)()
             component.write_gds(target)
+            write_mirrored(target, reflected)
         except Exception as error:  # a broken source stops its own cell only
             print(f"axrail.gds: {path}: {error}", file=sys.stderr)
             target.unlink(missing_ok=True)
+            reflected.unlink(missing_ok=True)
             failed += 1
             continue
         print(f"axrail.gds: {target}")

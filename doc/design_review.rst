@@ -46,7 +46,7 @@ The plan was reviewed before design work, and the faults found are listed below 
      - medium
      - S and SN are both self-symmetric, but only one pin column lies on the axis.
      - S and SN pins on the two columns beside the axis, mirror images of each other; the balance bench reports S against SN.
-     - The balance bench's S/SN figure; not built yet (``axrail:spec:balance_sdmlp_out``).
+     - ``tests/test_mirror.py::test_select_pins_sit_beside_the_axis``; the balance bench's S/SN figure, held by the project's row ``balance_sdmlp_select``, which misses at 10.7 % (``axrail:spec:balance_sdmlp_select``).
    * - R8
      - medium
      - A budget of 40 runs per cell and corner misses the kit's mux4 (98 decks per corner); characterisation and signoff had no line in CI's time.
@@ -61,7 +61,7 @@ The plan was reviewed before design work, and the faults found are listed below 
      - medium
      - Magic's capacitance moves by up to 0.8 % with orientation, half of the 2 % target.
      - Extract each dual-rail cell as drawn and mirrored and report the worse; at most 1 % for the artefact; the cut-Outbar fault makes at least 4 %.
-     - The balance bench on both orientations and the cut-Outbar fault; not built yet (``axrail:spec:balance_sdmlp_out``, ``plan:fault:cut_outbar``).
+     - The balance bench on both orientations (0.000 % on Out against Outbar in each, ``doc/balance.md``) and the cut-Outbar fault, which signoff's ``faults`` check catches (the patched cell gave 5.7 % when extracted with ``signoff extract`` on its own).
    * - S1
      - high
      - The SDMLp cell inverts, but the plan's tiler reads Out as the true rail. A schematic deck of f = a ? b·c : d gave the wrong value in 8 of 16 input cases at tt (``make review``, ``tiler_polarity``), and no planned check compares the block with its function.

@@ -1,0 +1,82 @@
+import klayout.db as db
+import pytest
+
+from axrail import mirror, netlist, slice as slice_template, views
+from axrail.geometry import Box
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return mirror.synthesise(netlist.read_cell(views.ROOT / "cells", "axrail_sdmlp_1"), slice_template.build())
+
+
+def region(boxes):
+    merged = db.Region()
+    for box in boxes:
+        merged.insert(db.Box(*(round(value * 1000) for value in (box.x0, box.y0, box.x1, box.y1))))
+    return merged.merged()
+
+
+def test_every_layer_is_its_own_reflection(cell):
+    axis = cell.width / 2
+    for layer, boxes in cell.shapes.items():
+        if layer == "Metal1pin":
+            continue
+        drawn = region(boxes)
+        reflected = region(mirror.mirrored(box, axis) for box in boxes)
+        assert (drawn ^ reflected).is_empty(), layer
+        assert not drawn.is_empty()
+
+
+def test_pair_pins_are_mirrored(cell):
+    axis = cell.width / 2
+    pins = {pin.name: pin.boxes for pin in cell.pins}
+    for first, second in (("Ip1", "Ip1N"), ("Ip2", "Ip2N"), ("Out", "Outbar")):
+        assert sorted(pins[second], key=str) == sorted((mirror.mirrored(box, axis) for box in pins[first]), key=str)
+
+
+def test_select_pins_sit_beside_the_axis(cell):
+    axis = cell.width / 2
+    site = 0.48
+    pins = {pin.name: pin.boxes for pin in cell.pins}
+    assert all(round((box.x0 + box.x1) / 2, 4) == round(axis - site, 4) for box in pins["S"])
+    assert all(round((box.x0 + box.x1) / 2, 4) == round(axis + site, 4) for box in pins["SN"])
+
+
+def test_width_is_an_odd_number_of_sites(cell):
+    sites = round(cell.width / 0.48)
+    assert sites % 2 == 1
+
+
+def test_pair_hints_that_do_not_mirror_stop(tmp_path):
+    text = (views.ROOT / "cells" / "axrail_sdmlp_1.sp").read_text().replace("* pair p pbar\n", "")
+    (tmp_path / "axrail_sdmlp_1.sp").write_text(text)
+    circuit = netlist.read_cell(tmp_path, "axrail_sdmlp_1")
+    with pytest.raises(mirror.SynthesisError, match="no mirror map"):
+        mirror.split(circuit)
+
+
+def test_reflection_of_a_box():
+    assert mirror.mirrored(Box(0.1, 0.2, 0.5, 0.6), 1.0) == Box(1.5, 0.2, 1.9, 0.6)
+
+
+def committed_shapes(name):
+    import ast
+
+    tree = ast.parse((views.ROOT / "views" / "layout" / f"{name}.py").read_text())
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and node.targets[0].id == "SHAPES":
+            return ast.literal_eval(node.value)
+    raise AssertionError(f"{name}: no SHAPES")
+
+
+def test_committed_layout_is_its_own_reflection():
+    shapes = committed_shapes("axrail_sdmlp_1")
+    boundary = [box for layer, box in shapes if layer == "prBoundaryboundary"]
+    axis = boundary[0][2] / 2
+    by_layer = {}
+    for layer, box in shapes:
+        by_layer.setdefault(layer, []).append(Box(*box))
+    for layer, boxes in by_layer.items():
+        if layer != "Metal1pin":
+            assert (region(boxes) ^ region(mirror.mirrored(box, axis) for box in boxes)).is_empty(), layer

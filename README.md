@@ -36,6 +36,8 @@ A static cell is drawn in one pass from its subcircuit (`axrail/static.py`):
 3. Gates sit on alternate pin columns, with a contacted diffusion column on each side. Contacts sit at the rail side of each diffusion, so the middle tracks stay free for Metal1.
 4. A maze router (`axrail/route.py`) joins each net on a grid of pin columns and Metal2 tracks, Metal1 and Metal2 both ways, with Via1 pads along x. Every move is checked against the other nets' metal with the kit's spacing rules. Each port then gets a pin on a column that no other net's Metal2 crosses, so the block can reach it with a vertical Metal2 wire.
 
+A dual-rail cell (`axrail/mirror.py`) is drawn as one half, routed with its shared select nets crossing the middle pin column on Metal1, and reflected about that column, so each rail pair is a mirror image. [doc/balance.md](doc/balance.md) gives each pair's extracted capacitance (`make balance`) and the comparison with klayout-pex (`make pex-compare`).
+
 ## Setup
 
 The tools are those of the machine: the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice and `uv`. The flow makes its own Python 3.12 environment under `build/venv` with gdsfactory 9.51.0 and ihp-gdsfactory 2.0.1 (installed with `--no-deps`, beside the packages it needs to import).
