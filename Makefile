@@ -10,10 +10,13 @@ LAYOUTS := $(wildcard views/layout/*.py)
 # Cells with devices; a row of taps or fill has nothing for the kit's LVS to compare
 LOGIC_CELLS := $(filter-out axrail_tap axrail_fill_%,$(notdir $(basename $(LAYOUTS))))
 
-.PHONY: all env generated views gds build kit-lvs balance pex-compare test signoff clean review
+.PHONY: all env generated views gds build kit-lvs balance pex-compare char models test signoff clean review
 
-all: views
-	$(MAKE) --no-print-directory gds
+all:
+	$(MAKE) --no-print-directory generated
+	$(MAKE) --no-print-directory views
+	$(MAKE) --no-print-directory gds models
+	$(MAKE) --no-print-directory views
 
 # ENVIRONMENT
 $(VENV)/ready: pyproject.toml
@@ -37,6 +40,8 @@ generated: $(GENERATED)/ready
 views: $(GENERATED)/ready
 	cp -r $(GENERATED)/views/. views/
 	cp -r $(GENERATED)/doc/. doc/
+	$(PY) -m axrail.verilog views/verilog $(LOGIC_CELLS)
+	$(PY) -m axrail.datasheet views/datasheet $(LOGIC_CELLS)
 
 # LAYOUT
 build/gds/ready: $(VENV)/ready $(LAYOUTS)
@@ -90,8 +95,29 @@ pex-compare: $(KPEX_VENV)/ready build/gds/ready
 	$(PY) -m axrail.pex_compare axrail_sdmlp_1 --magic $(KPEX_RUN)/magic/axrail_sdmlp_1.spice \
 	    --other $(KPEX_RUN)/kpex/axrail_sdmlp_1__axrail_sdmlp_1/axrail_sdmlp_1_k25d_pex_netlist.spice
 
+# CHARACTERISATION
+# Our own ngspice runs on the netlists that signoff extracts, one worker a core
+JOBS ?= $(shell nproc)
+
+build/extracted/ready: build/gds/ready
+	signoff extract signoff/axrail.toml $(LOGIC_CELLS) --to build/extracted --out build/extracted/log > /dev/null
+	touch $@
+
+build/char/%/ready: build/extracted/ready $(wildcard cells/*.sp) $(wildcard axrail/*.py)
+	$(PY) -m axrail.characterise $(LOGIC_CELLS) --corner $* --workers $(JOBS)
+	touch $@
+
+char: build/char/tt/ready build/char/ss/ready
+
+# Liberty from the runs; Verilog and datasheets from the committed Liberty, so they rebuild exactly
+models: char
+	rm -rf $(GENERATED)/views/lib $(GENERATED)/views/verilog $(GENERATED)/views/datasheet
+	$(PY) -m axrail.liberty $(GENERATED)/views/lib $(LOGIC_CELLS)
+	$(PY) -m axrail.verilog $(GENERATED)/views/verilog $(LOGIC_CELLS)
+	$(PY) -m axrail.datasheet $(GENERATED)/views/datasheet $(LOGIC_CELLS)
+
 # TESTS AND SIGN-OFF
-test: build kit-lvs pex-compare
+test: build kit-lvs pex-compare models
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory signoff
 

@@ -33,6 +33,8 @@ class Subcircuit:
     directions: dict = field(default_factory=dict)
     devices: list = field(default_factory=list)
     pairs: list = field(default_factory=list)
+    functions: dict = field(default_factory=dict)      # output -> Liberty expression
+    three_state: dict = field(default_factory=dict)    # output -> condition under which it floats
 
 
 def value(text, where):
@@ -86,6 +88,16 @@ def read(path):
                 if pin not in current.ports or code not in PIN_DIRECTIONS:
                     raise NetlistError(f"{where}: {item!r} is not a pin direction")
                 current.directions[pin] = PIN_DIRECTIONS[code]
+            continue
+        if lowered.startswith("*.function") or lowered.startswith("*.threestate"):
+            if current is None:
+                raise NetlistError(f"{where}: {line.split()[0]} outside a subcircuit")
+            output, sep, expression = line.split(None, 1)[1].partition("=") if len(line.split()) > 1 else ("", "", "")
+            output, expression = output.strip(), expression.strip()
+            if not sep or output not in current.ports or not expression:
+                raise NetlistError(f"{where}: {line!r} is not OUTPUT = EXPRESSION")
+            target = current.functions if lowered.startswith("*.function") else current.three_state
+            target[output] = expression
             continue
         if lowered.startswith("* pair"):
             if current is None:

@@ -1,6 +1,8 @@
 * Tri-state inverter, Z = !A while TE_B is low, floating while it is high
 .subckt axrail_einvn_2 A TE_B Z VDD VSS
 *.PININFO A:I TE_B:I Z:O VDD:B VSS:B
+*.FUNCTION Z = !A
+*.THREESTATE Z = TE_B
 
 * ENABLE INVERTER
 Xn0 TE TE_B VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1

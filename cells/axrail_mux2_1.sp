@@ -1,6 +1,7 @@
 * Static 2:1 mux, X = S ? A1 : A0, as an AOI22 with an output inverter
 .subckt axrail_mux2_1 A0 A1 S X VDD VSS
 *.PININFO A0:I A1:I S:I X:O VDD:B VSS:B
+*.FUNCTION X = (A1&S)|(A0&!S)
 
 * SELECT INVERTER
 * Sized small: it drives one AOI gate pair only.

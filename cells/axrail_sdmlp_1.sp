@@ -1,6 +1,9 @@
 * SDMLp dual-rail precharged 2:1 mux
 .subckt axrail_sdmlp_1 Ip1 Ip2 Ip1N Ip2N S SN Out Outbar VDD VSS
 *.PININFO Ip1:I Ip2:I Ip1N:I Ip2N:I S:I SN:I Out:O Outbar:O VDD:B VSS:B
+* Out is the complement of the selected input, and both outputs are low while S and SN are low.
+*.FUNCTION Out = (S&!Ip1)|(SN&!Ip2)
+*.FUNCTION Outbar = (S&!Ip1N)|(SN&!Ip2N)
 * pair Ip1 Ip1N
 * pair Ip2 Ip2N
 * pair x xbar

@@ -1,0 +1,186 @@
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+from axrail import netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = "delay_template_7x7"
+
+
+class LibertyError(Exception):
+    pass
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def row(values):
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+def table(name, template, index_1, index_2, values, indent):
+    pad = " " * indent
+    lines = [f"{pad}{name} ({template}) {{",
+             f"{pad}  index_1 ({row(index_1)});",
+             f"{pad}  index_2 ({row(index_2)});",
+             f"{pad}  values ( \\"]
+    lines += [f"{pad}    {row(values_row)}{', ' if k < len(values) - 1 else ''}\\" for k, values_row in enumerate(values)]
+    lines[-1] = lines[-1].rstrip("\\")
+    lines.append(f"{pad}  );")
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def scalar(name, value, indent):
+    pad = " " * indent
+    return [f"{pad}{name} (scalar) {{", f'{pad}  values ("{number(value)}");', f"{pad}}}"]
+
+
+def cell_area(name, lef_folder):
+    path = Path(lef_folder) / f"{name}.lef"
+    if not path.is_file():
+        raise LibertyError(f"{path}: missing, it gives the area")
+    match = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", path.read_text())
+    if not match:
+        raise LibertyError(f"{path}: no SIZE")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def header(library, corner, data, lines):
+    thresholds = data["thresholds"]
+    lines += [f"library ({library}) {{",
+              "  delay_model : table_lookup;",
+              "  time_unit : \"1ns\";",
+              "  voltage_unit : \"1V\";",
+              "  current_unit : \"1uA\";",
+              "  leakage_power_unit : \"1pW\";",
+              "  pulling_resistance_unit : \"1kohm\";",
+              "  capacitive_load_unit (1, pf);",
+              f"  nom_process : 1;",
+              f"  nom_voltage : {number(corner['vdd'])};",
+              f"  nom_temperature : {number(corner['temp'])};",
+              f"  voltage_map (VDD, {number(corner['vdd'])});",
+              "  voltage_map (VSS, 0);",
+              f"  default_operating_conditions : {corner['name']};",
+              f"  operating_conditions ({corner['name']}) {{",
+              f"    process : 1;",
+              f"    voltage : {number(corner['vdd'])};",
+              f"    temperature : {number(corner['temp'])};",
+              "  }"]
+    for edge in ("rise", "fall"):
+        lines += [f"  input_threshold_pct_{edge} : {number(thresholds['delay'] * 100)};",
+                  f"  output_threshold_pct_{edge} : {number(thresholds['delay'] * 100)};",
+                  f"  slew_lower_threshold_pct_{edge} : {number(thresholds['slew_low'] * 100)};",
+                  f"  slew_upper_threshold_pct_{edge} : {number(thresholds['slew_high'] * 100)};"]
+    lines += ["  slew_derate_from_library : 1;",
+              f"  default_max_transition : {number(max(data['index_1']))};",
+              "  default_input_pin_cap : 0;",
+              "  default_output_pin_cap : 0;",
+              "  default_inout_pin_cap : 0;",
+              "  default_fanout_load : 1;",
+              "  default_leakage_power_density : 0;",
+              "  default_cell_leakage_power : 0;",
+              f"  lu_table_template ({TEMPLATE}) {{",
+              "    variable_1 : input_net_transition;",
+              "    variable_2 : total_output_net_capacitance;",
+              f"    index_1 ({row(data['index_1'])});",
+              f"    index_2 ({row(data['index_2'])});",
+              "  }"]
+
+
+def render(circuit, data, area, generator):
+    corner = data["corner"]
+    library = f"{circuit.name}_{corner['name']}"
+    lines = [f"/* {generator} */"]
+    header(library, corner, data, lines)
+
+    leakage = data["leakage"]
+    lines += [f"  cell ({circuit.name}) {{",
+              f"    area : {number(area)};",
+              f"    cell_leakage_power : {number(sum(value for _, value in leakage) / len(leakage))};"]
+    for when, value in leakage:
+        lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {number(value)};", "    }"]
+    lines += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
+              "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
+
+    for port in circuit.ports:
+        direction = circuit.directions[port]
+        if port in ("VDD", "VSS"):
+            continue
+        lines += [f"    pin ({port}) {{", f"      direction : {direction.lower()};",
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+        if port in data["capacitance"]:
+            capacitance = data["capacitance"][port]
+            lines += [f"      capacitance : {number(max(capacitance.values()))};",
+                      f"      rise_capacitance : {number(capacitance['rise'])};",
+                      f"      fall_capacitance : {number(capacitance['fall'])};"]
+        if direction == "OUTPUT":
+            lines += [f'      function : "{circuit.functions[port]}";',
+                      f"      max_capacitance : {number(max(data['index_2']))};"]
+            if port in circuit.three_state:
+                lines.append(f'      three_state : "{circuit.three_state[port]}";')
+            arcs = [arc for arc in data["arcs"] if arc["pin"] == port]
+            for arc in arcs:
+                lines += ["      timing () {", f'        related_pin : "{arc["related"]}";',
+                          f"        timing_sense : {arc['sense']};", f"        timing_type : {arc['kind']};"]
+                if arc["when"]:
+                    lines += [f'        when : "{arc["when"]}";', f'        sdf_cond : "{arc["when"]}";']
+                for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                    if name in arc["tables"]:
+                        lines += table(name, TEMPLATE, data["index_1"], data["index_2"], arc["tables"][name], 8)
+                lines.append("      }")
+            for arc in arcs:
+                if not arc["energy"]:
+                    continue
+                lines += ["      internal_power () {", f'        related_pin : "{arc["related"]}";']
+                if arc["when"]:
+                    lines.append(f'        when : "{arc["when"]}";')
+                for edge in ("rise", "fall"):
+                    if edge in arc["energy"]:
+                        lines += scalar(f"{edge}_power", arc["energy"][edge], 8)
+                lines.append("      }")
+        lines.append("    }")
+    lines += ["  }", "}"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m axrail.liberty")
+    parser.add_argument("out", type=Path, help="folder that receives CORNER/CELL.lib")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--char", type=Path, default=Path("build/char"), help="characterisation results")
+    parser.add_argument("--lef", type=Path, default=ROOT / "views" / "lef")
+    args = parser.parse_args(argv)
+
+    failed = 0
+    for name in args.cells:
+        results = sorted(args.char.glob(f"*/{name}.json"))
+        if not results:
+            print(f"axrail.liberty: {name}: no characterisation in {args.char}", file=sys.stderr)
+            failed += 1
+            continue
+        for path in results:
+            corner = path.parent.name
+            target = args.out / corner / f"{name}.lib"
+            target.unlink(missing_ok=True)
+            try:
+                circuit = netlist.read_cell(ROOT / "cells", name)
+                data = json.loads(path.read_text())
+                generator = (f"Generated by axrail.liberty from the ngspice runs of axrail.characterise on the "
+                             f"netlist that signoff extract wrote for {name}, at {corner}; do not edit.")
+                text = render(circuit, data, cell_area(name, args.lef), generator)
+            except (LibertyError, netlist.NetlistError, KeyError, ValueError) as error:
+                print(f"axrail.liberty: {name} at {corner}: {error}", file=sys.stderr)
+                failed += 1
+                continue
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text(text)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+library (case_nand2_tt) {
+  time_unit : "1ns";
+  capacitive_load_unit (1, pf);
+  cell (case_nand2) {
+    area : 1.8144;
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A&B)";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "B";
+        cell_rise (delay_4x4) {
+          index_1 ("0.01, 0.1, 0.3, 0.6");
+          index_2 ("0.001, 0.01, 0.03, 0.06");
+          values ( \
+            "1.00, 1.01, 1.02, 1.03", \
+            "1.10, 1.11, 1.12, 1.13", \
+            "1.20, 1.21, 1.22, 1.23", \
+            "1.30, 1.31, 1.32, 1.33" \
+          );
+        }
+        rise_transition (delay_4x4) {
+          index_1 ("0.01, 0.1, 0.3, 0.6");
+          index_2 ("0.001, 0.01, 0.03, 0.06");
+          values ( \
+            "2.00, 2.01, 2.02, 2.03", \
+            "2.10, 2.11, 2.12, 2.13", \
+            "2.20, 2.21, 2.22, 2.23", \
+            "2.30, 2.31, 2.32, 2.33" \
+          );
+        }
+        cell_fall (delay_4x4) {
+          index_1 ("0.01, 0.1, 0.3, 0.6");
+          index_2 ("0.001, 0.01, 0.03, 0.06");
+          values ( \
+            "3.00, 3.01, 3.02, 3.03", \
+            "3.10, 3.11, 3.12, 3.13", \
+            "3.20, 3.21, 3.22, 3.23", \
+            "3.30, 3.31, 3.32, 3.33" \
+          );
+        }
+        fall_transition (delay_4x4) {
+          index_1 ("0.01, 0.1, 0.3, 0.6");
+          index_2 ("0.001, 0.01, 0.03, 0.06");
+          values ( \
+            "4.00, 4.01, 4.02, 4.03", \
+            "4.10, 4.11, 4.12, 4.13", \
+            "4.20, 4.21, 4.22, 4.23", \
+            "4.30, 4.31, 4.32, 4.33" \
+          );
+        }
+      }
+      /* no timing group from B */
+    }
+  }
+}
