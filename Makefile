@@ -110,8 +110,10 @@ build/char/%/ready: build/extracted/ready $(wildcard cells/*.sp) $(wildcard axra
 char: build/char/tt/ready build/char/ss/ready
 
 # Liberty from the runs; Verilog and datasheets from the committed Liberty, so they rebuild exactly
-models: char
-	rm -rf $(GENERATED)/views/lib $(GENERATED)/views/verilog $(GENERATED)/views/datasheet
+models: char balance
+	rm -rf $(GENERATED)/views/lib $(GENERATED)/views/verilog $(GENERATED)/views/datasheet $(GENERATED)/views/figures
+	$(PY) -m axrail.dynamic --figures $(GENERATED)/views/figures \
+	    --balance build/balance/drawn/axrail_sdmlp_1.spice build/balance/mirrored/axrail_sdmlp_1.spice
 	$(PY) -m axrail.liberty $(GENERATED)/views/lib $(LOGIC_CELLS)
 	$(PY) -m axrail.verilog $(GENERATED)/views/verilog $(LOGIC_CELLS)
 	$(PY) -m axrail.datasheet $(GENERATED)/views/datasheet $(LOGIC_CELLS)

@@ -106,7 +106,8 @@ def render(circuit, corners, size, sources, figures=()):
     rows = []
     for at_tt, at_ss in zip(tt.timings, matching(tt.timings, timing_key, ss.timings, ss.path)):
         for edge in ("rise", "fall"):
-            output = f"{edge} from z" if at_tt.kind == "three_state_enable" else edge
+            output = {"three_state_enable": f"{edge} from z",
+                      "three_state_disable": "low to z" if edge == "rise" else "high to z"}.get(at_tt.kind, edge)
             rows.append([arc_name(at_tt), at_tt.when, output]
                         + [picoseconds(table_value(timing, f"cell_{edge}", cell))
                            for timing, cell in ((at_tt, tt), (at_ss, ss))]
@@ -139,7 +140,7 @@ def render(circuit, corners, size, sources, figures=()):
     return "\n".join(lines) + "\n"
 
 
-def cell_datasheet(name, cells_folder, lib_folder, lef_folder):
+def cell_datasheet(name, cells_folder, lib_folder, lef_folder, figures_folder=None):
     spice = Path(cells_folder) / f"{name}.sp"
     lef = Path(lef_folder) / f"{name}.lef"
     circuit = netlist.read_cell(cells_folder, name)
@@ -149,7 +150,40 @@ def cell_datasheet(name, cells_folder, lib_folder, lef_folder):
         check(corners[corner], circuit)
     libraries = [display(corners[corner].path) for corner in CORNERS]
     sources = f"{display(spice)}, {', '.join(libraries)} and {display(lef)}"
-    return render(circuit, corners, lef_size(lef), sources)
+    path = Path(figures_folder) / f"{name}.toml" if figures_folder else None
+    figures = []
+    if path and path.is_file():
+        sources += f" and {display(path)}"
+        figures = extra_figures(path)
+    return render(circuit, corners, lef_size(lef), sources, figures)
+
+
+def extra_figures(path):
+    """Rows from a cell's figures file: setup, hold and pair balance."""
+    import tomllib
+
+    try:
+        data = tomllib.loads(path.read_text())
+        tt, ss = data["tt"], data["ss"]
+        rows = [("setup, data rail before the select (negative: after)", f"{tt['setup_ns'] * 1000:.0f}",
+                 f"{ss['setup_ns'] * 1000:.0f}", "ps")]
+        for corner in (tt, ss):
+            if corner["hold_ns"] != -1:
+                raise DatasheetError(f"{path}: a finite hold is not written up yet")
+        span = f"{tt['hold_span_ns'] / 1e6:g} ms"
+        rows.append((f"Out with Ip1 high, highest over {span} of evaluation", f"{tt['out_highest_mv']:.0f}",
+                     f"{ss['out_highest_mv']:.0f}", "mV"))
+        rows.append((f"node x after {span} of evaluation", f"{tt['x_end_v']:.2f}", f"{ss['x_end_v']:.2f}", "V"))
+        # Out held low through the whole span, so the select may stay high that long: a half period
+        lowest = 1 / (2 * tt["hold_span_ns"] * 1e-9) / 1e3
+        rows.append((f"lowest clock frequency at 50 % duty (none was found within {span})", f"below {lowest:g}",
+                     f"below {lowest:g}", "kHz"))
+        for name, value in data["balance"].items():
+            rows.append((f"pair balance, {name.removesuffix('_pct')} against its complement", f"{value:.2f}",
+                         f"{value:.2f}", "%"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    return rows
 
 
 def main(argv=None):
@@ -158,6 +192,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--lib", type=Path, default=Path("views/lib"), help="folder of CORNER/CELL.lib")
     parser.add_argument("--lef", type=Path, default=Path("views/lef"))
+    parser.add_argument("--figures", type=Path, default=Path("views/figures"), help="folder of NAME.toml")
     parser.add_argument("--cells", dest="cells_folder", type=Path, default=Path("cells"),
                         help="folder of the cells' SPICE")
     args = parser.parse_args(argv)
@@ -167,7 +202,7 @@ def main(argv=None):
         target = args.out / f"{name}.md"
         target.unlink(missing_ok=True)
         try:
-            text = cell_datasheet(name, args.cells_folder, args.lib, args.lef)
+            text = cell_datasheet(name, args.cells_folder, args.lib, args.lef, args.figures)
         except (DatasheetError, LibertyError, netlist.NetlistError) as error:
             print(f"axrail.datasheet: {name}: {error}", file=sys.stderr)
             failed += 1

@@ -46,6 +46,9 @@ def mirrored(box, axis_x):
 
 def synthesise(circuit, slice_):
     """Lay out one half, route it, and reflect it about a pin column in the middle of the cell."""
+    if not circuit.pairs:
+        # A cell that names no pair has no mirror image and is drawn as a static cell
+        return static.synthesise(circuit, slice_)
     mapping, half, _ = split(circuit)
     shared = sorted({net for device in half for net in (device.drain, device.gate, device.source)}
                     - set(mapping) - set(SUPPLIES), key=circuit.ports.index)

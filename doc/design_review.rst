@@ -16,7 +16,7 @@ The plan was reviewed before design work, and the faults found are listed below 
      - high
      - With only ``precharge``, signoff drives S = SN = 1, where node x is the AND of Ip1 and Ip2, so both outputs sit high at ss while the function says 0.
      - ``legal = "!(S & SN) & (Ip1 ^ Ip1N) & (Ip2 ^ Ip2N)"`` beside the precharge, and each arc's ``when`` names the select that is low.
-     - signoff ``logic`` and ``liberty`` on axrail_sdmlp_1 at tt and ss, and the swap-S-Ip1 fault; not built yet (``axrail:logic:axrail_sdmlp_1/*``, ``axrail:liberty``, ``plan:fault:swap_s_ip1``).
+     - signoff ``logic``, ``liberty`` and ``arcs`` on axrail_sdmlp_1 at tt and ss, run with the configured ``legal`` and ``precharge``, and the swap-S-Ip1 fault, which the ``faults`` check catches in ``logic``.
    * - R2
      - high
      - Diffusion bounded only by Act.b/2 puts a gate end 0.075 um past the rail line, into the flipped row's gate, and a tap's pSD band 0.18 um from an NMOS gate against pSD.j of 0.30 um.
