@@ -10,12 +10,14 @@ LAYOUTS := $(wildcard views/layout/*.py)
 # Cells with devices; a row of taps or fill has nothing for the kit's LVS to compare
 LOGIC_CELLS := $(filter-out axrail_tap axrail_fill_%,$(notdir $(basename $(LAYOUTS))))
 
-.PHONY: all env generated views gds build kit-lvs balance pex-compare char models test signoff clean review
+.PHONY: all env generated views gds build kit-lvs balance pex-compare char models derived test signoff clean review
 
 all:
 	$(MAKE) --no-print-directory generated
 	$(MAKE) --no-print-directory views
 	$(MAKE) --no-print-directory gds models
+	$(MAKE) --no-print-directory views
+	$(MAKE) --no-print-directory derived
 	$(MAKE) --no-print-directory views
 
 # ENVIRONMENT
@@ -40,8 +42,6 @@ generated: $(GENERATED)/ready
 views: $(GENERATED)/ready
 	cp -r $(GENERATED)/views/. views/
 	cp -r $(GENERATED)/doc/. doc/
-	$(PY) -m axrail.verilog views/verilog $(LOGIC_CELLS)
-	$(PY) -m axrail.datasheet views/datasheet $(LOGIC_CELLS)
 
 # LAYOUT
 build/gds/ready: $(VENV)/ready $(LAYOUTS)
@@ -111,15 +111,18 @@ char: build/char/tt/ready build/char/ss/ready
 
 # Liberty from the runs; Verilog and datasheets from the committed Liberty, so they rebuild exactly
 models: char balance
-	rm -rf $(GENERATED)/views/lib $(GENERATED)/views/verilog $(GENERATED)/views/datasheet $(GENERATED)/views/figures
+	rm -rf $(GENERATED)/views/lib $(GENERATED)/views/figures
 	$(PY) -m axrail.dynamic --figures $(GENERATED)/views/figures \
 	    --balance build/balance/drawn/axrail_sdmlp_1.spice build/balance/mirrored/axrail_sdmlp_1.spice
 	$(PY) -m axrail.liberty $(GENERATED)/views/lib $(LOGIC_CELLS)
+
+derived: $(VENV)/ready
+	rm -rf $(GENERATED)/views/verilog $(GENERATED)/views/datasheet
 	$(PY) -m axrail.verilog $(GENERATED)/views/verilog $(LOGIC_CELLS)
 	$(PY) -m axrail.datasheet $(GENERATED)/views/datasheet $(LOGIC_CELLS)
 
 # TESTS AND SIGN-OFF
-test: build kit-lvs pex-compare models
+test: build kit-lvs pex-compare models derived
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory signoff
 

@@ -103,7 +103,8 @@ def render(circuit, data, area, generator):
               f"    area : {number(area)};",
               f"    cell_leakage_power : {number(sum(value for _, value in leakage) / len(leakage))};"]
     for when, value in leakage:
-        lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {number(value)};", "    }"]
+        condition = [f'      when : "{when}";'] if when else []
+        lines += ["    leakage_power () {"] + condition + [f"      value : {number(value)};", "    }"]
     lines += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
               "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
 

@@ -51,3 +51,11 @@ def draw(slice_):
     # Substrate tie under VSS gets a full-width pSD band
     cell.add("pSDdrawing", Box(0, um(-slice_.tap_psd), width, slice_.tap_psd))
     return cell
+
+
+def draw_fill(slice_, name, sites):
+    """Rails, wells and implants only, so a row stays continuous across gaps."""
+    cell = CellLayout(name, um(sites * slice_.site_width), slice_.height, lef_class="CORE SPACER")
+    rails(cell, slice_)
+    wells(cell, slice_)
+    return cell

@@ -196,7 +196,8 @@ def read_liberty(path, name):
     leakage = []
     for child in group.groups:
         if child.kind == "leakage_power":
-            when = attribute(child, "when", path, "leakage_power")
+            # A cell with no inputs has one state, and its leakage names none
+            when = child.attributes.get("when", "")
             leakage.append((when, numbers([attribute(child, "value", path, f"leakage_power {when}")],
                                           path, f"leakage_power {when}")[0]))
 
@@ -231,7 +232,15 @@ def read_liberty(path, name):
             energies.append(Energy(child.name, related, when, scalar(power, "rise_power", path, label),
                                    scalar(power, "fall_power", path, label)))
     if grid is None:
-        raise LibertyError(f"{path}: cell {name} has no timing table")
+        # A cell with no arc, such as a tie cell, takes the grid from the library's template
+        templates = [template for library in libraries if library.kind == "library"
+                     for template in library.groups if template.kind == "lu_table_template"]
+        if len(templates) != 1:
+            raise LibertyError(f"{path}: cell {name} has no timing table and no single table template")
+        item = f"lu_table_template {templates[0].name}"
+        index_1 = numbers(attribute(templates[0], "index_1", path, item), path, f"{item} index_1")
+        index_2 = numbers(attribute(templates[0], "index_2", path, item), path, f"{item} index_2")
+        grid = Table(index_1, index_2, [])
     return Cell(name, path, capacitance, leakage, timings, energies, grid.index_1, grid.index_2)
 
 

@@ -12,6 +12,9 @@ DRAWN = {
     "axrail_mux2_1": static.synthesise,
     "axrail_einvn_2": static.synthesise,
     "axrail_sdmlp_1": mirror.synthesise,
+    "axrail_tie": static.synthesise,
+    "axrail_fill_1": lambda circuit, slice_: tap.draw_fill(slice_, circuit.name, 1),
+    "axrail_fill_2": lambda circuit, slice_: tap.draw_fill(slice_, circuit.name, 2),
 }
 
 SOURCES = "axrail/slice.toml and the kit's rule values"

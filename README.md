@@ -14,7 +14,13 @@ Every cell sits on the site `axrail_slice` (0.48 x 3.78 um, nine Metal2 tracks).
 | LEF abstract, and the site | `views/lef/NAME.lef`, `views/lef/axrail_slice.lef` | `axrail.views` |
 | GDS (never committed) | `build/gds/NAME.gds` | `axrail.gds`, one process for every cell |
 
-Views are generated into `build/generated/` and copied into the tree by `make`. Verilog, Liberty and datasheets come with the characteriser.
+Views are generated into `build/generated/` and copied into the tree by `make`.
+
+| view | path | made by |
+|---|---|---|
+| Liberty, tt and ss | `views/lib/CORNER/NAME.lib` | `axrail.characterise` (our own ngspice runs on the netlist that `signoff extract` writes) and `axrail.liberty` |
+| Verilog with specify | `views/verilog/NAME.v` | `axrail.verilog`, from the tt Liberty |
+| datasheet | `views/datasheet/NAME.md` | `axrail.datasheet`, from the Liberty, the LEF and `views/figures/` |
 
 ## Cells
 
@@ -24,6 +30,8 @@ Views are generated into `build/generated/` and copied into the tree by `make`. 
 | axrail_mux2_1 | static 2:1 mux, X = S ? A1 : A0 | 7.20 | drawn |
 | axrail_einvn_2 | tri-state inverter, Z = !A while TE_B is low | 7.20 | drawn |
 | axrail_sdmlp_1 | SDMLp dual-rail precharged 2:1 mux | 9.12 | drawn, mirrored about its middle pin column |
+| axrail_tie | constant outputs HI and LO | 2.40 | drawn |
+| axrail_fill_1, axrail_fill_2 | row fill | 0.48, 0.96 | drawn |
 
 The drawn cells pass signoff's drc, abutment, lvs, pex, lef and original checks, and each logic cell also passes the kit's own KLayout LVS between two taps (`make kit-lvs`). The tap has no device for that run to compare, so signoff's lvs alone checks it. Every other cell of the first release, and every view still to come (Verilog, Liberty, datasheets), is listed in `signoff/pending`. [doc/area.md](doc/area.md) compares the areas with the kit's cells.
 
