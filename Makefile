@@ -144,3 +144,30 @@ review:
 	    (cd $$run && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$$deck > ngspice.log 2>&1) || { cat $$run/ngspice.log; exit 1; }; \
 	    grep -E '^[a-z_]+ = ' $$run/ngspice.log || { echo "$$deck printed no figure"; exit 1; }; \
 	done
+
+# ROUTED BLOCK
+# OpenROAD-flow-scripts in a run folder of its own, on a copy of the kit platform that takes our
+# site, cells, tracks and tap policy from block/platform
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_RUN := build/block
+BLOCK_PLATFORM := $(BLOCK_RUN)/platform
+BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/axrail_block/base
+BLOCK_CELLS := $(shell sed -n 's/^ROW_CELLS := //p' block/platform/config.mk)
+KIT_PLATFORM_FILES := pdn.tcl setRC.tcl fastroute.tcl sg13g2.lyt sg13g2.map
+
+.PHONY: block
+block: build/gds/ready
+	rm -rf $(BLOCK_RUN) && mkdir -p $(BLOCK_PLATFORM)/lef
+	cp $(addprefix $(FLOW_HOME)/platforms/ihp-sg13g2/,$(KIT_PLATFORM_FILES)) block/platform/* $(BLOCK_PLATFORM)/
+	cp $(FLOW_HOME)/platforms/ihp-sg13g2/IHP_rcx_patterns.rules $(BLOCK_PLATFORM)/rcx_patterns.rules
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(BLOCK_PLATFORM)/lef/
+	$(PY) block/routing_lef.py views/lef/axrail_slice.lef $(BLOCK_CELLS:%=views/lef/%.lef) \
+	    --layouts views/layout --out $(BLOCK_PLATFORM)/lef
+	@start=$$(date +%s); \
+	TMPDIR=/tmp timeout 600 $(MAKE) --no-print-directory -C $(BLOCK_RUN) -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_RUN) \
+	    PLATFORM_DIR=$(CURDIR)/$(BLOCK_PLATFORM) NUM_CORES=$$(nproc) > $(BLOCK_RUN)/flow.log 2>&1 \
+	    || { tail -30 $(BLOCK_RUN)/flow.log; exit 1; }; \
+	echo "block flow: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores, log in $(BLOCK_RUN)/flow.log"
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RUN)/
+	$(PY) -m axrail.block_counts block/axrail_block.v $(BLOCK_RUN)/6_final.odb

@@ -101,10 +101,22 @@ def main(argv=None):
     parser.add_argument("--mirrored", type=Path, help="the cell mirrored about a vertical axis, extracted")
     parser.add_argument("--cells", type=Path, default=Path("cells"), help="folder of the cells' SPICE")
     parser.add_argument("--table", action="store_true", help="print a table in place of figures")
+    parser.add_argument("--name", action="append", default=[], metavar="NET=FIGURE",
+                        help="print the pair of NET as FIGURE_pct, for a row that names its figure so")
     args = parser.parse_args(argv)
 
+    names = {}
+    for item in args.name:
+        net, sep, name = item.partition("=")
+        if not sep or not net or not name:
+            print(f"axrail.balance: --name {item!r} is not NET=FIGURE", file=sys.stderr)
+            return 2
+        names[net] = name
     try:
         pairs = netlist.read_cell(args.cells, args.cell).pairs
+        unknown = [net for net in names if net not in {first for first, _ in pairs}]
+        if unknown:
+            raise BalanceError(f"{args.cell}: no pair starts with {', '.join(unknown)}")
         if not pairs:
             raise BalanceError(f"{args.cell}: no pair hints")
         netlists = [("drawn", args.netlist)] + ([("mirrored", args.mirrored)] if args.mirrored else [])
@@ -120,7 +132,7 @@ def main(argv=None):
             print(f"| {first} / {second} | {a:.4f} | {b:.4f} | {pct:.3f} | {label} |")
     else:
         for first, second, a, b, pct, label in rows:
-            print(f"{figure(first)} = {pct:.4f}")
+            print(f"{figure(names.get(first, first))} = {pct:.4f}")
     return 0
 
 

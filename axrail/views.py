@@ -12,6 +12,7 @@ DRAWN = {
     "axrail_mux2_1": static.synthesise,
     "axrail_einvn_2": static.synthesise,
     "axrail_sdmlp_1": mirror.synthesise,
+    "axrail_pdbuf_2": mirror.synthesise,
     "axrail_tie": static.synthesise,
     "axrail_fill_1": lambda circuit, slice_: tap.draw_fill(slice_, circuit.name, 1),
     "axrail_fill_2": lambda circuit, slice_: tap.draw_fill(slice_, circuit.name, 2),

@@ -86,3 +86,14 @@ def test_command_prints_figures(tmp_path, capsys):
     assert balance.main([CELL, "--netlist", str(drawn), "--cells", str(cells)]) == 0
     assert capsys.readouterr().out == "out_pct = 1.0050\n"
     assert balance.main([CELL, "--netlist", str(tmp_path / "none.spice"), "--cells", str(cells)]) == 1
+
+
+def test_a_pair_can_print_under_the_name_its_row_uses(tmp_path, capsys):
+    drawn = netlist(tmp_path, "drawn.spice", 1.0, 0.99)
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / f"{CELL}.sp").write_text(f".subckt {CELL} Out Outbar VDD VSS\n*.PININFO Out:O Outbar:O VDD:B VSS:B\n"
+                                      "* pair Out Outbar\n.ends\n")
+    assert balance.main([CELL, "--netlist", str(drawn), "--cells", str(cells), "--name", "Out=select"]) == 0
+    assert capsys.readouterr().out == "select_pct = 1.0050\n"
+    assert balance.main([CELL, "--netlist", str(drawn), "--cells", str(cells), "--name", "S=out"]) == 1

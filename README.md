@@ -30,6 +30,7 @@ Views are generated into `build/generated/` and copied into the tree by `make`.
 | axrail_mux2_1 | static 2:1 mux, X = S ? A1 : A0 | 7.20 | drawn |
 | axrail_einvn_2 | tri-state inverter, Z = !A while TE_B is low | 7.20 | drawn |
 | axrail_sdmlp_1 | SDMLp dual-rail precharged 2:1 mux | 9.12 | drawn, mirrored about its middle pin column |
+| axrail_pdbuf_2 | pre-discharge clock buffer, S = D & CLK and SN = DN & CLK | 9.12 | drawn, mirrored about its middle pin column |
 | axrail_tie | constant outputs HI and LO | 2.40 | drawn |
 | axrail_fill_1, axrail_fill_2 | row fill | 0.48, 0.96 | drawn |
 

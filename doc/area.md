@@ -8,6 +8,9 @@ Our cells are compared with their neighbours in the kit's standard cell library.
 | axrail_einvn_2 | 7.20 | 27.216 | sg13g2_einvn_2 | 4.32 | 16.330 | 1.67 |
 | axrail_sdmlp_1 | 9.12 | 34.474 | sg13g2_mux2_1 | 4.80 | 18.144 | 1.90 |
 
+| axrail_tie | 2.40 | 9.072 | sg13g2_tiehi and sg13g2_tielo | 1.92 each | 7.258 each | 0.63 of the pair |
+| axrail_pdbuf_2 | 9.12 | 34.474 | none | | | |
+
 The kit has no dual-rail cell, so axrail_sdmlp_1 stands beside the kit's single-rail mux2. It holds twelve transistors for both rails and is drawn as two mirrored halves with an empty column on the axis.
 
 Our cells are tapless, while each kit cell carries its own ties under the rails, so a row of ours also pays for one 0.96 um `axrail_tap` at least every 36 um.
