@@ -33,7 +33,7 @@ env: $(VENV)/ready
 # Views are generated under build/ and copied into the tree only by `make views`,
 # so signoff's rebuilt check compares the committed copies with fresh ones.
 $(GENERATED)/ready: $(VENV)/ready $(SOURCES)
-	rm -rf $(GENERATED)
+	rm -rf $(GENERATED)/views/layout $(GENERATED)/views/cdl $(GENERATED)/views/lef $(GENERATED)/doc
 	$(PY) -m axrail.views $(GENERATED)
 	touch $@
 
@@ -122,7 +122,7 @@ derived: $(VENV)/ready
 	$(PY) -m axrail.datasheet $(GENERATED)/views/datasheet $(LOGIC_CELLS)
 
 # TESTS AND SIGN-OFF
-test: build kit-lvs pex-compare models derived
+test: build kit-lvs pex-compare models derived block
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory signoff
 
@@ -161,8 +161,7 @@ block: build/gds/ready
 	cp $(addprefix $(FLOW_HOME)/platforms/ihp-sg13g2/,$(KIT_PLATFORM_FILES)) block/platform/* $(BLOCK_PLATFORM)/
 	cp $(FLOW_HOME)/platforms/ihp-sg13g2/IHP_rcx_patterns.rules $(BLOCK_PLATFORM)/rcx_patterns.rules
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(BLOCK_PLATFORM)/lef/
-	$(PY) block/routing_lef.py views/lef/axrail_slice.lef $(BLOCK_CELLS:%=views/lef/%.lef) \
-	    --layouts views/layout --out $(BLOCK_PLATFORM)/lef
+	cp views/lef/axrail_slice.lef $(BLOCK_CELLS:%=views/lef/%.lef) $(BLOCK_PLATFORM)/lef/
 	@start=$$(date +%s); \
 	TMPDIR=/tmp timeout 600 $(MAKE) --no-print-directory -C $(BLOCK_RUN) -f $(FLOW_HOME)/Makefile \
 	    DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_RUN) \

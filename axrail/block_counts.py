@@ -59,8 +59,12 @@ def netlist_counts(path):
     if len(modules) != 1 or rest:
         raise CountError(f"{path}: expected exactly one module and nothing else")
 
+    try:
+        body = list(statements(modules[0][2]))
+    except CountError as error:
+        raise CountError(f"{path}: {error}") from None
     counts = Counter()
-    for statement in statements(modules[0][2]):
+    for statement in body:
         if not statement or statement.split()[0] in DECLARATIONS:
             continue
         match = INSTANCE.fullmatch(statement)

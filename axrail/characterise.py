@@ -203,7 +203,7 @@ def arc_deck(circuit, corner, extracted, arc, side, slews, loads, rising_out=Non
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
             full = slew / (SLEW_HIGH - SLEW_LOW)
-            settle = 1 + full + 25 * load
+            settle = 1 + full + 40 * load
             first = (QUIET, QUIET + full + settle)
             second = (first[1], first[1] + full + settle)
             control += [f"alterparam full = {full}n", f"alterparam settle = {settle}n",

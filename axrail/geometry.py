@@ -47,13 +47,16 @@ class CellLayout:
     lef_class: str = "CORE"
     shapes: dict = field(default_factory=dict)
     pins: list = field(default_factory=list)
+    nets: dict = field(default_factory=dict)        # (layer, Box) -> net, where the drawing knows it
 
-    def add(self, layer, box):
+    def add(self, layer, box, net=None):
         self.shapes.setdefault(layer, []).append(box)
+        if net is not None:
+            self.nets[(layer, box)] = net
 
     def add_pin(self, pin):
         for box in pin.boxes:
-            self.add(pin.layer, box)
+            self.add(pin.layer, box, pin.name)
             self.add(PIN_LAYER[pin.layer], box)
         self.pins.append(pin)
 

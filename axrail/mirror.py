@@ -71,7 +71,7 @@ def synthesise(circuit, slice_):
     # Shared nets cross the axis on Metal1, so their mirror images meet there. The columns
     # beside the axis carry their pins, so no Metal2 crosses them.
     drawn.cell.pins = cell.pins
-    grid = static.routing_grid(drawn, slice_, axis + 1)
+    grid = static.routing_grid(drawn, slice_, axis + 1, edges=(0,))
     grid.pin_columns = {axis - 1: AXIS, axis: AXIS}
     grid.only = {axis: set(shared)}
     terminals = dict(drawn.terminals)
@@ -85,12 +85,13 @@ def synthesise(circuit, slice_):
     static.add_fixed(left, [item for item in drawn.fixed if item[1] not in SUPPLIES])
     for layer, boxes in left.shapes.items():
         for box in boxes:
-            cell.add(layer, box)
-            cell.add(layer, mirrored(box, axis_x))
+            net = left.nets.get((layer, box))
+            cell.add(layer, box, net)
+            cell.add(layer, mirrored(box, axis_x), mapping.get(net, net))
     for layer, net, box in drawn.fixed:
         if net in SUPPLIES:
             for piece in (box, mirrored(box, axis_x)):
-                cell.add(static.LAYER[layer], piece)
+                cell.add(static.LAYER[layer], piece, net)
                 next(pin for pin in cell.pins if pin.name == net).boxes.append(piece)
 
     # PINS

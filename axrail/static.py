@@ -236,7 +236,8 @@ def draw_devices(cell, placement, circuit, slice_, columns=None):
     return drawn
 
 
-def routing_grid(drawn, slice_, columns):
+def routing_grid(drawn, slice_, columns, edges=None):
+    """The router's grid; edges are the columns on the cell's sides, where no Via1 may land."""
     r = slice_.rules
     n_access, p_access = access_tracks(slice_)
     rails_fixed = [(route.M1, pin.name, pin.boxes[0]) for pin in drawn.cell.pins if pin.use != "SIGNAL"]
@@ -247,7 +248,12 @@ def routing_grid(drawn, slice_, columns):
         wire=WIRE, via_end=VIA_END, space={route.M1: r["M1.b"], route.M2: r["M2.b"]},
         via=r["V1.a"], via_space=r["V1.b"],
         m1_tracks=set(range(n_access, p_access + 1)), m2_tracks=set(range(1, slice_.track_count)),
-        fixed=drawn.fixed + rails_fixed, no_via=drawn.no_via)
+        fixed=drawn.fixed + rails_fixed, no_via=drawn.no_via | edge_vias(slice_, edges))
+
+
+def edge_vias(slice_, edges):
+    # A Via1's Metal2 pad reaches 0.155 um along x, which would leave M2.b to a neighbour's pad
+    return {(column, track) for column in edges for track in range(slice_.track_count + 1)}
 
 
 def pin_boxes(drawn, grid, router, net, column):
@@ -271,7 +277,7 @@ def finish(cell, slice_):
 
 def add_fixed(cell, fixed):
     for layer, net, box in fixed:
-        cell.add(LAYER[layer], box)
+        cell.add(LAYER[layer], box, net)
         if net in SUPPLIES:
             next(pin for pin in cell.pins if pin.name == net).boxes.append(box)
 
@@ -286,7 +292,7 @@ def synthesise(circuit, slice_):
     drawn = draw_devices(cell, placement, circuit, slice_)
 
     # ROUTING
-    grid = routing_grid(drawn, slice_, placement.columns)
+    grid = routing_grid(drawn, slice_, placement.columns, edges=(0, placement.columns - 1))
     ports = [port for port in circuit.ports if port not in SUPPLIES]
     router, pins = route_nets(grid, ports, drawn.terminals, drawn.pin_options, set(slice_.pin_tracks))
 
@@ -383,8 +389,8 @@ def route_nets(grid, ports, terminals, pin_options, pin_tracks):
 def draw_routes(cell, grid, router):
     for net in sorted(router.edges):
         for start, end in sorted(router.edges[net]):
-            cell.add(LAYER[start[2]], grid.bar(start, end))
+            cell.add(LAYER[start[2]], grid.bar(start, end), net)
         for column, track in sorted(router.vias.get(net, ())):
-            cell.add("Via1drawing", grid.cut(column, track))
+            cell.add("Via1drawing", grid.cut(column, track), net)
             for layer in (route.M1, route.M2):
-                cell.add(LAYER[layer], grid.pad(column, track, layer))
+                cell.add(LAYER[layer], grid.pad(column, track, layer), net)

@@ -14,6 +14,11 @@ DRAWN = {
     "axrail_sdmlp_1": mirror.synthesise,
     "axrail_pdbuf_2": mirror.synthesise,
     "axrail_tie": static.synthesise,
+    "axrail_inv_1": static.synthesise,
+    "axrail_buf_1": static.synthesise,
+    "axrail_mux2_2": static.synthesise,
+    "axrail_ebufn_1": static.synthesise,
+    "axrail_ebufn_2": static.synthesise,
     "axrail_fill_1": lambda circuit, slice_: tap.draw_fill(slice_, circuit.name, 1),
     "axrail_fill_2": lambda circuit, slice_: tap.draw_fill(slice_, circuit.name, 2),
 }

@@ -1,3 +1,5 @@
+from dataclasses import astuple
+
 from axrail.geometry import LEF_LAYER
 
 
@@ -22,6 +24,17 @@ def lef_rect(box, indent=8):
     return " " * indent + f"RECT {fmt(box.x0)} {fmt(box.y0)} {fmt(box.x1)} {fmt(box.y1)} ;"
 
 
+def pin_ports(cell, pin):
+    """The pin's shapes and all other metal of its net, by LEF layer, so the router may reach any of it."""
+    ports = {}
+    for box in pin.boxes:
+        ports.setdefault(LEF_LAYER[pin.layer], []).append(box)
+    for (layer, box), net in sorted(cell.nets.items(), key=lambda item: (item[0][0], astuple(item[0][1]))):
+        if net == pin.name and layer in LEF_LAYER and box not in ports.get(LEF_LAYER[layer], []):
+            ports.setdefault(LEF_LAYER[layer], []).append(box)
+    return ports
+
+
 def lef(cell, site, header):
     lines = [f"# {header}", "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {cell.name}", f"  CLASS {cell.lef_class} ;", "  ORIGIN 0 0 ;",
@@ -32,16 +45,19 @@ def lef(cell, site, header):
         lines += [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
         if pin.use in ("POWER", "GROUND"):
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", f"      LAYER {LEF_LAYER[pin.layer]} ;"]
-        lines += [lef_rect(box) for box in pin.boxes]
+        lines.append("    PORT")
+        for name, boxes in pin_ports(cell, pin).items():
+            lines.append(f"      LAYER {name} ;")
+            lines += [lef_rect(box) for box in boxes]
+            covered.update((name, box) for box in boxes)
         lines += ["    END", f"  END {pin.name}"]
-        covered.update((pin.layer, box) for box in pin.boxes)
 
+    # Other nets' metal, and every Via1 cut, so the router keeps its own vias clear of them
     obstructions = {}
-    for layer, name in LEF_LAYER.items():
-        boxes = [box for box in cell.shapes.get(layer, []) if (layer, box) not in covered]
+    for layer, name in {**LEF_LAYER, "Via1drawing": "Via1"}.items():
+        boxes = [box for box in cell.shapes.get(layer, []) if (name, box) not in covered]
         if boxes:
-            obstructions[name] = boxes
+            obstructions[name] = list(dict.fromkeys(boxes))
     if obstructions:
         lines.append("  OBS")
         for name, boxes in obstructions.items():

@@ -31,7 +31,7 @@ The plan was reviewed before design work, and the faults found are listed below 
      - high
      - ORFS runs ``remove_buffers`` in timing-driven global placement and removed a three-buffer chain in front of a mux select (RSZ-0026).
      - Dont-touch on the delay chains, the pre-discharge buffers and the one-of-each instances; cell counts compared after routing; level delays timed at ss.
-     - The block's count comparison and its OpenSTA level-delay report; not built yet (``axrail:routed``, ``plan:block:level_delays``).
+     - The count comparison of ``make block`` (``axrail.block_counts``, every instance of the routed block against its Verilog); the level-delay report waits for the tiler (``plan:block:level_delays``).
    * - R5
      - high
      - The rule reader asked the JSON for M2 rules, which it keeps under ``Mn_*``, and the running decks print values from variables.

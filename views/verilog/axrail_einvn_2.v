@@ -11,7 +11,7 @@ module axrail_einvn_2 (
 
   // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
   specify
-    if (~TE_B) (A => Z) = (0.33439, 0.28626);
+    if (~TE_B) (A => Z) = (0.33439, 0.28633);
     // Six delays in the order 01, 10, 0z, z1, 1z, z0; 0z and 1z come from the disable group,
     // whose cell_rise is a low output let go and cell_fall a high one.
     (TE_B => Z) = (0.32143, 0.31121, 0.193412, 0.32143, 0.011297, 0.31121);

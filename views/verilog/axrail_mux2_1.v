@@ -12,9 +12,9 @@ module axrail_mux2_1 (
 
   // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
   specify
-    if (~S) (A0 => X) = (0.39295, 0.36622);
+    if (~S) (A0 => X) = (0.39295, 0.36648);
     if (S) (A1 => X) = (0.36842, 0.36031);
-    if (A0 & ~A1) (S => X) = (0.42493, 0.40852);
+    if (A0 & ~A1) (S => X) = (0.42493, 0.40871);
     if (~A0 & A1) (S => X) = (0.35537, 0.34981);
   endspecify
 

@@ -1,0 +1,46 @@
+export PROCESS = ihp-sg13g2
+
+# LIBRARIES
+# The block's cells only, so a cell whose views are still being drawn cannot stop the run
+# One line: the project's Makefile reads it with sed
+ROW_CELLS := axrail_tap axrail_fill_1 axrail_fill_2 axrail_tie axrail_mux2_1 axrail_mux2_2 axrail_einvn_2 axrail_inv_1 axrail_buf_1 axrail_ebufn_1 axrail_ebufn_2 axrail_pdbuf_2 axrail_sdmlp_1
+
+export TECH_LEF = $(PLATFORM_DIR)/lef/sg13g2_tech.lef
+export SC_LEF = $(PLATFORM_DIR)/lef/axrail_slice.lef
+export ADDITIONAL_LEFS += $(foreach cell,$(ROW_CELLS),$(PLATFORM_DIR)/lef/$(cell).lef)
+export LIB_FILES = $(wildcard $(foreach cell,$(ROW_CELLS),$(AXRAIL_ROOT)/views/lib/tt/$(cell).lib))
+export GDS_FILES = $(foreach cell,$(ROW_CELLS),$(AXRAIL_ROOT)/build/gds/$(cell).gds)
+
+# Only our own cells may be placed
+export DONT_USE_CELLS = sg13g2_*
+
+export FILL_CELLS = axrail_fill_1 axrail_fill_2
+export TIEHI_CELL_AND_PORT = axrail_tie HI
+export TIELO_CELL_AND_PORT = axrail_tie LO
+
+# SYNTHESIS
+# The library has no buffer, so yosys must insert none. ABC has nothing to map in a structural
+# block, and the driver named here only fills its constraint file.
+export SYNTH_INSBUF = 0
+export ABC_DRIVER_CELL = axrail_mux2_1
+export ABC_LOAD_IN_FF = 6.0
+
+# FLOORPLAN
+export PLACE_SITE = axrail_slice
+export IO_PLACER_V ?= Metal2
+export IO_PLACER_H ?= Metal3
+export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
+export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl
+
+# PLACE AND ROUTE
+export PLACE_DENSITY ?= 0.65
+export MIN_ROUTING_LAYER ?= Metal2
+export MAX_ROUTING_LAYER ?= Metal5
+export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
+
+# FINAL
+export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/sg13g2.lyt
+export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
+export PWR_NETS_VOLTAGES ?= VDD 1.2
+export GND_NETS_VOLTAGES ?= VSS 0.0
+export IR_DROP_LAYER ?= Metal1

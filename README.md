@@ -31,6 +31,10 @@ Views are generated into `build/generated/` and copied into the tree by `make`.
 | axrail_einvn_2 | tri-state inverter, Z = !A while TE_B is low | 7.20 | drawn |
 | axrail_sdmlp_1 | SDMLp dual-rail precharged 2:1 mux | 9.12 | drawn, mirrored about its middle pin column |
 | axrail_pdbuf_2 | pre-discharge clock buffer, S = D & CLK and SN = DN & CLK | 9.12 | drawn, mirrored about its middle pin column |
+| axrail_inv_1 | inverter, Y = !A | 1.44 | drawn |
+| axrail_buf_1 | buffer, X = A | 2.40 | drawn |
+| axrail_mux2_2 | static 2:1 mux at drive 2 | 8.16 | drawn |
+| axrail_ebufn_1, axrail_ebufn_2 | tri-state buffer, Z = A while TE_B is low | 5.28, 8.16 | drawn |
 | axrail_tie | constant outputs HI and LO | 2.40 | drawn |
 | axrail_fill_1, axrail_fill_2 | row fill | 0.48, 0.96 | drawn |
 
@@ -46,6 +50,10 @@ A static cell is drawn in one pass from its subcircuit (`axrail/static.py`):
 4. A maze router (`axrail/route.py`) joins each net on a grid of pin columns and Metal2 tracks, Metal1 and Metal2 both ways, with Via1 pads along x. Every move is checked against the other nets' metal with the kit's spacing rules. Each port then gets a pin on a column that no other net's Metal2 crosses, so the block can reach it with a vertical Metal2 wire.
 
 A dual-rail cell (`axrail/mirror.py`) is drawn as one half, routed with its shared select nets crossing the middle pin column on Metal1, and reflected about that column, so each rail pair is a mirror image. [doc/balance.md](doc/balance.md) gives each pair's extracted capacitance (`make balance`) and the comparison with klayout-pex (`make pex-compare`).
+
+## The routed block
+
+`make block` places and routes `block/axrail_block.v`, which uses every row cell, with OpenROAD-flow-scripts on a copy of the kit's platform that takes our site, tracks and tap policy ([doc/block.md](doc/block.md)). signoff's `routed` check runs the kit's DRC and LVS on its GDS.
 
 ## Setup
 

@@ -18,7 +18,7 @@ Delays and output transitions are the Liberty's table values at an input transit
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
 | A to Z | !TE_B | rise | 334.4 | 477.8 | 295.4 | 447.5 |
-| A to Z | !TE_B | fall | 286.3 | 405.4 | 212.2 | 331.2 |
+| A to Z | !TE_B | fall | 286.3 | 405.6 | 212.1 | 331.1 |
 | TE_B to Z, enable |  | rise from z | 321.4 | 443.6 | 302.8 | 446.6 |
 | TE_B to Z, enable |  | fall from z | 311.2 | 463.8 | 200.5 | 329.6 |
 | TE_B to Z |  | low to z | 193.4 | 230.2 | 956.6 | 959.5 |
@@ -30,10 +30,10 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A to Z | !TE_B | rise | 12.39 | 9.95 |
-| A to Z | !TE_B | fall | 4.56 | 4.02 |
-| TE_B to Z |  | rise | 14.16 | 11.42 |
-| TE_B to Z |  | fall | 14.42 | 11.79 |
+| A to Z | !TE_B | rise | 12.41 | 9.98 |
+| A to Z | !TE_B | fall | 4.59 | 4.06 |
+| TE_B to Z |  | rise | 14.18 | 11.45 |
+| TE_B to Z |  | fall | 14.44 | 11.82 |
 
 ## Figures
 

@@ -19,11 +19,11 @@ Delays and output transitions are the Liberty's table values at an input transit
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
 | A0 to X | !S | rise | 393.0 | 572.5 | 271.5 | 420.6 |
-| A0 to X | !S | fall | 366.2 | 553.7 | 206.6 | 340.7 |
+| A0 to X | !S | fall | 366.5 | 554.2 | 206.6 | 340.7 |
 | A1 to X | S | rise | 368.4 | 539.9 | 270.8 | 418.5 |
 | A1 to X | S | fall | 360.3 | 535.0 | 207.0 | 340.8 |
 | S to X | A0&!A1 | rise | 424.9 | 642.6 | 271.0 | 420.1 |
-| S to X | A0&!A1 | fall | 408.5 | 629.1 | 205.8 | 340.7 |
+| S to X | A0&!A1 | fall | 408.7 | 629.5 | 205.8 | 340.7 |
 | S to X | !A0&A1 | rise | 355.4 | 529.4 | 270.6 | 418.1 |
 | S to X | !A0&A1 | fall | 349.8 | 522.8 | 207.8 | 340.8 |
 
@@ -33,14 +33,14 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A0 to X | !S | rise | 7.60 | 6.40 |
-| A0 to X | !S | fall | 14.26 | 11.46 |
+| A0 to X | !S | rise | 7.62 | 6.43 |
+| A0 to X | !S | fall | 14.28 | 11.49 |
 | A1 to X | S | rise | 5.15 | 4.15 |
-| A1 to X | S | fall | 13.22 | 10.52 |
-| S to X | A0&!A1 | rise | 17.12 | 14.06 |
-| S to X | A0&!A1 | fall | 14.15 | 11.45 |
+| A1 to X | S | fall | 13.24 | 10.53 |
+| S to X | A0&!A1 | rise | 17.15 | 14.09 |
+| S to X | A0&!A1 | fall | 14.17 | 11.48 |
 | S to X | !A0&A1 | rise | 6.22 | 5.08 |
-| S to X | !A0&A1 | fall | 18.38 | 14.48 |
+| S to X | !A0&A1 | fall | 18.39 | 14.49 |
 
 ## Figures
 

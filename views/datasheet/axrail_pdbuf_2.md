@@ -37,11 +37,11 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 | D to S | CLK | rise | 8.03 | 6.44 |
 | D to S | CLK | fall | 12.19 | 9.70 |
 | CLK to S | D | rise | 16.29 | 13.18 |
-| CLK to S | D | fall | 27.94 | 22.17 |
+| CLK to S | D | fall | 27.97 | 22.20 |
 | DN to SN | CLK | rise | 8.03 | 6.44 |
 | DN to SN | CLK | fall | 12.19 | 9.70 |
 | CLK to SN | DN | rise | 16.29 | 13.18 |
-| CLK to SN | DN | fall | 27.94 | 22.17 |
+| CLK to SN | DN | fall | 27.97 | 22.20 |
 
 ## Figures
 

@@ -23,11 +23,11 @@ Delays and output transitions are the Liberty's table values at an input transit
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
 | S to Out | !Ip1&!SN | rise | 396.4 | 590.3 | 356.1 | 550.8 |
-| S to Out | !Ip1&!SN | fall | 468.0 | 721.7 | 314.6 | 524.8 |
+| S to Out | !Ip1&!SN | fall | 468.1 | 721.9 | 314.6 | 524.8 |
 | SN to Out | !Ip2&!S | rise | 390.0 | 583.0 | 356.1 | 550.5 |
 | SN to Out | !Ip2&!S | fall | 479.7 | 724.6 | 314.6 | 524.8 |
 | S to Outbar | !Ip1N&!SN | rise | 396.4 | 590.3 | 356.1 | 550.8 |
-| S to Outbar | !Ip1N&!SN | fall | 468.0 | 721.7 | 314.6 | 524.8 |
+| S to Outbar | !Ip1N&!SN | fall | 468.1 | 721.9 | 314.6 | 524.8 |
 | SN to Outbar | !Ip2N&!S | rise | 390.0 | 583.0 | 356.1 | 550.5 |
 | SN to Outbar | !Ip2N&!S | fall | 479.7 | 724.6 | 314.6 | 524.8 |
 
@@ -38,11 +38,11 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
 | S to Out | !Ip1&!SN | rise | 3.22 | 2.70 |
-| S to Out | !Ip1&!SN | fall | 9.98 | 8.02 |
+| S to Out | !Ip1&!SN | fall | 9.98 | 8.03 |
 | SN to Out | !Ip2&!S | rise | 2.53 | 2.10 |
 | SN to Out | !Ip2&!S | fall | 9.97 | 7.95 |
 | S to Outbar | !Ip1N&!SN | rise | 3.22 | 2.70 |
-| S to Outbar | !Ip1N&!SN | fall | 9.98 | 8.02 |
+| S to Outbar | !Ip1N&!SN | fall | 9.98 | 8.03 |
 | SN to Outbar | !Ip2N&!S | rise | 2.53 | 2.10 |
 | SN to Outbar | !Ip2N&!S | fall | 9.97 | 7.95 |
 
