@@ -1,7 +1,38 @@
 # Energy per cycle
 
-The energy study is not built yet. This note fixes the definition that its benches and the sizing sweep use.
+The energy of one cycle is the energy drawn from the cell's VDD plus the energy that ideal drivers deliver into every input and select pin, over a whole cycle. A driver's energy is the supply voltage times the charge it sends into its pin, counted only while the charge flows in, so charging a pin capacitance C costs C·V², as it would from a real driver's supply. The drivers' own internal energy is not counted. The same definition holds for the SDMLp cell and for the static mux2, and for any sizing sweep.
 
-The energy of one cycle is the energy drawn from the cell's VDD plus the energy delivered into every input and select pin by its drivers, over a whole pre-discharge and evaluation cycle. The drivers' own internal energy is not counted. The same definition holds for the SDMLp cell and for the static mux2, and for the least-energy sizing sweep.
+## Bench
 
-The select pins carry a large share. In `benches/review/select_energy.sp` (`make review`, schematic, mos_tt, 1.2 V, 2 fF loads, the cell as a mux over all eight input cases), the cell drew 12.3 fJ a cycle from its VDD, while 5.0 fJ went into S and SN and 1.0 fJ into the data pins. A bench that integrated only the cell's VDD would leave out 27 % of the total, and a sizing sweep would not see the select energy that wider pass devices add.
+`benches/energy.sp`, written by `benches/energy.py`, drives axrail_sdmlp_1 and axrail_mux2_1 through every input case of five Table I configurations (22 cases), one 4 ns cycle each, after one cycle that repeats the last case so that every measured cycle follows another. signoff runs it as the bench `energy` on the netlists that it extracts, at tt and ss. Each output carries 5 fF, Out and Outbar alike.
+
+| configuration | SDMLp inputs (S's variable, Ip1, Ip2) | mux2 inputs (S, A1, A0) |
+|---|---|---|
+| AND, a·b | b, a', b' | b, a, 0 |
+| OR, a + b | b, b', a' | b, 1, a |
+| XOR, a ⊕ b | b, a, a' | b, a', a |
+| MUX, c ? a : b | c, a', b' | c, a, b |
+| buffer, a | a, a', a' | a, 1, 0 |
+
+The SDMLp cell's Out is the complement of its selected input, so each data input takes the complement of the wanted literal. The AND row is the reference's own (Ip1 = A', Ip2 = B', S = B); the other rows follow from the cell's equation in the same way. SN takes the complement rail of S's variable, and Ip1N and Ip2N the complements of Ip1 and Ip2. In the SDMLp cycle the data rails rise at 0.1 ns, the select at 0.8 ns, and both fall at 3.0 ns and 3.3 ns. The mux2's inputs change at 0.1 ns. The bench also checks every output against its function near the end of evaluation and prints the count of wrong outputs, which the row `energy_outputs_right` of our configuration holds at zero.
+
+## Results
+
+Made by `signoff sim signoff/axrail.toml energy` on the cells as now committed.
+
+| figure | SDMLp tt | SDMLp ss | static mux2 tt | static mux2 ss |
+|---|---|---|---|---|
+| mean energy per cycle (fJ) | 32.76 | 26.76 | 18.10 | 14.67 |
+| spread, largest less smallest over the mean (%) | 4.57 | 4.69 | 125.38 | 126.54 |
+| standard deviation over the mean (%) | 2.34 | 2.40 | 38.09 | 38.40 |
+
+Every SDMLp cycle at tt costs either 32.01 fJ or 33.51 fJ, and which one depends only on the select's value: the cycles in which S rises cost 1.5 fJ more than those in which SN rises, whatever the data. Two causes add up:
+
+- S and SN differ by 10.7 % in wiring capacitance (`doc/balance.md`).
+- The series pre-discharge stack is not symmetric in S and SN. While S evaluates, SN keeps m4 (and m10) on, so node p or pbar discharges with x or xbar and is recharged in the next pre-discharge. While SN evaluates, m3 is off and p stays at VDD.
+
+The select of a tiled cell carries data, so this spread is a leak. It stands in `signoff/pending` with the select balance.
+
+## Hand estimate
+
+One SDMLp cycle at tt charges one rail of each data pair, one select, one of x and xbar, and one output. From the tt Liberty (Ip1 0.59 fF, Ip2 0.64 fF, S 4.96 fF), from the extracted netlist (x 1.85 fF of wiring, Out 0.87 fF), with the inverter's gates on x taken as 2.4 fF (1.34 um of gate width at 0.13 um, about 14 fF/um²), the 5 fF load and about 0.6 fF of drain junction on Out, the charged capacitance is about 17.0 fF, or 24.4 fJ at 1.2 V. The bench's 32.8 fJ is 1.34 times that. The rest is crowbar current through the output inverter and the pre-discharge stack, and junctions the estimate leaves out. A factor of 2 in the bench's integration would show as 2.7 or 0.67.
