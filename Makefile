@@ -10,7 +10,7 @@ LAYOUTS := $(wildcard views/layout/*.py)
 # Cells with devices; a row of taps or fill has nothing for the kit's LVS to compare
 LOGIC_CELLS := $(filter-out axrail_tap axrail_fill_%,$(notdir $(basename $(LAYOUTS))))
 
-.PHONY: all env generated views gds build kit-lvs balance pex-compare char models derived test signoff clean review
+.PHONY: all env generated views gds build kit-lvs balance pex-compare char models derived test signoff clean review neighbours
 
 all:
 	$(MAKE) --no-print-directory generated
@@ -170,3 +170,8 @@ block: build/gds/ready
 	echo "block flow: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores, log in $(BLOCK_RUN)/flow.log"
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RUN)/
 	$(PY) -m axrail.block_counts block/axrail_block.v $(BLOCK_RUN)/6_final.odb
+
+# KIT NEIGHBOURS
+# Our cells and the kit's, extracted by signoff and characterised alike at one grid point
+neighbours: build/gds/ready
+	$(PY) -m axrail.neighbours --workers $(JOBS)

@@ -471,10 +471,11 @@ def legal_states(circuit, legal):
     return [state for state in states(inputs) if check is None or check(state)]
 
 
-def characterise(circuit, corner, extracted, folder, pool):
+def characterise(circuit, corner, extracted, folder, pool, grid=None):
+    """Every arc, pin capacitance and leakage state; grid is (slews, loads) where not the kit's."""
     if not Path(extracted).is_file():
         raise CharacteriseError(f"{extracted}: missing, run signoff extract first")
-    slews, loads = kit_grid()
+    slews, loads = grid or kit_grid()
     legal = cell_settings(circuit.name)
     arcs = derive_arcs(circuit, legal)
     allowed = legal_states(circuit, legal)

@@ -76,7 +76,7 @@ The plan was reviewed before design work, and the faults found are listed below 
      - medium
      - Energy per cycle did not say whether input and select drivers count. At tt the select pins took 5.0 fJ a cycle beside 12.3 fJ from the cell's VDD (``make review``, ``select_energy``), so a VDD-only bench favours SDMLp and misleads the sizing sweep.
      - Energy is that from the cell's VDD plus that delivered into every input and select pin over a whole cycle, for both styles and in the sweep. Written in ``doc/energy.md``.
-     - Not built yet (``plan:study:energy_definition``).
+     - The bench ``energy`` (``doc/energy.md``), run by signoff at tt and ss, counts the drivers' energy into every input and select pin; the sizing sweep is not built yet (``plan:study:least_energy``).
    * - S4
      - medium
      - The plan made bare literal nodes into wires, against the rule that every non-terminal node is one SDMLp cell, and a wired pair held for two cycles has no rail rise in the second. Found by reading; no simulation serves before the tiler exists.

@@ -1,0 +1,36 @@
+import pytest
+
+from axrail import neighbours
+
+
+def test_interpolation_between_and_at_points():
+    rows = [[1.0, 2.0], [3.0, 4.0]]
+    assert neighbours.interpolate([0, 1], [0, 10], rows, 0, 0) == 1.0
+    assert neighbours.interpolate([0, 1], [0, 10], rows, 1, 10) == 4.0
+    assert neighbours.interpolate([0, 1], [0, 10], rows, 0.5, 5) == pytest.approx(2.5)
+    # Along index_1 the value moves by 2, along index_2 by 1, so swapped axes are caught
+    assert neighbours.interpolate([0, 1], [0, 10], rows, 1, 0) == 3.0
+
+
+def test_point_outside_the_table_fails():
+    with pytest.raises(neighbours.NeighbourError, match="outside"):
+        neighbours.interpolate([0, 1], [0, 10], [[1, 2], [3, 4]], 1.01, 5)
+
+
+def test_summary_takes_the_slowest_combinational_arc():
+    result = {"cell": "c", "capacitance": {"A": {"rise": 0.002, "fall": 0.003}},
+              "leakage": [["!A", 10.0], ["A", 30.0]],
+              "arcs": [{"kind": "combinational", "tables": {"cell_rise": [[0.2]], "cell_fall": [[0.3]]},
+                        "energy": {"rise": 0.01, "fall": 0.02}},
+                       {"kind": "three_state_disable", "tables": {"cell_rise": [[0.9]]}, "energy": {}}]}
+    figures = neighbours.summary(result)
+    assert figures["delay_ps"] == pytest.approx(300)
+    assert figures["input_ff"] == pytest.approx(3)
+    assert figures["leakage_pw"] == pytest.approx(20)
+    assert figures["energy_fj"] == pytest.approx(15)
+
+
+def test_summary_without_an_arc_fails():
+    with pytest.raises(neighbours.NeighbourError, match="missing"):
+        neighbours.summary({"cell": "c", "capacitance": {"A": {"rise": 1, "fall": 1}}, "leakage": [["", 1]],
+                            "arcs": []})
