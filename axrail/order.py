@@ -143,11 +143,49 @@ def every_order(columns, limit):
     return found
 
 
-def order(fingers, exhaustive=8):
+def greedy_order(columns):
+    """From each start, take next the column that continues the most diffusion; for cells too wide to search."""
+    best = None
+    for first in range(len(columns)):
+        for n_first in orientations(columns[first][0]):
+            for p_first in orientations(columns[first][1]):
+                sequence = [Column(n_first, p_first)]
+                used = {first}
+                n_right = n_first.right if n_first else None
+                p_right = p_first.right if p_first else None
+                breaks = 0
+                while len(used) < len(columns):
+                    previous = sequence[-1]
+                    choice = None
+                    for index in range(len(columns)):
+                        if index in used:
+                            continue
+                        for n_placed in orientations(columns[index][0]):
+                            for p_placed in orientations(columns[index][1]):
+                                cost = max(junction(n_right, n_placed, previous.nmos is not None),
+                                           junction(p_right, p_placed, previous.pmos is not None))
+                                shared = (n_placed is not None and n_placed.left == n_right) + \
+                                         (p_placed is not None and p_placed.left == p_right)
+                                key = (cost, -shared, index)
+                                if choice is None or key < choice[0]:
+                                    choice = (key, index, n_placed, p_placed)
+                    (cost, _, index), _, n_placed, p_placed = choice
+                    sequence.append(Column(n_placed, p_placed, cost > 0))
+                    used.add(index)
+                    breaks += cost
+                    n_right = n_placed.right if n_placed else n_right
+                    p_right = p_placed.right if p_placed else p_right
+                key = (breaks, span(sequence))
+                if best is None or key < best[0]:
+                    best = (key, sequence)
+    return best[0][0], best[1]
+
+
+def order(fingers, exhaustive=8, exact=10):
     """Fewest diffusion breaks first, then the shortest nets where the cell is small enough to search."""
     candidates = []
     for columns in pairings(fingers):
-        cost, sequence = best_order(columns)
+        cost, sequence = best_order(columns) if len(columns) <= exact else greedy_order(columns)
         candidates.append((cost, columns, sequence))
     fewest = min(cost for cost, _, _ in candidates)
 

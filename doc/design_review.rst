@@ -51,7 +51,7 @@ The plan was reviewed before design work, and the faults found are listed below 
      - medium
      - A budget of 40 runs per cell and corner misses the kit's mux4 (98 decks per corner); characterisation and signoff had no line in CI's time.
      - Budget by CPU per timing group on the kit's 7 x 7 grid; CI prints each stage's time.
-     - CI's printed stage times; the characterisation stage is not built yet (``axrail:arcs``).
+     - CI's printed stage times, gathered in ``doc/budgets.md``: characterisation of the whole library at both corners took 241 s of wall time on 8 cores.
    * - R9
      - medium
      - Importing gdsfactory with ihp-gdsfactory takes about 26 s a process, so one script per cell costs minutes.

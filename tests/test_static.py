@@ -54,3 +54,9 @@ def test_device_that_cannot_fold_leaves_no_view(tmp_path, capsys):
     assert views.main([str(tmp_path), "axrail_mux2_1", "--netlists", str(netlists)]) == 1
     assert "Xn0" in capsys.readouterr().err
     assert not list((tmp_path / "views").rglob("axrail_mux2_1.*"))
+
+
+@pytest.mark.xfail(strict=True, raises=static.SynthesisError,
+                   reason="listed miss: the router finds no path for S0 in axrail_mux4_1 (signoff/pending)")
+def test_mux4_routes(slice_):
+    static.synthesise(netlist.read_cell(views.ROOT / "cells", "axrail_mux4_1"), slice_)
