@@ -71,6 +71,27 @@ def junction(last, placed, adjacent):
     return 1 if adjacent else 0
 
 
+def moves(columns, used, n_right, p_right, previous_nmos, previous_pmos):
+    """Each unused column in each orientation, with its cost at the junction after the previous one."""
+    for index, (nmos, pmos) in enumerate(columns):
+        if index in used:
+            continue
+        for n_placed in orientations(nmos):
+            for p_placed in orientations(pmos):
+                cost = max(junction(n_right, n_placed, previous_nmos), junction(p_right, p_placed, previous_pmos))
+                yield index, n_placed, p_placed, cost
+
+
+class Mask:
+    """A bit set of column indexes that answers 'in'."""
+
+    def __init__(self, bits):
+        self.bits = bits
+
+    def __contains__(self, index):
+        return bool(self.bits & (1 << index))
+
+
 def best_order(columns):
     count = len(columns)
     everything = (1 << count) - 1
@@ -81,21 +102,14 @@ def best_order(columns):
             return 0, ()
         previous = columns[last_index] if last_index is not None else (None, None)
         best = None
-        for index in range(count):
-            if used & (1 << index):
-                continue
-            nmos, pmos = columns[index]
-            for n_placed in orientations(nmos):
-                for p_placed in orientations(pmos):
-                    n_break = junction(n_right, n_placed, previous[0] is not None)
-                    p_break = junction(p_right, p_placed, previous[1] is not None)
-                    cost = max(n_break, p_break)
-                    rest_cost, rest = search(used | (1 << index), index,
-                                             n_placed.right if n_placed else n_right,
-                                             p_placed.right if p_placed else p_right)
-                    total = cost + rest_cost
-                    if best is None or total < best[0]:
-                        best = (total, (Column(n_placed, p_placed, cost > 0),) + rest)
+        for index, n_placed, p_placed, cost in moves(columns, Mask(used), n_right, p_right,
+                                                     previous[0] is not None, previous[1] is not None):
+            rest_cost, rest = search(used | (1 << index), index,
+                                     n_placed.right if n_placed else n_right,
+                                     p_placed.right if p_placed else p_right)
+            total = cost + rest_cost
+            if best is None or total < best[0]:
+                best = (total, (Column(n_placed, p_placed, cost > 0),) + rest)
         return best
 
     return search(0, None, None, None)
@@ -124,20 +138,14 @@ def every_order(columns, limit):
             found.append(tuple(sequence))
             return
         previous = sequence[-1] if sequence else Column()
-        for index in range(count):
-            if used & (1 << index):
+        for index, n_placed, p_placed, cost in moves(columns, Mask(used), n_right, p_right,
+                                                     previous.nmos is not None, previous.pmos is not None):
+            if breaks + cost > limit:
                 continue
-            nmos, pmos = columns[index]
-            for n_placed in orientations(nmos):
-                for p_placed in orientations(pmos):
-                    cost = max(junction(n_right, n_placed, previous.nmos is not None),
-                               junction(p_right, p_placed, previous.pmos is not None))
-                    if breaks + cost > limit:
-                        continue
-                    sequence.append(Column(n_placed, p_placed, cost > 0))
-                    extend(sequence, used | (1 << index), n_placed.right if n_placed else n_right,
-                           p_placed.right if p_placed else p_right, breaks + cost)
-                    sequence.pop()
+            sequence.append(Column(n_placed, p_placed, cost > 0))
+            extend(sequence, used | (1 << index), n_placed.right if n_placed else n_right,
+                   p_placed.right if p_placed else p_right, breaks + cost)
+            sequence.pop()
 
     extend([], 0, None, None, 0)
     return found
@@ -157,18 +165,13 @@ def greedy_order(columns):
                 while len(used) < len(columns):
                     previous = sequence[-1]
                     choice = None
-                    for index in range(len(columns)):
-                        if index in used:
-                            continue
-                        for n_placed in orientations(columns[index][0]):
-                            for p_placed in orientations(columns[index][1]):
-                                cost = max(junction(n_right, n_placed, previous.nmos is not None),
-                                           junction(p_right, p_placed, previous.pmos is not None))
-                                shared = (n_placed is not None and n_placed.left == n_right) + \
-                                         (p_placed is not None and p_placed.left == p_right)
-                                key = (cost, -shared, index)
-                                if choice is None or key < choice[0]:
-                                    choice = (key, index, n_placed, p_placed)
+                    for index, n_placed, p_placed, cost in moves(columns, used, n_right, p_right,
+                                                                 previous.nmos is not None, previous.pmos is not None):
+                        shared = (n_placed is not None and n_placed.left == n_right) + \
+                                 (p_placed is not None and p_placed.left == p_right)
+                        key = (cost, -shared, index)
+                        if choice is None or key < choice[0]:
+                            choice = (key, index, n_placed, p_placed)
                     (cost, _, index), _, n_placed, p_placed = choice
                     sequence.append(Column(n_placed, p_placed, cost > 0))
                     used.add(index)
