@@ -33,6 +33,8 @@ Every SDMLp cycle at tt costs either 32.01 fJ or 33.51 fJ, and which one depends
 
 The select of a tiled cell carries data, so this spread is a leak. It stands in `signoff/pending` with the select balance.
 
+Most of it is in the circuit rather than the layout. In `benches/review/select_cycle.sp` (`make review`, schematic, mos_tt, both data inputs 0, 5 fF loads) a cycle in which S evaluates costs 25.95 fJ and one in which SN does 24.14 fJ, 1.8 fJ apart with no wiring at all. One more run of the same deck, with the gates of m9 and m10 exchanged so that the complement half's stack is in the other order (a change not kept), gave 25.90 fJ and 24.22 fJ: the half that discharges still sees the asymmetry, so that order only moves the leak to the select's exclusive OR with the data. A pre-discharge network that is symmetric in S and SN would be needed, which the plan's cell does not have.
+
 ## Hand estimate
 
 One SDMLp cycle at tt charges one rail of each data pair, one select, one of x and xbar, and one output. From the tt Liberty (Ip1 0.59 fF, Ip2 0.64 fF, S 4.96 fF), from the extracted netlist (x 1.85 fF of wiring, Out 0.87 fF), with the inverter's gates on x taken as 2.4 fF (1.34 um of gate width at 0.13 um, about 14 fF/um²), the 5 fF load and about 0.6 fF of drain junction on Out, the charged capacitance is about 17.0 fF, or 24.4 fJ at 1.2 V. The bench's 32.8 fJ is 1.34 times that. The rest is crowbar current through the output inverter and the pre-discharge stack, and junctions the estimate leaves out. A factor of 2 in the bench's integration would show as 2.7 or 0.67.
