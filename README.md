@@ -62,6 +62,20 @@ The tools are those of the machine: the IHP SG13G2 kit under `$PDK_ROOT`, KLayou
     make          # builds every cell and view that exists
     make test     # runs the tests and signoff run signoff/axrail.toml
 
+## Notes
+
+| note | holds |
+|---|---|
+| [doc/slice.md](doc/slice.md) | the slice's edges and pitches, generated from the template and the rules |
+| [doc/area.md](doc/area.md) | our areas beside the kit's |
+| [doc/neighbours.md](doc/neighbours.md) | delay, energy, capacitance and leakage beside the kit's cells (`make neighbours`) |
+| [doc/balance.md](doc/balance.md) | each rail pair's extracted capacitance, and the klayout-pex comparison |
+| [doc/energy.md](doc/energy.md) | energy per cycle over the Table I configurations |
+| [doc/block.md](doc/block.md) | the routed block |
+| [doc/budgets.md](doc/budgets.md) | CI's stage times |
+| [doc/tiler.md](doc/tiler.md) | rules for the ROBDD tiler, which is not built yet |
+| [doc/design_review.rst](doc/design_review.rst) | the design review's findings and what covers each |
+
 ## Sign-off
 
 The project needs the command `signoff`, which judges the library: the kit's DRC, LVS, extraction, LEF, abutment and originality for each drawn cell, the models against ngspice, the routed block and the specification's rows. It is configured in `signoff/axrail.toml`, which includes the locked limits in `signoff/axrail.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. While items are open the last line reads `SIGNOFF OPEN`, and every open item stands in `signoff/pending` with its reason.
