@@ -18,8 +18,8 @@ export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_touch.tcl
 export SKIP_REPAIR_TIE_FANOUT = 1
 
 # PLACE AND ROUTE
-# The library has no buffer, so every step that would buffer or size through the resizer is
-# off or stubbed (no_buffer.tcl). Timing-driven placement sizes through it too.
+# The block keeps exactly the cells of its netlist, so every step that would buffer or size
+# through the resizer is off or stubbed (no_buffer.tcl). Timing-driven placement sizes through it too.
 export REMOVE_ABC_BUFFERS = 1
 export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0

@@ -1,9 +1,10 @@
-# The library has no buffer, so the resizer and CTS stop with RSZ-0022 and RSZ-0110 having
-# nothing to insert. Every instance is dont_touch, and the only clock is virtual.
+# The block keeps exactly the cells of its netlist: every instance is dont_touch and the only
+# clock is virtual, so the resizer's repair and clock tree synthesis are skipped. Before the
+# library had a buffer they stopped with RSZ-0022 and RSZ-0110.
 proc repair_design_helper {} {
-  puts "repair_design skipped: no buffer in the library"
+  puts "repair_design skipped: the block's instances are dont_touch"
 }
 
 proc clock_tree_synthesis { args } {
-  puts "clock_tree_synthesis skipped: no clock net and no buffer in the library"
+  puts "clock_tree_synthesis skipped: the block has no clock net"
 }
