@@ -1,5 +1,6 @@
 import argparse
 import json
+from itertools import combinations
 import os
 import re
 import shutil
@@ -94,17 +95,12 @@ def condition(universe, chosen, names, preferred=()):
     constant = [name for name in names if len({state[name] for state in chosen}) == 1]
     constant.sort(key=lambda name: name not in preferred)
     for size in range(len(constant) + 1):
-        for subset in _subsets(constant, size):
+        for subset in combinations(constant, size):
             literals = {name: chosen[0][name] for name in subset}
             picked = [state for state in universe if all(state[name] == value for name, value in literals.items())]
             if len(picked) == len(chosen) and all(state in chosen for state in picked):
                 return literals
     raise CharacteriseError(f"no product of literals picks {chosen}")
-
-
-def _subsets(items, size):
-    from itertools import combinations
-    return combinations(items, size)
 
 
 def derive_arcs(circuit, legal=None):
@@ -257,7 +253,7 @@ def disable_deck(circuit, corner, extracted, arc, side, slews, loads, driven_hig
                         f"meas tran held find v(out) at={QUIET * 0.9:.6f}n",
                         f"meas tran tin1 when v(in)={mid} cross=1",
                         f"let target = held {'-' if driven_high else '+'} {RELEASED * corner.vdd}",
-                        f"meas tran tout1 when v(out)=target cross=1",
+                        "meas tran tout1 when v(out)=target cross=1",
                         # The held level sits off its rail under the pull, so the slew is taken on the swing
                         # from there to the other rail
                         f"let first = held + {SLEW_LOW} * ({0 if driven_high else corner.vdd} - held)",
@@ -483,30 +479,29 @@ def characterise(circuit, corner, extracted, folder, pool, grid=None):
     middle = slews[len(slews) // 2]
 
     jobs = []
-    if True:
-        for arc in arcs:
-            jobs.append(pool.submit(characterise_arc, circuit, corner, extracted, arc, slews, loads, folder))
+    for arc in arcs:
+        jobs.append(pool.submit(characterise_arc, circuit, corner, extracted, arc, slews, loads, folder))
 
-        # Pin capacitance, in a legal state with the pin low and high
-        capacitance = {}
-        for pin in inputs:
-            side = next(({k: v for k, v in state.items() if k != pin} for state in allowed
-                         if _toggle_legal(state, pin, legal)), None)
-            if side is None:
-                side = {k: v for k, v in allowed[0].items() if k != pin}
-            capacitance[pin] = pool.submit(_capacitance, circuit, corner, extracted, pin, side, middle,
-                                           folder / f"cap_{pin}")
-        for pin, condition_text in circuit.three_state.items():
-            floats = Expression(condition_text)
-            state = next(state for state in allowed if floats(state))
-            capacitance[pin] = pool.submit(_capacitance, circuit, corner, extracted, pin, state, middle,
-                                           folder / f"cap_{pin}")
+    # Pin capacitance, in a legal state with the pin low and high
+    capacitance = {}
+    for pin in inputs:
+        side = next(({k: v for k, v in state.items() if k != pin} for state in allowed
+                     if _toggle_legal(state, pin, legal)), None)
+        if side is None:
+            side = {k: v for k, v in allowed[0].items() if k != pin}
+        capacitance[pin] = pool.submit(_capacitance, circuit, corner, extracted, pin, side, middle,
+                                       folder / f"cap_{pin}")
+    for pin, condition_text in circuit.three_state.items():
+        floats = Expression(condition_text)
+        state = next(state for state in allowed if floats(state))
+        capacitance[pin] = pool.submit(_capacitance, circuit, corner, extracted, pin, state, middle,
+                                       folder / f"cap_{pin}")
 
-        leakage = [(state, pool.submit(_leakage, circuit, corner, extracted, state, folder / f"leak_{index}"))
-                   for index, state in enumerate(allowed)]
-        arcs = [job.result() for job in jobs]
-        capacitance = {pin: job.result() for pin, job in capacitance.items()}
-        leakage = [(minterm(state), job.result()) for state, job in leakage]
+    leakage = [(state, pool.submit(_leakage, circuit, corner, extracted, state, folder / f"leak_{index}"))
+               for index, state in enumerate(allowed)]
+    arcs = [job.result() for job in jobs]
+    capacitance = {pin: job.result() for pin, job in capacitance.items()}
+    leakage = [(minterm(state), job.result()) for state, job in leakage]
 
     return {
         "cell": circuit.name,

@@ -1,8 +1,7 @@
-import itertools
 import math
 from dataclasses import dataclass, field
 
-from axrail import fold, netlist, order, route
+from axrail import fold, order, route
 from axrail.geometry import BOUNDARY_LAYER, Box, CellLayout, Pin, um
 from axrail.tap import rails
 
