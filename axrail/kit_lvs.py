@@ -15,6 +15,10 @@ TAP = "axrail_tap"
 SUPPLIES = ("VDD", "VSS")
 BOUNDARY = (189, 4)  # prBoundary
 METAL1_TEXT = (8, 25)
+# Metal1 to Metal5 with the vias between them, bottom up
+STACK = ((8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0))
+METALS = STACK[::2]
+TEXT_DATATYPE = 25
 KIT_LVS = Path("libs.tech/klayout/tech/lvs/run_lvs.py")
 TIMEOUT = 120  # seconds for one row
 
@@ -46,13 +50,44 @@ def read_cell(gds, name):
 
 
 def supply_labels(layout, cell):
-    texts = layout.find_layer(*METAL1_TEXT)
-    labels = {}
-    if texts is not None:
+    """(supply, metal, text transformation) of each VDD or VSS label on a metal's text layer."""
+    labels = []
+    for metal in METALS:
+        texts = layout.find_layer(metal[0], TEXT_DATATYPE)
+        if texts is None:
+            continue
         for shape in cell.shapes(texts).each():
             if shape.is_text() and shape.text_string in SUPPLIES:
-                labels.setdefault(shape.text_string, shape.text_trans)
+                labels.append((shape.text_string, metal, shape.text_trans))
     return labels
+
+
+def stray_labels(row, top, rails, labels, shift):
+    """The labels, placed at shift, that touch no metal joined to the tap's rail of their name."""
+    connected = klayout.db.LayoutToNetlist(klayout.db.RecursiveShapeIterator(row, top, []))
+    regions = {}
+    for layer in STACK:
+        index = row.find_layer(*layer)
+        name = f"{layer[0]}/{layer[1]}"
+        regions[layer] = connected.make_layer(name) if index is None else connected.make_layer(index, name)
+    for lower, upper in zip(STACK, STACK[1:]):
+        connected.connect(regions[lower])
+        connected.connect(regions[lower], regions[upper])
+    connected.connect(regions[STACK[-1]])
+    connected.extract_netlist()
+
+    def touches(region, trans):
+        return any(polygon.inside(trans.disp) for polygon in region.each())
+
+    # probe_net also finds a net 1 dbu beside the point, so each hit is tried against its shapes
+    rail_shapes = {}
+    for text, trans in rails.items():
+        net = connected.probe_net(regions[METALS[0]], trans.disp)
+        if net is None or not touches(connected.shapes_of_net(net, regions[METALS[0]], True), trans):
+            raise RowError(f"{TAP}'s {text} label touches no Metal1")
+        rail_shapes[text] = {metal: connected.shapes_of_net(net, regions[metal], True) for metal in METALS}
+    return [(text, metal, trans) for text, metal, trans in labels
+            if not touches(rail_shapes[text][metal], shift * trans)]
 
 
 def build_row(gds, name, target):
@@ -61,8 +96,7 @@ def build_row(gds, name, target):
     copies = {}
     x = 0
     height = None
-    labels = None
-    for member in (TAP, name, TAP):
+    for place, member in enumerate((TAP, name, TAP)):
         layout, cell, boundary = read_cell(gds, member)
         if top is None:
             row.dbu = layout.dbu
@@ -78,21 +112,33 @@ def build_row(gds, name, target):
             copies[member].copy_tree(cell)
         shift = klayout.db.Trans(x - boundary.left, -boundary.bottom)
         top.insert(klayout.db.CellInstArray(copies[member].cell_index(), shift))
-        if labels is None:
-            labels = {text: shift * trans for text, trans in supply_labels(layout, cell).items()}
+        if place == 0:
+            rails = {}
+            for text, metal, trans in supply_labels(layout, cell):
+                if metal == METALS[0]:
+                    rails.setdefault(text, shift * trans)
+        elif place == 1:
+            labels, cell_shift = supply_labels(layout, cell), shift
         x += boundary.width()
 
-    missing = [text for text in SUPPLIES if text not in labels]
+    missing = [text for text in SUPPLIES if text not in rails]
     if missing:
         raise RowError(f"{TAP} labels no {' or '.join(missing)} on {METAL1_TEXT[0]}/{METAL1_TEXT[1]}")
+    missing = [text for text in SUPPLIES if text not in {label[0] for label in labels}]
+    if missing:
+        raise RowError(f"{name} labels no {' or '.join(missing)}")
 
-    # Flat, so the cell's own pin labels sit in the top cell and become the row's pins
+    # Flat, so the cell's own pin labels sit in the top cell and become the row's pins. Every supply
+    # label stays, so the kit's run also sees one put on a named net of the cell.
     top.flatten(True)
-    texts = top.shapes(row.layer(*METAL1_TEXT))
-    for shape in [shape for shape in texts.each() if shape.is_text() and shape.text_string in SUPPLIES]:
-        texts.erase(shape)
-    for text in SUPPLIES:
-        texts.insert(klayout.db.Text(text, labels[text]))
+
+    # The kit's run matches a supply label put on an unnamed net or beside any metal, so each label
+    # of the cell must touch the tap's rail of the same name
+    stray = stray_labels(row, top, rails, labels, cell_shift)
+    if stray:
+        raise RowError("; ".join(
+            f"{name}'s {text} label at ({trans.disp.x * row.dbu:g}, {trans.disp.y * row.dbu:g}) um"
+            f" on {metal[0]}/{TEXT_DATATYPE} is off the {text} rail" for text, metal, trans in stray))
 
     row.write(str(target))
     return target

@@ -4,8 +4,10 @@ from pathlib import Path
 
 from axrail.balance import BalanceError, lookup, read_capacitance
 
-# A factor of 2 in either tool lands outside this band, and two tools on one layout agree far better
-LOW, HIGH = 0.55, 1.25
+# klayout-pex 0.6.12 counts half of the kit's sidewall coefficient and Magic 8.3.629 all of it, which puts
+# Out at 0.637 of Magic (Rail balance, Second extraction). The band is about 6 % either side of that, so a
+# factor of 2 or a tool that changes its sidewall rule (near 1.0) fails it.
+LOW, HIGH = 0.60, 0.68
 RATIO_SPREAD = 0.05     # the nets' ratios may differ by this share, or a net was swapped
 
 

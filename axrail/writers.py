@@ -1,11 +1,16 @@
 from dataclasses import astuple
 
-from axrail.geometry import LEF_LAYER
+from axrail import antenna
+from axrail.geometry import LEF_LAYER, rectangles
 
 
 def fmt(value):
     text = f"{value:.4f}".rstrip("0").rstrip(".")
     return "0" if text == "-0" else text
+
+
+def fmt_area(value):
+    return f"{value:.6f}".rstrip("0").rstrip(".")
 
 
 def cdl(circuit, header):
@@ -35,20 +40,32 @@ def pin_ports(cell, pin):
     return ports
 
 
+def antenna_lines(gate_area, diffusion_area):
+    # A zero figure is left out, as the kit's LEF does for its antenna diode's input
+    lines = []
+    if diffusion_area:
+        lines.append(f"    ANTENNADIFFAREA {fmt_area(diffusion_area)} LAYER Metal1 ;")
+    if gate_area:
+        lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {fmt_area(gate_area)} LAYER Metal1 ;"]
+    return lines
+
+
 def lef(cell, site, header):
     lines = [f"# {header}", "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {cell.name}", f"  CLASS {cell.lef_class} ;", "  ORIGIN 0 0 ;",
              f"  FOREIGN {cell.name} 0 0 ;", f"  SIZE {fmt(cell.width)} BY {fmt(cell.height)} ;",
              "  SYMMETRY X Y ;", f"  SITE {site} ;"]
+    figures = antenna.areas(cell)
     covered = set()
     for pin in cell.pins:
         lines += [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
         if pin.use in ("POWER", "GROUND"):
             lines.append("    SHAPE ABUTMENT ;")
+        lines += antenna_lines(*figures.get(pin.name, (0, 0)))
         lines.append("    PORT")
         for name, boxes in pin_ports(cell, pin).items():
             lines.append(f"      LAYER {name} ;")
-            lines += [lef_rect(box) for box in boxes]
+            lines += [lef_rect(box) for box in rectangles(boxes)]
             covered.update((name, box) for box in boxes)
         lines += ["    END", f"  END {pin.name}"]
 
@@ -62,7 +79,7 @@ def lef(cell, site, header):
         lines.append("  OBS")
         for name, boxes in obstructions.items():
             lines.append(f"    LAYER {name} ;")
-            lines += [lef_rect(box, indent=6) for box in boxes]
+            lines += [lef_rect(box, indent=6) for box in rectangles(boxes)]
         lines.append("  END")
     lines += [f"END {cell.name}", "", "END LIBRARY"]
     return "\n".join(lines) + "\n"

@@ -77,7 +77,7 @@ def test_garbled_report_fails(tmp_path, garble):
 
 
 # ROW
-def test_row_layout_is_flat_with_one_label_per_supply(tmp_path, cells):
+def test_row_layout_is_flat_and_keeps_every_label(tmp_path, cells):
     gds, _ = cells
     target = kit_lvs.build_row(gds, CELL, tmp_path / "row.gds")
     layout = klayout.db.Layout()
@@ -87,7 +87,7 @@ def test_row_layout_is_flat_with_one_label_per_supply(tmp_path, cells):
     assert layout.cells() == 1
     assert top.bbox(layout.find_layer(*kit_lvs.BOUNDARY)) == klayout.db.Box(0, 0, 960 + 7200 + 960, 3780)
     labels = sorted(shape.text_string for shape in top.shapes(layout.find_layer(*kit_lvs.METAL1_TEXT)).each())
-    assert labels == ["A", "TE_B", "VDD", "VSS", "Z"]
+    assert labels == ["A", "TE_B", "VDD", "VDD", "VDD", "VSS", "VSS", "VSS", "Z"]
 
 
 def test_row_netlist_puts_supplies_last(tmp_path, cells):
@@ -107,6 +107,93 @@ def test_missing_view_fails(tmp_path, cells):
 
 def test_time_out_fails(tmp_path, cells):
     assert kit_lvs.check(CELL, *cells, tmp_path / "out", timeout=1) == (False, "timed out after 1 s")
+
+
+# SUPPLY LABELS
+def cell_labels(member=CELL):
+    """Where a cell's GDS puts each label, in database units."""
+    layout = klayout.db.Layout()
+    layout.read(str(ROOT / "build" / "gds" / f"{member}.gds"))
+    texts = layout.top_cell().shapes(layout.find_layer(*kit_lvs.METAL1_TEXT))
+    return {shape.text_string: (shape.text_trans.disp.x, shape.text_trans.disp.y) for shape in texts.each()}
+
+
+def relabelled(tmp_path, supplies, member=CELL):
+    """A GDS folder of the tap and the cell, where member's supply labels are supplies, in that order."""
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    for name in (kit_lvs.TAP, CELL):
+        shutil.copy(ROOT / "build" / "gds" / f"{name}.gds", gds)
+    layout = klayout.db.Layout()
+    layout.read(str(gds / f"{member}.gds"))
+    texts = layout.top_cell().shapes(layout.find_layer(*kit_lvs.METAL1_TEXT))
+    for shape in [shape for shape in texts.each() if shape.text_string in kit_lvs.SUPPLIES]:
+        texts.erase(shape)
+    for text, x, y in supplies:
+        texts.insert(klayout.db.Text(text, klayout.db.Trans(x, y)))
+    layout.write(str(gds / f"{member}.gds"))
+    return gds
+
+
+def off_rail(supply, x, y):
+    return f"{CELL}'s {supply} label at ({x / 1000:g}, {y / 1000:g}) um on 8/25 is off the {supply} rail"
+
+
+@pytest.mark.parametrize("supply", ["VDD", "VSS"])
+def test_supply_label_on_the_output_fails(tmp_path, cells, supply):
+    labels = cell_labels()
+    moved = {**labels, supply: labels["Z"]}
+    gds = relabelled(tmp_path, [(text, *moved[text]) for text in kit_lvs.SUPPLIES])
+    assert kit_lvs.check(CELL, gds, cells[1], tmp_path / "out") == (False, off_rail(supply, *labels["Z"]))
+
+
+@pytest.mark.parametrize("supply, x, y", [
+    ("VDD", 1200, 720),  # Metal1 of an unlabelled net in the NMOS half
+    ("VSS", 4080, 3100),  # Metal1 of an unlabelled net in the PMOS half
+    ("VDD", 3600, 0),  # the VSS rail
+    ("VDD", 3600, 5000),  # beside every metal
+    ("VDD", 3600, 3559),  # 1 nm below the VDD rail
+])
+def test_supply_label_off_its_rail_fails(tmp_path, cells, supply, x, y):
+    labels = cell_labels()
+    moved = {**labels, supply: (x, y)}
+    gds = relabelled(tmp_path, [(text, *moved[text]) for text in kit_lvs.SUPPLIES])
+    assert kit_lvs.check(CELL, gds, cells[1], tmp_path / "out") == (False, off_rail(supply, x, y))
+
+
+def test_supply_label_on_the_rail_edge_passes(tmp_path, cells):
+    gds = relabelled(tmp_path, [("VDD", 3600, 3560), ("VSS", *cell_labels()["VSS"])])
+    assert kit_lvs.build_row(gds, CELL, tmp_path / "row.gds").is_file()
+
+
+@pytest.mark.parametrize("stray_first", [True, False])
+def test_every_supply_label_is_checked(tmp_path, cells, stray_first):
+    labels = cell_labels()
+    supplies = [("VDD", *labels["Z"]), ("VDD", *labels["VDD"])]
+    if not stray_first:
+        supplies.reverse()
+    gds = relabelled(tmp_path, supplies + [("VSS", *labels["VSS"])])
+    assert kit_lvs.check(CELL, gds, cells[1], tmp_path / "out") == (False, off_rail("VDD", *labels["Z"]))
+
+
+@pytest.mark.parametrize("supply", ["VDD", "VSS"])
+def test_cell_without_a_supply_label_fails(tmp_path, cells, supply):
+    labels = cell_labels()
+    gds = relabelled(tmp_path, [(text, *labels[text]) for text in kit_lvs.SUPPLIES if text != supply])
+    assert kit_lvs.check(CELL, gds, cells[1], tmp_path / "out") == (False, f"{CELL} labels no {supply}")
+
+
+def test_tap_label_off_metal_fails(tmp_path, cells):
+    labels = cell_labels(kit_lvs.TAP)
+    gds = relabelled(tmp_path, [("VDD", 480, 5000), ("VSS", *labels["VSS"])], member=kit_lvs.TAP)
+    reason = f"{kit_lvs.TAP}'s VDD label touches no Metal1"
+    assert kit_lvs.check(CELL, gds, cells[1], tmp_path / "out") == (False, reason)
+
+
+def test_tap_without_a_supply_label_fails(tmp_path, cells):
+    labels = cell_labels(kit_lvs.TAP)
+    gds = relabelled(tmp_path, [("VDD", *labels["VDD"])], member=kit_lvs.TAP)
+    assert kit_lvs.check(CELL, gds, cells[1], tmp_path / "out") == (False, f"{kit_lvs.TAP} labels no VSS on 8/25")
 
 
 # KIT RUN

@@ -8,7 +8,8 @@ ROW_CELLS := axrail_tap axrail_fill_1 axrail_fill_2 axrail_tie axrail_mux2_1 axr
 export TECH_LEF = $(PLATFORM_DIR)/lef/sg13g2_tech.lef
 export SC_LEF = $(PLATFORM_DIR)/lef/axrail_slice.lef
 export ADDITIONAL_LEFS += $(foreach cell,$(ROW_CELLS),$(PLATFORM_DIR)/lef/$(cell).lef)
-export LIB_FILES = $(wildcard $(foreach cell,$(ROW_CELLS),$(AXRAIL_ROOT)/views/lib/tt/$(cell).lib))
+# The whole tt library, in which the dual-rail cells are dont_use for the mapper
+export LIB_FILES = $(AXRAIL_ROOT)/views/lib/axrail_tt.lib
 export GDS_FILES = $(foreach cell,$(ROW_CELLS),$(AXRAIL_ROOT)/build/gds/$(cell).gds)
 
 # Only our own cells may be placed

@@ -1,0 +1,5 @@
+source [file join [file dirname [info script]] block.tcl]
+
+add_row ROW_0 0 77
+
+check_tap_policy axrail_tap 36.0

@@ -1,0 +1,13 @@
+source [file join [file dirname [info script]] block.tcl]
+
+# Taps 36.5 um apart
+add_row ROW_0 0 81
+add_tap 0 0
+add_tap 36.5 0
+add_tap 37.92 0
+
+add_row ROW_1 3.78 77
+add_tap 0 3.78
+add_tap 36.0 3.78
+
+check_tap_policy axrail_tap 36.0

@@ -1,0 +1,92 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+PLATFORM = Path(__file__).resolve().parents[1] / "block" / "platform"
+CASES = Path(__file__).resolve().parent / "cases" / "tap_policy"
+TIMEOUT = 120  # seconds for one OpenROAD run
+
+
+def run(case, tmp_path, **environment):
+    if shutil.which("openroad") is None:
+        pytest.fail("openroad is not on PATH")
+    command = ["openroad", "-no_splash", "-exit", "-no_init", "-threads", "1", str(CASES / f"{case}.tcl")]
+    result = subprocess.run(command, cwd=tmp_path, env={**os.environ, **environment}, capture_output=True,
+                            text=True, timeout=TIMEOUT)
+    return result.returncode, result.stdout + result.stderr
+
+
+# POLICY HOLDS
+@pytest.mark.parametrize("case, rows", [
+    ("good_row", 1),  # taps exactly 36.0 um apart
+    ("unsorted_good_row", 1),
+    ("two_good_rows", 2),
+])
+def test_tapped_rows_pass(tmp_path, case, rows):
+    status, output = run(case, tmp_path)
+    assert status == 0, output
+    assert f"Tap policy holds in {rows} rows" in output
+    assert "ERROR" not in output
+
+
+# POLICY BROKEN
+@pytest.mark.parametrize("case, message", [
+    ("no_right_tap", "[ERROR FLW-0901] ROW_0 has no tap at one of its ends"),
+    ("no_left_tap", "[ERROR FLW-0901] ROW_0 has no tap at one of its ends"),
+    ("right_tap_short", "[ERROR FLW-0901] ROW_0 has no tap at one of its ends"),
+    ("left_tap_late", "[ERROR FLW-0901] ROW_0 has no tap at one of its ends"),
+    ("no_tap", "[ERROR FLW-0901] ROW_0 has no tap at one of its ends"),
+    ("untapped_first_row", "[ERROR FLW-0901] ROW_0 has no tap at one of its ends"),
+    ("untapped_second_row", "[ERROR FLW-0901] ROW_1 has no tap at one of its ends"),
+    ("taps_36_001", "[ERROR FLW-0902] ROW_0 has taps 36.001 um apart"),
+    ("taps_36_5", "[ERROR FLW-0902] ROW_0 has taps 36.5 um apart"),
+    ("unsorted_taps_36_5", "[ERROR FLW-0902] ROW_0 has taps 36.5 um apart"),
+    ("wide_first_row", "[ERROR FLW-0902] ROW_0 has taps 36.5 um apart"),
+    ("wide_second_row", "[ERROR FLW-0902] ROW_1 has taps 36.5 um apart"),
+])
+def test_broken_policy_stops_the_run(tmp_path, case, message):
+    status, output = run(case, tmp_path)
+    assert status != 0
+    assert message in output
+    assert "Tap policy holds" not in output
+
+
+# MISSING INPUT
+def test_missing_block_fails(tmp_path):
+    status, output = run("no_block", tmp_path)
+    assert status != 0
+    assert "Tap policy holds" not in output
+
+
+def test_block_without_rows_fails(tmp_path):
+    status, output = run("no_rows", tmp_path)
+    assert status != 0
+    assert "FLW-0903" in output
+
+
+# PLATFORM SCRIPT
+def platform_copy(tmp_path, files):
+    folder = tmp_path / "platform"
+    folder.mkdir()
+    for name in files:
+        shutil.copy(PLATFORM / name, folder)
+    return folder / "tapcell.tcl"
+
+
+def test_platform_script_taps_and_checks(tmp_path):
+    script = platform_copy(tmp_path, ["tapcell.tcl", "tap_policy.tcl"])
+    status, output = run("platform_tapcell", tmp_path, TAPCELL_TCL=str(script))
+    assert status == 0, output
+    assert "Inserted 6 endcaps" in output
+    assert "Tap policy holds in 3 rows" in output
+
+
+def test_platform_script_without_its_check_fails(tmp_path):
+    script = platform_copy(tmp_path, ["tapcell.tcl"])
+    status, output = run("platform_tapcell", tmp_path, TAPCELL_TCL=str(script))
+    assert status != 0
+    assert "tap_policy.tcl" in output
+    assert "Tap policy holds" not in output

@@ -18,7 +18,8 @@ Views are generated into `build/generated/` and copied into the tree by `make`.
 
 | view | path | made by |
 |---|---|---|
-| Liberty, tt and ss | `views/lib/CORNER/NAME.lib` | `axrail.characterise` (our own ngspice runs on the netlist that `signoff extract` writes) and `axrail.liberty` |
+| Liberty, tt and ss, a file a cell | `views/lib/CORNER/NAME.lib` | `axrail.characterise` (our own ngspice runs on the netlist that `signoff extract` writes) and `axrail.liberty` |
+| Liberty, tt and ss, the whole library | `views/lib/axrail_CORNER.lib` | `axrail.liberty`, from the same runs |
 | Verilog with specify | `views/verilog/NAME.v` | `axrail.verilog`, from the tt Liberty |
 | datasheet | `views/datasheet/NAME.md` | `axrail.datasheet`, from the Liberty, the LEF and `views/figures/` |
 
@@ -38,7 +39,9 @@ Views are generated into `build/generated/` and copied into the tree by `make`.
 | axrail_tie | constant outputs HI and LO | 2.40 | drawn |
 | axrail_fill_1, axrail_fill_2 | row fill | 0.48, 0.96 | drawn |
 
-The drawn cells pass signoff's drc, abutment, lvs, pex, lef and original checks, and each logic cell also passes the kit's own KLayout LVS between two taps (`make kit-lvs`). The tap has no device for that run to compare, so signoff's lvs alone checks it. Every other cell of the first release, and every view still to come (Verilog, Liberty, datasheets), is listed in `signoff/pending`. [doc/area.md](doc/area.md) compares the areas with the kit's cells.
+The drawn cells pass signoff's drc, abutment, lvs, pex, lef and original checks, and each logic cell also passes the kit's own KLayout LVS between two taps (`make kit-lvs`). The tap has no device for that run to compare, so signoff's lvs alone checks it. Every drawn logic cell has its Liberty at tt and ss, its Verilog and its datasheet. Every cell of the first release that is not drawn yet is listed in `signoff/pending`. [doc/area.md](doc/area.md) compares the areas with the kit's cells.
+
+Synthesis and place-and-route tools read the whole library at a corner, `views/lib/axrail_tt.lib` or `views/lib/axrail_ss.lib`. In it the dual-rail cells axrail_sdmlp_1 and axrail_pdbuf_2 are `dont_use`, because they only work under their precharge protocol, so a mapper never picks them for ordinary logic. They are instantiated by hand or by the tiler.
 
 ## The synthesiser
 

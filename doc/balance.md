@@ -23,11 +23,70 @@ S and SN miss the bound. Their trunks cross the cell on tracks 3 and 5, which li
 
 ## Second extraction
 
-`make pex-compare` extracts axrail_sdmlp_1 with klayout-pex 0.6.12 (2.5D engine, `--pdk ihp_sg13g2`) beside Magic's netlist from `signoff extract`.
+`make pex-compare` extracts axrail_sdmlp_1 with klayout-pex 0.6.12 (2.5D engine, `--pdk ihp_sg13g2`) beside the netlist that `signoff extract` writes with Magic 8.3.629, the version on this machine, and `axrail.pex_compare` compares the total capacitance on Out and Outbar.
 
 | net | Magic (fF) | klayout-pex (fF) | ratio |
 |---|---|---|---|
 | Out | 0.8664 | 0.5515 | 0.637 |
 | Outbar | 0.8664 | 0.5515 | 0.637 |
 
-The two tools agree on the balance (both give Out and Outbar equal) and disagree on the total by a third, which we have not traced. `axrail.pex_compare` fails when either net's ratio leaves 0.55 to 1.25, which a factor of 2 in either tool does, or when the two nets' ratios differ by more than 5 %, which a swapped net does.
+The two tools agree on the balance and differ on the total. klayout-pex's ihp_sg13g2 tech carries the same area, perimeter and sidewall coefficients as the kit's Magic extraction tech for every layer Out touches, so the difference lies in how the coefficients are applied.
+
+### Hand calculation
+
+Out's wiring capacitance was worked out from the nominal coefficients of the kit's Magic extraction tech by `python -m axrail.wirecap axrail_sdmlp_1 --gds build/gds/axrail_sdmlp_1.gds --net Out`. It sends all of Out's Metal1 and Metal2 area and perimeter to the substrate, and adds the sidewall coupling, the coefficient times the facing length over the separation plus the offset, along each stretch of Out's edges to the nearest metal of another net on the same layer within the tech's 8 um halo. Contacts and vias carry no coefficient in either tech. The net x has no label, and `axrail.wirecap` names it by its lower left corner, (1.045, 0.500).
+
+| layer | area (um²) | perimeter (um) | per area (aF/um²) | per edge (aF/um) | to substrate (fF) |
+|---|---|---|---|---|---|
+| Metal1 | 0.5019 | 5.620 | 35.015 | 39.585 | 0.2400 |
+| Metal2 | 0.4200 | 4.600 | 18.18 | 34.798 | 0.1677 |
+
+| layer | neighbour | facing length (um) | sidewall (aF) | offset (um) | coupling (fF) |
+|---|---|---|---|---|---|
+| Metal1 | S | 0.730 | 28.735 | -0.057 | 0.1371 |
+| Metal1 | SN | 0.730 | 28.735 | -0.057 | 0.0765 |
+| Metal1 | VSS | 0.990 | 28.735 | -0.057 | 0.0736 |
+| Metal1 | VDD | 0.990 | 28.735 | -0.057 | 0.0716 |
+| Metal1 | Outbar | 1.310 | 28.735 | -0.057 | 0.0444 |
+| Metal1 | x | 0.605 | 28.735 | -0.057 | 0.0195 |
+| Metal1 | Ip2 | 0.185 | 28.735 | -0.057 | 0.0047 |
+| Metal2 | x | 1.880 | 40.981 | -0.033 | 0.2077 |
+| Metal2 | Outbar | 1.880 | 40.981 | -0.033 | 0.0463 |
+
+This gives 0.4077 fF to the substrate and 0.6814 fF of sidewall coupling, 1.0892 fF in all. The substrate part is an upper bound. Out's Metal1 lies over its inverter's diffusion and gate and much of its Metal2 over Metal1, and the fringe of an edge with a near neighbour ends on that neighbour, so both tools put far less than this on the substrate.
+
+### Sidewall rule of each tool
+
+To see how each tool applies the sidewall coefficient, two Metal1 lines 10 um long and 0.21 um wide (A and B) were drawn with klayout.db into lines.gds, one cell gapN for each gap, and extracted alone. In the table L is the length and s the gap. Magic was run as `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc` on a script of `gds read`, `load`, `extract all`, `ext2spice cthresh 0` and `ext2spice`, and klayout-pex as `kpex extract --pdk ihp_sg13g2 --2.5D --threads 1 --gds lines.gds --cell gapN`.
+
+| gap (um) | 28.735 L / (s - 0.057) (fF) | Magic A to B (fF) | klayout-pex A to B (fF) | Magic A to substrate (fF) | klayout-pex A to substrate (fF) |
+|---|---|---|---|---|---|
+| 0.21 | 1.8781 | 1.7959 | 0.9391 | 0.5228 | 0.5275 |
+| 0.50 | 0.6486 | 0.6386 | 0.3243 | 0.5709 | 0.5816 |
+| 1.00 | 0.3047 | 0.3025 | 0.1524 | 0.6400 | 0.6595 |
+
+Magic applies the whole coefficient to each facing pair, with the Metal1 offset taken as -0.05 um (its figures equal 28.735 L / (s - 0.05) to five digits). klayout-pex applies exactly half of it with the offset as written. Its source divides each edge's term by four and counts both edges. A comment there says that Magic counted the whole coefficient until 8.3.679, which redefined it as the value for both edges and left the kits' techs as they were. We have not run a Magic of that version. The two tools' capacitance to the substrate agrees within 3 %.
+
+### The gap traced
+
+| neighbour of Out | Magic (fF) | klayout-pex (fF) | hand sidewall (fF) | klayout-pex plus half the hand sidewall (fF) |
+|---|---|---|---|---|
+| x | 0.2602 | 0.1572 | 0.2272 | 0.2708 |
+| S | 0.1545 | 0.0927 | 0.1371 | 0.1612 |
+| VSS | 0.1301 | 0.0929 | 0.0736 | 0.1297 |
+| VDD | 0.1211 | 0.0884 | 0.0716 | 0.1242 |
+| Outbar | 0.0985 | 0.0539 | 0.0907 | 0.0992 |
+| SN | 0.0962 | 0.0618 | 0.0765 | 0.1001 |
+| Ip2 | 0.0059 | 0.0035 | 0.0047 | 0.0059 |
+| xbar | | 0.0011 | | 0.0011 |
+| total | 0.8664 | 0.5515 | 0.6814 | 0.8922 |
+
+The Magic and klayout-pex columns are the capacitors of the two netlists from `make pex-compare`. klayout-pex keeps the NWell and the substrate as nodes of their own, which Magic puts on VDD and VSS, so they are added to those rows here. Both tools write Out's drain junctions as the transistors' AD, AS, PD and PS (the same values in both netlists) rather than as capacitors, and Out drives no gate in the cell, so neither total holds device capacitance.
+
+Adding back the half of the sidewall coupling that klayout-pex leaves out brings it to 0.8922 fF, 3.0 % above Magic, and every neighbour that Magic lists to within 4.4 % of Magic's figure. The residue has the size and sign of the two smaller differences that the two lines showed: Magic's rounded offset lowers its coupling by up to 4.4 % (at 0.21 um, the gap between Out and S), and its capacitance to the substrate came out up to 3 % under klayout-pex's. What remains of klayout-pex's figure once half the hand sidewall is taken off, area and fringe to the substrate and to the layers below, is 0.21 fF.
+
+Magic is therefore nearer the hand calculation, 0.80 of its 1.0892 fF against 0.51 for klayout-pex. If Magic's area and fringe equal klayout-pex's 0.21 fF, its sidewall coupling is 0.656 fF, 96 % of the hand 0.6814 fF. Both tools read the same coefficients, and the gap comes from klayout-pex halving the sidewall term, which makes up about three quarters of Out's capacitance in this cell. The kit's tech states the coefficient in aF/um, and Magic 8.3.629 applies it whole. Which of the two rules matches the silicon would take a field solver, and none is installed here.
+
+### Window
+
+`axrail.pex_compare` now fails when either net's ratio leaves 0.60 to 0.68, or when the two nets' ratios differ by more than 5 %, which a swapped net does. The traced cause predicts a ratio of 0.618 (0.5515 / 0.8922), 3 % under the one measured, and the band allows about 6 % either side of 0.637. A factor of 2 in either tool (0.32 or 1.27) fails it, and so does a release of either tool that changes its sidewall rule (a ratio near 1.0). A layout change that moves Out's sidewall share far enough to leave the band needs this trace repeated.
