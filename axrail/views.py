@@ -19,6 +19,8 @@ DRAWN = {
     "axrail_mux2_2": static.synthesise,
     "axrail_ebufn_1": static.synthesise,
     "axrail_ebufn_2": static.synthesise,
+    "axrail_nand2_1": static.synthesise,
+    "axrail_nor2_1": static.synthesise,
     "axrail_fill_1": lambda circuit, slice_: tap.draw_fill(slice_, circuit.name, 1),
     "axrail_fill_2": lambda circuit, slice_: tap.draw_fill(slice_, circuit.name, 2),
 }

@@ -1,4 +1,4 @@
-// Two dual-rail precharged muxes on one select, whose select pairs are gated by clk in two ways, and three-state outputs.
+// Two dual-rail precharged muxes on one select, whose select pairs are gated by clk in two ways, three-state outputs and static gates on the data.
 module axrail_block (
   input  clk,   // high: evaluate, low: precharge
   input  sel,   // changes only while clk is low
@@ -9,7 +9,9 @@ module axrail_block (
   output r,     // !(sel ? d0 : d1) while clk is high, low while clk is low
   output r_n,
   output y0,    // q while sel is low, floating while it is high
-  output y1     // r while sel is high, floating while it is low
+  output y1,    // r while sel is high, floating while it is low
+  output n0,    // !(d0 & d1)
+  output n1     // !(d0 | d1)
 );
 
   wire sel_n;
@@ -51,5 +53,9 @@ module axrail_block (
   // Each drives its own port, because yosys takes two drivers on one net for a short
   axrail_ebufn_1 u_y_q (.A(q), .TE_B(sel),   .Z(y0));
   axrail_ebufn_2 u_y_r (.A(r), .TE_B(sel_n), .Z(y1));
+
+  // STATIC GATES
+  axrail_nand2_1 u_nand (.A(d0), .B(d1), .Y(n0));
+  axrail_nor2_1  u_nor  (.A(d0), .B(d1), .Y(n1));
 
 endmodule

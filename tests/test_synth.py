@@ -97,8 +97,6 @@ def synthesise(tmp_path, library):
     return run, tmp_path / "vote_mapped.v"
 
 
-@pytest.mark.xfail(strict=True, reason="the library has no NAND2 or NOR2, so ABC's &nf cannot map "
-                   "(signoff/pending plan:tests:synth_abc)")
 def test_abc_maps_ordinary_logic(tmp_path):
     run, mapped = synthesise(tmp_path, LIBRARY)
     said = (run.stdout + run.stderr).strip().splitlines()
@@ -106,3 +104,16 @@ def test_abc_maps_ordinary_logic(tmp_path):
     used = set(re.findall(r"^\s*(\w+) (?:\\\S+|\w+) \(", mapped.read_text(), re.M))
     assert used and all(name.startswith("axrail_") for name in used), used
     assert not used & set(dont_use_cells(LIBRARY.read_text())), used
+
+
+def test_mapped_netlist_computes_the_function(tmp_path):
+    run, mapped = synthesise(tmp_path, LIBRARY)
+    assert run.returncode == 0, (run.stdout + run.stderr)[-2000:]
+    used = sorted(set(re.findall(r"^\s*(axrail_\w+) ", mapped.read_text(), re.M)))
+    models = [ROOT / "views" / "verilog" / f"{name}.v" for name in used]
+    compiled = subprocess.run(["iverilog", "-o", "vote.vvp", str(CASE / "vote_tb.v"), str(mapped), *map(str, models)],
+                              cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert compiled.returncode == 0, compiled.stderr
+    simulated = subprocess.run(["vvp", "-n", "vote.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert "vectors=8 errors=0" in simulated.stdout, simulated.stdout
+

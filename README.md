@@ -11,7 +11,7 @@ Every cell sits on the site `axrail_slice` (0.48 x 3.78 um, nine Metal2 tracks).
 | SPICE, written by hand | `cells/NAME.sp` | |
 | gdsfactory layout source | `views/layout/NAME.py` | `axrail.views` |
 | CDL | `views/cdl/NAME.cdl` | `axrail.views` |
-| LEF abstract, and the site | `views/lef/NAME.lef`, `views/lef/axrail_slice.lef` | `axrail.views` |
+| LEF abstract with merged pin and obstruction shapes and antenna areas, and the site | `views/lef/NAME.lef`, `views/lef/axrail_slice.lef` | `axrail.views` |
 | GDS (never committed) | `build/gds/NAME.gds` | `axrail.gds`, one process for every cell |
 
 Views are generated into `build/generated/` and copied into the tree by `make`.
@@ -34,6 +34,8 @@ Views are generated into `build/generated/` and copied into the tree by `make`.
 | axrail_pdbuf_2 | pre-discharge clock buffer, S = D & CLK and SN = DN & CLK | 9.12 | drawn, mirrored about its middle pin column |
 | axrail_inv_1 | inverter, Y = !A | 1.44 | drawn |
 | axrail_buf_1 | buffer, X = A | 2.40 | drawn |
+| axrail_nand2_1 | two-input NAND, Y = !(A & B) | 2.40 | drawn |
+| axrail_nor2_1 | two-input NOR, Y = !(A \| B) | 2.40 | drawn |
 | axrail_mux2_2 | static 2:1 mux at drive 2 | 8.16 | drawn |
 | axrail_ebufn_1, axrail_ebufn_2 | tri-state buffer, Z = A while TE_B is low | 5.28, 8.16 | drawn |
 | axrail_tie | constant outputs HI and LO | 2.40 | drawn |
@@ -41,7 +43,7 @@ Views are generated into `build/generated/` and copied into the tree by `make`.
 
 The drawn cells pass signoff's drc, abutment, lvs, pex, lef and original checks, and each logic cell also passes the kit's own KLayout LVS between two taps (`make kit-lvs`). The tap has no device for that run to compare, so signoff's lvs alone checks it. Every drawn logic cell has its Liberty at tt and ss, its Verilog and its datasheet. Every cell of the first release that is not drawn yet is listed in `signoff/pending`. [doc/area.md](doc/area.md) compares the areas with the kit's cells.
 
-Synthesis and place-and-route tools read the whole library at a corner, `views/lib/axrail_tt.lib` or `views/lib/axrail_ss.lib`. In it the dual-rail cells axrail_sdmlp_1 and axrail_pdbuf_2 are `dont_use`, because they only work under their precharge protocol, so a mapper never picks them for ordinary logic. They are instantiated by hand or by the tiler.
+Synthesis and place-and-route tools read the whole library at a corner, `views/lib/axrail_tt.lib` or `views/lib/axrail_ss.lib`. In it the dual-rail cells axrail_sdmlp_1 and axrail_pdbuf_2 are `dont_use`, because they only work under their precharge protocol, so a mapper never picks them for ordinary logic. They are instantiated by hand or by the tiler. `tests/test_synth.py` maps a small function (`tests/cases/synth/vote.v`) onto the tt library with yosys and ABC and simulates the mapped netlist on the cells' Verilog over every input.
 
 ## The synthesiser
 
