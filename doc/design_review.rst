@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and the faults found are listed below with their fixes, which the plan now carries. A second review of the plan, by reading only, raised the cases S1 to S4. Where a covering test belongs to a part that is not built yet, the test is named by its row in ``signoff/pending``.
+The plan was reviewed before design work, and the faults found are listed below with their fixes, which the plan now carries. A second review of the plan, by reading only, raised the cases S1 to S4. The review of the first release raised F1 to F11. Where a covering test belongs to a part that is not built yet, the test is named by its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,53 @@ The plan was reviewed before design work, and the faults found are listed below 
      - The plan made bare literal nodes into wires, against the rule that every non-terminal node is one SDMLp cell, and a wired pair held for two cycles has no rail rise in the second. Found by reading; no simulation serves before the tiler exists.
      - Every non-terminal node is a cell, a literal node taking tie outputs as data; only complement nodes are shared. The brute-force count follows the same rule. Written in ``doc/tiler.md``.
      - Not built yet (``plan:tiler:literal_nodes``).
+   * - F1
+     - high
+     - A seeded draw of layout changes lengthened one Metal2 shape on the xbar side of axrail_sdmlp_1 by 0.555 um (x/xbar 2.9 %, Ip1/Ip1N 4.5 %) and one Metal1 shape of x by 0.37 um (x/xbar 7.4 %). Both passed, because no row read the balance bench's figures for pairs other than Out/Outbar and S/SN.
+     - A row of at most 2 % for every pair that a cell's SPICE declares with ``* pair``: Ip1, Ip2, x and p of axrail_sdmlp_1, and D, n and m of axrail_pdbuf_2 (``signoff/axrail.toml``).
+     - The new rows, run by signoff on both orientations (all at 0.000 %), and the fault ``lengthen_x`` (``tests/faults/lengthen_x.patch``, one Metal1 shape of x 0.3 um longer, x/xbar 5.1 % when extracted on its own), which signoff's ``faults`` check catches in ``spec:balance_sdmlp_x``.
+   * - F2
+     - medium
+     - The balance benches named ``build/gds/mirrored``, so under ``signoff run -D gds=DIR`` the mirrored side was not the layout under test.
+     - The benches extract ``$gds/mirrored``, which signoff fills in from the ``gds`` variable.
+     - ``signoff sim signoff/axrail.toml balance_sdmlp -D gds=DIR`` on a folder holding the lengthen_x layout and its reflection extracted ``DIR/mirrored`` and gave x/xbar 5.14 %.
+   * - F3
+     - high
+     - ABC read each one-cell Liberty file as a library of its own and refused it, so synthesis of ordinary RTL failed on the library.
+     - ``views/lib/axrail_tt.lib`` and ``views/lib/axrail_ss.lib`` hold every logic cell, written by ``axrail.liberty`` from the same runs and held by ``[[rebuilt]]``. The dual-rail cells axrail_sdmlp_1 and axrail_pdbuf_2 are ``dont_use`` there. The block flow reads the tt file.
+     - ``tests/test_synth.py``: the library holds every cell file's group, only the paired cells are ``dont_use``, and the writer refuses cells of other grids or no cells; signoff's ``rebuilt`` check; ``make block``.
+   * - F4
+     - high
+     - Once the files were joined, ABC could not map without a NAND2 or NOR2 ("cannot detect the AND2, NAND2, OR2, and NOR2 gate").
+     - axrail_nand2_1 and axrail_nor2_1 are drawn, characterised and used in the routed block.
+     - ``tests/test_synth.py::test_abc_maps_ordinary_logic`` (yosys and ABC map ``tests/cases/synth/vote.v`` onto the tt library with no ``dont_use`` cell) and ``test_mapped_netlist_computes_the_function`` (Icarus runs every input on the mapped netlist and the cells' Verilog); every signoff check on both cells.
+   * - F5
+     - medium
+     - LEF pin and obstruction rectangles were written unmerged (axrail_mux2_1's pin S had seven overlapping Metal1 rectangles).
+     - Each layer's shapes are merged per pin and per obstruction and cut into rectangles that do not overlap (``axrail.geometry.rectangles``).
+     - ``tests/test_lef.py``: every written pin and obstruction layer of every cell covers exactly the union of the drawn shapes with no overlap; signoff's ``lef`` check.
+   * - F6
+     - medium
+     - LEF carried no antenna figures, so the block's antenna check proved nothing.
+     - ``ANTENNAGATEAREA`` for every input and ``ANTENNADIFFAREA`` for every output, and for an input that reaches diffusion, traced from the drawn shapes (``axrail.antenna``).
+     - ``tests/test_lef.py``: axrail_inv_1 against a hand calculation (A 0.195 um2, Y 0.825 um2), every pin's gate area against W times L of the netlist; the block's antenna checks (0 violations).
+   * - F8
+     - medium
+     - klayout-pex gave 0.64 of Magic's capacitance on Out and Outbar, untraced, and ``axrail.pex_compare`` allowed 0.55 to 1.25.
+     - Traced by a hand calculation from the kit's Magic coefficients (``axrail.wirecap``) and two-line runs of both tools: klayout-pex 0.6.12 applies half of the sidewall coefficient that Magic 8.3.629 applies whole. The window is 0.60 to 0.68.
+     - ``tests/test_pex_compare.py`` (a case just inside and just past each limit, a factor of 2, a swapped net) and ``tests/test_wirecap.py``; ``make pex-compare`` in CI; ``doc/balance.md``.
+   * - F9
+     - medium
+     - The tap-policy check in ``block/platform/tapcell.tcl`` had no test.
+     - The check is the proc ``check_tap_policy`` in ``block/platform/tap_policy.tcl``, which ``tapcell.tcl`` sources. It also stops a block without rows.
+     - ``tests/test_tap_policy.py``: OpenROAD on hand-placed rows, with a row lacking either end tap, taps 36.5 um and 36.001 um apart, a bad first or second row, and no rows, each of which stops the run, and taps 36.0 um apart, which pass.
+   * - F10
+     - medium
+     - The kit's KLayout LVS row took the rails' labels from the tap, so it could not see a VDD or VSS label of the logic cell moved onto another net.
+     - ``axrail.kit_lvs`` keeps every label and requires each VDD or VSS label of the logic cell to touch the metal joined to the tap's rail of the same name.
+     - ``tests/test_kit_lvs.py``: VDD or VSS moved onto Z, onto an unnamed internal net, onto the other rail, off all metal and 1 nm below the rail, each of which fails.
+   * - F11
+     - low
+     - README said that Verilog, Liberty and datasheets were still to come.
+     - README describes what is built.
+     - Read against ``views/``.
