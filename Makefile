@@ -10,7 +10,7 @@ LAYOUTS := $(wildcard views/layout/*.py)
 # Cells with devices; a row of taps or fill has nothing for the kit's LVS to compare
 LOGIC_CELLS := $(filter-out axrail_tap axrail_fill_%,$(notdir $(basename $(LAYOUTS))))
 
-.PHONY: all env generated views gds build kit-lvs balance pex-compare char models derived test signoff clean review neighbours
+.PHONY: all env generated views gds build kit-lvs balance pex-compare char models derived test signoff clean review neighbours disable-arcs
 
 all:
 	$(MAKE) --no-print-directory generated
@@ -122,7 +122,7 @@ derived: $(VENV)/ready
 	$(PY) -m axrail.datasheet $(GENERATED)/views/datasheet $(LOGIC_CELLS)
 
 # TESTS AND SIGN-OFF
-test: build kit-lvs pex-compare models derived block
+test: build kit-lvs pex-compare models derived block disable-arcs
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory signoff
 
@@ -175,3 +175,9 @@ block: build/gds/ready
 # Our cells and the kit's, extracted by signoff and characterised alike at one grid point
 neighbours: build/gds/ready
 	$(PY) -m axrail.neighbours --workers $(JOBS)
+
+# THREE-STATE DISABLE ARCS
+# The kit's tri-state cells through our own disable runs, beside the disable tables of the kit's Liberty
+# tests/test_disable_arcs.py judges its results
+disable-arcs: $(VENV)/ready
+	$(PY) -m axrail.disable_arcs --workers $(JOBS)

@@ -28,7 +28,11 @@ STEP = 0.01             # ns, ngspice's largest step; 2 ps gave the same tables 
 QUIET = 0.5             # ns before the first edge, where leakage is taken
 SETTLED = 0.02          # share of the supply from its rail that the output must reach before the next edge
 PULL = 10e3             # ohm toward the other rail while a three-state output turns off
-RELEASED = 0.1          # share of the supply that the output moves once released
+# A three-state output counts as released once the current it drives into the pull has fallen to
+# this share of its held value. A fifth came nearer the kit's tables, but like the output's own travel
+# it went negative at ss under slow enables. A tenth stayed positive over the whole grid
+RELEASED = 0.1
+HELD = 0.5              # least current into the pull before the edge, as a share of vdd / PULL
 
 
 class CharacteriseError(Exception):
@@ -231,13 +235,17 @@ def arc_deck(circuit, corner, extracted, arc, side, slews, loads, rising_out=Non
 
 
 def disable_deck(circuit, corner, extracted, arc, side, slews, loads, driven_high):
-    """The output driven to a rail, then released against a pull toward the other rail."""
-    names = {"VDD": "vdd", "VSS": "vss", arc.related: "in", arc.pin: "out"}
+    """The output driven to a rail, then released against a pull toward the other rail.
+
+    Vdrive sits between the cell's pin and the bus, so its current is what the cell drives into
+    the pull and the load."""
+    names = {"VDD": "vdd", "VSS": "vss", arc.related: "in", arc.pin: "pin"}
     lines = deck_header(corner, extracted, circuit.name)
     lines += [".param full = 1n", ".param load = 1f", f".param quiet = {QUIET}n"]
     lines += held(side, corner.vdd)
     start, end = (0, corner.vdd) if arc.sense == "positive_unate" else (corner.vdd, 0)
     lines.append(f"Vin in 0 PWL(0 {start} 'quiet' {start} 'quiet+full' {end})")
+    lines.append("Vdrive pin out 0")
     lines.append("Cload out 0 'load'")
     lines.append(f"Rpull out {'vss' if driven_high else 'vdd'} {PULL}")
     lines += other_loads(circuit, arc.pin)
@@ -250,19 +258,39 @@ def disable_deck(circuit, corner, extracted, arc, side, slews, loads, driven_hig
             stop = QUIET + full + 1 + 3 * PULL * (load + 0.02) * 1e-3
             control += [f"alterparam full = {full}n", f"alterparam load = {load}p", "reset",
                         f"tran {STEP}n {stop:.6f}n",
-                        f"meas tran held find v(out) at={QUIET * 0.9:.6f}n",
+                        f"meas tran drive find i(Vdrive) at={QUIET * 0.9:.6f}n",
                         f"meas tran tin1 when v(in)={mid} cross=1",
-                        f"let target = held {'-' if driven_high else '+'} {RELEASED * corner.vdd}",
-                        "meas tran tout1 when v(out)=target cross=1",
-                        # The held level sits off its rail under the pull, so the slew is taken on the swing
-                        # from there to the other rail
-                        f"let first = held + {SLEW_LOW} * ({0 if driven_high else corner.vdd} - held)",
-                        f"let second = held + {SLEW_HIGH} * ({0 if driven_high else corner.vdd} - held)",
-                        "meas tran a1 when v(out)=first cross=1",
-                        "meas tran b1 when v(out)=second cross=1",
-                        f'echo "released {i} {j} $&tin1 $&tout1 $&a1 $&b1"']
+                        "let share = i(Vdrive) / drive",
+                        f"meas tran tout1 when share={RELEASED} fall=1",
+                        f'echo "released {i} {j} $&drive $&tin1 $&tout1"']
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
+
+
+def released_points(output, slews, loads, vdd, where):
+    """Release delay in ns by grid point from one disable run's output."""
+    points = {}
+    for line in output.splitlines():
+        if not line.startswith("released "):
+            continue
+        fields = line.split()
+        if len(fields) != 6:
+            raise CharacteriseError(f"{where}: cannot read {line!r}")
+        drive, tin, tout = (number(value, where) for value in fields[3:])
+        point = (int(fields[1]), int(fields[2]))
+
+        # A cell that does not hold its output has no release to time
+        if abs(drive) < HELD * vdd / PULL:
+            raise CharacteriseError(f"{where}: at grid point {point[0]} {point[1]} the cell drove "
+                                    f"{abs(drive) * 1e6:.1f} uA into the pull before the edge")
+        if tout < tin:
+            raise CharacteriseError(f"{where}: at grid point {point[0]} {point[1]} the output let go "
+                                    f"{(tin - tout) * 1e12:.1f} ps before the enable's midpoint")
+        points[point] = (tout - tin) * 1e9
+    missing = [(i, j) for i in range(len(slews)) for j in range(len(loads)) if (i, j) not in points]
+    if missing:
+        raise CharacteriseError(f"{where}: no result for grid points {missing[:3]}")
+    return [[points[(i, j)] for j in range(len(loads))] for i in range(len(slews))]
 
 
 def characterise_disable(circuit, corner, extracted, arc, slews, loads, folder):
@@ -273,26 +301,16 @@ def characterise_disable(circuit, corner, extracted, arc, slews, loads, folder):
         driven_high = function({**side, arc.related: enabled})
         where = folder / f"{arc.related}_{arc.pin}_{arc.kind}_{index}"
         output = run_deck(where, disable_deck(circuit, corner, extracted, arc, side, slews, loads, driven_high))
-        points = {}
-        for line in output.splitlines():
-            if line.startswith("released "):
-                fields = line.split()
-                if len(fields) != 7:
-                    raise CharacteriseError(f"{where}: cannot read {line!r}")
-                tin, tout, a, b = (number(value, where) for value in fields[3:])
-                points[(int(fields[1]), int(fields[2]))] = ((tout - tin) * 1e9, abs(b - a) * 1e9)
-        missing = [(i, j) for i in range(len(slews)) for j in range(len(loads)) if (i, j) not in points]
-        if missing:
-            raise CharacteriseError(f"{where}: no result for grid points {missing[:3]}")
-        delay = [[points[(i, j)][0] for j in range(len(loads))] for i in range(len(slews))]
-        slew = [[points[(i, j)][1] for j in range(len(loads))] for i in range(len(slews))]
+
         # A rail let go from low rises toward the pull, one let go from high falls
-        found["fall" if driven_high else "rise"].append((delay, slew))
+        found["fall" if driven_high else "rise"].append(released_points(output, slews, loads, corner.vdd, where))
+
+    # A released output has no edge of its own, so the transition repeats the delay as the kit's tables do
     arc.tables = {}
     for edge, tables in found.items():
         if tables:
-            arc.tables[f"cell_{edge}"] = slowest([delay for delay, _ in tables])
-            arc.tables[f"{edge}_transition"] = slowest([slew for _, slew in tables])
+            arc.tables[f"cell_{edge}"] = slowest(tables)
+            arc.tables[f"{edge}_transition"] = slowest(tables)
     arc.energy = {}
     return arc
 

@@ -57,22 +57,49 @@ def interpolate(index_1, index_2, rows, x, y):
 
 def kit_table_delay(corner, name, slew, load):
     """The slowest combinational cell_rise or cell_fall of the kit's own Liberty at our point, in ps."""
-    path = kit_root() / "lib" / KIT_LIBERTY[corner]
-    text = path.read_text(errors="replace")
-    match = re.search(r"cell \(" + re.escape(name) + r"\) \{(.*?)\n  cell \(", text, re.S)
+    return liberty_delay(kit_root() / "lib" / KIT_LIBERTY[corner], name, slew, load)
+
+
+def liberty_delay(path, name, slew, load):
+    """The slowest combinational cell_rise or cell_fall of one cell in a Liberty file at our point, in ps.
+
+    The kit's load index of a three-state output counts the pin's own rise_capacitance or
+    fall_capacitance, so such a table is read at our load plus that capacitance."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise NeighbourError(f"{path}: {error.strerror}") from None
+    match = re.search(r"cell \(" + re.escape(name) + r"\) \{(.*?)(?:\n  cell \(|\Z)", text, re.S)
     if not match:
         raise NeighbourError(f"{path}: no cell {name}")
+    cell = match.group(1)
+    starts = [pin.start() for pin in re.finditer(r"\bpin \(\w+\) \{", cell)] + [len(cell)]
     delays = []
-    for group in re.finditer(r"timing \(\) \{(.*?)\n      \}", match.group(1), re.S):
-        if "three_state" in group.group(1):
-            continue
-        for table in re.finditer(r"(?:cell_rise|cell_fall) \(\w+\) \{(.*?)\}", group.group(1), re.S):
-            body = table.group(1)
-            index_1, index_2 = ([float(value) for value in re.search(key + r'\s*\(\s*"([^"]*)"', body).group(1).split(",")]
-                                for key in ("index_1", "index_2"))
-            rows = [[float(value) for value in text.split(",")]
-                    for text in re.findall(r'"([^"]*)"', re.search(r"values \((.*?)\);", body, re.S).group(1))]
-            delays.append(interpolate(index_1, index_2, rows, slew, load))
+    for begin, end in zip(starts, starts[1:]):
+        pin = cell[begin:end]
+        three_state = re.search(r"\bthree_state\s*:", pin)
+        for group in re.finditer(r"timing \(\) \{(.*?)\n      \}", pin, re.S):
+            if "three_state" in group.group(1):
+                continue
+            for table in re.finditer(r"cell_(rise|fall) \(\w+\) \{(.*?)\}", group.group(1), re.S):
+                edge, body = table.groups()
+                offset = 0.0
+                if three_state:
+                    found = re.search(r"\b" + edge + r"_capacitance\s*:\s*([^;\s]+)\s*;", pin)
+                    try:
+                        offset = float(found.group(1))
+                    except (AttributeError, ValueError):
+                        raise NeighbourError(f"{path}: {name} has a three-state output without a "
+                                             f"{edge}_capacitance") from None
+                try:
+                    index_1, index_2 = ([float(value) for value in
+                                         re.search(key + r'\s*\(\s*"([^"]*)"', body).group(1).split(",")]
+                                        for key in ("index_1", "index_2"))
+                    rows = [[float(value) for value in row.split(",")]
+                            for row in re.findall(r'"([^"]*)"', re.search(r"values \((.*?)\);", body, re.S).group(1))]
+                except (AttributeError, ValueError):
+                    raise NeighbourError(f"{path}: a cell_{edge} table of {name} cannot be read") from None
+                delays.append(interpolate(index_1, index_2, rows, slew, load + offset))
     if not delays:
         raise NeighbourError(f"{path}: {name} has no delay table")
     return max(delays) * 1000
@@ -146,7 +173,9 @@ def main(argv=None):
              "capacitance the mean over the inputs, and leakage the mean over the input states. The area is the "
              "LEF's. axrail_mux4_1 is not drawn yet, so sg13g2_mux4_1 has no partner here.", "",
              "For each kit cell, the last column gives the slowest combinational delay of the kit's own Liberty at "
-             "the same point, as a check of our characterisation against one made elsewhere.", "",
+             "the same point, as a check of our characterisation against one made elsewhere. The kit's load index "
+             "of a three-state output counts the pin's own capacitance, so those tables are read at the load plus "
+             "the pin's rise_capacitance or fall_capacitance.", "",
              "| corner | cell | area (um2) | delay (ps) | energy (fJ) | input capacitance (fF) | leakage (pW) "
              "| kit Liberty delay (ps) |",
              "|---|---|---|---|---|---|---|---|"]

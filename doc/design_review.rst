@@ -112,6 +112,11 @@ The plan was reviewed before design work, and the faults found are listed below 
      - LEF carried no antenna figures, so the block's antenna check proved nothing.
      - ``ANTENNAGATEAREA`` for every input and ``ANTENNADIFFAREA`` for every output, and for an input that reaches diffusion, traced from the drawn shapes (``axrail.antenna``).
      - ``tests/test_lef.py``: axrail_inv_1 against a hand calculation (A 0.195 um2, Y 0.825 um2), every pin's gate area against W times L of the netlist; the block's antenna checks (0 violations).
+   * - F7
+     - medium
+     - The three-state disable arcs were timed by our own definition (a 10 kOhm pull and 10 % of the supply), which nothing had checked. Run on the kit's sg13g2_ebufn_2 it disagreed in sign with the kit's release from high, and our own disable cell_fall tables went down to -1.56 ns (axrail_ebufn_1 at ss), because the output under the pull moved before the enable's midpoint.
+     - A disable delay now runs from the enable's midpoint until the current the cell drives into the pull has fallen to 10 % of its held value, and the characteriser stops on a release before the midpoint. ``axrail.neighbours`` reads a three-state output's kit table at the load plus the pin's capacitance.
+     - ``make disable-arcs`` runs the definition on sg13g2_einvn_2 and sg13g2_ebufn_2, and ``tests/test_disable_arcs.py`` holds each ratio to the kit's Liberty within 1.414 either way and each swapped edge outside it. Release from low holds at tt and ss (1.21 to 1.34). Release from high misses and is listed (``plan:liberty:disable_arcs``).
    * - F8
      - medium
      - klayout-pex gave 0.64 of Magic's capacitance on Out and Outbar, untraced, and ``axrail.pex_compare`` allowed 0.55 to 1.25.

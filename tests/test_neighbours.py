@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from axrail import neighbours
@@ -34,3 +36,34 @@ def test_summary_without_an_arc_fails():
     with pytest.raises(neighbours.NeighbourError, match="missing"):
         neighbours.summary({"cell": "c", "capacitance": {"A": {"rise": 1, "fall": 1}}, "leakage": [["", 1]],
                             "arcs": []})
+
+
+# KIT LIBERTY DELAY
+
+LIBERTY = Path(__file__).parent / "cases" / "neighbours" / "small.lib"
+
+
+def test_a_plain_output_is_read_at_our_load():
+    # With its pin capacitance added the rise would read 800 ps
+    assert neighbours.liberty_delay(LIBERTY, "plain", 0.3, 0.051) == pytest.approx(600)
+
+
+@pytest.mark.parametrize("cell", ["rise_slower", "fall_slower"])
+def test_a_three_state_output_is_read_at_our_load_plus_its_pin(cell):
+    # Without the pin's capacitance rise_slower would read 500 ps and fall_slower 300 ps
+    assert neighbours.liberty_delay(LIBERTY, cell, 0.3, 0.051) == pytest.approx(600)
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("no_fall_capacitance", "without a fall_capacitance"),
+    ("bad_value", "cannot be read"),
+    ("absent", "no cell absent"),
+])
+def test_a_broken_kit_cell_fails(cell, message):
+    with pytest.raises(neighbours.NeighbourError, match=message):
+        neighbours.liberty_delay(LIBERTY, cell, 0.3, 0.051)
+
+
+def test_a_missing_liberty_fails(tmp_path):
+    with pytest.raises(neighbours.NeighbourError, match="No such file"):
+        neighbours.liberty_delay(tmp_path / "none.lib", "plain", 0.3, 0.051)

@@ -14,7 +14,7 @@ module axrail_ebufn_1 (
     if (~TE_B) (A => Z) = (0.56345, 0.45171);
     // Six delays in the order 01, 10, 0z, z1, 1z, z0; 0z and 1z come from the disable group,
     // whose cell_rise is a low output let go and cell_fall a high one.
-    (TE_B => Z) = (0.51565, 0.40761, 0.163154, 0.51565, 0.002697, 0.40761);
+    (TE_B => Z) = (0.51565, 0.40761, 0.115667, 0.51565, 0.031067, 0.40761);
   endspecify
 
 endmodule

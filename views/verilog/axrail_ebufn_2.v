@@ -14,7 +14,7 @@ module axrail_ebufn_2 (
     if (~TE_B) (A => Z) = (0.39364, 0.34242);
     // Six delays in the order 01, 10, 0z, z1, 1z, z0; 0z and 1z come from the disable group,
     // whose cell_rise is a low output let go and cell_fall a high one.
-    (TE_B => Z) = (0.32344, 0.29088, 0.178888, 0.32344, 0.010495, 0.29088);
+    (TE_B => Z) = (0.32344, 0.29088, 0.159943, 0.32344, 0.044039, 0.29088);
   endspecify
 
 endmodule

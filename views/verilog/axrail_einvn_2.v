@@ -14,7 +14,7 @@ module axrail_einvn_2 (
     if (~TE_B) (A => Z) = (0.33439, 0.28633);
     // Six delays in the order 01, 10, 0z, z1, 1z, z0; 0z and 1z come from the disable group,
     // whose cell_rise is a low output let go and cell_fall a high one.
-    (TE_B => Z) = (0.32143, 0.31121, 0.193412, 0.32143, 0.011297, 0.31121);
+    (TE_B => Z) = (0.32143, 0.31121, 0.181465, 0.32143, 0.044733, 0.31121);
   endspecify
 
 endmodule

@@ -74,6 +74,7 @@ The tools are those of the machine: the IHP SG13G2 kit under `$PDK_ROOT`, KLayou
 | [doc/slice.md](doc/slice.md) | the slice's edges and pitches, generated from the template and the rules |
 | [doc/area.md](doc/area.md) | our areas beside the kit's |
 | [doc/neighbours.md](doc/neighbours.md) | delay, energy, capacitance and leakage beside the kit's cells (`make neighbours`) |
+| [doc/disable_arcs.md](doc/disable_arcs.md) | our three-state disable definition run on the kit's cells, beside the kit's Liberty (`make disable-arcs`) |
 | [doc/balance.md](doc/balance.md) | each rail pair's extracted capacitance, and the klayout-pex comparison |
 | [doc/energy.md](doc/energy.md) | energy per cycle over the Table I configurations |
 | [doc/block.md](doc/block.md) | the routed block |

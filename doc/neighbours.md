@@ -3,19 +3,19 @@
 
 Each of our cells is measured beside its neighbour in the kit's standard cell library, both extracted by `signoff extract` and characterised by the same ngspice runs (`axrail.characterise`) at one point of the kit's grid, an input transition of 329.4 ps and a load of 64.8 fF. Delay is the slowest combinational arc, energy the mean internal energy per output edge, capacitance the mean over the inputs, and leakage the mean over the input states. The area is the LEF's. axrail_mux4_1 is not drawn yet, so sg13g2_mux4_1 has no partner here.
 
-For each kit cell, the last column gives the slowest combinational delay of the kit's own Liberty at the same point, as a check of our characterisation against one made elsewhere.
+For each kit cell, the last column gives the slowest combinational delay of the kit's own Liberty at the same point, as a check of our characterisation against one made elsewhere. The kit's load index of a three-state output counts the pin's own capacitance, so those tables are read at the load plus the pin's rise_capacitance or fall_capacitance.
 
 | corner | cell | area (um2) | delay (ps) | energy (fJ) | input capacitance (fF) | leakage (pW) | kit Liberty delay (ps) |
 |---|---|---|---|---|---|---|---|
 | tt | axrail_mux2_1 | 27.216 | 424.9 | 12.03 | 3.47 | 190.8 |  |
 | tt | sg13g2_mux2_1 | 18.144 | 391.5 | 11.13 | 3.45 | 186.0 | 384.4 |
 | tt | axrail_einvn_2 | 27.216 | 334.4 | 11.41 | 5.49 | 105.1 |  |
-| tt | sg13g2_einvn_2 | 16.330 | 324.4 | 8.25 | 5.59 | 129.1 | 335.0 |
+| tt | sg13g2_einvn_2 | 16.330 | 324.4 | 8.25 | 5.59 | 129.1 | 349.9 |
 | tt | axrail_ebufn_2 | 30.845 | 393.6 | 13.41 | 3.68 | 155.8 |  |
-| tt | sg13g2_ebufn_2 | 18.144 | 342.6 | 13.05 | 4.38 | 196.3 | 337.7 |
+| tt | sg13g2_ebufn_2 | 18.144 | 342.6 | 13.05 | 4.38 | 196.3 | 350.7 |
 | ss | axrail_mux2_1 | 27.216 | 642.6 | 9.72 | 3.35 | 1121.6 |  |
 | ss | sg13g2_mux2_1 | 18.144 | 598.5 | 8.85 | 3.34 | 1037.3 | 593.3 |
 | ss | axrail_einvn_2 | 27.216 | 477.8 | 9.33 | 5.42 | 613.5 |  |
-| ss | sg13g2_einvn_2 | 16.330 | 446.0 | 6.40 | 5.46 | 548.1 | 464.8 |
+| ss | sg13g2_einvn_2 | 16.330 | 446.0 | 6.40 | 5.46 | 548.1 | 483.3 |
 | ss | axrail_ebufn_2 | 30.845 | 579.1 | 10.83 | 3.70 | 781.7 |  |
-| ss | sg13g2_ebufn_2 | 18.144 | 505.5 | 10.04 | 4.29 | 915.6 | 505.3 |
+| ss | sg13g2_ebufn_2 | 18.144 | 505.5 | 10.04 | 4.29 | 915.6 | 522.8 |

@@ -21,8 +21,8 @@ Delays and output transitions are the Liberty's table values at an input transit
 | A to Z | !TE_B | fall | 451.7 | 701.7 | 377.1 | 622.3 |
 | TE_B to Z, enable |  | rise from z | 515.7 | 750.2 | 552.9 | 858.8 |
 | TE_B to Z, enable |  | fall from z | 407.6 | 640.7 | 376.7 | 622.3 |
-| TE_B to Z |  | low to z | 163.2 | 212.0 | 937.5 | 939.9 |
-| TE_B to Z |  | high to z | 2.7 | 32.3 | 937.8 | 937.4 |
+| TE_B to Z |  | low to z | 115.7 | 153.7 | 115.7 | 153.7 |
+| TE_B to Z |  | high to z | 31.1 | 31.9 | 31.1 | 31.9 |
 
 ## Energy
 

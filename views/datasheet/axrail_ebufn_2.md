@@ -21,8 +21,8 @@ Delays and output transitions are the Liberty's table values at an input transit
 | A to Z | !TE_B | fall | 342.4 | 507.1 | 200.1 | 328.7 |
 | TE_B to Z, enable |  | rise from z | 323.4 | 446.9 | 302.1 | 446.2 |
 | TE_B to Z, enable |  | fall from z | 290.9 | 438.2 | 199.3 | 328.6 |
-| TE_B to Z |  | low to z | 178.9 | 212.1 | 951.7 | 954.9 |
-| TE_B to Z |  | high to z | 10.5 | -7.3 | 947.9 | 946.6 |
+| TE_B to Z |  | low to z | 159.9 | 203.0 | 159.9 | 203.0 |
+| TE_B to Z |  | high to z | 44.0 | 40.7 | 44.0 | 40.7 |
 
 ## Energy
 

@@ -21,8 +21,8 @@ Delays and output transitions are the Liberty's table values at an input transit
 | A to Z | !TE_B | fall | 286.3 | 405.6 | 212.1 | 331.1 |
 | TE_B to Z, enable |  | rise from z | 321.4 | 443.6 | 302.8 | 446.6 |
 | TE_B to Z, enable |  | fall from z | 311.2 | 463.8 | 200.5 | 329.6 |
-| TE_B to Z |  | low to z | 193.4 | 230.2 | 956.6 | 959.5 |
-| TE_B to Z |  | high to z | 11.3 | -6.1 | 948.1 | 945.3 |
+| TE_B to Z |  | low to z | 181.5 | 232.2 | 181.5 | 232.2 |
+| TE_B to Z |  | high to z | 44.7 | 43.1 | 44.7 | 43.1 |
 
 ## Energy
 
