@@ -1,13 +1,11 @@
 import itertools
+import math
 
-from axrail import route, static
+from axrail import place, route, static
 from axrail.geometry import Box, CellLayout, Pin, um
 from axrail.netlist import Subcircuit
 from axrail.static import SUPPLIES, SynthesisError
 from axrail.tap import rails
-
-AXIS = "(axis)"
-
 
 def device_key(device, mapping):
     terminals = tuple(sorted((mapping.get(device.drain, device.drain), mapping.get(device.source, device.source))))
@@ -50,35 +48,57 @@ def synthesise(circuit, slice_):
         # A cell that names no pair has no mirror image and is drawn as a static cell
         return static.synthesise(circuit, slice_)
     mapping, half, _ = split(circuit)
-    shared = sorted({net for device in half for net in (device.drain, device.gate, device.source)}
-                    - set(mapping) - set(SUPPLIES), key=circuit.ports.index)
-    sequence = static.plan(half, slice_)
-    axis = static.place(sequence, slice_).columns   # the half ends on diffusion; the axis is an empty gate column
-    columns = 2 * axis + 1
-    placement = static.place(sequence, slice_, total=columns)
-    width = um(columns * slice_.site_width)
-    axis_x = slice_.column_x(axis)
-
     half_nets = {net for device in half for net in (device.drain, device.gate, device.source, device.body)}
     half_ports = [port for port in circuit.ports if port in half_nets]
-    half_circuit = Subcircuit(f"{circuit.name}_half", half_ports, dict(circuit.directions), half)
+    failure = None
+    for floor in static.FLOORS:
+        least = static.plan(half, slice_, half_ports, floor)
+        for extra in range(2):
+            try:
+                return draw_mirrored(circuit, slice_, mapping, half, half_ports, least, extra)
+            except SynthesisError as error:
+                failure = failure or error
+    raise failure
+
+
+def draw_mirrored(circuit, slice_, mapping, half, half_ports, least, extra):
+    shared = sorted({net for device in half for net in (device.drain, device.gate, device.source)}
+                    - set(mapping) - set(SUPPLIES), key=circuit.ports.index)
+    if len(shared) > 2:
+        raise SynthesisError(f"{circuit.name}: {len(shared)} shared nets, but only two columns beside the axis")
+
+    # The axis is the first pin column that the half's devices leave half a space to, plus extra sites
+    site = slice_.site_width
+    steps = math.ceil(round((least.extent - slice_.column_offset) / site, 6)) + extra
+    axis_x = slice_.column_x(steps)
+    width = um(2 * axis_x)
+    placement = place.widened(least, axis_x, slice_.rules.grid)
+
     cell = CellLayout(circuit.name, width, slice_.height)
     rails(cell, slice_)
     left = CellLayout(circuit.name, width, slice_.height)
-    drawn = static.draw_devices(left, placement, half_circuit, slice_, columns=columns)
+    drawn = static.draw_devices(left, placement, slice_, static.pin_xs(slice_, axis_x))
+    axis = drawn.x.index(axis_x)
+    beside = drawn.x.index(slice_.column_x(steps - 1))
 
     # ROUTING
     # Shared nets cross the axis on Metal1, so their mirror images meet there. The columns
-    # beside the axis carry their pins, so no Metal2 crosses them.
+    # beside the axis carry their pins, so no Metal2 comes near either.
+    r = slice_.rules
     drawn.cell.pins = cell.pins
-    grid = static.routing_grid(drawn, slice_, axis + 1, edges=(0,))
-    grid.pin_columns = {axis - 1: AXIS, axis: AXIS}
-    grid.only = {axis: set(shared)}
+    band = static.pin_band(slice_, axis_x, ())[2]
+    reserved = static.sides(slice_, 0.0, None) + [
+        (route.M1, frozenset(shared), Box(um(axis_x - r["M1.b"] / 2), -1.0, um(axis_x + r["M1.b"] / 2),
+                                          um(slice_.height + 1))),
+        (route.M2, frozenset(), Box(um(band.x0 - site), band.y0, band.x1, band.y1))]
+    grid = static.routing_grid(drawn, slice_, reserved)
     terminals = dict(drawn.terminals)
     for net in shared:
         terminals[net] = terminals.get(net, []) + [{(axis, track, route.M1) for track in grid.m1_tracks}]
+    drawn.terminals = terminals
+    drawn.pins = [column for column in drawn.pins if column not in (axis, beside)]
     ports = [port for port in half_ports if port not in SUPPLIES and port not in shared]
-    router, pins = static.route_nets(grid, ports, terminals, drawn.pin_options, set(slice_.pin_tracks))
+    router, pins = static.route_nets(grid, slice_, ports, drawn)
 
     # DRAW
     static.draw_routes(left, grid, router)
@@ -101,10 +121,8 @@ def synthesise(circuit, slice_):
         image = mapping[net]
         cell.add_pin(Pin(image, circuit.directions[image], "SIGNAL", "Metal1drawing",
                          [mirrored(box, axis_x) for box in boxes]))
-    if len(shared) > 2:
-        raise SynthesisError(f"{circuit.name}: {len(shared)} shared nets, but only two columns beside the axis")
     for index, net in enumerate(shared):
-        boxes = static.pin_boxes(drawn, grid, router, net, axis - 1)
+        boxes = static.pin_boxes(drawn, grid, router, net, beside)
         if not boxes:
             raise SynthesisError(f"{net}: no Metal1 beside the axis for its pin")
         if index == 1:

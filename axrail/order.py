@@ -184,8 +184,8 @@ def greedy_order(columns):
     return best[0][0], best[1]
 
 
-def order(fingers, exhaustive=8, exact=10):
-    """Fewest diffusion breaks first, then the shortest nets where the cell is small enough to search."""
+def order(fingers, exhaustive=8, exact=10, measure=None):
+    """Fewest diffusion breaks first, then the least measure (the placed width), then the shortest nets."""
     candidates = []
     for columns in pairings(fingers):
         cost, sequence = best_order(columns) if len(columns) <= exact else greedy_order(columns)
@@ -198,7 +198,8 @@ def order(fingers, exhaustive=8, exact=10):
             continue
         options = every_order(columns, fewest) if len(columns) <= exhaustive else [sequence]
         for option in options:
-            key = (span(option), [column.gate for column in option])
+            size = measure(option) if measure else 0
+            key = (size, span(option), [column.gate for column in option])
             if best is None or key < best[0]:
                 best = (key, list(option))
     return best[1]

@@ -25,8 +25,8 @@ class Grid:
     m2_tracks: set
     fixed: list = field(default_factory=list)       # (layer, net, Box)
     no_via: set = field(default_factory=set)        # (column, track) where a Via1 may not land
-    pin_columns: dict = field(default_factory=dict)  # column -> net whose pin sits on it
-    only: dict = field(default_factory=dict)         # column -> the only nets that may use it
+    reserved: list = field(default_factory=list)    # (layer, nets, Box) that only those nets' metal may overlap
+    pitch: float = 0.0                              # steps along x cost their length over this; 0 for one a step
 
     def inside(self, node):
         column, track, layer = node
@@ -48,6 +48,20 @@ class Grid:
     def cut(self, column, track):
         x, y, half = self.x[column], self.y[track], self.via / 2
         return Box(um(x - half), um(y - half), um(x + half), um(y + half))
+
+    def node(self, node):
+        return self.bar(node, node)
+
+    def conflict(self, first, second):
+        """Two nodes on one layer whose wires would be closer than the layer's space."""
+        if first[2] != second[2]:
+            return False
+        return spacing(self.node(first), self.node(second)) < self.space[first[2]] - 1e-9
+
+    def length(self, start, end):
+        if not self.pitch or start[0] == end[0]:
+            return 1.0
+        return abs(self.x[end[0]] - self.x[start[0]]) / self.pitch
 
 
 def spacing(first, second):
@@ -77,21 +91,20 @@ class Router:
         self.vias = {}
 
     def clear(self, layer, box, net):
+        for reserved_layer, nets, band in self.grid.reserved:
+            if reserved_layer == layer and net not in nets and overlaps(box, band):
+                return False
         limit = self.grid.space[layer] if layer != "via" else self.grid.via_space
         for other, shape in self.shapes[layer]:
-            if other != net and (overlaps(box, shape) or spacing(box, shape) < limit - 1e-9):
+            # Metal of one net may meet; cuts keep their space whatever their nets
+            if other == net and (layer != "via" or shape == box):
+                continue
+            if overlaps(box, shape) or spacing(box, shape) < limit - 1e-9:
                 return False
         return True
 
     def node_ok(self, node, net):
-        grid = self.grid
-        if not grid.inside(node):
-            return False
-        if node[2] == M2 and grid.pin_columns.get(node[0], net) != net:
-            return False
-        if node[0] in grid.only and net not in grid.only[node[0]]:
-            return False
-        return True
+        return self.grid.inside(node)
 
     def edge_ok(self, start, end, net):
         return self.node_ok(end, net) and self.clear(end[2], self.grid.bar(start, end), net)
@@ -124,7 +137,7 @@ class Router:
             for (dx, dy), weight in STEPS[layer]:
                 following = (column + dx, track + dy, layer)
                 if self.edge_ok(node, following, net):
-                    moves.append((following, weight))
+                    moves.append((following, weight * self.grid.length(node, following)))
             if self.via_ok(column, track, net):
                 moves.append(((column, track, 1 - layer), VIA_COST))
             for following, weight in moves:
@@ -146,21 +159,25 @@ class Router:
             path = self.search(net, tree, targets)
             if path is None:
                 raise RouteError(f"{net}: no path to {sorted(targets)[0]}")
+            # Commit each path's metal at once, so later paths of this net and later nets keep clear of it
             for start, end in zip(path, path[1:]):
                 if start[2] != end[2]:
-                    vias.add(start[:2])
+                    self.commit_via(net, start[0], start[1], vias)
                 else:
-                    edges.add((min(start, end), max(start, end)))
+                    edge = (min(start, end), max(start, end))
+                    if edge not in edges:
+                        edges.add(edge)
+                        self.shapes[start[2]].append((net, self.grid.bar(start, end)))
+            # A terminal's nodes are alternatives, so only the one reached joins the tree
             tree.update(path)
             reached = next(terminal for terminal in pending if path[-1] in terminal)
             pending.remove(reached)
-            tree |= reached
-
-        # Commit the net's metal, so later nets keep their distance from it
-        for start, end in edges:
-            self.shapes[start[2]].append((net, self.grid.bar(start, end)))
-        for column, track in vias:
-            self.shapes[M1].append((net, self.grid.pad(column, track, M1)))
-            self.shapes[M2].append((net, self.grid.pad(column, track, M2)))
-            self.shapes["via"].append((net, self.grid.cut(column, track)))
         return tree
+
+    def commit_via(self, net, column, track, vias):
+        if (column, track) in vias:
+            return
+        vias.add((column, track))
+        self.shapes[M1].append((net, self.grid.pad(column, track, M1)))
+        self.shapes[M2].append((net, self.grid.pad(column, track, M2)))
+        self.shapes["via"].append((net, self.grid.cut(column, track)))

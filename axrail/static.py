@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from axrail import fold, order, route
+from axrail import fold, order, place, route
 from axrail.geometry import BOUNDARY_LAYER, Box, CellLayout, Pin, um
 from axrail.tap import rails
 
@@ -9,90 +9,31 @@ SUPPLIES = ("VDD", "VSS")
 WIRE = {route.M1: 0.21, route.M2: 0.20}     # Metal1 wide enough for Via1's side enclosure
 VIA_END = {route.M1: 0.145, route.M2: 0.155}  # Via1 end enclosure; Metal2 a little more for M2.d
 LAYER = {route.M1: "Metal1drawing", route.M2: "Metal2drawing"}
+METAL_PAD = 2 * VIA_END[route.M1]             # a gate pad's Metal1 along x
+FLOORS = (0.0, 0.72, 0.96)                    # least gate pitches tried in turn, the last that of a pin column pair
 
 
 class SynthesisError(Exception):
     pass
 
 
-@dataclass
-class Region:
-    side: str           # n or p
-    column: int
-    net: str
-    y0: float           # common diffusion of the fingers that meet here
-    y1: float
-    contacted: bool = False
+def plan(devices, slice_, ports, floor=0.0):
+    """Fold, order and place; the order search takes the narrowest placement."""
+    try:
+        fingers = fold.fold_all(devices, slice_)
+    except fold.FoldError as error:
+        raise SynthesisError(str(error)) from None
+
+    def arrange(sequence):
+        return place.place(sequence, slice_, ports, METAL_PAD, floor)
+
+    return arrange(order.order(fingers, measure=lambda sequence: arrange(sequence).extent))
 
 
-@dataclass
-class Placement:
-    width: float
-    columns: int
-    gates: list = field(default_factory=list)       # (column, Column)
-    regions: list = field(default_factory=list)
-    activ: list = field(default_factory=list)       # (side, Box)
-
-
-def band(slice_, side, width):
-    if side == "n":
-        return slice_.n_bound, um(slice_.n_bound + width)
-    top = um(slice_.height - slice_.p_bound)
-    return um(top - width), top
-
-
-def contact_x(slice_, column, columns):
-    r = slice_.rules
-    edge = r["Act.b"] / 2 + r["Cnt.c"] + r["Cnt.a"] / 2
-    return um(min(max(slice_.column_x(column), edge), columns * slice_.site_width - edge))
-
-
-def place(sequence, slice_, total=None):
-    """Grid columns for the sequence; total is the whole cell's column count where it is wider."""
-    grid_columns = []
-    column = 0
-    for item in sequence:
-        if item.gap_before:
-            column += 2
-        grid_columns.append((column + 1, item))
-        column += 2
-    count = column + 1
-    width = um(count * slice_.site_width)
-    placement = Placement(width, count, grid_columns)
-
-    # S/D regions and diffusion
-    enclosure = slice_.rules["Cnt.a"] / 2 + slice_.rules["Cnt.c"]
-    regions = {}
-    for gate_column, item in grid_columns:
-        for side, placed in (("n", item.nmos), ("p", item.pmos)):
-            if placed is None:
-                continue
-            y0, y1 = band(slice_, side, placed.finger.width)
-            for sd_column, net in ((gate_column - 1, placed.left), (gate_column + 1, placed.right)):
-                key = (side, sd_column)
-                if key in regions:
-                    region = regions[key]
-                    if region.net != net:
-                        raise SynthesisError(f"column {sd_column}: {region.net} and {net} meet on one diffusion")
-                    region.y0, region.y1 = max(region.y0, y0), min(region.y1, y1)
-                else:
-                    regions[key] = Region(side, sd_column, net, y0, y1)
-            left = contact_x(slice_, gate_column - 1, total or count) - enclosure
-            right = contact_x(slice_, gate_column + 1, total or count) + enclosure
-            placement.activ.append((side, Box(um(left), y0, um(right), y1)))
-    placement.regions = [regions[key] for key in sorted(regions, key=lambda key: (key[1], key[0]))]
-    return placement
-
-
-def mark_contacts(placement, circuit):
-    uses = {}
-    for region in placement.regions:
-        uses.setdefault(region.net, []).append(region)
-    gate_nets = {item.gate for _, item in placement.gates}
-    for region in placement.regions:
-        shared_only = (len(uses[region.net]) == 1 and region.net not in gate_nets
-                       and region.net not in circuit.ports)
-        region.contacted = not shared_only
+def pin_xs(slice_, right):
+    """Pin columns up to x = right."""
+    count = int(math.floor(round((right - slice_.column_offset) / slice_.site_width, 6))) + 1
+    return [slice_.column_x(column) for column in range(count)]
 
 
 def contact_stack(slice_, region, x, limit):
@@ -142,30 +83,24 @@ def access_tracks(slice_):
 class Drawn:
     """Devices drawn into a cell, with what the router needs."""
     cell: CellLayout
-    placement: Placement
+    placement: place.Placement
     gate_track: int
+    x: list                                          # the router's columns: pin columns and every contact
+    pins: list                                       # indexes of the pin columns
     fixed: list = field(default_factory=list)        # (layer, net, Box) of fixed metal
     terminals: dict = field(default_factory=dict)    # net -> list of node sets
-    pin_options: dict = field(default_factory=dict)  # net -> list of (column, node set)
+    pin_options: dict = field(default_factory=dict)  # net -> x of its terminals
     no_via: set = field(default_factory=set)
 
 
-def plan(devices, slice_):
-    try:
-        fingers = fold.fold_all(devices, slice_)
-    except fold.FoldError as error:
-        raise SynthesisError(str(error)) from None
-    return order.order(fingers)
-
-
-def draw_devices(cell, placement, circuit, slice_, columns=None):
-    """Diffusion, poly, contacts, straps and gate pads; columns is the whole cell's count for the edges."""
+def draw_devices(cell, placement, slice_, pins):
+    """Diffusion, poly, contacts, straps and gate pads; pins are the x of the pin columns."""
     r = slice_.rules
-    columns = columns or placement.columns
-    mark_contacts(placement, circuit)
     track_g = gate_track(slice_, placement)
     y_gate = slice_.track_y(track_g)
-    drawn = Drawn(cell, placement, track_g)
+    xs = sorted(set(pins) | set(placement.contact_columns))
+    column = {x: index for index, x in enumerate(xs)}
+    drawn = Drawn(cell, placement, track_g, xs, [column[x] for x in pins])
     half_wire = WIRE[route.M1] / 2
     n_access, p_access = access_tracks(slice_)
 
@@ -180,9 +115,9 @@ def draw_devices(cell, placement, circuit, slice_, columns=None):
     for region in placement.regions:
         if not region.contacted:
             continue
-        x = slice_.column_x(region.column)
+        x = region.x
         limit = n_limit if region.side == "n" else p_limit
-        contacts = contact_stack(slice_, region, contact_x(slice_, region.column, columns), limit)
+        contacts = contact_stack(slice_, region, x, limit)
         for contact in contacts:
             cell.add("Contdrawing", contact)
         y0 = um(contacts[0].y0 - r["M1.c1"])
@@ -190,7 +125,7 @@ def draw_devices(cell, placement, circuit, slice_, columns=None):
         if region.net in SUPPLIES:
             expected = "VSS" if region.side == "n" else "VDD"
             if region.net != expected:
-                raise SynthesisError(f"column {region.column}: {region.net} on the {region.side} side")
+                raise SynthesisError(f"x = {x}: {region.net} on the {region.side} side")
             y0, y1 = (0.0, y1) if region.net == "VSS" else (y0, slice_.height)
             drawn.fixed.append((route.M1, region.net, Box(um(x - half_wire), y0, um(x + half_wire), y1)))
             continue
@@ -200,64 +135,84 @@ def draw_devices(cell, placement, circuit, slice_, columns=None):
         if y1 - y0 < shortest:
             y0, y1 = (y0, um(y0 + shortest)) if region.side == "n" else (um(y1 - shortest), y1)
         if (region.side == "n" and y1 > n_limit + 1e-9) or (region.side == "p" and y0 < p_limit - 1e-9):
-            raise SynthesisError(f"column {region.column}: the strap reaches the routing tracks")
+            raise SynthesisError(f"x = {x}: the strap reaches the routing tracks")
         drawn.fixed.append((route.M1, region.net, Box(um(x - half_wire), y0, um(x + half_wire), y1)))
-        nodes = {(region.column, track, route.M1)}
-        drawn.terminals.setdefault(region.net, []).append(nodes)
-        drawn.pin_options.setdefault(region.net, []).append((region.column, nodes))
+        drawn.terminals.setdefault(region.net, []).append({(column[x], track, route.M1)})
+        drawn.pin_options.setdefault(region.net, []).append(x)
 
     # GATES
-    poly_pad = r["Cnt.a"] / 2 + r["Cnt.d"]
-    for column, item in placement.gates:
-        x = slice_.column_x(column)
+    half_pad = r["Cnt.a"] / 2 + r["Cnt.d"]
+    half_contact = r["Cnt.a"] / 2
+    # A Via1 this close to a gate pad would leave the pad's Metal1 under M1.d
+    crowded = r["M1.d"] / WIRE[route.M1] - 2 * VIA_END[route.M1]
+    for gate in placement.gates:
+        item, x, length = gate.item, gate.x, gate.length
         if item.nmos and item.pmos and item.nmos.finger.gate != item.pmos.finger.gate:
-            raise SynthesisError(f"column {column}: split gates are not drawn")
-        length = (item.nmos or item.pmos).finger.length
-        low = slice_.n_bound - r["Gat.c"] if item.nmos else um(y_gate - poly_pad)
-        high = (slice_.height - slice_.p_bound + r["Gat.c"]) if item.pmos else um(y_gate + poly_pad)
+            raise SynthesisError(f"x = {x}: split gates are not drawn")
+        low = slice_.n_bound - r["Gat.c"] if item.nmos else um(y_gate - half_pad)
+        high = (slice_.height - slice_.p_bound + r["Gat.c"]) if item.pmos else um(y_gate + half_pad)
         cell.add("GatPolydrawing", Box(um(x - length / 2), um(low), um(x + length / 2), um(high)))
-        cell.add("GatPolydrawing", Box(um(x - poly_pad), um(y_gate - poly_pad), um(x + poly_pad), um(y_gate + poly_pad)))
-        cell.add("Contdrawing", Box(um(x - r["Cnt.a"] / 2), um(y_gate - r["Cnt.a"] / 2),
-                                    um(x + r["Cnt.a"] / 2), um(y_gate + r["Cnt.a"] / 2)))
-        pad = Box(um(x - VIA_END[route.M1]), um(y_gate - half_wire), um(x + VIA_END[route.M1]), um(y_gate + half_wire))
+        centre = gate.contact_x
+        cell.add("GatPolydrawing", Box(um(min(centre - half_pad, x - length / 2)), um(y_gate - half_pad),
+                                       um(max(centre + half_pad, x + length / 2)), um(y_gate + half_pad)))
+        cell.add("Contdrawing", Box(um(centre - half_contact), um(y_gate - half_contact),
+                                    um(centre + half_contact), um(y_gate + half_contact)))
+        pad = Box(um(centre - VIA_END[route.M1]), um(y_gate - half_wire),
+                  um(centre + VIA_END[route.M1]), um(y_gate + half_wire))
         drawn.fixed.append((route.M1, item.gate, pad))
 
         # A gate pad alone is under M1.d, so its net always leaves it on Metal1
-        drawn.no_via.add((column, track_g))
-        node = (column, track_g, route.M1)
+        for index, other in enumerate(xs):
+            if abs(other - centre) < crowded - 1e-9:
+                drawn.no_via.add((index, track_g))
+        node = (column[centre], track_g, route.M1)
         drawn.terminals.setdefault(item.gate, []).append({node})
-        drawn.pin_options.setdefault(item.gate, []).append((column, {node}))
-    pads = {(column, track_g, route.M1) for column, _ in placement.gates}
+        drawn.pin_options.setdefault(item.gate, []).append(centre)
+    pads = {(column[gate.contact_x], track_g, route.M1) for gate in placement.gates}
     for net, found in drawn.terminals.items():
         if len(found) == 1 and found[0] <= pads:
-            column = next(iter(found[0]))[0]
-            found.append({(column, track_g + 1, route.M1), (column, track_g - 1, route.M1)})
+            index = next(iter(found[0]))[0]
+            found.append({(index, track_g + 1, route.M1), (index, track_g - 1, route.M1)})
     return drawn
 
 
-def routing_grid(drawn, slice_, columns, edges=None):
-    """The router's grid; edges are the columns on the cell's sides, where no Via1 may land."""
+def sides(slice_, left, right):
+    """Bands at the cell's sides that routed metal keeps half a space from."""
+    r = slice_.rules
+    bands = []
+    for layer, space in ((route.M1, r["M1.b"]), (route.M2, r["M2.b"])):
+        if left is not None:
+            bands.append((layer, frozenset(), Box(um(left - 1), -1.0, um(left + space / 2), um(slice_.height + 1))))
+        if right is not None:
+            bands.append((layer, frozenset(), Box(um(right - space / 2), -1.0, um(right + 1), um(slice_.height + 1))))
+    return bands
+
+
+def routing_grid(drawn, slice_, reserved):
     r = slice_.rules
     n_access, p_access = access_tracks(slice_)
     rails_fixed = [(route.M1, pin.name, pin.boxes[0]) for pin in drawn.cell.pins if pin.use != "SIGNAL"]
     return route.Grid(
-        columns=columns, tracks=slice_.track_count + 1,
-        x=[slice_.column_x(column) for column in range(columns)],
+        columns=len(drawn.x), tracks=slice_.track_count + 1,
+        x=list(drawn.x),
         y=[slice_.track_y(track) for track in range(slice_.track_count + 1)],
         wire=WIRE, via_end=VIA_END, space={route.M1: r["M1.b"], route.M2: r["M2.b"]},
         via=r["V1.a"], via_space=r["V1.b"],
         m1_tracks=set(range(n_access, p_access + 1)), m2_tracks=set(range(1, slice_.track_count)),
-        fixed=drawn.fixed + rails_fixed, no_via=drawn.no_via | edge_vias(slice_, edges))
+        fixed=drawn.fixed + rails_fixed, no_via=set(drawn.no_via), reserved=list(reserved),
+        pitch=slice_.site_width)
 
 
-def edge_vias(slice_, edges):
-    # A Via1's Metal2 pad reaches 0.155 um along x, which would leave M2.b to a neighbour's pad
-    return {(column, track) for column in edges for track in range(slice_.track_count + 1)}
+def pin_band(slice_, x, nets):
+    """Where the block's vertical Metal2 on a pin column needs its space: only the pin's net may be there."""
+    r = slice_.rules
+    half = r["M2.b"] + r["M2.a"] / 2     # the block routes Metal2 at its least width
+    return (route.M2, frozenset(nets), Box(um(x - half), -1.0, um(x + half), um(slice_.height + 1)))
 
 
 def pin_boxes(drawn, grid, router, net, column):
-    boxes = [box for layer, owner, box in drawn.fixed if owner == net and layer == route.M1
-             and box.x0 < grid.x[column] < box.x1]
+    x = grid.x[column]
+    boxes = [box for layer, owner, box in drawn.fixed if owner == net and layer == route.M1 and box.x0 < x < box.x1]
     for start, end in sorted(router.edges.get(net, ())):
         if start[2] != route.M1 or not start[0] <= column <= end[0]:
             continue
@@ -265,6 +220,9 @@ def pin_boxes(drawn, grid, router, net, column):
             boxes.append(grid.bar(start, end))
         else:
             boxes.append(grid.bar((column, start[1], route.M1), (column, start[1], route.M1)))
+    for box in router.fillers.get(net, ()):
+        if box[0] == route.M1 and box[1].x0 < x < box[1].x1:
+            boxes.append(box[1])
     return boxes
 
 
@@ -281,19 +239,37 @@ def add_fixed(cell, fixed):
             next(pin for pin in cell.pins if pin.name == net).boxes.append(box)
 
 
-def synthesise(circuit, slice_):
+def synthesise(circuit, slice_, spare=1):
+    """Draw a static cell at the rule pitches; where it does not route, first a wider cell and then
+    placements with the gates further apart are tried."""
     for port in circuit.ports:
         if port not in circuit.directions:
             raise SynthesisError(f"{port}: no direction")
-    placement = place(plan(circuit.devices, slice_), slice_)
+    failure = None
+    for floor in FLOORS:
+        try:
+            least = plan(circuit.devices, slice_, circuit.ports, floor)
+        except place.PlaceError as error:
+            raise SynthesisError(f"{circuit.name}: {error}") from None
+        for extra in range(spare + 1):
+            width = um(least.width + extra * slice_.site_width)
+            for share in (0.5, 0.0):
+                try:
+                    return draw_cell(circuit, slice_, place.widened(least, width, slice_.rules.grid, share))
+                except SynthesisError as error:
+                    failure = failure or error
+    raise failure
+
+
+def draw_cell(circuit, slice_, placement):
     cell = CellLayout(circuit.name, placement.width, slice_.height)
     rails(cell, slice_)
-    drawn = draw_devices(cell, placement, circuit, slice_)
+    drawn = draw_devices(cell, placement, slice_, pin_xs(slice_, placement.width))
 
     # ROUTING
-    grid = routing_grid(drawn, slice_, placement.columns, edges=(0, placement.columns - 1))
+    grid = routing_grid(drawn, slice_, sides(slice_, 0.0, placement.width))
     ports = [port for port in circuit.ports if port not in SUPPLIES]
-    router, pins = route_nets(grid, ports, drawn.terminals, drawn.pin_options, set(slice_.pin_tracks))
+    router, pins = route_nets(grid, slice_, ports, drawn)
 
     # DRAW
     draw_routes(cell, grid, router)
@@ -314,6 +290,7 @@ def route_all(grid, nets, terminals):
         try:
             for net in attempt:
                 router.route(net, terminals[net])
+            fill_notches(router)
         except route.RouteError as error:
             failure = str(error)
             stuck = failure.split(":")[0]
@@ -324,64 +301,123 @@ def route_all(grid, nets, terminals):
     return None, failure
 
 
-def metal2_columns(router):
-    crossed = {}
-    for net, edges in router.edges.items():
-        for start, end in edges:
-            if start[2] == route.M2:
-                for column in range(start[0], end[0] + 1):
-                    crossed.setdefault(column, set()).add(net)
-    for net, vias in router.vias.items():
-        for column, _ in vias:
-            crossed.setdefault(column, set()).add(net)
-    return crossed
+def fill_notches(router):
+    """Bridge each gap under the space rule between two pieces of one net's metal."""
+    router.fillers = {}
+    for layer in (route.M1, route.M2):
+        shapes = router.shapes[layer]
+        limit = router.grid.space[layer]
+        bridges = []
+        for index, (net, first) in enumerate(shapes):
+            for other, second in shapes[index + 1:]:
+                if other != net or route.overlaps(first, second):
+                    continue
+                gap = route.spacing(first, second)
+                if not 1e-9 < gap < limit - 1e-9:
+                    continue
+                bridge = gap_box(first, second)
+                if bridge is None:
+                    raise route.RouteError(f"{net}: two pieces of its metal meet at a corner, {gap:.3f} um apart")
+                bridges.append((net, bridge))
+        for net, bridge in dict.fromkeys(bridges):
+            if not router.clear(layer, bridge, net):
+                raise route.RouteError(f"{net}: the gap between two pieces of its metal cannot be filled")
+            router.shapes[layer].append((net, bridge))
+            router.fillers.setdefault(net, []).append((layer, bridge))
 
 
-def pin_columns(router, grid, port, pin_tracks, fixed_columns):
-    columns = set(fixed_columns)
-    for start, end in router.edges.get(port, ()):
-        if start[2] == route.M1:
-            for column in range(start[0], end[0] + 1):
-                for track in range(start[1], end[1] + 1):
-                    if track in pin_tracks:
-                        columns.add(column)
-    return columns
+def gap_box(first, second):
+    """The rectangle between two boxes that face each other along x or y, or None at a corner."""
+    low, high = max(first.y0, second.y0), min(first.y1, second.y1)
+    if low < high:
+        return Box(min(first.x1, second.x1), low, max(first.x0, second.x0), high)
+    low, high = max(first.x0, second.x0), min(first.x1, second.x1)
+    if low < high:
+        return Box(low, min(first.y1, second.y1), high, max(first.y0, second.y0))
+    return None
 
 
-def route_nets(grid, ports, terminals, pin_options, pin_tracks):
-    nets = sorted((net for net in terminals if net not in SUPPLIES), key=lambda net: (-len(terminals[net]), net))
+def landing(router, grid, slice_, net, column, track, wire=True):
+    """The block can drop a Via1 on the net's Metal1 here: the Metal1 holds the cut, and one of
+    the kit's Via1 Metal1 shapes, the cut and (with wire) the block's Metal2 keep their space from other nets."""
+    r = slice_.rules
+    cut = grid.cut(column, track)
+    own = [box for owner, box in router.shapes[route.M1] if owner == net]
+    if not any(box.x0 <= cut.x0 and box.y0 <= cut.y0 and cut.x1 <= box.x1 and cut.y1 <= box.y1 for box in own):
+        return False
+    if not router.clear("via", cut, net):
+        return False
+    x, y = grid.x[column], grid.y[track]
+    across, along = r["V1.a"] / 2 + r["V1.c"], r["V1.a"] / 2 + r["V1.c1"]
+    pads = [Box(um(x - along), um(y - across), um(x + along), um(y + across)),
+            Box(um(x - across), um(y - along), um(x + across), um(y + along))]
+    if not any(router.clear(route.M1, pad, net) for pad in pads):
+        return False
+    return not wire or router.clear(route.M2, block_wire(slice_, x), net)
+
+
+def block_wire(slice_, x):
+    half = slice_.rules["M2.a"] / 2
+    return Box(um(x - half), 0.0, um(x + half), slice_.height)
+
+
+def blockers(router, slice_, net, x):
+    """Other nets whose Metal2 lies where the block's wire on x needs its space."""
+    band = pin_band(slice_, x, ())[2]
+    return {owner for owner, box in router.shapes[route.M2] if owner != net and route.overlaps(box, band)}
+
+
+def route_nets(grid, slice_, ports, drawn):
+    """Route every net, and give each port a pin column where the block can reach it with a vertical Metal2."""
+    terminals = drawn.terminals
+    pin_tracks = [track for track in slice_.pin_tracks if track in grid.m1_tracks]
     for port in ports:
-        if port not in pin_options:
+        if port not in terminals:
             raise SynthesisError(f"{port}: the port reaches no gate or diffusion")
+    nets = sorted((net for net in terminals if net not in SUPPLIES), key=lambda net: (-len(terminals[net]), net))
+    base = list(grid.reserved)
 
-    # Route freely, then give each port a column that no other net's Metal2 crosses;
-    # a port left without one gets a reserved column and everything is routed again.
+    # Route freely, then give each port a pin column it can be reached on; a port left
+    # without one gets a column reserved for it, and everything is routed again.
     reserved = {}
     failure = None
     for _ in range(len(ports) + 1):
-        grid.pin_columns = {**grid.pin_columns, **reserved}
-        router, failure = route_all(grid, nets, terminals)
+        grid.reserved = base + [pin_band(slice_, grid.x[column], {port}) for port, column in reserved.items()]
+        joined = dict(terminals)
+        for port in ports:
+            others = {column for owner, column in reserved.items() if owner != port}
+            columns = [reserved[port]] if port in reserved else [column for column in drawn.pins
+                                                                 if column not in others]
+            joined[port] = terminals[port] + [{(column, track, route.M1) for column in columns
+                                               for track in pin_tracks}]
+        router, failure = route_all(grid, nets, joined)
         if router is None:
             break
-        crossed = metal2_columns(router)
-        candidates = {}
-        for port in ports:
-            own = pin_columns(router, grid, port, pin_tracks, [column for column, _ in pin_options[port]])
-            candidates[port] = sorted(column for column in own if crossed.get(column, {port}) <= {port})
+
+        def reachable(port, column, wire):
+            return any(landing(router, grid, slice_, port, column, track, wire) for track in pin_tracks)
+
+        candidates = {port: [column for column in drawn.pins if reachable(port, column, True)] for port in ports}
         pins = {}
-        for port in sorted(ports, key=lambda port: (len(candidates[port]), ports.index(port))):
+        for port in sorted(ports, key=lambda port: (port not in reserved, len(candidates[port]), ports.index(port))):
             free = [column for column in candidates[port] if column not in pins.values()]
             if free:
-                pins[port] = free[0]
+                pins[port] = reserved[port] if reserved.get(port) in free else free[0]
         unplaced = [port for port in ports if port not in pins]
         if not unplaced:
             return router, pins
         port = unplaced[0]
-        options = [column for column, _ in pin_options[port] if column not in reserved]
-        if not options:
-            failure = f"{port}: no column left for its pin"
+        if port in reserved:
+            failure = f"{port}: no pin column that the block can reach"
             break
-        reserved[min(options, key=lambda column: (len(crossed.get(column, ())), column))] = port
+        options = [column for column in drawn.pins if column not in reserved.values()]
+        if not options:
+            failure = f"{port}: no pin column left"
+            break
+        near = drawn.pin_options[port]
+        reserved[port] = min(options, key=lambda column: (
+            not reachable(port, column, False), len(blockers(router, slice_, port, grid.x[column])),
+            min(abs(grid.x[column] - x) for x in near), column))
     raise SynthesisError(f"routing failed: {failure}")
 
 
@@ -393,3 +429,6 @@ def draw_routes(cell, grid, router):
             cell.add("Via1drawing", grid.cut(column, track), net)
             for layer in (route.M1, route.M2):
                 cell.add(LAYER[layer], grid.pad(column, track, layer), net)
+    for net in sorted(router.fillers):
+        for layer, box in router.fillers[net]:
+            cell.add(LAYER[layer], box, net)
