@@ -255,6 +255,9 @@ def place(sequence, slice_, ports, metal_pad, floor=0.0):
     """Gates at the rule pitches, or at least floor apart; metal_pad is the width of a gate pad's Metal1 along x."""
     if not sequence:
         raise PlaceError("nothing to place")
+    for index, item in enumerate(sequence):
+        if getattr(item, "nmos", None) is None and getattr(item, "pmos", None) is None:
+            raise PlaceError(f"column {index}: no finger to place")
     rules = Rules(slice_, metal_pad, floor)
     regions = join_regions(sequence, ports)
     kinds = junction_kinds(sequence, regions)

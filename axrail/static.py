@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass, field
 
 from axrail import fold, order, place, route
-from axrail.geometry import BOUNDARY_LAYER, Box, CellLayout, Pin, um
+from axrail.geometry import BOUNDARY_LAYER, DBU, Box, CellLayout, Pin, region, um
 from axrail.tap import rails
 
 SUPPLIES = ("VDD", "VSS")
@@ -253,7 +253,7 @@ def synthesise(circuit, slice_, spare=1):
             raise SynthesisError(f"{circuit.name}: {error}") from None
         for extra in range(spare + 1):
             width = um(least.width + extra * slice_.site_width)
-            for share in (0.5, 0.0):
+            for share in (0.5, 0.0, 1.0):
                 try:
                     return draw_cell(circuit, slice_, place.widened(least, width, slice_.rules.grid, share))
                 except SynthesisError as error:
@@ -282,7 +282,8 @@ def draw_cell(circuit, slice_, placement):
     return cell
 
 
-def route_all(grid, nets, terminals):
+def route_all(grid, nets, terminals, rules):
+    """Route in a fixed order, moving a net that finds no path to the front."""
     attempt = list(nets)
     failure = None
     for _ in range(len(nets) + 1):
@@ -290,6 +291,8 @@ def route_all(grid, nets, terminals):
         try:
             for net in attempt:
                 router.route(net, terminals[net])
+            router.fillers = {}
+            grow_pads(router, rules["M1.d"], rules.grid)
             fill_notches(router)
         except route.RouteError as error:
             failure = str(error)
@@ -301,9 +304,31 @@ def route_all(grid, nets, terminals):
     return None, failure
 
 
+def grow_pads(router, area, step):
+    """Lengthen along x each piece of a net's Metal1 that is under M1.d, such as a lone Via1 pad."""
+    for net in sorted({owner for owner, _ in router.shapes[route.M1]}):
+        pieces = region([box for owner, box in router.shapes[route.M1] if owner == net])
+        for polygon in pieces.merged().each():
+            if polygon.area() * DBU * DBU >= area - 1e-9:
+                continue
+            frame = polygon.bbox()
+            x0, y0, x1, y1 = (value * DBU for value in (frame.left, frame.bottom, frame.right, frame.top))
+            least = math.ceil(round(area / (y1 - y0) / step, 6)) * step
+            grown = None
+            for start in (x0 - (least - (x1 - x0)) / 2, x0, x1 - least):
+                start = math.floor(round(start / step, 6)) * step
+                box = Box(um(start), um(y0), um(start + least), um(y1))
+                if router.clear(route.M1, box, net):
+                    grown = box
+                    break
+            if grown is None:
+                raise route.RouteError(f"{net}: Metal1 at x = {um(x0)} is under M1.d and cannot grow")
+            router.shapes[route.M1].append((net, grown))
+            router.fillers.setdefault(net, []).append((route.M1, grown))
+
+
 def fill_notches(router):
     """Bridge each gap under the space rule between two pieces of one net's metal."""
-    router.fillers = {}
     for layer in (route.M1, route.M2):
         shapes = router.shapes[layer]
         limit = router.grid.space[layer]
@@ -390,7 +415,7 @@ def route_nets(grid, slice_, ports, drawn):
                                                                  if column not in others]
             joined[port] = terminals[port] + [{(column, track, route.M1) for column in columns
                                                for track in pin_tracks}]
-        router, failure = route_all(grid, nets, joined)
+        router, failure = route_all(grid, nets, joined, slice_.rules)
         if router is None:
             break
 

@@ -48,3 +48,11 @@ def test_single_sided_columns_pair_what_they_can():
     sequence = order.order(fingers)
     assert len(sequence) == 2
     assert sum(column.nmos is not None for column in sequence) == 1
+
+
+def test_least_measure_wins_either_way():
+    fingers = [finger("Xna", "nmos", "A", "n1", "Y"), finger("Xnb", "nmos", "B", "VSS", "n1"),
+               finger("Xpa", "pmos", "A", "VDD", "Y"), finger("Xpb", "pmos", "B", "VDD", "Y")]
+    for favoured in ("A", "B"):
+        sequence = order.order(fingers, measure=lambda option: 0 if option[0].gate == favoured else 1)
+        assert sequence[0].gate == favoured

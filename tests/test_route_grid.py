@@ -1,0 +1,79 @@
+import pytest
+
+from axrail import route, slice as slice_template, static
+from axrail.geometry import Box
+
+
+@pytest.fixture(scope="module")
+def slice_():
+    return slice_template.build()
+
+
+def grid(xs, tracks=(0.84, 1.26, 1.68), fixed=(), reserved=()):
+    return route.Grid(columns=len(xs), tracks=len(tracks), x=list(xs), y=list(tracks),
+                      wire={route.M1: 0.21, route.M2: 0.20}, via_end={route.M1: 0.145, route.M2: 0.155},
+                      space={route.M1: 0.18, route.M2: 0.21}, via=0.19, via_space=0.22,
+                      m1_tracks=set(range(len(tracks))), m2_tracks=set(range(len(tracks))),
+                      fixed=list(fixed), reserved=list(reserved))
+
+
+# PIN RESERVED BY GEOMETRY
+# A contact column 0.09 um from the pin column at 1.68: another net's Via1 there has its Metal2
+# pad at 1.615 to 1.925 um, over the block's wire on the pin column (1.58 to 1.78 um).
+def test_via_beside_a_pin_column_is_refused(slice_):
+    band = static.pin_band(slice_, 1.68, {"P"})
+    layout = grid([1.2, 1.68, 1.77, 2.16], reserved=[band])
+    router = route.Router(layout)
+    assert not router.via_ok(2, 1, "Q")
+    assert router.via_ok(2, 1, "P")
+    assert router.via_ok(3, 1, "Q")            # the next pin column: its pad starts at 2.005 um, past 1.99 um
+    assert router.via_ok(0, 1, "Q")            # 1.355 um clears the band's 1.37 um
+
+
+def test_band_is_the_block_wire_and_its_space(slice_):
+    # M2.b + M2.a / 2 = 0.21 + 0.10 = 0.31 um each side of the column
+    _, nets, band = static.pin_band(slice_, 1.68, {"P"})
+    assert (round(band.x0, 4), round(band.x1, 4)) == (1.37, 1.99)
+    assert nets == {"P"}
+
+
+def test_metal2_across_a_reserved_column_is_refused(slice_):
+    layout = grid([1.2, 1.68, 2.16], reserved=[static.pin_band(slice_, 1.68, {"P"})])
+    router = route.Router(layout)
+    assert not router.edge_ok((0, 1, route.M2), (1, 1, route.M2), "Q")
+    assert router.edge_ok((0, 1, route.M2), (1, 1, route.M2), "P")
+
+
+# CONFLICTS BETWEEN NEIGHBOURING COLUMNS
+# Columns 0.255 um apart: Metal1 of 0.21 um leaves 0.045 um against M1.b of 0.18 um
+def test_metal1_on_columns_0_255_apart_conflicts():
+    layout = grid([0.24, 0.495])
+    assert layout.conflict((0, 1, route.M1), (1, 1, route.M1))
+    router = route.Router(layout)
+    router.route("A", [{(0, 0, route.M1)}, {(0, 2, route.M1)}])
+    assert not router.edge_ok((1, 0, route.M1), (1, 1, route.M1), "B")
+
+
+def test_conflict_just_past_the_space():
+    # 0.39 um apart leaves exactly M1.b; 0.385 um does not
+    assert not grid([0.24, 0.63]).conflict((0, 1, route.M1), (1, 1, route.M1))
+    assert grid([0.24, 0.625]).conflict((0, 1, route.M1), (1, 1, route.M1))
+    assert not grid([0.24, 0.495]).conflict((0, 1, route.M1), (1, 1, route.M2))
+
+
+def test_cuts_of_one_net_keep_their_space():
+    layout = grid([0.24, 0.495, 0.72])
+    router = route.Router(layout)
+    router.commit_via("A", 0, 1, router.vias.setdefault("A", set()))
+    assert not router.via_ok(1, 1, "A")
+    assert router.via_ok(2, 1, "A")
+
+
+def test_side_bands_keep_half_a_space(slice_):
+    layout = grid([0.24, 0.255, 0.72], reserved=static.sides(slice_, 0.0, 1.44))
+    router = route.Router(layout)
+    # A Via1's Metal2 pad at 0.24 um starts at 0.085 um, inside M2.b / 2 = 0.105 um
+    assert not router.via_ok(0, 1, "A")
+    assert router.via_ok(2, 1, "A")
+    assert not router.clear(route.M1, Box(0.08, 0.8, 0.3, 1.0), "A")
+    assert router.clear(route.M1, Box(0.09, 0.8, 0.3, 1.0), "A")

@@ -50,9 +50,9 @@ Synthesis and place-and-route tools read the whole library at a corner, `views/l
 A static cell is drawn in one pass from its subcircuit (`axrail/static.py`):
 
 1. Each device wider than the slice's largest finger is folded into the fewest equal fingers that fit (`axrail/fold.py`).
-2. The fingers are ordered into columns, NMOS and PMOS gates of one net sharing a column, with the fewest diffusion breaks and then the shortest nets (`axrail/order.py`).
-3. Gates sit on alternate pin columns, with a contacted diffusion column on each side. Contacts sit at the rail side of each diffusion, so the middle tracks stay free for Metal1.
-4. A maze router (`axrail/route.py`) joins each net on a grid of pin columns and Metal2 tracks, Metal1 and Metal2 both ways, with Via1 pads along x. Every move is checked against the other nets' metal with the kit's spacing rules. Each port then gets a pin on a column that no other net's Metal2 crosses, so the block can reach it with a vertical Metal2 wire.
+2. The fingers are ordered into columns, NMOS and PMOS gates of one net sharing a column, with the fewest diffusion breaks, then the narrowest placement and then the shortest nets (`axrail/order.py`).
+3. Gates are placed at the rule pitches (`axrail/place.py`): Gat.a + Gat.b apart on shared uncontacted diffusion, Gat.a + 2 Cnt.f + Cnt.a apart across a contact, and wider where a gate's poly pad faces a neighbour (0.48 um) or two pads face each other (0.65 um). Each pad is drawn flush with its line on the side of uncontacted diffusion, and all pads lie on one track between the diffusions. Contacts sit at the rail side of each diffusion, so the middle tracks stay free for Metal1. Where a cell does not route at its least width, it is tried one site wider and then with the gates at least 0.72 um and 0.96 um apart.
+4. A maze router (`axrail/route.py`) joins each net on a grid whose columns are the pin columns and the x of every contact, and whose rows are the Metal2 tracks, with Metal1 and Metal2 both ways and Via1 pads along x. Every move is checked against the other nets' metal with the kit's spacing rules. Gaps under the space rule between pieces of one net are filled, and Metal1 pieces under M1.d are lengthened. Each port gets a pin on a pin column where the block can land a Via1 on its Metal1 and no other net's Metal2 lies within M2.b of the block's vertical Metal2 wire.
 
 A dual-rail cell (`axrail/mirror.py`) is drawn as one half, routed with its shared select nets crossing the middle pin column on Metal1, and reflected about that column, so each rail pair is a mirror image. [doc/balance.md](doc/balance.md) gives each pair's extracted capacitance (`make balance`) and the comparison with klayout-pex (`make pex-compare`).
 
