@@ -36,7 +36,7 @@ def test_same_inputs_give_equal_layout_sources(slice_):
 
 
 def test_dense_cells_keep_the_kit_width(slice_):
-    # Two gates at 0.51 um and the 0.51 um ends make 1.53 um, four sites; the kit's cells are 1.92 um
+    # Two gates 0.51 um apart and 0.51 um at each end make 1.53 um, four sites, as wide as the kit's cells
     for name in ("axrail_nand2_1", "axrail_nor2_1", "axrail_buf_1"):
         cell = static.synthesise(netlist.read_cell(views.ROOT / "cells", name), slice_)
         assert round(cell.width, 4) == 1.92, name

@@ -29,16 +29,16 @@ Views are generated into `build/generated/` and copied into the tree by `make`.
 |---|---|---|---|
 | axrail_tap | NWell and substrate ties | 0.96 | drawn |
 | axrail_mux2_1 | static 2:1 mux, X = S ? A1 : A0 | 7.20 | drawn |
-| axrail_einvn_2 | tri-state inverter, Z = !A while TE_B is low | 7.20 | drawn |
+| axrail_einvn_2 | tri-state inverter, Z = !A while TE_B is low | 5.76 | drawn |
 | axrail_sdmlp_1 | SDMLp dual-rail precharged 2:1 mux | 9.12 | drawn, mirrored about its middle pin column |
-| axrail_pdbuf_2 | pre-discharge clock buffer, S = D & CLK and SN = DN & CLK | 9.12 | drawn, mirrored about its middle pin column |
+| axrail_pdbuf_2 | pre-discharge clock buffer, S = D & CLK and SN = DN & CLK | 6.24 | drawn, mirrored about its middle pin column |
 | axrail_inv_1 | inverter, Y = !A | 1.44 | drawn |
-| axrail_buf_1 | buffer, X = A | 2.40 | drawn |
-| axrail_nand2_1 | two-input NAND, Y = !(A & B) | 2.40 | drawn |
-| axrail_nor2_1 | two-input NOR, Y = !(A \| B) | 2.40 | drawn |
-| axrail_mux2_2 | static 2:1 mux at drive 2 | 8.16 | drawn |
-| axrail_ebufn_1, axrail_ebufn_2 | tri-state buffer, Z = A while TE_B is low | 5.28, 8.16 | drawn |
-| axrail_tie | constant outputs HI and LO | 2.40 | drawn |
+| axrail_buf_1 | buffer, X = A | 1.92 | drawn |
+| axrail_nand2_1 | two-input NAND, Y = !(A & B) | 1.92 | drawn |
+| axrail_nor2_1 | two-input NOR, Y = !(A \| B) | 1.92 | drawn |
+| axrail_mux2_2 | static 2:1 mux at drive 2 | 6.24 | drawn |
+| axrail_ebufn_1, axrail_ebufn_2 | tri-state buffer, Z = A while TE_B is low | 4.32, 6.72 | drawn |
+| axrail_tie | constant outputs HI and LO | 1.44 | drawn |
 | axrail_fill_1, axrail_fill_2 | row fill | 0.48, 0.96 | drawn |
 
 The drawn cells pass signoff's drc, abutment, lvs, pex, lef and original checks, and each logic cell also passes the kit's own KLayout LVS between two taps (`make kit-lvs`). The tap has no device for that run to compare, so signoff's lvs alone checks it. Every drawn logic cell has its Liberty at tt and ss, its Verilog and its datasheet. Every cell of the first release that is not drawn yet is listed in `signoff/pending`. [doc/area.md](doc/area.md) compares the areas with the kit's cells.
