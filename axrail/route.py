@@ -1,3 +1,4 @@
+import bisect
 import heapq
 from dataclasses import dataclass, field
 
@@ -66,6 +67,26 @@ STEPS = {
 }
 VIA_COST = 2.0
 
+# Negotiation
+PASSES = 30
+PRESENT_START = 0.5         # present-sharing factor of the first pass
+PRESENT_GROWTH = 1.5        # factor's growth after each pass
+HISTORY_STEP = 1.0          # added to each node of a conflicting piece after each pass
+
+
+def too_close(grid, layer, first, second):
+    limit = grid.space[layer] if layer != "via" else grid.via_space
+    return overlaps(first, second) or spacing(first, second) < limit - 1e-9
+
+
+def pieces(grid, move):
+    """Metal drawn for one move, a (node, node) pair in order: a bar, or a Via1 with its two pads."""
+    first, second = move
+    if first[2] == second[2]:
+        return [(first[2], grid.bar(first, second))]
+    column, track = first[:2]
+    return [(M1, grid.pad(column, track, M1)), (M2, grid.pad(column, track, M2)), ("via", grid.cut(column, track))]
+
 
 class Router:
     def __init__(self, grid):
@@ -73,13 +94,13 @@ class Router:
         self.shapes = {M1: [], M2: [], "via": []}   # (net, Box) of committed and fixed metal
         for layer, net, box in grid.fixed:
             self.shapes[layer].append((net, box))
+        self.fixed_count = {layer: len(shapes) for layer, shapes in self.shapes.items()}
         self.edges = {}
         self.vias = {}
 
     def clear(self, layer, box, net):
-        limit = self.grid.space[layer] if layer != "via" else self.grid.via_space
         for other, shape in self.shapes[layer]:
-            if other != net and (overlaps(box, shape) or spacing(box, shape) < limit - 1e-9):
+            if other != net and too_close(self.grid, layer, box, shape):
                 return False
         return True
 
@@ -123,10 +144,12 @@ class Router:
             moves = []
             for (dx, dy), weight in STEPS[layer]:
                 following = (column + dx, track + dy, layer)
-                if self.edge_ok(node, following, net):
-                    moves.append((following, weight))
-            if self.via_ok(column, track, net):
-                moves.append(((column, track, 1 - layer), VIA_COST))
+                price = self.price(net, node, following, weight)
+                if price is not None:
+                    moves.append((following, price))
+            price = self.price(net, node, (column, track, 1 - layer), VIA_COST)
+            if price is not None:
+                moves.append(((column, track, 1 - layer), price))
             for following, weight in moves:
                 total = distance + weight
                 if total < cost.get(following, float("inf")):
@@ -135,12 +158,23 @@ class Router:
                     heapq.heappush(frontier, (total, following))
         return None
 
+    def price(self, net, node, following, weight):
+        """Cost of a move, or None where it is blocked."""
+        if node[2] != following[2]:
+            return weight if self.via_ok(node[0], node[1], net) else None
+        return weight if self.edge_ok(node, following, net) else None
+
     def route(self, net, terminals):
         """Join every terminal (a set of Metal1 nodes) of one net into a tree."""
-        tree = set(terminals[0])
-        pending = [set(terminal) for terminal in terminals[1:]]
         edges = self.edges.setdefault(net, set())
         vias = self.vias.setdefault(net, set())
+        tree = self.connect(net, terminals, edges, vias)
+        self.commit(net, edges, vias)
+        return tree
+
+    def connect(self, net, terminals, edges, vias):
+        tree = set(terminals[0])
+        pending = [set(terminal) for terminal in terminals[1:]]
         while pending:
             targets = set().union(*pending)
             path = self.search(net, tree, targets)
@@ -155,12 +189,167 @@ class Router:
             reached = next(terminal for terminal in pending if path[-1] in terminal)
             pending.remove(reached)
             tree |= reached
+        return tree
 
-        # Commit the net's metal, so later nets keep their distance from it
+    def commit(self, net, edges, vias):
+        """Add the net's metal, so later nets keep their distance from it."""
         for start, end in edges:
             self.shapes[start[2]].append((net, self.grid.bar(start, end)))
         for column, track in vias:
             self.shapes[M1].append((net, self.grid.pad(column, track, M1)))
             self.shapes[M2].append((net, self.grid.pad(column, track, M2)))
             self.shapes["via"].append((net, self.grid.cut(column, track)))
-        return tree
+
+    def clashes(self):
+        """Pairs of nets whose committed metal breaks a spacing rule; fixed metal against fixed is not checked."""
+        found = set()
+        for layer, shapes in self.shapes.items():
+            for index in range(self.fixed_count[layer], len(shapes)):
+                net, box = shapes[index]
+                for other, shape in shapes[:index]:
+                    if other != net and too_close(self.grid, layer, box, shape):
+                        found.add(tuple(sorted((net, other))))
+        return sorted(found)
+
+
+class Negotiator(Router):
+    """Routes with other nets' metal as a soft obstacle; fixed metal and reserved columns stay hard."""
+
+    def __init__(self, grid):
+        super().__init__(grid)
+        self.users = {}         # move -> nets drawn on it
+        self.history = {}       # node -> cost learnt from earlier passes
+        self.present = PRESENT_START
+        self.allowed = {}       # (net, node, following) -> whether fixed metal and the grid allow the move
+        self.nearby = {}        # move -> moves whose metal would break a spacing rule against it
+        self.index = None       # every move with its metal, by left edge
+        self.starts = []
+        self.widest = 0.0
+
+    def moves(self):
+        found = []
+        for column in range(self.grid.columns):
+            for track in range(self.grid.tracks):
+                for layer in (M1, M2):
+                    node = (column, track, layer)
+                    if not self.grid.inside(node):
+                        continue
+                    for (dx, dy), _ in STEPS[layer]:
+                        following = (column + dx, track + dy, layer)
+                        if following > node and self.grid.inside(following):
+                            found.append((node, following))
+                    if layer == M1 and self.grid.inside((column, track, M2)):
+                        found.append((node, (column, track, M2)))
+        return found
+
+    def build_index(self):
+        self.index = []
+        for candidate in self.moves():
+            drawn = pieces(self.grid, candidate)
+            self.index.append((min(box.x0 for _, box in drawn), max(box.x1 for _, box in drawn), candidate, drawn))
+        self.index.sort(key=lambda item: (item[0], item[2]))
+        self.starts = [item[0] for item in self.index]
+        self.widest = max((x1 - x0 for x0, x1, _, _ in self.index), default=0.0)
+
+    def neighbours(self, move):
+        """Moves whose metal would break a spacing rule against this one's, itself included."""
+        if move in self.nearby:
+            return self.nearby[move]
+        if self.index is None:
+            self.build_index()
+        reach = max(max(self.grid.space.values()), self.grid.via_space)
+        drawn = pieces(self.grid, move)
+        x0, x1 = min(box.x0 for _, box in drawn), max(box.x1 for _, box in drawn)
+        low = bisect.bisect_left(self.starts, x0 - reach - self.widest - 1e-9)
+        high = bisect.bisect_right(self.starts, x1 + reach + 1e-9)
+        found = []
+        for _, _, candidate, others in self.index[low:high]:
+            if any(layer == other_layer and too_close(self.grid, layer, box, other)
+                   for layer, box in drawn for other_layer, other in others):
+                found.append(candidate)
+        self.nearby[move] = found
+        return found
+
+    def sharing(self, move, net):
+        return len({other for near in self.neighbours(move) for other in self.users.get(near, ()) if other != net})
+
+    def price(self, net, node, following, weight):
+        move = (min(node, following), max(node, following))
+        key = (net, node, following)
+        if key not in self.allowed:
+            self.allowed[key] = super().price(net, node, following, weight) is not None
+        if not self.allowed[key]:
+            return None
+        return (weight + self.history.get(following, 0.0)) * (1 + self.present * self.sharing(move, net))
+
+    def reroute(self, net, terminals):
+        for move in self.drawn(net):
+            self.users[move].discard(net)
+        edges, vias = set(), set()
+        try:
+            self.connect(net, terminals, edges, vias)
+        except RouteError:
+            raise RouteError(f"{net}: no path even through other nets' metal") from None
+        self.edges[net], self.vias[net] = edges, vias
+        for move in self.drawn(net):
+            self.users.setdefault(move, set()).add(net)
+
+    def drawn(self, net):
+        moves = sorted(self.edges.get(net, ()))
+        moves += [((column, track, M1), (column, track, M2)) for column, track in sorted(self.vias.get(net, ()))]
+        return moves
+
+    def conflicts(self):
+        """Pairs of nets too close to each other, and the moves involved."""
+        pairs, moves = set(), set()
+        for move in sorted(self.users):
+            for near in self.neighbours(move):
+                for net in self.users[move]:
+                    for other in self.users.get(near, ()):
+                        if other != net:
+                            pairs.add(tuple(sorted((net, other))))
+                            moves.update((move, near))
+        return sorted(pairs), sorted(moves)
+
+    def learn(self, moves):
+        for move in moves:
+            for node in move:
+                self.history[node] = self.history.get(node, 0.0) + HISTORY_STEP
+        self.present *= PRESENT_GROWTH
+
+
+def describe(pairs):
+    return "; ".join(f"{first} and {second}" for first, second in pairs)
+
+
+def negotiate(grid, nets, terminals, passes=PASSES):
+    """Negotiated rip-up and reroute; returns a Router holding the result, checked like the first pass."""
+    if passes < 1:
+        raise ValueError(f"{passes} passes: negotiation needs at least one")
+    for net in nets:
+        if not terminals.get(net):
+            raise RouteError(f"{net}: no terminals")
+    negotiator = Negotiator(grid)
+    pending = list(nets)
+    pairs = []
+    for _ in range(passes):
+        for net in pending:
+            negotiator.reroute(net, terminals[net])
+        pairs, moves = negotiator.conflicts()
+        if not pairs:
+            break
+        negotiator.learn(moves)
+        involved = {net for pair in pairs for net in pair}
+        pending = [net for net in nets if net in involved]
+    else:
+        raise RouteError(f"overlaps left after pass {passes} between {describe(pairs)}")
+
+    router = Router(grid)
+    for net in nets:
+        router.edges[net] = negotiator.edges[net]
+        router.vias[net] = negotiator.vias[net]
+        router.commit(net, router.edges[net], router.vias[net])
+    left = router.clashes()
+    if left:
+        raise RouteError(f"overlaps left after negotiation between {describe(left)}")
+    return router

@@ -308,20 +308,23 @@ def synthesise(circuit, slice_):
 
 def route_all(grid, nets, terminals):
     attempt = list(nets)
-    failure = None
     for _ in range(len(nets) + 1):
         router = route.Router(grid)
         try:
             for net in attempt:
                 router.route(net, terminals[net])
         except route.RouteError as error:
-            failure = str(error)
-            stuck = failure.split(":")[0]
+            stuck = str(error).split(":")[0]
             attempt.remove(stuck)
             attempt.insert(0, stuck)
             continue
         return router, None
-    return None, failure
+
+    # Each order tried blocks a net
+    try:
+        return route.negotiate(grid, nets, terminals), None
+    except route.RouteError as error:
+        return None, str(error)
 
 
 def metal2_columns(router):
@@ -362,6 +365,9 @@ def route_nets(grid, ports, terminals, pin_options, pin_tracks):
         grid.pin_columns = {**grid.pin_columns, **reserved}
         router, failure = route_all(grid, nets, terminals)
         if router is None:
+            if reserved:
+                held = ", ".join(f"{port} ({column})" for column, port in sorted(reserved.items()))
+                failure = f"{failure}, with pin columns reserved for {held}"
             break
         crossed = metal2_columns(router)
         candidates = {}

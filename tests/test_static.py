@@ -1,6 +1,7 @@
 import pytest
 
-from axrail import netlist, route, slice as slice_template, static, views
+from axrail import netlist, route, slice as slice_template, static, tap, views
+from axrail.geometry import CellLayout
 
 
 @pytest.fixture(scope="module")
@@ -56,7 +57,32 @@ def test_device_that_cannot_fold_leaves_no_view(tmp_path, capsys):
     assert not list((tmp_path / "views").rglob("axrail_mux2_1.*"))
 
 
+def mux4_grid(slice_):
+    circuit = netlist.read_cell(views.ROOT / "cells", "axrail_mux4_1")
+    placement = static.place(static.plan(circuit.devices, slice_), slice_)
+    cell = CellLayout(circuit.name, placement.width, slice_.height)
+    tap.rails(cell, slice_)
+    drawn = static.draw_devices(cell, placement, circuit, slice_)
+    grid = static.routing_grid(drawn, slice_, placement.columns, edges=(0, placement.columns - 1))
+    nets = sorted((net for net in drawn.terminals if net not in static.SUPPLIES),
+                  key=lambda net: (-len(drawn.terminals[net]), net))
+    return grid, nets, drawn.terminals
+
+
+def test_mux4_first_order_is_freed_by_negotiation(slice_):
+    grid, nets, terminals = mux4_grid(slice_)
+    router = route.Router(grid)
+    with pytest.raises(route.RouteError, match="^X: no path"):
+        for net in nets:
+            router.route(net, terminals[net])
+
+    negotiated = route.negotiate(grid, nets, terminals)
+    assert negotiated.clashes() == []
+    assert sorted(negotiated.edges) == sorted(nets)
+
+
 @pytest.mark.xfail(strict=True, raises=static.SynthesisError,
-                   reason="listed miss: the router finds no path for S0 in axrail_mux4_1 (signoff/pending)")
+                   reason="listed miss: axrail_mux4_1's nets route, but A0's only pin column (17) cannot be "
+                          "reserved: five other nets must then cross it on Metal1, which has room for two")
 def test_mux4_routes(slice_):
     static.synthesise(netlist.read_cell(views.ROOT / "cells", "axrail_mux4_1"), slice_)
