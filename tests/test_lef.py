@@ -160,7 +160,8 @@ def test_input_on_diffusion_only_has_no_gate_area(cells):
         assert "ANTENNAGATEAREA" not in block and "ANTENNAMODEL" not in block
 
 
-def test_gate_reached_through_metal2_counts():
+def gate_under_metal2():
+    """One gate whose contact is carried up to a Metal2 bar."""
     cell = CellLayout("sample", 2.0, 3.78)
     cell.add("Activdrawing", Box(0.1, 0.5, 0.9, 1.0))
     cell.add("GatPolydrawing", Box(0.4, 0.3, 0.53, 1.5))
@@ -169,6 +170,11 @@ def test_gate_reached_through_metal2_counts():
     cell.add("Metal1drawing", Box(0.3, 1.3, 0.63, 1.6))
     cell.add("Via1drawing", Box(0.37, 1.35, 0.56, 1.54))
     cell.add("Metal2drawing", Box(0.3, 1.3, 1.7, 1.6))
+    return cell
+
+
+def test_gate_reached_through_metal2_counts():
+    cell = gate_under_metal2()
     cell.add("Via1drawing", Box(1.4, 1.35, 1.59, 1.54))
     cell.add("Metal1drawing", Box(1.35, 1.3, 1.65, 2.5))
     cell.add_pin(Pin("A", "INPUT", "SIGNAL", "Metal1drawing", [Box(1.4, 2.0, 1.6, 2.5)]))
@@ -182,14 +188,7 @@ def test_gate_reached_through_metal2_counts():
 
 
 def test_pin_on_metal2_reaches_the_gate_below():
-    cell = CellLayout("sample", 2.0, 3.78)
-    cell.add("Activdrawing", Box(0.1, 0.5, 0.9, 1.0))
-    cell.add("GatPolydrawing", Box(0.4, 0.3, 0.53, 1.5))
-    cell.add("GatPolydrawing", Box(0.3, 1.3, 0.63, 1.6))
-    cell.add("Contdrawing", Box(0.385, 1.37, 0.545, 1.53))
-    cell.add("Metal1drawing", Box(0.3, 1.3, 0.63, 1.6))
-    cell.add("Via1drawing", Box(0.37, 1.35, 0.56, 1.54))
-    cell.add("Metal2drawing", Box(0.3, 1.3, 1.7, 1.6))
+    cell = gate_under_metal2()
     cell.add_pin(Pin("A", "INPUT", "SIGNAL", "Metal2drawing", [Box(1.2, 1.3, 1.7, 1.6)]))
     assert antenna.areas(cell) == {"A": (0.065, 0)}
 
