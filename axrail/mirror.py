@@ -42,23 +42,33 @@ def mirrored(box, axis_x):
     return Box(um(2 * axis_x - box.x1), box.y0, um(2 * axis_x - box.x0), box.y1)
 
 
-def synthesise(circuit, slice_):
-    """Lay out one half, route it, and reflect it about a pin column in the middle of the cell."""
+def synthesise(circuit, slice_, spare=3):
+    """Lay out one half, route it, and reflect it about a pin column in the middle of the cell; where
+    it does not route, wider cells and placements with the gates further apart are tried, the narrowest first."""
     if not circuit.pairs:
         # A cell that names no pair has no mirror image and is drawn as a static cell
         return static.synthesise(circuit, slice_)
     mapping, half, _ = split(circuit)
     half_nets = {net for device in half for net in (device.drain, device.gate, device.source, device.body)}
     half_ports = [port for port in circuit.ports if port in half_nets]
-    failure = None
-    for floor in static.FLOORS:
+    candidates = []
+    for rank, floor in enumerate(static.FLOORS):
         least = static.plan(half, slice_, half_ports, floor)
-        for extra in range(2):
-            try:
-                return draw_mirrored(circuit, slice_, mapping, half, half_ports, least, extra)
-            except SynthesisError as error:
-                failure = failure or error
+        for extra in range(spare + 1):
+            candidates.append(((axis_steps(least, slice_) + extra, rank, extra), least))
+
+    failure = None
+    for (_, _, extra), least in sorted(candidates, key=lambda candidate: candidate[0]):
+        try:
+            return draw_mirrored(circuit, slice_, mapping, half, half_ports, least, extra)
+        except SynthesisError as error:
+            failure = failure or error
     raise failure
+
+
+def axis_steps(least, slice_):
+    """Pin columns left of the first axis that the half's devices leave half a space to."""
+    return math.ceil(round((least.extent - slice_.column_offset) / slice_.site_width, 6))
 
 
 def draw_mirrored(circuit, slice_, mapping, half, half_ports, least, extra):
@@ -69,7 +79,7 @@ def draw_mirrored(circuit, slice_, mapping, half, half_ports, least, extra):
 
     # The axis is the first pin column that the half's devices leave half a space to, plus extra sites
     site = slice_.site_width
-    steps = math.ceil(round((least.extent - slice_.column_offset) / site, 6)) + extra
+    steps = axis_steps(least, slice_) + extra
     axis_x = slice_.column_x(steps)
     width = um(2 * axis_x)
     placement = place.widened(least, axis_x, slice_.rules.grid)

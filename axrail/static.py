@@ -11,6 +11,7 @@ VIA_END = {route.M1: 0.145, route.M2: 0.155}  # Via1 end enclosure; Metal2 a lit
 LAYER = {route.M1: "Metal1drawing", route.M2: "Metal2drawing"}
 METAL_PAD = 2 * VIA_END[route.M1]             # a gate pad's Metal1 along x
 FLOORS = (0.0, 0.72, 0.96)                    # least gate pitches tried in turn, the last that of a pin column pair
+SHARES = (0.5, 0.0, 1.0)                      # where a wider cell's spare room goes, as a share on the left
 
 
 class SynthesisError(Exception):
@@ -240,24 +241,28 @@ def add_fixed(cell, fixed):
 
 
 def synthesise(circuit, slice_, spare=1):
-    """Draw a static cell at the rule pitches; where it does not route, first a wider cell and then
-    placements with the gates further apart are tried."""
+    """Draw a static cell at the rule pitches; where it does not route, wider cells and placements
+    with the gates further apart are tried, the narrowest first."""
     for port in circuit.ports:
         if port not in circuit.directions:
             raise SynthesisError(f"{port}: no direction")
-    failure = None
-    for floor in FLOORS:
+    candidates = []
+    for rank, floor in enumerate(FLOORS):
         try:
             least = plan(circuit.devices, slice_, circuit.ports, floor)
         except place.PlaceError as error:
             raise SynthesisError(f"{circuit.name}: {error}") from None
         for extra in range(spare + 1):
             width = um(least.width + extra * slice_.site_width)
-            for share in (0.5, 0.0, 1.0):
-                try:
-                    return draw_cell(circuit, slice_, place.widened(least, width, slice_.rules.grid, share))
-                except SynthesisError as error:
-                    failure = failure or error
+            for offset, share in enumerate(SHARES):
+                candidates.append(((width, rank, extra, offset), least, share))
+
+    failure = None
+    for (width, _, _, _), least, share in sorted(candidates, key=lambda candidate: candidate[0]):
+        try:
+            return draw_cell(circuit, slice_, place.widened(least, width, slice_.rules.grid, share))
+        except SynthesisError as error:
+            failure = failure or error
     raise failure
 
 
@@ -283,25 +288,32 @@ def draw_cell(circuit, slice_, placement):
 
 
 def route_all(grid, nets, terminals, rules):
-    """Route in a fixed order, moving a net that finds no path to the front."""
+    """Route in a fixed order, moving a net that finds no path to the front; where every order
+    tried blocks a net, negotiate."""
     attempt = list(nets)
-    failure = None
     for _ in range(len(nets) + 1):
-        router = route.Router(grid)
         try:
+            router = route.Router(grid)
             for net in attempt:
                 router.route(net, terminals[net])
-            router.fillers = {}
-            grow_pads(router, rules["M1.d"], rules.grid)
-            fill_notches(router)
+            return complete(router, rules), None
         except route.RouteError as error:
-            failure = str(error)
-            stuck = failure.split(":")[0]
+            stuck = str(error).split(":")[0]
             attempt.remove(stuck)
             attempt.insert(0, stuck)
-            continue
-        return router, None
-    return None, failure
+
+    try:
+        return complete(route.negotiate(grid, nets, terminals), rules), None
+    except route.RouteError as error:
+        return None, f"{error} (negotiated)"
+
+
+def complete(router, rules):
+    """Grow short Metal1 and fill notches on a routed result."""
+    router.fillers = {}
+    grow_pads(router, rules["M1.d"], rules.grid)
+    fill_notches(router)
+    return router
 
 
 def grow_pads(router, area, step):
@@ -417,6 +429,9 @@ def route_nets(grid, slice_, ports, drawn):
                                                for track in pin_tracks}]
         router, failure = route_all(grid, nets, joined, slice_.rules)
         if router is None:
+            if reserved:
+                held = ", ".join(f"{port} ({column})" for port, column in sorted(reserved.items()))
+                failure = f"{failure}, with pin columns reserved for {held}"
             break
 
         def reachable(port, column, wire):

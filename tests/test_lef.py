@@ -13,19 +13,10 @@ def slice_():
     return slice_template.build()
 
 
-# The flow finds no route for these at any placement it tries (test_static, test_mirror)
-UNROUTED = {"axrail_mux2_1": "the fixed-order router finds no path for SN",
-            "axrail_sdmlp_1": "the fixed-order router finds no path from Out to a pin column"}
-NAMES = [pytest.param(name, marks=pytest.mark.xfail(strict=True, raises=KeyError, reason=UNROUTED[name]))
-         if name in UNROUTED else name for name in sorted(views.DRAWN)]
-
-
 @pytest.fixture(scope="module")
 def cells(slice_):
     drawn = {}
     for name, draw in views.DRAWN.items():
-        if name in UNROUTED:
-            continue
         circuit = netlist.read_cell(views.ROOT / "cells", name)
         drawn[name] = (circuit, draw(circuit, slice_))
     return drawn
@@ -93,7 +84,7 @@ def test_garbled_shape_is_refused():
         rectangles([(0, 0, 0.2, 0.2)])
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", sorted(views.DRAWN))
 def test_written_rectangles_cover_exactly_the_drawn_union(cells, name):
     _, cell = cells[name]
     text = writers.lef(cell, "axrail_slice", "test")
@@ -133,7 +124,7 @@ def test_inverter_figures_match_a_hand_calculation(cells):
     assert "    ANTENNADIFFAREA 0.51 LAYER Metal1 ;\n" in pin_block(text, "Y")
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", sorted(views.DRAWN))
 def test_gate_area_matches_the_netlist(cells, name):
     circuit, cell = cells[name]
     figures = antenna.areas(cell)
@@ -145,7 +136,7 @@ def test_gate_area_matches_the_netlist(cells, name):
         assert figures[pin.name][0] == pytest.approx(expected, abs=1e-6), pin.name
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", sorted(views.DRAWN))
 def test_every_output_has_diffusion_and_supplies_have_nothing(cells, name):
     _, cell = cells[name]
     text = writers.lef(cell, "axrail_slice", "test")
@@ -157,7 +148,6 @@ def test_every_output_has_diffusion_and_supplies_have_nothing(cells, name):
             assert "ANTENNADIFFAREA" in block
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError, reason=UNROUTED["axrail_sdmlp_1"])
 def test_input_on_diffusion_only_has_no_gate_area(cells):
     _, cell = cells["axrail_sdmlp_1"]
     figures = antenna.areas(cell)
@@ -170,7 +160,8 @@ def test_input_on_diffusion_only_has_no_gate_area(cells):
         assert "ANTENNAGATEAREA" not in block and "ANTENNAMODEL" not in block
 
 
-def test_gate_reached_through_metal2_counts():
+def gate_under_metal2():
+    """One gate whose contact is carried up to a Metal2 bar."""
     cell = CellLayout("sample", 2.0, 3.78)
     cell.add("Activdrawing", Box(0.1, 0.5, 0.9, 1.0))
     cell.add("GatPolydrawing", Box(0.4, 0.3, 0.53, 1.5))
@@ -179,6 +170,11 @@ def test_gate_reached_through_metal2_counts():
     cell.add("Metal1drawing", Box(0.3, 1.3, 0.63, 1.6))
     cell.add("Via1drawing", Box(0.37, 1.35, 0.56, 1.54))
     cell.add("Metal2drawing", Box(0.3, 1.3, 1.7, 1.6))
+    return cell
+
+
+def test_gate_reached_through_metal2_counts():
+    cell = gate_under_metal2()
     cell.add("Via1drawing", Box(1.4, 1.35, 1.59, 1.54))
     cell.add("Metal1drawing", Box(1.35, 1.3, 1.65, 2.5))
     cell.add_pin(Pin("A", "INPUT", "SIGNAL", "Metal1drawing", [Box(1.4, 2.0, 1.6, 2.5)]))
@@ -192,14 +188,7 @@ def test_gate_reached_through_metal2_counts():
 
 
 def test_pin_on_metal2_reaches_the_gate_below():
-    cell = CellLayout("sample", 2.0, 3.78)
-    cell.add("Activdrawing", Box(0.1, 0.5, 0.9, 1.0))
-    cell.add("GatPolydrawing", Box(0.4, 0.3, 0.53, 1.5))
-    cell.add("GatPolydrawing", Box(0.3, 1.3, 0.63, 1.6))
-    cell.add("Contdrawing", Box(0.385, 1.37, 0.545, 1.53))
-    cell.add("Metal1drawing", Box(0.3, 1.3, 0.63, 1.6))
-    cell.add("Via1drawing", Box(0.37, 1.35, 0.56, 1.54))
-    cell.add("Metal2drawing", Box(0.3, 1.3, 1.7, 1.6))
+    cell = gate_under_metal2()
     cell.add_pin(Pin("A", "INPUT", "SIGNAL", "Metal2drawing", [Box(1.2, 1.3, 1.7, 1.6)]))
     assert antenna.areas(cell) == {"A": (0.065, 0)}
 

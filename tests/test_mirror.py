@@ -7,12 +7,7 @@ from axrail.geometry import Box
 SITE = 0.48
 
 
-@pytest.fixture(scope="module", params=[
-    pytest.param("axrail_sdmlp_1", marks=pytest.mark.xfail(
-        strict=True, raises=static.SynthesisError,
-        reason="the fixed-order router finds no path from Out to a pin column beside the reserved axis bands")),
-    "axrail_pdbuf_2",
-])
+@pytest.fixture(scope="module", params=["axrail_sdmlp_1", "axrail_pdbuf_2"])
 def cell(request):
     circuit = netlist.read_cell(views.ROOT / "cells", request.param)
     return mirror.synthesise(circuit, slice_template.build()), circuit
