@@ -248,6 +248,7 @@ class Negotiator(Router):
     def __init__(self, grid):
         super().__init__(grid)
         self.users = {}         # move -> nets drawn on it
+        self.claims = {}        # move -> {net: how many of its drawn moves are too close}
         self.history = {}       # node -> cost learnt from earlier passes
         self.present = PRESENT_START
         self.allowed = {}       # (net, node, following) -> whether fixed metal and the grid allow the move
@@ -302,7 +303,18 @@ class Negotiator(Router):
         return found
 
     def sharing(self, move, net):
-        return len({other for near in self.neighbours(move) for other in self.users.get(near, ()) if other != net})
+        claimants = self.claims.get(move)
+        if not claimants:
+            return 0
+        return len(claimants) - (net in claimants)
+
+    def claim(self, net, step):
+        for move in self.drawn(net):
+            for near in self.neighbours(move):
+                claimants = self.claims.setdefault(near, {})
+                claimants[net] = claimants.get(net, 0) + step
+                if not claimants[net]:
+                    del claimants[net]
 
     def price(self, net, node, following, weight):
         move = (min(node, following), max(node, following))
@@ -327,6 +339,7 @@ class Negotiator(Router):
         edges.add((min(start, end), max(start, end)))
 
     def reroute(self, net, terminals):
+        self.claim(net, -1)
         for move in self.drawn(net):
             self.users[move].discard(net)
         edges, vias = set(), set()
@@ -338,6 +351,7 @@ class Negotiator(Router):
         self.edges[net], self.vias[net] = edges, vias
         for move in self.drawn(net):
             self.users.setdefault(move, set()).add(net)
+        self.claim(net, 1)
 
     def drawn(self, net):
         moves = sorted(self.edges.get(net, ()))

@@ -28,16 +28,16 @@ Views are generated into `build/generated/` and copied into the tree by `make`.
 | cell | function | width (um) | state |
 |---|---|---|---|
 | axrail_tap | NWell and substrate ties | 0.96 | drawn |
-| axrail_mux2_1 | static 2:1 mux, X = S ? A1 : A0 | 7.20 | drawn |
-| axrail_einvn_2 | tri-state inverter, Z = !A while TE_B is low | 5.76 | drawn |
-| axrail_sdmlp_1 | SDMLp dual-rail precharged 2:1 mux | 9.12 | drawn, mirrored about its middle pin column |
+| axrail_mux2_1 | static 2:1 mux, X = S ? A1 : A0 | 5.28 | drawn |
+| axrail_einvn_2 | tri-state inverter, Z = !A while TE_B is low | 4.80 | drawn |
+| axrail_sdmlp_1 | SDMLp dual-rail precharged 2:1 mux | 8.16 | drawn, mirrored about its middle pin column |
 | axrail_pdbuf_2 | pre-discharge clock buffer, S = D & CLK and SN = DN & CLK | 6.24 | drawn, mirrored about its middle pin column |
 | axrail_inv_1 | inverter, Y = !A | 1.44 | drawn |
 | axrail_buf_1 | buffer, X = A | 1.92 | drawn |
 | axrail_nand2_1 | two-input NAND, Y = !(A & B) | 1.92 | drawn |
 | axrail_nor2_1 | two-input NOR, Y = !(A \| B) | 1.92 | drawn |
-| axrail_mux2_2 | static 2:1 mux at drive 2 | 6.24 | drawn |
-| axrail_ebufn_1, axrail_ebufn_2 | tri-state buffer, Z = A while TE_B is low | 4.32, 6.72 | drawn |
+| axrail_mux2_2 | static 2:1 mux at drive 2 | 5.76 | drawn |
+| axrail_ebufn_1, axrail_ebufn_2 | tri-state buffer, Z = A while TE_B is low | 4.32, 6.24 | drawn |
 | axrail_tie | constant outputs HI and LO | 1.44 | drawn |
 | axrail_fill_1, axrail_fill_2 | row fill | 0.48, 0.96 | drawn |
 
@@ -51,8 +51,8 @@ A static cell is drawn in one pass from its subcircuit (`axrail/static.py`):
 
 1. Each device wider than the slice's largest finger is folded into the fewest equal fingers that fit (`axrail/fold.py`).
 2. The fingers are ordered into columns, NMOS and PMOS gates of one net sharing a column, with the fewest diffusion breaks, then the narrowest placement and then the shortest nets (`axrail/order.py`).
-3. Gates are placed at the rule pitches (`axrail/place.py`): Gat.a + Gat.b apart on shared uncontacted diffusion, Gat.a + 2 Cnt.f + Cnt.a apart across a contact, and wider where a gate's poly pad faces a neighbour (0.48 um) or two pads face each other (0.65 um). Each pad is drawn flush with its line on the side of uncontacted diffusion, and all pads lie on one track between the diffusions. Contacts sit at the rail side of each diffusion, so the middle tracks stay free for Metal1. Where a cell does not route at its least width, it is tried one site wider and then with the gates at least 0.72 um and 0.96 um apart.
-4. A maze router (`axrail/route.py`) joins each net on a grid whose columns are the pin columns and the x of every contact, and whose rows are the Metal2 tracks, with Metal1 and Metal2 both ways and Via1 pads along x. Every move is checked against the other nets' metal with the kit's spacing rules. Gaps under the space rule between pieces of one net are filled, and Metal1 pieces under M1.d are lengthened. Each port gets a pin on a pin column where the block can land a Via1 on its Metal1 and no other net's Metal2 lies within M2.b of the block's vertical Metal2 wire.
+3. Gates are placed at the rule pitches (`axrail/place.py`): Gat.a + Gat.b apart on shared uncontacted diffusion, Gat.a + 2 Cnt.f + Cnt.a apart across a contact, and wider where a gate's poly pad faces a neighbour (0.48 um) or two pads face each other (0.65 um). Each pad is drawn flush with its line on the side of uncontacted diffusion, and all pads lie on one track between the diffusions. Contacts sit at the rail side of each diffusion, so the middle tracks stay free for Metal1. Where a cell does not route at its least width, wider placements are tried, the narrowest first: one site wider at three offsets, and the gates at least 0.72 um and 0.96 um apart. A dual-rail cell takes up to three more sites each side of its axis.
+4. A maze router (`axrail/route.py`) joins each net on a grid whose columns are the pin columns and the x of every contact, and whose rows are the Metal2 tracks, with Metal1 and Metal2 both ways and Via1 pads along x. Every move is checked against the other nets' metal with the kit's spacing rules. Nets are routed in a fixed order, and a net that finds no path is moved to the front. Where every order blocks a net, negotiated rip-up and reroute takes over for at most 30 passes, with other nets' metal as an obstacle whose cost grows with each pass in which two nets are too close. Gaps under the space rule between pieces of one net are filled, and Metal1 pieces under M1.d are lengthened. Each port gets a pin on a pin column where the block can land a Via1 on its Metal1 and no other net's Metal2 lies within M2.b of the block's vertical Metal2 wire.
 
 A dual-rail cell (`axrail/mirror.py`) is drawn as one half, routed with its shared select nets crossing the middle pin column on Metal1, and reflected about that column, so each rail pair is a mirror image. [doc/balance.md](doc/balance.md) gives each pair's extracted capacitance (`make balance`) and the comparison with klayout-pex (`make pex-compare`).
 

@@ -8,12 +8,12 @@ Our cells are compared with their neighbours in the kit's standard cell library.
 | axrail_buf_1 | 1.92 | 7.258 | sg13g2_buf_1 | 1.92 | 7.258 | 1.00 |
 | axrail_nand2_1 | 1.92 | 7.258 | sg13g2_nand2_1 | 1.92 | 7.258 | 1.00 |
 | axrail_nor2_1 | 1.92 | 7.258 | sg13g2_nor2_1 | 1.92 | 7.258 | 1.00 |
-| axrail_mux2_1 | 7.20 | 27.216 | sg13g2_mux2_1 | 4.80 | 18.144 | 1.50 |
-| axrail_mux2_2 | 6.24 | 23.587 | sg13g2_mux2_2 | 5.28 | 19.958 | 1.18 |
-| axrail_einvn_2 | 5.76 | 21.773 | sg13g2_einvn_2 | 4.32 | 16.330 | 1.33 |
+| axrail_mux2_1 | 5.28 | 19.958 | sg13g2_mux2_1 | 4.80 | 18.144 | 1.10 |
+| axrail_mux2_2 | 5.76 | 21.773 | sg13g2_mux2_2 | 5.28 | 19.958 | 1.09 |
+| axrail_einvn_2 | 4.80 | 18.144 | sg13g2_einvn_2 | 4.32 | 16.330 | 1.11 |
 | axrail_ebufn_1 | 4.32 | 16.330 | none at drive 1 | | | |
-| axrail_ebufn_2 | 6.72 | 25.402 | sg13g2_ebufn_2 | 4.80 | 18.144 | 1.40 |
-| axrail_sdmlp_1 | 9.12 | 34.474 | sg13g2_mux2_1 | 4.80 | 18.144 | 1.90 |
+| axrail_ebufn_2 | 6.24 | 23.587 | sg13g2_ebufn_2 | 4.80 | 18.144 | 1.30 |
+| axrail_sdmlp_1 | 8.16 | 30.845 | sg13g2_mux2_1 | 4.80 | 18.144 | 1.70 |
 | axrail_tie | 1.44 | 5.443 | sg13g2_tiehi and sg13g2_tielo | 1.92 each | 7.258 each | 0.38 of the pair |
 | axrail_pdbuf_2 | 6.24 | 23.587 | none | | | |
 
@@ -21,4 +21,4 @@ The kit has no dual-rail cell, so axrail_sdmlp_1 stands beside the kit's single-
 
 Our cells are tapless, while each kit cell carries its own ties under the rails, so a row of ours also pays for one 0.96 um `axrail_tap` at least every 36 um.
 
-Gates are placed at the rule pitches: 0.31 um apart on shared uncontacted diffusion, 0.51 um across a contact, 0.48 um where a poly pad faces a neighbour's line and 0.65 um where two pads face each other, with 1.02 um across a diffusion break. The inverter, buffer, NAND, NOR and tie cells are drawn at their least width. axrail_pdbuf_2 keeps the rule pitches and takes one more site on each side of its axis. The tri-state cells and axrail_mux2_2 do not route at the rule pitches with the fixed-order router, so they are drawn with the gates at least 0.72 um apart, which is most of what is left over the kit. axrail_mux2_1 and axrail_sdmlp_1 do not route at any of these placements, and the widths above are those of their last layouts with a gate on every other pin column.
+Gates are placed at the rule pitches: 0.31 um apart on shared uncontacted diffusion, 0.51 um across a contact, 0.48 um where a poly pad faces a neighbour's line and 0.65 um where two pads face each other, with 1.02 um across a diffusion break. The inverter, buffer, NAND, NOR and tie cells are drawn at their least width. axrail_pdbuf_2 keeps the rule pitches and takes one more site on each side of its axis, and axrail_sdmlp_1 three more. axrail_einvn_2 routes at the rule pitches one site wider than its least width. axrail_mux2_1, axrail_mux2_2 and the tri-state buffers do not route at the rule pitches even with negotiation, so they are drawn with the gates at least 0.72 um apart, which is most of what is left over the kit.
