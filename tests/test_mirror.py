@@ -72,6 +72,22 @@ def test_pair_hints_that_do_not_mirror_stop(tmp_path):
         mirror.split(circuit)
 
 
+@pytest.mark.parametrize("floors", [(0.0, 0.72, 0.96), (0.96, 0.72, 0.0)])
+def test_mirrored_placements_are_tried_narrowest_first(monkeypatch, floors):
+    slice_ = slice_template.build()
+    tried = []
+
+    def refuse(circuit, slice_, mapping, half, half_ports, least, extra):
+        tried.append(mirror.axis_steps(least, slice_) + extra)
+        raise static.SynthesisError(f"refused at {tried[-1]} columns")
+
+    monkeypatch.setattr(static, "FLOORS", floors)
+    monkeypatch.setattr(mirror, "draw_mirrored", refuse)
+    with pytest.raises(static.SynthesisError, match="refused at 5 columns$"):
+        mirror.synthesise(netlist.read_cell(views.ROOT / "cells", "axrail_pdbuf_2"), slice_)
+    assert len(tried) == 12 and tried == sorted(tried) and tried[0] == 5
+
+
 def test_reflection_of_a_box():
     assert mirror.mirrored(Box(0.1, 0.2, 0.5, 0.6), 1.0) == Box(1.5, 0.2, 1.9, 0.6)
 

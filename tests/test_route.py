@@ -106,6 +106,17 @@ def test_neighbouring_via_pads_conflict_without_a_shared_node():
         assert (beside in route.Negotiator(grid).neighbours(via)) == conflict, pitch
 
 
+def test_rip_up_leaves_no_claims():
+    grid, nets, terminals = load("crossing")
+    negotiator = route.Negotiator(grid)
+    for net in nets:
+        negotiator.reroute(net, terminals[net])
+    assert negotiator.sharing(negotiator.drawn("A")[0], "B") >= 1
+    for net in nets:
+        negotiator.claim(net, -1)
+    assert not any(negotiator.claims.values())
+
+
 def test_walled_terminal_stops_with_its_net():
     grid, nets, terminals = load("walled")
     with pytest.raises(route.RouteError, match="^B: no path even through other nets' metal"):

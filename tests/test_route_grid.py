@@ -77,3 +77,22 @@ def test_side_bands_keep_half_a_space(slice_):
     assert router.via_ok(2, 1, "A")
     assert not router.clear(route.M1, Box(0.08, 0.8, 0.3, 1.0), "A")
     assert router.clear(route.M1, Box(0.09, 0.8, 0.3, 1.0), "A")
+
+
+def test_clashes_name_a_net_whose_own_cuts_are_too_close():
+    # Cuts 0.19 um wide need V1.b = 0.22 um between them, so columns 0.41 um apart
+    for gap, found in ((0.41, []), (0.405, [("A", "A")])):
+        layout = grid([0.24, round(0.24 + gap, 4)])
+        router = route.Router(layout)
+        vias = router.vias.setdefault("A", set())
+        router.commit_via("A", 0, 1, vias)
+        router.commit_via("A", 1, 1, vias)
+        assert router.clashes() == found, gap
+
+
+def test_negotiation_keeps_a_nets_own_cuts_apart():
+    layout = grid([0.24, 0.495, 0.72])
+    negotiator = route.Negotiator(layout)
+    negotiator.cuts = [layout.cut(0, 1)]
+    assert negotiator.price("A", (1, 1, route.M1), (1, 1, route.M2), 2.0) is None
+    assert negotiator.price("A", (2, 1, route.M1), (2, 1, route.M2), 2.0) == 2.0

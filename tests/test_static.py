@@ -40,6 +40,21 @@ def test_dense_cells_keep_the_kit_width(slice_):
         assert round(cell.width, 4) == 1.92, name
 
 
+@pytest.mark.parametrize("floors", [(0.0, 0.72, 0.96), (0.96, 0.72, 0.0)])
+def test_placements_are_tried_narrowest_first(slice_, monkeypatch, floors):
+    tried = []
+
+    def refuse(circuit, slice_, placement):
+        tried.append(placement.width)
+        raise static.SynthesisError(f"refused at {placement.width}")
+
+    monkeypatch.setattr(static, "FLOORS", floors)
+    monkeypatch.setattr(static, "draw_cell", refuse)
+    with pytest.raises(static.SynthesisError, match="refused at 4.32$"):
+        static.synthesise(netlist.read_cell(views.ROOT / "cells", "axrail_einvn_2"), slice_)
+    assert len(tried) == 18 and tried == sorted(tried) and tried[0] == 4.32
+
+
 def test_spacing_check_just_past_the_limit():
     grid = route.Grid(columns=2, tracks=2, x=[0.24, 0.72], y=[0, 0.42], wire={0: 0.21, 1: 0.20},
                       via_end={0: 0.145, 1: 0.155}, space={0: 0.18, 1: 0.21}, via=0.19, via_space=0.22,
