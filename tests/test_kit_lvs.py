@@ -85,7 +85,8 @@ def test_row_layout_is_flat_and_keeps_every_label(tmp_path, cells):
     top = layout.top_cell()
     assert top.name == f"{CELL}_row"
     assert layout.cells() == 1
-    assert top.bbox(layout.find_layer(*kit_lvs.BOUNDARY)) == klayout.db.Box(0, 0, 960 + 5760 + 960, 3780)
+    # A tap of 0.96 um each side of axrail_einvn_2, 4.80 um wide
+    assert top.bbox(layout.find_layer(*kit_lvs.BOUNDARY)) == klayout.db.Box(0, 0, 960 + 4800 + 960, 3780)
     labels = sorted(shape.text_string for shape in top.shapes(layout.find_layer(*kit_lvs.METAL1_TEXT)).each())
     assert labels == ["A", "TE_B", "VDD", "VDD", "VDD", "VSS", "VSS", "VSS", "Z"]
 
