@@ -93,7 +93,8 @@ pex-compare: $(KPEX_VENV)/ready build/gds/ready
 	    --schematic views/cdl/axrail_sdmlp_1.cdl --cell axrail_sdmlp_1 --out-dir $(KPEX_RUN)/kpex \
 	    > $(KPEX_RUN)/kpex.log 2>&1 || { tail -20 $(KPEX_RUN)/kpex.log; exit 1; }
 	$(PY) -m axrail.pex_compare axrail_sdmlp_1 --magic $(KPEX_RUN)/magic/axrail_sdmlp_1.spice \
-	    --other $(KPEX_RUN)/kpex/axrail_sdmlp_1__axrail_sdmlp_1/axrail_sdmlp_1_k25d_pex_netlist.spice
+	    --other $(KPEX_RUN)/kpex/axrail_sdmlp_1__axrail_sdmlp_1/axrail_sdmlp_1_k25d_pex_netlist.spice \
+	    --gds build/gds/axrail_sdmlp_1.gds
 
 # CHARACTERISATION
 # Our own ngspice runs on the netlists that signoff extracts, one worker a core

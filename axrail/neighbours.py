@@ -13,7 +13,12 @@ KIT_CELLS = Path("libs.ref/sg13g2_stdcell")
 
 # Our cell, its neighbour in the kit, and the neighbour's function (the kit's CDL carries none)
 PAIRS = [
+    ("axrail_inv_1", "sg13g2_inv_1", {"Y": "!A"}, {}),
+    ("axrail_buf_1", "sg13g2_buf_1", {"X": "A"}, {}),
+    ("axrail_nand2_1", "sg13g2_nand2_1", {"Y": "!(A&B)"}, {}),
+    ("axrail_nor2_1", "sg13g2_nor2_1", {"Y": "!(A|B)"}, {}),
     ("axrail_mux2_1", "sg13g2_mux2_1", {"X": "(A1&S)|(A0&!S)"}, {}),
+    ("axrail_mux2_2", "sg13g2_mux2_2", {"X": "(A1&S)|(A0&!S)"}, {}),
     ("axrail_einvn_2", "sg13g2_einvn_2", {"Z": "!A"}, {"Z": "TE_B"}),
     ("axrail_ebufn_2", "sg13g2_ebufn_2", {"Z": "A"}, {"Z": "TE_B"}),
 ]

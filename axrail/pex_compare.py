@@ -2,12 +2,15 @@ import argparse
 import sys
 from pathlib import Path
 
+from axrail import wirecap
 from axrail.balance import BalanceError, lookup, read_capacitance
 
-# klayout-pex 0.6.12 counts half of the kit's sidewall coefficient and Magic 8.3.629 all of it, which puts
-# Out at 0.637 of Magic (Rail balance, Second extraction). The band is about 6 % either side of that, so a
-# factor of 2 or a tool that changes its sidewall rule (near 1.0) fails it.
-LOW, HIGH = 0.60, 0.68
+# klayout-pex 0.6.12 applies half of the kit's sidewall coefficient and Magic 8.3.629 all of it (Rail
+# balance, Second extraction), so the second tool's figure is judged with half of the hand sidewall added
+# back. What the trace left over, Magic's rounded offset and its lower substrate part, put that at 1.03 of
+# Magic on two layouts of the cell. A factor of 2 in either tool, or a tool that changes its sidewall rule
+# (near 1.35), falls outside the band.
+LOW, HIGH = 0.95, 1.10
 RATIO_SPREAD = 0.05     # the nets' ratios may differ by this share, or a net was swapped
 
 
@@ -15,7 +18,8 @@ class CompareError(Exception):
     pass
 
 
-def compare(cell, nets, magic, other):
+def compare(cell, nets, magic, other, sidewall):
+    """Per net: Magic's capacitance, the other tool's, and the other's with half the hand sidewall over Magic's."""
     first = read_capacitance(magic, cell)
     second = read_capacitance(other, cell)
     rows = []
@@ -23,7 +27,9 @@ def compare(cell, nets, magic, other):
         reference, value = lookup(first, net, magic), lookup(second, net, other)
         if reference <= 0:
             raise CompareError(f"{net}: no capacitance from Magic")
-        rows.append((net, reference, value, value / reference))
+        if net not in sidewall or sidewall[net] < 0:
+            raise CompareError(f"{net}: no hand sidewall figure")
+        rows.append((net, reference, value, (value + sidewall[net] / 2) / reference))
     return rows
 
 
@@ -39,23 +45,34 @@ def judge(rows):
     return problems
 
 
+def hand_sidewall(gds, cell, nets, tech=None):
+    coefficients, halo = wirecap.read_coefficients(tech or wirecap.kit_tech())
+    totals = {}
+    for net in nets:
+        _, coupling = wirecap.wiring(gds, cell, net, coefficients, halo)
+        totals[net] = sum(row[-1] for row in coupling)
+    return totals
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m axrail.pex_compare")
     parser.add_argument("cell")
     parser.add_argument("--magic", type=Path, required=True, help="the netlist that signoff extract wrote")
     parser.add_argument("--other", type=Path, required=True, help="the second extraction's netlist")
+    parser.add_argument("--gds", type=Path, required=True, help="the layout both extracted, for the hand sidewall")
     parser.add_argument("--nets", nargs="+", default=["Out", "Outbar"])
     args = parser.parse_args(argv)
 
     try:
-        rows = compare(args.cell, args.nets, args.magic, args.other)
-    except (BalanceError, CompareError) as error:
+        sidewall = hand_sidewall(args.gds, args.cell, args.nets)
+        rows = compare(args.cell, args.nets, args.magic, args.other, sidewall)
+    except (BalanceError, CompareError, wirecap.WirecapError) as error:
         print(f"axrail.pex_compare: {error}", file=sys.stderr)
         return 1
-    print("| net | Magic (fF) | second (fF) | ratio |")
-    print("|---|---|---|---|")
+    print("| net | Magic (fF) | second (fF) | hand sidewall (fF) | second plus half the sidewall, over Magic |")
+    print("|---|---|---|---|---|")
     for net, reference, value, ratio in rows:
-        print(f"| {net} | {reference:.4f} | {value:.4f} | {ratio:.3f} |")
+        print(f"| {net} | {reference:.4f} | {value:.4f} | {sidewall[net]:.4f} | {ratio:.3f} |")
     problems = judge(rows)
     for problem in problems:
         print(f"axrail.pex_compare: {problem}", file=sys.stderr)

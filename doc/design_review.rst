@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and the faults found are listed below with their fixes, which the plan now carries. A second review of the plan, by reading only, raised the cases S1 to S4. The review of the first release raised F1 to F11. Where a covering test belongs to a part that is not built yet, the test is named by its row in ``signoff/pending``.
+The plan was reviewed before design work, and the faults found are listed below with their fixes, which the plan now carries. A second review of the plan, by reading only, raised the cases S1 to S4. The review of the first release raised F1 to F11, and the review of the changed plan R11 to R13 (R14 belongs to the sizing sweep, which is not built yet). Where a covering test belongs to a part that is not built yet, the test is named by its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -62,6 +62,21 @@ The plan was reviewed before design work, and the faults found are listed below 
      - Magic's capacitance moves by up to 0.8 % with orientation, half of the 2 % target.
      - Extract each dual-rail cell as drawn and mirrored and report the worse; at most 1 % for the artefact; the cut-Outbar fault makes at least 4 %.
      - The balance bench on both orientations (0.000 % on Out against Outbar in each, ``doc/balance.md``) and the cut-Outbar fault, which signoff's ``faults`` check catches (the patched cell gave 5.7 % when extracted with ``signoff extract`` on its own).
+   * - R11
+     - high
+     - A gate contact's poly pad is 0.30 um wide on a 0.13 um line. At the 0.31 um series pitch a centred pad is 0.095 um from the next line against Gat.b 0.18 um, and two staggered pad rows would need 0.92 um between the diffusions where the slice has 0.62 um.
+     - Pads are drawn off-centre, flush with their line on the uncontacted side, all on one row, and the pitch grows where a pad faces a line (0.48 um) or a pad (0.65 um), read from the rule table (``axrail/place.py``).
+     - ``tests/test_place.py``: the series pitch, the shared-contact pitch, a pad beside a line and two pads facing, each against a hand calculation and each 5 nm under refused by a KLayout Gat.b or Cnt.f check of the drawn shapes; signoff ``drc`` on every rebuilt cell.
+   * - R12
+     - medium
+     - Contact columns drift against the 0.48 um pin grid, and a contact column 0.09 um from a pin column put another net's Via1 Metal2 pad over the block's Metal2 on the pin column, which a reservation by column index lets through.
+     - Pin columns and the cell's sides are reserved as geometric bands, M2.b plus half of the block's Metal2 wire either side of the column, which no other net's Metal2 or Via1 pad may enter, and a pin is placed only where the block's Via1 can land.
+     - ``tests/test_route_grid.py``: a Via1 on a contact column 0.09 um from a pin column refused, Metal2 across a reserved band refused, and the band's width against the rules; signoff ``lef`` on every cell.
+   * - R13
+     - medium
+     - With router columns 0.255 um apart, Metal1 on neighbouring columns is 0.045 um apart without sharing a node, so costs on shared nodes never see the conflict.
+     - Each move claims its drawn metal's neighbourhood, costs are charged on overlapping claims, every net is ripped up and rerouted each pass for at most 30 passes, and a cell with an overlap left stops with the nets' names.
+     - ``tests/test_route_grid.py::test_metal1_on_columns_0_255_apart_conflicts`` and ``test_conflict_just_past_the_space``; ``tests/test_route.py`` (a net blocked by the first order and freed, a grid with no solution stopping with both nets' names, via pads conflicting without a shared node, identical runs). axrail_mux4_1 still ends with overlaps and is listed (``axrail:drc:axrail_mux4_1`` and its other rows).
    * - S1
      - high
      - The SDMLp cell inverts, but the plan's tiler reads Out as the true rail. A schematic deck of f = a ? b·c : d gave the wrong value in 8 of 16 input cases at tt (``make review``, ``tiler_polarity``), and no planned check compares the block with its function.
@@ -120,8 +135,8 @@ The plan was reviewed before design work, and the faults found are listed below 
    * - F8
      - medium
      - klayout-pex gave 0.64 of Magic's capacitance on Out and Outbar, untraced, and ``axrail.pex_compare`` allowed 0.55 to 1.25.
-     - Traced by a hand calculation from the kit's Magic coefficients (``axrail.wirecap``) and two-line runs of both tools: klayout-pex 0.6.12 applies half of the sidewall coefficient that Magic 8.3.629 applies whole. The window is 0.60 to 0.68.
-     - ``tests/test_pex_compare.py`` (a case just inside and just past each limit, a factor of 2, a swapped net) and ``tests/test_wirecap.py``; ``make pex-compare`` in CI; ``doc/balance.md``.
+     - Traced by a hand calculation from the kit's Magic coefficients (``axrail.wirecap``) and two-line runs of both tools: klayout-pex 0.6.12 applies half of the sidewall coefficient that Magic 8.3.629 applies whole. ``axrail.pex_compare`` adds half of the hand sidewall back to klayout-pex's figure and holds it to 0.95 to 1.10 of Magic's, which stays right when the layout moves the sidewall share (1.03 on the 9.12 um and the 8.16 um layouts).
+     - ``tests/test_pex_compare.py`` (a case just inside and just past each limit, a factor of 2 in either tool, a tool that applies the whole sidewall, a swapped net) and ``tests/test_wirecap.py``; ``make pex-compare`` in CI; ``doc/balance.md``.
    * - F9
      - medium
      - The tap-policy check in ``block/platform/tapcell.tcl`` had no test.

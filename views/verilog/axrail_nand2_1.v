@@ -11,8 +11,8 @@ module axrail_nand2_1 (
 
   // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
   specify
-    if (B) (A => Y) = (0.3793, 0.41205);
-    if (A) (B => Y) = (0.38368, 0.4061);
+    if (B) (A => Y) = (0.37815, 0.41069);
+    if (A) (B => Y) = (0.38184, 0.4039);
   endspecify
 
 endmodule

@@ -6,24 +6,28 @@ The balance bench (`balance_sdmlp` in `signoff/axrail.toml`, run by `signoff run
 
 ## Results
 
-Made by `make balance` (Magic through `signoff extract`, both orientations).
+Made by `make balance` (Magic through `signoff extract`, both orientations) on the cells drawn at the rule pitches, axrail_sdmlp_1 8.16 um wide and axrail_pdbuf_2 6.24 um.
 
-| pair | first (fF) | second (fF) | difference (%) |
-|---|---|---|---|
-| Ip1 / Ip1N | 0.0869 | 0.0869 | 0.000 |
-| Ip2 / Ip2N | 0.1271 | 0.1271 | 0.000 |
-| x / xbar | 1.8459 | 1.8459 | 0.000 |
-| p / pbar | 0.0317 | 0.0317 | 0.000 |
-| Out / Outbar | 0.8664 | 0.8664 | 0.000 |
-| S / SN | 2.4453 | 2.1967 | 10.712 |
+| cell | pair | first (fF) | second (fF) | difference (%) |
+|---|---|---|---|---|
+| axrail_sdmlp_1 | Ip1 / Ip1N | 0.2829 | 0.2829 | 0.000 |
+| axrail_sdmlp_1 | Ip2 / Ip2N | 0.6417 | 0.6417 | 0.000 |
+| axrail_sdmlp_1 | x / xbar | 1.5276 | 1.5276 | 0.000 |
+| axrail_sdmlp_1 | p / pbar | 0.0165 | 0.0165 | 0.000 |
+| axrail_sdmlp_1 | Out / Outbar | 0.6198 | 0.6198 | 0.000 |
+| axrail_sdmlp_1 | S / SN | 2.8593 | 3.1295 | 9.021 |
+| axrail_pdbuf_2 | D / DN | 0.5452 | 0.5452 | 0.000 |
+| axrail_pdbuf_2 | n / nbar | 1.4597 | 1.4597 | 0.000 |
+| axrail_pdbuf_2 | m / mbar | 0.0230 | 0.0230 | 0.000 |
+| axrail_pdbuf_2 | S / SN | 0.7234 | 0.7234 | 0.000 |
 
-The mirrored extraction gave the same figures as the drawn one, so no orientation artefact showed in this cell.
+The mirrored extraction gave the same figures as the drawn one, so no orientation artefact showed in either cell. Every declared pair has a row of at most 2 % in `signoff/axrail.toml`, the worse orientation counting.
 
-S and SN miss the bound. Their trunks cross the cell on tracks 3 and 5, which lie at different distances from the NMOS and PMOS diffusion and cross different gate poly. In a tiled block the select is data, so this difference makes the energy of a cycle depend on the select's value. It stands in `signoff/pending` until the router balances the two trunks.
+S and SN of axrail_sdmlp_1 miss the bound. Their trunks cross the cell on different tracks, with different surroundings, and their pins beside the axis lie on different tracks too (y 2.52 um for S and 2.10 um for SN), so they are not mirror images. In a tiled block the select is data, so this difference makes the energy of a cycle depend on the select's value. It stands in `signoff/pending` until the router balances the two trunks.
 
 ## Second extraction
 
-`make pex-compare` extracts axrail_sdmlp_1 with klayout-pex 0.6.12 (2.5D engine, `--pdk ihp_sg13g2`) beside the netlist that `signoff extract` writes with Magic 8.3.629, the version on this machine, and `axrail.pex_compare` compares the total capacitance on Out and Outbar.
+The trace below was made on the 9.12 um layout of axrail_sdmlp_1 that was drawn before the placement at the rule pitches (commit c5e626b). `make pex-compare` extracts axrail_sdmlp_1 with klayout-pex 0.6.12 (2.5D engine, `--pdk ihp_sg13g2`) beside the netlist that `signoff extract` writes with Magic 8.3.629, the version on this machine, and `axrail.pex_compare` compares the total capacitance on Out and Outbar.
 
 | net | Magic (fF) | klayout-pex (fF) | ratio |
 |---|---|---|---|
@@ -87,6 +91,17 @@ Adding back the half of the sidewall coupling that klayout-pex leaves out brings
 
 Magic is therefore nearer the hand calculation, 0.80 of its 1.0892 fF against 0.51 for klayout-pex. If Magic's area and fringe equal klayout-pex's 0.21 fF, its sidewall coupling is 0.656 fF, 96 % of the hand 0.6814 fF. Both tools read the same coefficients, and the gap comes from klayout-pex halving the sidewall term, which makes up about three quarters of Out's capacitance in this cell. The kit's tech states the coefficient in aF/um, and Magic 8.3.629 applies it whole. Which of the two rules matches the silicon would take a field solver, and none is installed here.
 
+### The present layout
+
+On the 8.16 um layout drawn at the rule pitches, `make pex-compare` gave the figures below. `axrail.pex_compare` works out the hand sidewall with `axrail.wirecap` on the same GDS.
+
+| net | Magic (fF) | klayout-pex (fF) | ratio | hand sidewall (fF) | klayout-pex plus half the hand sidewall, over Magic |
+|---|---|---|---|---|---|
+| Out | 0.6198 | 0.4250 | 0.686 | 0.4291 | 1.032 |
+| Outbar | 0.6198 | 0.4250 | 0.686 | 0.4291 | 1.032 |
+
+The plain ratio moved from 0.637 to 0.686 because sidewall coupling makes up a smaller share of Out here (0.43 of 0.76 fF by hand, against 0.68 of 1.09 fF before), while the ratio with half the hand sidewall added back stayed at 1.03.
+
 ### Window
 
-`axrail.pex_compare` now fails when either net's ratio leaves 0.60 to 0.68, or when the two nets' ratios differ by more than 5 %, which a swapped net does. The traced cause predicts a ratio of 0.618 (0.5515 / 0.8922), 3 % under the one measured, and the band allows about 6 % either side of 0.637. A factor of 2 in either tool (0.32 or 1.27) fails it, and so does a release of either tool that changes its sidewall rule (a ratio near 1.0). A layout change that moves Out's sidewall share far enough to leave the band needs this trace repeated.
+A fixed band on the plain ratio holds only for one layout, since the ratio follows the sidewall share. `axrail.pex_compare` therefore adds half of the hand sidewall back to klayout-pex's figure and fails when that, over Magic's, leaves 0.95 to 1.10, or when the two nets' ratios differ by more than 5 %, which a swapped net does. The band takes the residue that the trace left (Magic's rounded offset, up to 4.4 %, and its substrate part, up to 3 % under klayout-pex's), and 1.03 lies inside it on both layouts. A factor of 2 in either tool fails it, and so does a release of klayout-pex that applies the whole sidewall coefficient (about 1.38 on the present layout).

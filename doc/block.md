@@ -39,7 +39,7 @@ Made by `make block` on the cells as now committed, on 8 cores.
 
 | figure | value |
 |---|---|
-| flow wall time | 46 s |
+| flow wall time | 77 s, beside other runs |
 | detailed-route violations | 0 (`logs/.../5_2_route.log`) |
 | signoff's `routed` check | KLayout DRC clean, LVS 104 devices matching, every drawn row cell used as drawn |
 
@@ -58,10 +58,10 @@ Made by `make block` on the cells as now committed, on 8 cores.
 | axrail_sdmlp_1 | 2 | 2 |
 | axrail_tie | 0 | 1 |
 | axrail_tap | 0 | 122 |
-| axrail_fill_1 | 0 | 26 |
-| axrail_fill_2 | 0 | 2510 |
+| axrail_fill_1 | 0 | 30 |
+| axrail_fill_2 | 0 | 2528 |
 
-The counts come from the count step of `make block`. The block has 136 instances without the fill and 2672 with it, and we hold the 200-instance budget to the first figure.
+The counts come from the count step of `make block`. The block has 136 instances without the fill and 2694 with it, and we hold the 200-instance budget to the first figure.
 
 The results for sign-off are `build/block/6_final.odb` and `build/block/6_final.gds`. In the GDS the pins lie on datatype 2 and their labels on datatype 25, which is the kit's own layer map, so no copy step is added.
 
@@ -70,6 +70,6 @@ The results for sign-off are `build/block/6_final.odb` and `build/block/6_final.
 - An earlier LEF put only each pin's access shape in its PORT and the rest of its net under OBS, where the detailed router found no access point (DRT-0073). The LEF writer now puts all of a pin net's Metal1 and Metal2 in its PORT and every Via1 cut under OBS, and the flow reads `views/lef` as it is.
 - The block must keep exactly the cells of its Verilog, so it does no repair. `repair_design`, `repair_timing` and CTS are replaced with stubs in `block/no_buffer.tcl` (they stopped with RSZ-0022 or RSZ-0110 before the library had a buffer), `remove_buffers` runs in floorplan, and timing-driven placement is off, because it sizes through the same resizer.
 - Every load of a constant is dont_touch, so the tie fanout repair cannot move one. Its step is off, and the single axrail_tie that yosys maps drives the five tied-low pins.
-- The fill makes up most of the instances. We kept the core at about 100 um for the platform's ring, and the two fill widths need 2553 cells to fill it.
+- The fill makes up most of the instances. We kept the core at about 100 um for the platform's ring, and the two fill widths need 2558 cells to fill it.
 - The library has no diode, so the flow's antenna repair has nothing to insert (GRT-0246). Our LEFs carry each input's gate area and each output's diffusion area, and the antenna checks after global and detailed routing found 0 net and 0 pin violations.
 - The block has no tiler levels yet, so no level delay is timed at ss.

@@ -18,23 +18,25 @@ The SDMLp cell's Out is the complement of its selected input, so each data input
 
 ## Results
 
-Made by `signoff sim signoff/axrail.toml energy` on the cells as now committed.
+Made by `signoff run signoff/axrail.toml` (its bench `energy`) on the cells drawn at the rule pitches, axrail_sdmlp_1 8.16 um and axrail_mux2_1 5.28 um wide. The cases at tt were read from the run log of `signoff sim signoff/axrail.toml energy --corner tt`.
 
 | figure | SDMLp tt | SDMLp ss | static mux2 tt | static mux2 ss |
 |---|---|---|---|---|
-| mean energy per cycle (fJ) | 32.76 | 26.76 | 18.10 | 14.67 |
-| spread, largest less smallest over the mean (%) | 4.57 | 4.69 | 125.38 | 126.54 |
-| standard deviation over the mean (%) | 2.34 | 2.40 | 38.09 | 38.40 |
+| mean energy per cycle (fJ) | 33.66 | 27.38 | 17.33 | 13.96 |
+| spread, largest less smallest over the mean (%) | 2.16 | 2.69 | 120.00 | 121.23 |
+| standard deviation over the mean (%) | 0.88 | 0.99 | 36.57 | 36.84 |
 
-Every SDMLp cycle at tt costs either 32.01 fJ or 33.51 fJ, and which one depends only on the select's value: the cycles in which S rises cost 1.5 fJ more than those in which SN rises, whatever the data. Two causes add up:
+At tt every SDMLp cycle costs one of four figures, 33.27, 33.44, 33.83 or 34.00 fJ. The AND configuration (S = b, Ip1 = a', Ip2 = b') takes all four: 33.27 fJ for a = 0 and b = 0, 34.00 for a = 0 and b = 1, 33.83 for a = 1 and b = 0, and 33.44 for a = 1 and b = 1. With a = 0 the cycle in which S evaluates (b = 1) costs 0.73 fJ more than the one in which SN does, and with a = 1 it costs 0.39 fJ less, so the cost depends on the select and the data together. On the 9.12 um layout drawn before the placement at the rule pitches the cost depended on the select alone (32.01 or 33.51 fJ, a spread of 4.57 % at tt).
 
-- S and SN differ by 10.7 % in wiring capacitance (`doc/balance.md`).
+Two causes of the select dependence are known:
+
+- S and SN differ by 9.0 % in wiring capacitance (`doc/balance.md`).
 - The series pre-discharge stack is not symmetric in S and SN. While S evaluates, SN keeps m4 (and m10) on, so node p or pbar discharges with x or xbar and is recharged in the next pre-discharge. While SN evaluates, m3 is off and p stays at VDD.
 
 The select of a tiled cell carries data, so this spread is a leak. It stands in `signoff/pending` with the select balance.
 
-Most of it is in the circuit rather than the layout. In `benches/review/select_cycle.sp` (`make review`, schematic, mos_tt, both data inputs 0, 5 fF loads) a cycle in which S evaluates costs 25.95 fJ and one in which SN does 24.14 fJ, 1.8 fJ apart with no wiring at all. One more run of the same deck, with the gates of m9 and m10 exchanged so that the complement half's stack is in the other order (a change not kept), gave 25.90 fJ and 24.22 fJ: the half that discharges still sees the asymmetry, so that order only moves the leak to the select's exclusive OR with the data. A pre-discharge network that is symmetric in S and SN would be needed, which the plan's cell does not have.
+The stack's part is in the circuit rather than the layout. In `benches/review/select_cycle.sp` (`make review`, schematic, mos_tt, both data inputs 0, 5 fF loads) a cycle in which S evaluates costs 25.95 fJ and one in which SN does 24.14 fJ, 1.8 fJ apart with no wiring at all. One more run of the same deck, with the gates of m9 and m10 exchanged so that the complement half's stack is in the other order (a change not kept), gave 25.90 fJ and 24.22 fJ: the half that discharges still sees the asymmetry, so that order only moves the leak to the select's exclusive OR with the data. A pre-discharge network that is symmetric in S and SN would be needed, which the plan's cell does not have.
 
 ## Hand estimate
 
-One SDMLp cycle at tt charges one rail of each data pair, one select, one of x and xbar, and one output. From the tt Liberty (Ip1 0.59 fF, Ip2 0.64 fF, S 4.96 fF), from the extracted netlist (x 1.85 fF of wiring, Out 0.87 fF), with the inverter's gates on x taken as 2.4 fF (1.34 um of gate width at 0.13 um, about 14 fF/um²), the 5 fF load and about 0.6 fF of drain junction on Out, the charged capacitance is about 17.0 fF, or 24.4 fJ at 1.2 V. The bench's 32.8 fJ is 1.34 times that. The rest is crowbar current through the output inverter and the pre-discharge stack, and junctions the estimate leaves out. A factor of 2 in the bench's integration would show as 2.7 or 0.67.
+One SDMLp cycle at tt charges one rail of each data pair, one select, one of x and xbar, and one output. From the tt Liberty (Ip1 0.69 fF, Ip2 1.05 fF, S 5.18 fF), from `make balance` (x 1.53 fF of wiring, Out 0.62 fF), with the inverter's gates on x taken as 2.4 fF (1.34 um of gate width at 0.13 um, about 14 fF/um²), the 5 fF load and about 0.6 fF of drain junction on Out, the charged capacitance is about 17.1 fF, or 24.6 fJ at 1.2 V. The bench's 33.7 fJ is 1.37 times that. The rest is crowbar current through the output inverter and the pre-discharge stack, and junctions the estimate leaves out. A factor of 2 in the bench's integration would show as 2.7 or 0.68.

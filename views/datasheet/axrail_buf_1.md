@@ -5,10 +5,10 @@ The cell computes `X = A`.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 2.24 |
+| A | input | 2.38 |
 | X | output | — |
 
-The cell is 2.4 um wide and 3.78 um high, an area of 9.072 um².
+The cell is 1.92 um wide and 3.78 um high, an area of 7.2576 um².
 
 ## Timing
 
@@ -16,8 +16,8 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to X |  | rise | 366.6 | 547.0 | 331.3 | 512.0 |
-| A to X |  | fall | 328.2 | 504.7 | 252.5 | 419.1 |
+| A to X |  | rise | 364.6 | 543.8 | 330.8 | 510.9 |
+| A to X |  | fall | 326.2 | 501.3 | 252.3 | 418.3 |
 
 ## Energy
 
@@ -25,13 +25,13 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A to X |  | rise | 3.43 | 2.70 |
-| A to X |  | fall | 6.82 | 5.35 |
+| A to X |  | rise | 3.30 | 2.56 |
+| A to X |  | fall | 6.68 | 5.20 |
 
 ## Figures
 
 | figure | tt | ss | unit |
 |---|---|---|---|
-| leakage, mean over 2 states | 73.2 | 404.9 | pW |
+| leakage, mean over 2 states | 73.2 | 404.8 | pW |
 | leakage, least | 63.5 | 366.3 | pW |
-| leakage, most | 82.9 | 443.4 | pW |
+| leakage, most | 82.9 | 443.3 | pW |

@@ -5,11 +5,11 @@ The cell computes `Z = A`, with `Z` floating while `TE_B` is 1.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 2.16 |
-| TE_B | input | 3.87 |
-| Z | output | 2.89 |
+| A | input | 2.03 |
+| TE_B | input | 4.31 |
+| Z | output | 2.27 |
 
-The cell is 5.28 um wide and 3.78 um high, an area of 19.9584 um².
+The cell is 4.32 um wide and 3.78 um high, an area of 16.3296 um².
 
 ## Timing
 
@@ -17,12 +17,12 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to Z | !TE_B | rise | 563.5 | 856.0 | 553.0 | 858.8 |
-| A to Z | !TE_B | fall | 451.7 | 701.7 | 377.1 | 622.3 |
-| TE_B to Z, enable |  | rise from z | 515.7 | 750.2 | 552.9 | 858.8 |
-| TE_B to Z, enable |  | fall from z | 407.6 | 640.7 | 376.7 | 622.3 |
-| TE_B to Z |  | low to z | 115.7 | 153.7 | 115.7 | 153.7 |
-| TE_B to Z |  | high to z | 31.1 | 31.9 | 31.1 | 31.9 |
+| A to Z | !TE_B | rise | 549.7 | 834.5 | 547.1 | 848.9 |
+| A to Z | !TE_B | fall | 439.4 | 682.7 | 373.1 | 615.1 |
+| TE_B to Z, enable |  | rise from z | 509.1 | 739.2 | 547.2 | 848.9 |
+| TE_B to Z, enable |  | fall from z | 411.1 | 643.4 | 373.0 | 615.1 |
+| TE_B to Z |  | low to z | 121.2 | 161.8 | 121.2 | 161.8 |
+| TE_B to Z |  | high to z | 26.3 | 25.6 | 26.3 | 25.6 |
 
 ## Energy
 
@@ -30,15 +30,15 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A to Z | !TE_B | rise | 7.83 | 6.28 |
-| A to Z | !TE_B | fall | 10.14 | 8.12 |
-| TE_B to Z |  | rise | 9.72 | 7.75 |
-| TE_B to Z |  | fall | 8.74 | 7.03 |
+| A to Z | !TE_B | rise | 6.73 | 5.29 |
+| A to Z | !TE_B | fall | 8.88 | 7.01 |
+| TE_B to Z |  | rise | 9.06 | 7.16 |
+| TE_B to Z |  | fall | 8.83 | 7.03 |
 
 ## Figures
 
 | figure | tt | ss | unit |
 |---|---|---|---|
-| leakage, mean over 4 states | 104.6 | 555.0 | pW |
-| leakage, least | 88.6 | 443.4 | pW |
-| leakage, most | 131.0 | 752.6 | pW |
+| leakage, mean over 4 states | 104.6 | 554.9 | pW |
+| leakage, least | 88.6 | 443.3 | pW |
+| leakage, most | 131.0 | 752.5 | pW |

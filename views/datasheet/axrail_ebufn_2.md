@@ -5,11 +5,11 @@ The cell computes `Z = A`, with `Z` floating while `TE_B` is 1.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 2.23 |
-| TE_B | input | 4.91 |
-| Z | output | 3.89 |
+| A | input | 2.30 |
+| TE_B | input | 5.33 |
+| Z | output | 3.51 |
 
-The cell is 8.16 um wide and 3.78 um high, an area of 30.8448 um².
+The cell is 6.24 um wide and 3.78 um high, an area of 23.5872 um².
 
 ## Timing
 
@@ -17,12 +17,12 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to Z | !TE_B | rise | 393.6 | 579.1 | 287.0 | 445.4 |
-| A to Z | !TE_B | fall | 342.4 | 507.1 | 200.1 | 328.7 |
-| TE_B to Z, enable |  | rise from z | 323.4 | 446.9 | 302.1 | 446.2 |
-| TE_B to Z, enable |  | fall from z | 290.9 | 438.2 | 199.3 | 328.6 |
-| TE_B to Z |  | low to z | 159.9 | 203.0 | 159.9 | 203.0 |
-| TE_B to Z |  | high to z | 44.0 | 40.7 | 44.0 | 40.7 |
+| A to Z | !TE_B | rise | 392.5 | 576.0 | 285.6 | 442.6 |
+| A to Z | !TE_B | fall | 342.9 | 506.3 | 199.4 | 327.1 |
+| TE_B to Z, enable |  | rise from z | 324.0 | 447.2 | 300.6 | 443.4 |
+| TE_B to Z, enable |  | fall from z | 292.7 | 439.6 | 198.7 | 327.0 |
+| TE_B to Z |  | low to z | 157.9 | 197.8 | 157.9 | 197.8 |
+| TE_B to Z |  | high to z | 43.2 | 38.9 | 43.2 | 38.9 |
 
 ## Energy
 
@@ -30,15 +30,15 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A to Z | !TE_B | rise | 12.30 | 9.85 |
-| A to Z | !TE_B | fall | 15.08 | 12.18 |
-| TE_B to Z |  | rise | 13.18 | 10.61 |
-| TE_B to Z |  | fall | 13.07 | 10.66 |
+| A to Z | !TE_B | rise | 12.09 | 9.58 |
+| A to Z | !TE_B | fall | 14.68 | 11.73 |
+| TE_B to Z |  | rise | 13.04 | 10.41 |
+| TE_B to Z |  | fall | 12.66 | 10.20 |
 
 ## Figures
 
 | figure | tt | ss | unit |
 |---|---|---|---|
-| leakage, mean over 4 states | 155.8 | 781.7 | pW |
-| leakage, least | 114.5 | 558.5 | pW |
-| leakage, most | 224.3 | 1383.1 | pW |
+| leakage, mean over 4 states | 155.8 | 781.6 | pW |
+| leakage, least | 114.5 | 558.4 | pW |
+| leakage, most | 224.3 | 1382.9 | pW |

@@ -5,11 +5,11 @@ The cell computes `Z = !A`, with `Z` floating while `TE_B` is 1.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 5.71 |
-| TE_B | input | 6.60 |
-| Z | output | 4.17 |
+| A | input | 5.81 |
+| TE_B | input | 5.93 |
+| Z | output | 3.53 |
 
-The cell is 7.2 um wide and 3.78 um high, an area of 27.216 um².
+The cell is 4.8 um wide and 3.78 um high, an area of 18.144 um².
 
 ## Timing
 
@@ -17,12 +17,12 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to Z | !TE_B | rise | 334.4 | 477.8 | 295.4 | 447.5 |
-| A to Z | !TE_B | fall | 286.3 | 405.6 | 212.1 | 331.1 |
-| TE_B to Z, enable |  | rise from z | 321.4 | 443.6 | 302.8 | 446.6 |
-| TE_B to Z, enable |  | fall from z | 311.2 | 463.8 | 200.5 | 329.6 |
-| TE_B to Z |  | low to z | 181.5 | 232.2 | 181.5 | 232.2 |
-| TE_B to Z |  | high to z | 44.7 | 43.1 | 44.7 | 43.1 |
+| A to Z | !TE_B | rise | 328.3 | 467.0 | 292.0 | 440.2 |
+| A to Z | !TE_B | fall | 282.1 | 397.6 | 209.0 | 324.3 |
+| TE_B to Z, enable |  | rise from z | 319.7 | 440.0 | 300.6 | 441.1 |
+| TE_B to Z, enable |  | fall from z | 293.6 | 439.6 | 196.1 | 322.3 |
+| TE_B to Z |  | low to z | 166.1 | 211.7 | 166.1 | 211.7 |
+| TE_B to Z |  | high to z | 40.1 | 35.7 | 40.1 | 35.7 |
 
 ## Energy
 
@@ -30,15 +30,15 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A to Z | !TE_B | rise | 12.41 | 9.98 |
-| A to Z | !TE_B | fall | 4.59 | 4.06 |
-| TE_B to Z |  | rise | 14.18 | 11.45 |
-| TE_B to Z |  | fall | 14.44 | 11.82 |
+| A to Z | !TE_B | rise | 11.32 | 8.96 |
+| A to Z | !TE_B | fall | 3.15 | 2.72 |
+| TE_B to Z |  | rise | 12.01 | 9.53 |
+| TE_B to Z |  | fall | 11.58 | 9.29 |
 
 ## Figures
 
 | figure | tt | ss | unit |
 |---|---|---|---|
-| leakage, mean over 4 states | 105.1 | 613.5 | pW |
-| leakage, least | 57.5 | 310.7 | pW |
-| leakage, most | 156.9 | 1313.6 | pW |
+| leakage, mean over 4 states | 105.1 | 613.4 | pW |
+| leakage, least | 57.5 | 310.3 | pW |
+| leakage, most | 156.9 | 1313.5 | pW |

@@ -5,7 +5,7 @@ The cell computes `Y = !A`.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 2.64 |
+| A | input | 2.61 |
 | Y | output | — |
 
 The cell is 1.44 um wide and 3.78 um high, an area of 5.4432 um².
@@ -16,8 +16,8 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to Y |  | rise | 375.9 | 514.3 | 334.3 | 509.3 |
-| A to Y |  | fall | 337.9 | 469.4 | 256.8 | 414.2 |
+| A to Y |  | rise | 375.1 | 512.8 | 333.4 | 507.3 |
+| A to Y |  | fall | 337.2 | 468.0 | 256.1 | 412.6 |
 
 ## Energy
 
@@ -25,8 +25,8 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A to Y |  | rise | 3.56 | 2.86 |
-| A to Y |  | fall | -0.12 | 0.01 |
+| A to Y |  | rise | 3.40 | 2.71 |
+| A to Y |  | fall | -0.29 | -0.16 |
 
 ## Figures
 

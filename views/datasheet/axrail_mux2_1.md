@@ -5,12 +5,12 @@ The cell computes `X = (A1&S)|(A0&!S)`.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A0 | input | 3.01 |
-| A1 | input | 2.08 |
-| S | input | 5.32 |
+| A0 | input | 2.97 |
+| A1 | input | 2.16 |
+| S | input | 4.81 |
 | X | output | — |
 
-The cell is 7.2 um wide and 3.78 um high, an area of 27.216 um².
+The cell is 5.28 um wide and 3.78 um high, an area of 19.9584 um².
 
 ## Timing
 
@@ -18,14 +18,14 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A0 to X | !S | rise | 393.0 | 572.5 | 271.5 | 420.6 |
-| A0 to X | !S | fall | 366.5 | 554.2 | 206.6 | 340.7 |
-| A1 to X | S | rise | 368.4 | 539.9 | 270.8 | 418.5 |
-| A1 to X | S | fall | 360.3 | 535.0 | 207.0 | 340.8 |
-| S to X | A0&!A1 | rise | 424.9 | 642.6 | 271.0 | 420.1 |
-| S to X | A0&!A1 | fall | 408.7 | 629.5 | 205.8 | 340.7 |
-| S to X | !A0&A1 | rise | 355.4 | 529.4 | 270.6 | 418.1 |
-| S to X | !A0&A1 | fall | 349.8 | 522.8 | 207.8 | 340.8 |
+| A0 to X | !S | rise | 379.1 | 552.0 | 270.2 | 418.2 |
+| A0 to X | !S | fall | 349.5 | 528.2 | 204.9 | 337.6 |
+| A1 to X | S | rise | 354.2 | 519.8 | 269.6 | 416.1 |
+| A1 to X | S | fall | 343.2 | 510.9 | 205.5 | 337.8 |
+| S to X | A0&!A1 | rise | 419.9 | 631.1 | 269.9 | 417.9 |
+| S to X | A0&!A1 | fall | 401.7 | 613.9 | 204.1 | 337.7 |
+| S to X | !A0&A1 | rise | 340.6 | 507.8 | 269.3 | 415.9 |
+| S to X | !A0&A1 | fall | 327.9 | 491.7 | 206.0 | 337.9 |
 
 ## Energy
 
@@ -33,19 +33,19 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A0 to X | !S | rise | 7.62 | 6.43 |
-| A0 to X | !S | fall | 14.28 | 11.49 |
-| A1 to X | S | rise | 5.15 | 4.15 |
-| A1 to X | S | fall | 13.24 | 10.53 |
-| S to X | A0&!A1 | rise | 17.15 | 14.09 |
-| S to X | A0&!A1 | fall | 14.17 | 11.48 |
-| S to X | !A0&A1 | rise | 6.22 | 5.08 |
-| S to X | !A0&A1 | fall | 18.39 | 14.49 |
+| A0 to X | !S | rise | 6.64 | 5.47 |
+| A0 to X | !S | fall | 12.94 | 10.31 |
+| A1 to X | S | rise | 4.36 | 3.42 |
+| A1 to X | S | fall | 11.86 | 9.32 |
+| S to X | A0&!A1 | rise | 15.77 | 12.84 |
+| S to X | A0&!A1 | fall | 13.77 | 11.03 |
+| S to X | !A0&A1 | rise | 6.23 | 4.98 |
+| S to X | !A0&A1 | fall | 16.72 | 13.00 |
 
 ## Figures
 
 | figure | tt | ss | unit |
 |---|---|---|---|
-| leakage, mean over 8 states | 190.8 | 1121.6 | pW |
-| leakage, least | 169.5 | 713.9 | pW |
-| leakage, most | 216.6 | 1441.8 | pW |
+| leakage, mean over 8 states | 190.8 | 1121.5 | pW |
+| leakage, least | 169.5 | 713.8 | pW |
+| leakage, most | 216.6 | 1441.6 | pW |

@@ -5,12 +5,12 @@ The cell computes `X = (A1&S)|(A0&!S)`.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A0 | input | 3.01 |
-| A1 | input | 2.08 |
-| S | input | 5.32 |
+| A0 | input | 2.97 |
+| A1 | input | 2.16 |
+| S | input | 4.71 |
 | X | output | — |
 
-The cell is 8.16 um wide and 3.78 um high, an area of 30.8448 um².
+The cell is 5.76 um wide and 3.78 um high, an area of 21.7728 um².
 
 ## Timing
 
@@ -18,14 +18,14 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A0 to X | !S | rise | 324.7 | 460.0 | 146.9 | 226.9 |
-| A0 to X | !S | fall | 321.9 | 472.6 | 121.2 | 195.6 |
-| A1 to X | S | rise | 302.9 | 430.1 | 146.7 | 224.9 |
-| A1 to X | S | fall | 318.6 | 454.3 | 121.6 | 195.8 |
-| S to X | A0&!A1 | rise | 352.1 | 529.0 | 144.7 | 224.7 |
-| S to X | A0&!A1 | fall | 361.4 | 547.2 | 119.7 | 195.6 |
-| S to X | !A0&A1 | rise | 289.0 | 419.6 | 145.1 | 222.7 |
-| S to X | !A0&A1 | fall | 309.0 | 442.8 | 122.7 | 195.8 |
+| A0 to X | !S | rise | 317.4 | 448.5 | 146.2 | 225.4 |
+| A0 to X | !S | fall | 312.4 | 456.7 | 120.5 | 193.7 |
+| A1 to X | S | rise | 295.6 | 419.1 | 145.8 | 223.3 |
+| A1 to X | S | fall | 310.4 | 442.0 | 120.9 | 194.0 |
+| S to X | A0&!A1 | rise | 365.4 | 543.4 | 144.2 | 223.7 |
+| S to X | A0&!A1 | fall | 373.4 | 559.1 | 118.9 | 193.8 |
+| S to X | !A0&A1 | rise | 275.6 | 399.3 | 144.3 | 221.5 |
+| S to X | !A0&A1 | fall | 288.1 | 413.0 | 121.4 | 193.6 |
 
 ## Energy
 
@@ -33,19 +33,19 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A0 to X | !S | rise | 11.23 | 9.34 |
-| A0 to X | !S | fall | 18.09 | 14.57 |
-| A1 to X | S | rise | 8.76 | 7.07 |
-| A1 to X | S | fall | 16.98 | 13.57 |
-| S to X | A0&!A1 | rise | 20.88 | 17.06 |
-| S to X | A0&!A1 | fall | 18.08 | 14.60 |
-| S to X | !A0&A1 | rise | 9.90 | 8.07 |
-| S to X | !A0&A1 | fall | 22.14 | 17.54 |
+| A0 to X | !S | rise | 11.08 | 9.06 |
+| A0 to X | !S | fall | 16.79 | 13.42 |
+| A1 to X | S | rise | 8.19 | 6.55 |
+| A1 to X | S | fall | 16.22 | 12.86 |
+| S to X | A0&!A1 | rise | 20.96 | 17.04 |
+| S to X | A0&!A1 | fall | 18.94 | 15.21 |
+| S to X | !A0&A1 | rise | 10.29 | 8.28 |
+| S to X | !A0&A1 | fall | 20.60 | 16.17 |
 
 ## Figures
 
 | figure | tt | ss | unit |
 |---|---|---|---|
-| leakage, mean over 8 states | 248.8 | 1425.0 | pW |
-| leakage, least | 207.0 | 1188.9 | pW |
-| leakage, most | 278.3 | 1573.5 | pW |
+| leakage, mean over 8 states | 248.8 | 1424.9 | pW |
+| leakage, least | 207.0 | 1188.8 | pW |
+| leakage, most | 278.3 | 1573.3 | pW |

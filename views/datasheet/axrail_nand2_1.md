@@ -5,11 +5,11 @@ The cell computes `Y = !(A&B)`.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 1.85 |
-| B | input | 2.09 |
+| A | input | 2.03 |
+| B | input | 2.24 |
 | Y | output | — |
 
-The cell is 2.4 um wide and 3.78 um high, an area of 9.072 um².
+The cell is 1.92 um wide and 3.78 um high, an area of 7.2576 um².
 
 ## Timing
 
@@ -17,10 +17,10 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to Y | B | rise | 379.3 | 519.8 | 337.5 | 515.1 |
-| A to Y | B | fall | 412.1 | 600.8 | 367.0 | 602.5 |
-| B to Y | A | rise | 383.7 | 526.5 | 342.2 | 522.6 |
-| B to Y | A | fall | 406.1 | 603.1 | 366.9 | 602.5 |
+| A to Y | B | rise | 378.1 | 517.6 | 335.9 | 512.0 |
+| A to Y | B | fall | 410.7 | 598.0 | 365.2 | 598.6 |
+| B to Y | A | rise | 381.8 | 523.0 | 339.8 | 517.9 |
+| B to Y | A | fall | 403.9 | 598.8 | 365.0 | 598.6 |
 
 ## Energy
 
@@ -28,15 +28,15 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A to Y | B | rise | 4.39 | 3.54 |
-| A to Y | B | fall | 0.31 | 0.40 |
-| B to Y | A | rise | 5.78 | 4.65 |
-| B to Y | A | fall | 0.34 | 0.43 |
+| A to Y | B | rise | 4.39 | 3.51 |
+| A to Y | B | fall | -0.18 | -0.07 |
+| B to Y | A | rise | 5.53 | 4.39 |
+| B to Y | A | fall | -0.16 | -0.03 |
 
 ## Figures
 
 | figure | tt | ss | unit |
 |---|---|---|---|
-| leakage, mean over 4 states | 47.2 | 261.8 | pW |
-| leakage, least | 31.3 | 39.8 | pW |
+| leakage, mean over 4 states | 47.2 | 261.7 | pW |
+| leakage, least | 31.3 | 39.7 | pW |
 | leakage, most | 90.8 | 758.1 | pW |

@@ -5,11 +5,11 @@ The cell computes `Y = !(A|B)`.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 3.09 |
-| B | input | 2.87 |
+| A | input | 3.28 |
+| B | input | 2.88 |
 | Y | output | — |
 
-The cell is 2.4 um wide and 3.78 um high, an area of 9.072 um².
+The cell is 1.92 um wide and 3.78 um high, an area of 7.2576 um².
 
 ## Timing
 
@@ -17,10 +17,10 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to Y | !B | rise | 491.0 | 710.1 | 506.7 | 786.8 |
-| A to Y | !B | fall | 341.6 | 475.7 | 259.2 | 419.8 |
-| B to Y | !A | rise | 483.5 | 712.8 | 506.9 | 786.7 |
-| B to Y | !A | fall | 345.9 | 483.2 | 263.6 | 427.7 |
+| A to Y | !B | rise | 488.6 | 705.7 | 503.2 | 780.5 |
+| A to Y | !B | fall | 340.2 | 473.0 | 257.8 | 416.5 |
+| B to Y | !A | rise | 478.4 | 703.5 | 503.5 | 780.5 |
+| B to Y | !A | fall | 343.4 | 478.3 | 261.4 | 422.9 |
 
 ## Energy
 
@@ -28,15 +28,15 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A to Y | !B | rise | 4.96 | 4.00 |
-| A to Y | !B | fall | 0.06 | 0.19 |
-| B to Y | !A | rise | 6.25 | 4.98 |
-| B to Y | !A | fall | 0.71 | 0.83 |
+| A to Y | !B | rise | 4.71 | 3.75 |
+| A to Y | !B | fall | -0.38 | -0.20 |
+| B to Y | !A | rise | 5.87 | 4.62 |
+| B to Y | !A | fall | 0.01 | 0.16 |
 
 ## Figures
 
 | figure | tt | ss | unit |
 |---|---|---|---|
-| leakage, mean over 4 states | 52.0 | 408.6 | pW |
-| leakage, least | 14.7 | 201.3 | pW |
+| leakage, mean over 4 states | 52.0 | 408.5 | pW |
+| leakage, least | 14.7 | 201.2 | pW |
 | leakage, most | 76.8 | 666.4 | pW |

@@ -5,13 +5,13 @@ The cell computes `S = D&CLK` and `SN = DN&CLK`.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| D | input | 1.64 |
-| DN | input | 1.64 |
-| CLK | input | 5.13 |
+| D | input | 1.73 |
+| DN | input | 1.73 |
+| CLK | input | 4.77 |
 | S | output | — |
 | SN | output | — |
 
-The cell is 9.12 um wide and 3.78 um high, an area of 34.4736 um².
+The cell is 6.24 um wide and 3.78 um high, an area of 23.5872 um².
 
 ## Timing
 
@@ -19,14 +19,14 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| D to S | CLK | rise | 264.6 | 379.7 | 143.8 | 220.6 |
-| D to S | CLK | fall | 282.4 | 396.1 | 114.4 | 183.6 |
-| CLK to S | D | rise | 267.7 | 389.3 | 143.5 | 220.3 |
-| CLK to S | D | fall | 298.0 | 415.6 | 114.4 | 184.6 |
-| DN to SN | CLK | rise | 264.6 | 379.7 | 143.8 | 220.6 |
-| DN to SN | CLK | fall | 282.4 | 396.1 | 114.4 | 183.6 |
-| CLK to SN | DN | rise | 267.7 | 389.3 | 143.5 | 220.3 |
-| CLK to SN | DN | fall | 298.0 | 415.6 | 114.4 | 184.6 |
+| D to S | CLK | rise | 258.9 | 371.4 | 143.0 | 219.1 |
+| D to S | CLK | fall | 276.4 | 387.4 | 113.9 | 182.5 |
+| CLK to S | D | rise | 259.2 | 376.1 | 142.6 | 218.8 |
+| CLK to S | D | fall | 288.6 | 402.0 | 113.9 | 183.1 |
+| DN to SN | CLK | rise | 258.9 | 371.4 | 143.0 | 219.1 |
+| DN to SN | CLK | fall | 276.4 | 387.4 | 113.9 | 182.5 |
+| CLK to SN | DN | rise | 259.2 | 376.1 | 142.6 | 218.8 |
+| CLK to SN | DN | fall | 288.6 | 402.0 | 113.9 | 183.1 |
 
 ## Energy
 
@@ -34,19 +34,19 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| D to S | CLK | rise | 8.03 | 6.44 |
-| D to S | CLK | fall | 12.19 | 9.70 |
-| CLK to S | D | rise | 16.29 | 13.18 |
-| CLK to S | D | fall | 27.97 | 22.20 |
-| DN to SN | CLK | rise | 8.03 | 6.44 |
-| DN to SN | CLK | fall | 12.19 | 9.70 |
-| CLK to SN | DN | rise | 16.29 | 13.18 |
-| CLK to SN | DN | fall | 27.97 | 22.20 |
+| D to S | CLK | rise | 7.54 | 5.94 |
+| D to S | CLK | fall | 11.59 | 9.12 |
+| CLK to S | D | rise | 15.50 | 12.32 |
+| CLK to S | D | fall | 25.73 | 20.03 |
+| DN to SN | CLK | rise | 7.54 | 5.94 |
+| DN to SN | CLK | fall | 11.59 | 9.12 |
+| CLK to SN | DN | rise | 15.50 | 12.32 |
+| CLK to SN | DN | fall | 25.73 | 20.03 |
 
 ## Figures
 
 | figure | tt | ss | unit |
 |---|---|---|---|
-| leakage, mean over 8 states | 347.1 | 1965.8 | pW |
-| leakage, least | 287.8 | 1595.8 | pW |
-| leakage, most | 371.7 | 2159.0 | pW |
+| leakage, mean over 8 states | 347.1 | 1965.5 | pW |
+| leakage, least | 287.8 | 1595.6 | pW |
+| leakage, most | 371.7 | 2158.8 | pW |

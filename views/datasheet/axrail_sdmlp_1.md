@@ -5,16 +5,16 @@ The cell computes `Out = (S&!Ip1)|(SN&!Ip2)` and `Outbar = (S&!Ip1N)|(SN&!Ip2N)`
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| Ip1 | input | 0.59 |
-| Ip2 | input | 0.64 |
-| Ip1N | input | 0.59 |
-| Ip2N | input | 0.64 |
-| S | input | 4.96 |
-| SN | input | 4.90 |
+| Ip1 | input | 0.69 |
+| Ip2 | input | 1.05 |
+| Ip1N | input | 0.69 |
+| Ip2N | input | 1.05 |
+| S | input | 5.18 |
+| SN | input | 5.84 |
 | Out | output | — |
 | Outbar | output | — |
 
-The cell is 9.12 um wide and 3.78 um high, an area of 34.4736 um².
+The cell is 8.16 um wide and 3.78 um high, an area of 30.8448 um².
 
 ## Timing
 
@@ -22,14 +22,14 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| S to Out | !Ip1&!SN | rise | 396.4 | 590.3 | 356.1 | 550.8 |
-| S to Out | !Ip1&!SN | fall | 468.1 | 721.9 | 314.6 | 524.8 |
-| SN to Out | !Ip2&!S | rise | 390.0 | 583.0 | 356.1 | 550.5 |
-| SN to Out | !Ip2&!S | fall | 479.7 | 724.6 | 314.6 | 524.8 |
-| S to Outbar | !Ip1N&!SN | rise | 396.4 | 590.3 | 356.1 | 550.8 |
-| S to Outbar | !Ip1N&!SN | fall | 468.1 | 721.9 | 314.6 | 524.8 |
-| SN to Outbar | !Ip2N&!S | rise | 390.0 | 583.0 | 356.1 | 550.5 |
-| SN to Outbar | !Ip2N&!S | fall | 479.7 | 724.6 | 314.6 | 524.8 |
+| S to Out | !Ip1&!SN | rise | 381.4 | 569.2 | 353.1 | 545.8 |
+| S to Out | !Ip1&!SN | fall | 441.3 | 679.1 | 309.9 | 516.9 |
+| SN to Out | !Ip2&!S | rise | 377.7 | 565.8 | 353.2 | 545.5 |
+| SN to Out | !Ip2&!S | fall | 458.4 | 692.0 | 309.9 | 516.9 |
+| S to Outbar | !Ip1N&!SN | rise | 381.4 | 569.2 | 353.1 | 545.8 |
+| S to Outbar | !Ip1N&!SN | fall | 441.3 | 679.1 | 309.9 | 516.9 |
+| SN to Outbar | !Ip2N&!S | rise | 377.7 | 565.8 | 353.2 | 545.5 |
+| SN to Outbar | !Ip2N&!S | fall | 458.4 | 692.0 | 309.9 | 516.9 |
 
 ## Energy
 
@@ -37,23 +37,23 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| S to Out | !Ip1&!SN | rise | 3.22 | 2.70 |
-| S to Out | !Ip1&!SN | fall | 9.98 | 8.03 |
-| SN to Out | !Ip2&!S | rise | 2.53 | 2.10 |
-| SN to Out | !Ip2&!S | fall | 9.97 | 7.95 |
-| S to Outbar | !Ip1N&!SN | rise | 3.22 | 2.70 |
-| S to Outbar | !Ip1N&!SN | fall | 9.98 | 8.03 |
-| SN to Outbar | !Ip2N&!S | rise | 2.53 | 2.10 |
-| SN to Outbar | !Ip2N&!S | fall | 9.97 | 7.95 |
+| S to Out | !Ip1&!SN | rise | 2.06 | 1.66 |
+| S to Out | !Ip1&!SN | fall | 8.90 | 7.07 |
+| SN to Out | !Ip2&!S | rise | 1.72 | 1.39 |
+| SN to Out | !Ip2&!S | fall | 8.76 | 6.89 |
+| S to Outbar | !Ip1N&!SN | rise | 2.06 | 1.66 |
+| S to Outbar | !Ip1N&!SN | fall | 8.90 | 7.07 |
+| SN to Outbar | !Ip2N&!S | rise | 1.72 | 1.39 |
+| SN to Outbar | !Ip2N&!S | fall | 8.76 | 6.89 |
 
 ## Figures
 
 | figure | tt | ss | unit |
 |---|---|---|---|
-| leakage, mean over 12 states | 1154.7 | 1079.5 | pW |
-| leakage, least | 167.5 | 652.6 | pW |
-| leakage, most | 3021.5 | 1809.8 | pW |
-| setup, data rail before the select (negative: after) | -330 | -390 | ps |
+| leakage, mean over 12 states | 1154.7 | 1077.6 | pW |
+| leakage, least | 167.5 | 652.1 | pW |
+| leakage, most | 3021.5 | 1803.7 | pW |
+| setup, data rail before the select (negative: after) | -320 | -380 | ps |
 | Out with Ip1 high, highest over 1 ms of evaluation | 0 | 0 | mV |
 | node x after 1 ms of evaluation | 1.03 | 1.01 | V |
 | lowest clock frequency at 50 % duty (none was found within 1 ms) | below 0.5 | below 0.5 | kHz |
@@ -62,4 +62,4 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 | pair balance, x against its complement | 0.00 | 0.00 | % |
 | pair balance, p against its complement | 0.00 | 0.00 | % |
 | pair balance, out against its complement | 0.00 | 0.00 | % |
-| pair balance, s against its complement | 10.71 | 10.71 | % |
+| pair balance, s against its complement | 9.02 | 9.02 | % |

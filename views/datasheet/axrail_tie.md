@@ -8,7 +8,7 @@ The cell computes `HI = 1` and `LO = 0`.
 | HI | output | — |
 | LO | output | — |
 
-The cell is 2.4 um wide and 3.78 um high, an area of 9.072 um².
+The cell is 1.44 um wide and 3.78 um high, an area of 5.4432 um².
 
 ## Timing
 
