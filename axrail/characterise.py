@@ -27,6 +27,7 @@ TIMEOUT = 600           # seconds for one ngspice run of a whole grid
 STEP = 0.01             # ns, ngspice's largest step; 2 ps gave the same tables within 1.4 ps
 QUIET = 0.5             # ns before the first edge, where leakage is taken
 SETTLED = 0.02          # share of the supply from its rail that the output must reach before the next edge
+SCREENED = 2            # arcs with more side states are screened at the grid's middle point
 PULL = 10e3             # ohm toward the other rail while a three-state output turns off
 # A three-state output counts as released once the current it drives into the pull has fallen to
 # this share of its held value. A fifth came nearer the kit's tables, but like the output's own travel
@@ -54,7 +55,7 @@ class Arc:
     sense: str                  # positive_unate or negative_unate
     kind: str                   # combinational or three_state_enable
     when: str
-    sides: list                 # side states simulated; the table holds the slowest
+    sides: list                 # side states; the table holds the slowest
     tables: dict = field(default_factory=dict)    # cell_rise, rise_transition, cell_fall, fall_transition
     energy: dict = field(default_factory=dict)    # rise, fall: internal energy in pJ
 
@@ -107,6 +108,40 @@ def condition(universe, chosen, names, preferred=()):
     raise CharacteriseError(f"no product of literals picks {chosen}")
 
 
+def cover(universe, chosen, names, preferred=()):
+    """Products of literals, each holding on chosen states of the universe only, that together pick
+    every chosen state: one where a single product does, else the shortest product around each
+    state not yet picked, in the order the states come."""
+    if not chosen:
+        return []
+    outside = [state for state in chosen if state not in universe]
+    if outside:
+        raise CharacteriseError(f"{outside[0]} is chosen but is not a state of the cell")
+    try:
+        return [condition(universe, chosen, names, preferred)]
+    except CharacteriseError:
+        pass
+    ordered = sorted(names, key=lambda name: name not in preferred)
+    products, left = [], list(chosen)
+    while left:
+        seed = left[0]
+        for size in range(len(ordered) + 1):
+            found = None
+            for subset in combinations(ordered, size):
+                literals = {name: seed[name] for name in subset}
+                picked = [state for state in universe if all(state[name] == value for name, value in literals.items())]
+                if all(state in chosen for state in picked):
+                    found = literals
+                    break
+            if found is not None:
+                break
+        if found is None:
+            raise CharacteriseError(f"no product of literals picks {seed} alone")
+        products.append(found)
+        left = [state for state in left if not all(state[name] == value for name, value in found.items())]
+    return products
+
+
 def derive_arcs(circuit, legal=None):
     inputs = [port for port in circuit.ports if circuit.directions[port] == "INPUT"]
     legal = Expression(legal) if legal else None
@@ -131,14 +166,16 @@ def derive_arcs(circuit, legal=None):
                     sense = "positive_unate" if function(high) else "negative_unate"
                     groups.setdefault(sense, []).append(side)
             for sense, chosen in sorted(groups.items()):
-                literals = condition(universe, chosen, sides, function.names())
-                # Name every input that is held for the whole arc, such as the select that is low
-                for name in sides:
-                    values = {state[name] for state in universe}
-                    if len(values) == 1:
-                        literals.setdefault(name, values.pop())
-                when = minterm(dict(sorted(literals.items(), key=lambda item: inputs.index(item[0]))))
-                arcs.append(Arc(pin, related, sense, "combinational", when, chosen))
+                for literals in cover(universe, chosen, sides, function.names()):
+                    picked = [state for state in chosen
+                              if all(state[name] == value for name, value in literals.items())]
+                    # Name every input that is held for the whole arc, such as the select that is low
+                    for name in sides:
+                        values = {state[name] for state in universe}
+                        if len(values) == 1:
+                            literals.setdefault(name, values.pop())
+                    when = minterm(dict(sorted(literals.items(), key=lambda item: inputs.index(item[0]))))
+                    arcs.append(Arc(pin, related, sense, "combinational", when, picked))
             if enables:
                 # The output drives after the enable edge; the sense is that of the enabling edge
                 enabling = 0 if floats({**enables[0], related: 1}) else 1
@@ -451,18 +488,25 @@ def characterise_enable(circuit, corner, extracted, arc, slews, loads, folder):
     return arc
 
 
-def characterise_arc(circuit, corner, extracted, arc, slews, loads, folder):
-    if arc.kind == "three_state_disable":
-        return characterise_disable(circuit, corner, extracted, arc, slews, loads, folder)
-    if arc.kind == "three_state_enable":
-        return characterise_enable(circuit, corner, extracted, arc, slews, loads, folder)
-    results = []
-    for index, side in enumerate(arc.sides):
-        where = folder / f"{arc.related}_{arc.pin}_{arc.kind}_{arc.sense}_{index}"
-        output = run_deck(where, arc_deck(circuit, corner, extracted, arc, side, slews, loads))
-        points = read_points(output, slews, loads, where, corner.vdd)
-        results.append(tables_from(points, corner, slews, loads, True))
+def characterise_side(circuit, corner, extracted, arc, index, side, slews, loads, folder):
+    """One side state of a combinational arc over the whole grid."""
+    where = folder / f"{arc.related}_{arc.pin}_{arc.kind}_{arc.sense}_{index}"
+    output = run_deck(where, arc_deck(circuit, corner, extracted, arc, side, slews, loads))
+    points = read_points(output, slews, loads, where, corner.vdd)
+    return tables_from(points, corner, slews, loads, True)
 
+
+def slowest_side(results):
+    """Index of the side state with the largest sum of both edges' delays at one grid point; the
+    first such state on a tie."""
+    totals = [result["first_delay"][0][0] + result["second_delay"][0][0] for result in results]
+    if not totals:
+        raise CharacteriseError("no side state to choose from")
+    return max(range(len(totals)), key=lambda index: (totals[index], -index))
+
+
+def combine_sides(arc, results, slews, loads):
+    """A combinational arc's tables, the slowest over its side states."""
     # The input's first edge is chosen so that the output rises first
     first, second = "rise", "fall"
     arc.tables = {
@@ -477,6 +521,16 @@ def characterise_arc(circuit, corner, extracted, arc, slews, loads, folder):
         second: max(r["second_energy"][mid_i][mid_j] for r in results),
     }
     return arc
+
+
+def characterise_arc(circuit, corner, extracted, arc, slews, loads, folder):
+    if arc.kind == "three_state_disable":
+        return characterise_disable(circuit, corner, extracted, arc, slews, loads, folder)
+    if arc.kind == "three_state_enable":
+        return characterise_enable(circuit, corner, extracted, arc, slews, loads, folder)
+    results = [characterise_side(circuit, corner, extracted, arc, index, side, slews, loads, folder)
+               for index, side in enumerate(arc.sides)]
+    return combine_sides(arc, results, slews, loads)
 
 
 def legal_states(circuit, legal):
@@ -496,9 +550,28 @@ def characterise(circuit, corner, extracted, folder, pool, grid=None):
     inputs = [port for port in circuit.ports if circuit.directions[port] == "INPUT"]
     middle = slews[len(slews) // 2]
 
+    # Each side state of a combinational arc is a job of its own, and each arc runs in a folder of
+    # its own, since two arcs of one pin can differ only in their condition. An arc with many side
+    # states is first run at the grid's middle point only, and the whole grid is run on its slowest.
+    mid_slew, mid_load = [slews[len(slews) // 2]], [loads[len(loads) // 2]]
+    screens = {}
+    for number, arc in enumerate(arcs):
+        if arc.kind == "combinational" and len(arc.sides) > SCREENED:
+            screens[number] = [pool.submit(characterise_side, circuit, corner, extracted, arc, index, side,
+                                           mid_slew, mid_load, folder / f"arc_{number}" / "screen")
+                               for index, side in enumerate(arc.sides)]
     jobs = []
-    for arc in arcs:
-        jobs.append(pool.submit(characterise_arc, circuit, corner, extracted, arc, slews, loads, folder))
+    for number, arc in enumerate(arcs):
+        where = folder / f"arc_{number}"
+        if arc.kind == "combinational":
+            chosen = list(enumerate(arc.sides))
+            if number in screens:
+                chosen = [chosen[slowest_side([job.result() for job in screens[number]])]]
+            sides = [pool.submit(characterise_side, circuit, corner, extracted, arc, index, side, slews, loads, where)
+                     for index, side in chosen]
+            jobs.append((arc, sides))
+        else:
+            jobs.append((arc, pool.submit(characterise_arc, circuit, corner, extracted, arc, slews, loads, where)))
 
     # Pin capacitance, in a legal state with the pin low and high
     capacitance = {}
@@ -517,7 +590,8 @@ def characterise(circuit, corner, extracted, folder, pool, grid=None):
 
     leakage = [(state, pool.submit(_leakage, circuit, corner, extracted, state, folder / f"leak_{index}"))
                for index, state in enumerate(allowed)]
-    arcs = [job.result() for job in jobs]
+    arcs = [combine_sides(arc, [side.result() for side in job], slews, loads) if isinstance(job, list)
+            else job.result() for arc, job in jobs]
     capacitance = {pin: job.result() for pin, job in capacitance.items()}
     leakage = [(minterm(state), job.result()) for state, job in leakage]
 

@@ -3,9 +3,9 @@ import math
 
 from axrail import place, route, static
 from axrail.geometry import Box, CellLayout, Pin, um
-from axrail.netlist import Subcircuit
 from axrail.static import SUPPLIES, SynthesisError
 from axrail.tap import rails
+
 
 def device_key(device, mapping):
     terminals = tuple(sorted((mapping.get(device.drain, device.drain), mapping.get(device.source, device.source))))
@@ -108,7 +108,9 @@ def draw_mirrored(circuit, slice_, mapping, half, half_ports, least, extra):
     drawn.terminals = terminals
     drawn.pins = [column for column in drawn.pins if column not in (axis, beside)]
     ports = [port for port in half_ports if port not in SUPPLIES and port not in shared]
-    router, pins = static.route_nets(grid, slice_, ports, drawn)
+    # No toll on the pin columns and no pin reached from one side only: the toll moved SN's trunk in
+    # axrail_sdmlp_1 and took S against SN from 9.0 % to 14.0 % apart
+    router, pins = static.route_nets(grid, slice_, ports, drawn, toll=0.0, one_side=False)
 
     # DRAW
     static.draw_routes(left, grid, router)

@@ -19,6 +19,7 @@ PAIRS = [
     ("axrail_nor2_1", "sg13g2_nor2_1", {"Y": "!(A|B)"}, {}),
     ("axrail_mux2_1", "sg13g2_mux2_1", {"X": "(A1&S)|(A0&!S)"}, {}),
     ("axrail_mux2_2", "sg13g2_mux2_2", {"X": "(A1&S)|(A0&!S)"}, {}),
+    ("axrail_mux4_1", "sg13g2_mux4_1", {"X": "(S1&((S0&A3)|(!S0&A2)))|(!S1&((S0&A1)|(!S0&A0)))"}, {}),
     ("axrail_einvn_2", "sg13g2_einvn_2", {"Z": "!A"}, {"Z": "TE_B"}),
     ("axrail_ebufn_2", "sg13g2_ebufn_2", {"Z": "A"}, {"Z": "TE_B"}),
 ]
@@ -176,7 +177,7 @@ def main(argv=None):
              f"one point of the kit's grid, an input transition of {slews[3] * 1000:g} ps and a load of "
              f"{loads[3] * 1000:g} fF. Delay is the slowest combinational arc, energy the mean internal energy per output edge, "
              "capacitance the mean over the inputs, and leakage the mean over the input states. The area is the "
-             "LEF's. axrail_mux4_1 is not drawn yet, so sg13g2_mux4_1 has no partner here.", "",
+             "LEF's.", "",
              "For each kit cell, the last column gives the slowest combinational delay of the kit's own Liberty at "
              "the same point, as a check of our characterisation against one made elsewhere. The kit's load index "
              "of a three-state output counts the pin's own capacitance, so those tables are read at the load plus "

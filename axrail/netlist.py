@@ -35,6 +35,7 @@ class Subcircuit:
     pairs: list = field(default_factory=list)
     functions: dict = field(default_factory=dict)      # output -> Liberty expression
     three_state: dict = field(default_factory=dict)    # output -> condition under which it floats
+    order: list = field(default_factory=list)          # columns from left to right, each a tuple of devices
 
 
 def value(text, where):
@@ -107,6 +108,15 @@ def read(path):
                 raise NetlistError(f"{where}: a pair names two nets")
             current.pairs.append(tuple(nets))
             continue
+        if lowered.startswith("*.order"):
+            if current is None:
+                raise NetlistError(f"{where}: ORDER outside a subcircuit")
+            if current.order:
+                raise NetlistError(f"{where}: a second ORDER")
+            current.order = [tuple(item.split("/")) for item in line.split()[1:]]
+            if not current.order or any(not all(item) for item in current.order):
+                raise NetlistError(f"{where}: {line!r} is not a list of DEVICE or NMOS/PMOS columns")
+            continue
         if line.startswith("*"):
             continue
         fields = line.split()
@@ -120,6 +130,7 @@ def read(path):
             missing = [port for port in current.ports if port not in current.directions]
             if missing:
                 raise NetlistError(f"{where}: no PININFO direction for {', '.join(missing)}")
+            check_order(current, where)
             circuits[current.name] = current
             current = None
         elif current is not None and fields[0][0].upper() in "XM":
@@ -129,6 +140,26 @@ def read(path):
     if current is not None:
         raise NetlistError(f"{path}: {current.name} has no .ends")
     return circuits
+
+
+def check_order(circuit, where):
+    """An ORDER names each device once, in columns of at most one NMOS and one PMOS."""
+    if not circuit.order:
+        return
+    kinds = {device.name: device.kind for device in circuit.devices}
+    named = [name for column in circuit.order for name in column]
+    for name in named:
+        if name not in kinds:
+            raise NetlistError(f"{where}: ORDER names {name}, which is not a device")
+    repeated = sorted({name for name in named if named.count(name) > 1})
+    if repeated:
+        raise NetlistError(f"{where}: ORDER names {', '.join(repeated)} twice")
+    left = [name for name in kinds if name not in named]
+    if left:
+        raise NetlistError(f"{where}: ORDER leaves out {', '.join(left)}")
+    for column in circuit.order:
+        if len(column) > 2 or len({kinds[name] for name in column}) != len(column):
+            raise NetlistError(f"{where}: ORDER column {'/'.join(column)} is not one NMOS and one PMOS")
 
 
 def read_cell(folder, name):

@@ -203,3 +203,57 @@ def order(fingers, exhaustive=8, exact=10, measure=None):
             if best is None or key < best[0]:
                 best = (key, list(option))
     return best[1]
+
+
+class OrderError(Exception):
+    pass
+
+
+def hinted(fingers, hint, measure=None):
+    """The columns in the order a subcircuit gives, each turned to share the most diffusion with
+    its neighbours; ties go to the least measure (the placed width), then the shortest nets."""
+    by_device = {}
+    for finger in fingers:
+        by_device.setdefault(finger.device, []).append(finger)
+    columns = []
+    for names in hint:
+        pair = [None, None]
+        for name in names:
+            found = by_device.get(name, [])
+            if len(found) != 1:
+                raise OrderError(f"{name}: an ORDER column takes a device of one finger, not {len(found)}")
+            pair[found[0].kind == "pmos"] = found[0]
+        if pair[0] and pair[1] and pair[0].gate != pair[1].gate:
+            raise OrderError(f"{'/'.join(names)}: a column's devices share a gate")
+        columns.append(tuple(pair))
+
+    # Fewest breaks to each pair of right-hand nets, every tie kept
+    states = {(None, None): [(0, ())]}
+    for index, (nmos, pmos) in enumerate(columns):
+        following = {}
+        for (n_right, p_right), options in sorted(states.items(), key=lambda item: str(item[0])):
+            for breaks, sequence in options:
+                previous = sequence[-1] if sequence else Column()
+                for n_placed in orientations(nmos):
+                    for p_placed in orientations(pmos):
+                        cost = max(junction(n_right, n_placed, previous.nmos is not None),
+                                   junction(p_right, p_placed, previous.pmos is not None))
+                        key = (n_placed.right if n_placed else n_right, p_placed.right if p_placed else p_right)
+                        entry = (breaks + cost, sequence + (Column(n_placed, p_placed, cost > 0),))
+                        kept = following.setdefault(key, [])
+                        if not kept or entry[0] < kept[0][0]:
+                            following[key] = [entry]
+                        elif entry[0] == kept[0][0]:
+                            kept.append(entry)
+        states = following
+    finished = [entry for options in states.values() for entry in options]
+    fewest = min(breaks for breaks, _ in finished)
+    best = None
+    for breaks, sequence in finished:
+        if breaks != fewest:
+            continue
+        key = (measure(sequence) if measure else 0, span(sequence), [column.gate for column in sequence],
+               [(column.nmos and column.nmos.left, column.pmos and column.pmos.left) for column in sequence])
+        if best is None or key < best[0]:
+            best = (key, list(sequence))
+    return best[1]

@@ -321,6 +321,19 @@ def activ_edge(rules, sequence, xs, region, index, toward):
     return xs[other]
 
 
+def wirelength(placement, supplies=()):
+    """Sum over nets of the distance along x between their outermost contacts, gate pads included."""
+    reach = {}
+    points = [(region.net, region.x) for region in placement.regions if region.contacted]
+    points += [(gate.item.gate, gate.contact_x) for gate in placement.gates]
+    for net, x in points:
+        if net in supplies:
+            continue
+        low, high = reach.get(net, (x, x))
+        reach[net] = (min(low, x), max(high, x))
+    return um(sum(high - low for low, high in reach.values()))
+
+
 def widened(placement, width, grid, share=0.5):
     """The placement moved right by a share of the room a wider cell leaves, each x kept on the grid."""
     move = um(math.floor(round((width - placement.extent) * share / grid, 6)) * grid)

@@ -28,6 +28,7 @@ class Grid:
     no_via: set = field(default_factory=set)        # (column, track) where a Via1 may not land
     reserved: list = field(default_factory=list)    # (layer, nets, Box) that only those nets' metal may overlap
     pitch: float = 0.0                              # steps along x cost their length over this; 0 for one a step
+    tolls: list = field(default_factory=list)       # (layer, Box, cost) where metal is allowed but unwelcome
 
     def inside(self, node):
         column, track, layer = node
@@ -176,8 +177,20 @@ class Router:
     def price(self, net, node, following, weight):
         """Cost of a move, or None where it is blocked."""
         if node[2] != following[2]:
-            return weight if self.via_ok(node[0], node[1], net) else None
-        return weight if self.edge_ok(node, following, net) else None
+            return weight + self.toll(node, following) if self.via_ok(node[0], node[1], net) else None
+        return weight + self.toll(node, following) if self.edge_ok(node, following, net) else None
+
+    def toll(self, node, following):
+        """What the grid's tolls charge for a move's metal."""
+        if not self.grid.tolls:
+            return 0.0
+        move = (min(node, following), max(node, following))
+        cache = self.__dict__.setdefault("tolled", {})
+        if move not in cache:
+            cache[move] = sum(cost for layer, band, cost in self.grid.tolls
+                              for drawn_layer, box in pieces(self.grid, move)
+                              if drawn_layer == layer and overlaps(box, band))
+        return cache[move]
 
     def route(self, net, terminals):
         """Join every terminal (a set of Metal1 nodes) of one net into a tree."""
@@ -327,6 +340,7 @@ class Negotiator(Router):
             cut = self.grid.cut(node[0], node[1])
             if any(cut != other and too_close(self.grid, "via", cut, other) for other in self.cuts):
                 return None
+        weight += self.toll(node, following)
         return (weight + self.history.get(following, 0.0)) * (1 + self.present * self.sharing(move, net))
 
     def keep(self, net, start, end, edges, vias):

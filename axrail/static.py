@@ -12,14 +12,17 @@ LAYER = {route.M1: "Metal1drawing", route.M2: "Metal2drawing"}
 METAL_PAD = 2 * VIA_END[route.M1]             # a gate pad's Metal1 along x
 FLOORS = (0.0, 0.72, 0.96)                    # least gate pitches tried in turn, the last that of a pin column pair
 SHARES = (0.5, 0.0, 1.0)                      # where a wider cell's spare room goes, as a share on the left
+FULL, DOWN, UP = "full", "down", "up"         # where the block's Metal2 leaves a pin's landing
+PIN_TOLL = 2.0                                # cost of Metal2 over a pin column, in steps along a track
 
 
 class SynthesisError(Exception):
     pass
 
 
-def plan(devices, slice_, ports, floor=0.0):
-    """Fold, order and place; the order search takes the narrowest placement."""
+def plan(devices, slice_, ports, floor=0.0, hint=()):
+    """Fold, order and place; the order search takes the narrowest placement, and a subcircuit's
+    ORDER, where it gives one, fixes the columns' order."""
     try:
         fingers = fold.fold_all(devices, slice_)
     except fold.FoldError as error:
@@ -28,7 +31,19 @@ def plan(devices, slice_, ports, floor=0.0):
     def arrange(sequence):
         return place.place(sequence, slice_, ports, METAL_PAD, floor)
 
-    return arrange(order.order(fingers, measure=lambda sequence: arrange(sequence).extent))
+    def measure(sequence):
+        return arrange(sequence).extent
+
+    def measure_wires(sequence):
+        placement = arrange(sequence)
+        return placement.extent, place.wirelength(placement, SUPPLIES)
+
+    if hint:
+        try:
+            return arrange(order.hinted(fingers, hint, measure_wires))
+        except order.OrderError as error:
+            raise SynthesisError(str(error)) from None
+    return arrange(order.order(fingers, measure=measure))
 
 
 def pin_xs(slice_, right):
@@ -249,7 +264,7 @@ def synthesise(circuit, slice_, spare=1):
     candidates = []
     for rank, floor in enumerate(FLOORS):
         try:
-            least = plan(circuit.devices, slice_, circuit.ports, floor)
+            least = plan(circuit.devices, slice_, circuit.ports, floor, circuit.order)
         except place.PlaceError as error:
             raise SynthesisError(f"{circuit.name}: {error}") from None
         for extra in range(spare + 1):
@@ -374,9 +389,10 @@ def gap_box(first, second):
     return None
 
 
-def landing(router, grid, slice_, net, column, track, wire=True):
+def landing(router, grid, slice_, net, column, track, side=FULL):
     """The block can drop a Via1 on the net's Metal1 here: the Metal1 holds the cut, and one of
-    the kit's Via1 Metal1 shapes, the cut and (with wire) the block's Metal2 keep their space from other nets."""
+    the kit's Via1 Metal1 shapes, the cut and (unless side is None) the block's Metal2 toward that
+    side keep their space from other nets."""
     r = slice_.rules
     cut = grid.cut(column, track)
     own = [box for owner, box in router.shapes[route.M1] if owner == net]
@@ -390,22 +406,52 @@ def landing(router, grid, slice_, net, column, track, wire=True):
             Box(um(x - across), um(y - along), um(x + across), um(y + along))]
     if not any(router.clear(route.M1, pad, net) for pad in pads):
         return False
-    return not wire or router.clear(route.M2, block_wire(slice_, x), net)
+    return side is None or router.clear(route.M2, block_wire(slice_, x, side, y), net)
 
 
-def block_wire(slice_, x):
-    half = slice_.rules["M2.a"] / 2
-    return Box(um(x - half), 0.0, um(x + half), slice_.height)
+def block_wire(slice_, x, side=FULL, y=None):
+    """The block's Metal2 on a pin column: across the row, or from a landing at y to one edge."""
+    r = slice_.rules
+    half = r["M2.a"] / 2
+    reach = r["V1.a"] / 2 + r["V1.c1"]
+    y0, y1 = 0.0, slice_.height
+    if side == DOWN:
+        y1 = um(y + reach)
+    elif side == UP:
+        y0 = um(y - reach)
+    return Box(um(x - half), y0, um(x + half), y1)
 
 
-def blockers(router, slice_, net, x):
+def side_tracks(slice_, pin_tracks, side):
+    """Pin tracks a port reserved toward one side may land on."""
+    if side == FULL:
+        return list(pin_tracks)
+    middle = (len(pin_tracks) + 1) // 2
+    return list(pin_tracks[:middle]) if side == DOWN else list(pin_tracks[len(pin_tracks) - middle:])
+
+
+def reserved_band(slice_, grid, pin_tracks, column, side, port):
+    """The band a reserved pin column keeps for its port: its block wire's room toward the side."""
+    r = slice_.rules
+    layer, nets, band = pin_band(slice_, grid.x[column], {port})
+    tracks = side_tracks(slice_, pin_tracks, side)
+    reach = r["V1.a"] / 2 + r["V1.c1"] + r["M2.b"]
+    if side == DOWN:
+        band = Box(band.x0, band.y0, band.x1, um(grid.y[max(tracks)] + reach))
+    elif side == UP:
+        band = Box(band.x0, um(grid.y[min(tracks)] - reach), band.x1, band.y1)
+    return layer, nets, band
+
+
+def blockers(router, slice_, net, x, band=None):
     """Other nets whose Metal2 lies where the block's wire on x needs its space."""
-    band = pin_band(slice_, x, ())[2]
+    band = band or pin_band(slice_, x, ())[2]
     return {owner for owner, box in router.shapes[route.M2] if owner != net and route.overlaps(box, band)}
 
 
-def route_nets(grid, slice_, ports, drawn):
-    """Route every net, and give each port a pin column where the block can reach it with a vertical Metal2."""
+def route_nets(grid, slice_, ports, drawn, toll=PIN_TOLL, one_side=True):
+    """Route every net, and give each port a pin column where the block can reach it with a vertical
+    Metal2: across the row where it can, else (with one_side) from the landing to one edge."""
     terminals = drawn.terminals
     pin_tracks = [track for track in slice_.pin_tracks if track in grid.m1_tracks]
     for port in ports:
@@ -413,51 +459,79 @@ def route_nets(grid, slice_, ports, drawn):
             raise SynthesisError(f"{port}: the port reaches no gate or diffusion")
     nets = sorted((net for net in terminals if net not in SUPPLIES), key=lambda net: (-len(terminals[net]), net))
     base = list(grid.reserved)
+    # Metal2 over any pin column costs more, so that ports keep columns the block can reach
+    grid.tolls = [(route.M2, pin_band(slice_, grid.x[column], ())[2], toll) for column in drawn.pins if toll]
 
     # Route freely, then give each port a pin column it can be reached on; a port left
     # without one gets a column reserved for it, and everything is routed again.
-    reserved = {}
+    reserved = {}       # port -> (column, side)
+    last = None
     failure = None
-    for _ in range(len(ports) + 1):
-        grid.reserved = base + [pin_band(slice_, grid.x[column], {port}) for port, column in reserved.items()]
+    for _ in range(3 * len(ports) + 1):
+        grid.reserved = base + [reserved_band(slice_, grid, pin_tracks, column, side, port)
+                                for port, (column, side) in reserved.items()]
         joined = dict(terminals)
         for port in ports:
-            others = {column for owner, column in reserved.items() if owner != port}
-            columns = [reserved[port]] if port in reserved else [column for column in drawn.pins
-                                                                 if column not in others]
-            joined[port] = terminals[port] + [{(column, track, route.M1) for column in columns
-                                               for track in pin_tracks}]
+            others = {column for owner, (column, _) in reserved.items() if owner != port}
+            if port in reserved:
+                column, side = reserved[port]
+                nodes = {(column, track, route.M1) for track in side_tracks(slice_, pin_tracks, side)}
+            else:
+                nodes = {(column, track, route.M1) for column in drawn.pins if column not in others
+                         for track in pin_tracks}
+            joined[port] = terminals[port] + [nodes]
         router, failure = route_all(grid, nets, joined, slice_.rules)
+        if router is None and last is not None and one_side:
+            # Where the band across the row is too much, the port's column keeps room toward one side
+            column, side = reserved[last]
+            following = {FULL: DOWN, DOWN: UP}.get(side)
+            if following is not None:
+                reserved[last] = (column, following)
+                continue
         if router is None:
             if reserved:
-                held = ", ".join(f"{port} ({column})" for port, column in sorted(reserved.items()))
+                held = ", ".join(f"{port} ({column}, {side})" for port, (column, side) in sorted(reserved.items()))
                 failure = f"{failure}, with pin columns reserved for {held}"
             break
 
-        def reachable(port, column, wire):
-            return any(landing(router, grid, slice_, port, column, track, wire) for track in pin_tracks)
+        def reachable(port, column, sides):
+            return any(landing(router, grid, slice_, port, column, track, side)
+                       for side in sides for track in side_tracks(slice_, pin_tracks, side if side else FULL))
 
-        candidates = {port: [column for column in drawn.pins if reachable(port, column, True)] for port in ports}
         pins = {}
-        for port in sorted(ports, key=lambda port: (port not in reserved, len(candidates[port]), ports.index(port))):
-            free = [column for column in candidates[port] if column not in pins.values()]
-            if free:
-                pins[port] = reserved[port] if reserved.get(port) in free else free[0]
+        for sides in ((FULL,), (DOWN, UP)) if one_side else ((FULL,),):
+            candidates = {port: [column for column in drawn.pins if reachable(port, column, sides)]
+                          for port in ports if port not in pins}
+            ranked = sorted(candidates, key=lambda port: (port not in reserved, len(candidates[port]),
+                                                          ports.index(port)))
+            for port in ranked:
+                free = [column for column in candidates[port] if column not in pins.values()]
+                if free:
+                    held = reserved.get(port, (None, None))[0]
+                    pins[port] = held if held in free else free[0]
         unplaced = [port for port in ports if port not in pins]
         if not unplaced:
             return router, pins
         port = unplaced[0]
-        if port in reserved:
+        if port in reserved and (reserved[port][1] != FULL or not one_side):
             failure = f"{port}: no pin column that the block can reach"
             break
-        options = [column for column in drawn.pins if column not in reserved.values()]
+        options = [column for column in drawn.pins
+                   if column not in {held for owner, (held, _) in reserved.items() if owner != port}]
         if not options:
             failure = f"{port}: no pin column left"
             break
         near = drawn.pin_options[port]
-        reserved[port] = min(options, key=lambda column: (
-            not reachable(port, column, False), len(blockers(router, slice_, port, grid.x[column])),
-            min(abs(grid.x[column] - x) for x in near), column))
+        sides = (FULL,) if port not in reserved else (DOWN, UP)
+
+        def cost(choice):
+            column, side = choice
+            band = reserved_band(slice_, grid, pin_tracks, column, side, port)[2]
+            return (not reachable(port, column, (None,)), len(blockers(router, slice_, port, grid.x[column], band)),
+                    min(abs(grid.x[column] - x) for x in near), column, side)
+
+        reserved[port] = min(((column, side) for column in options for side in sides), key=cost)
+        last = port
     raise SynthesisError(f"routing failed: {failure}")
 
 

@@ -1,5 +1,7 @@
 import argparse
+import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from axrail import mirror, netlist, rules, slice as slice_template, slice_doc, static, tap, writers
@@ -21,6 +23,7 @@ DRAWN = {
     "axrail_ebufn_2": static.synthesise,
     "axrail_nand2_1": static.synthesise,
     "axrail_nor2_1": static.synthesise,
+    "axrail_mux4_1": static.synthesise,
     "axrail_fill_1": lambda circuit, slice_: tap.draw_fill(slice_, circuit.name, 1),
     "axrail_fill_2": lambda circuit, slice_: tap.draw_fill(slice_, circuit.name, 2),
 }
@@ -61,6 +64,7 @@ def main(argv=None):
     parser.add_argument("out", type=Path, help="folder that receives views/ and doc/")
     parser.add_argument("cells", nargs="*", help="cells to build (default: every drawn cell)")
     parser.add_argument("--netlists", type=Path, default=ROOT / "cells", help="folder of the cells' SPICE")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="cells drawn at once")
     args = parser.parse_args(argv)
 
     names = args.cells or sorted(DRAWN)
@@ -84,16 +88,24 @@ def main(argv=None):
     })
 
     failed = 0
-    for name in names:
-        try:
-            files = cell_views(name, slice_, args.netlists)
-        except (netlist.NetlistError, static.SynthesisError, ValueError) as error:
-            remove_views(args.out, name)
-            print(f"axrail.views: {name}: {error}", file=sys.stderr)
-            failed += 1
-            continue
-        write(args.out, files)
+    with ProcessPoolExecutor(max_workers=max(1, min(args.jobs, len(names)))) as pool:
+        results = pool.map(build_cell, names, [args.netlists] * len(names))
+        for name, (files, error) in zip(names, results):
+            if error is not None:
+                remove_views(args.out, name)
+                print(f"axrail.views: {name}: {error}", file=sys.stderr)
+                failed += 1
+                continue
+            write(args.out, files)
     return 1 if failed else 0
+
+
+def build_cell(name, netlists):
+    """One cell's views in a worker of its own, or the error that stopped it."""
+    try:
+        return cell_views(name, slice_template.build(), netlists), None
+    except (netlist.NetlistError, static.SynthesisError, ValueError) as error:
+        return None, str(error)
 
 
 if __name__ == "__main__":

@@ -11,7 +11,8 @@ module axrail_block (
   output y0,    // q while sel is low, floating while it is high
   output y1,    // r while sel is high, floating while it is low
   output n0,    // !(d0 & d1)
-  output n1     // !(d0 | d1)
+  output n1,    // !(d0 | d1)
+  output m      // d1 ? (sel ? !d0 : !d1) : (sel ? d1 : d0)
 );
 
   wire sel_n;
@@ -57,5 +58,6 @@ module axrail_block (
   // STATIC GATES
   axrail_nand2_1 u_nand (.A(d0), .B(d1), .Y(n0));
   axrail_nor2_1  u_nor  (.A(d0), .B(d1), .Y(n1));
+  axrail_mux4_1  u_mux4 (.A0(d0), .A1(d1), .A2(d1_n), .A3(d0_n), .S0(sel), .S1(d1), .X(m));
 
 endmodule

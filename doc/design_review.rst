@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and the faults found are listed below with their fixes, which the plan now carries. A second review of the plan, by reading only, raised the cases S1 to S4. The review of the first release raised F1 to F11, and the review of the changed plan R11 to R13 (R14 belongs to the sizing sweep, which is not built yet). Where a covering test belongs to a part that is not built yet, the test is named by its row in ``signoff/pending``.
+The plan was reviewed before design work, and the faults found are listed below with their fixes, which the plan now carries. A second review of the plan, by reading only, raised the cases S1 to S4. The review of the first release raised F1 to F11, and the review of the changed plan R11 to R13 (R14 belongs to the sizing sweep, which is not built yet). Drawing axrail_mux4_1 raised M1 to M4. Where a covering test belongs to a part that is not built yet, the test is named by its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,23 @@ The plan was reviewed before design work, and the faults found are listed below 
      - README said that Verilog, Liberty and datasheets were still to come.
      - README describes what is built.
      - Read against ``views/``.
+   * - M1
+     - high
+     - With every port's band across the whole row, a pin column refuses all other Metal2, so nets cross it on the two or three free Metal1 tracks only. axrail_mux4_1 left A0 without a column the block could reach at every placement tried up to 16.8 um, and axrail_mux2_1, axrail_mux2_2 and axrail_ebufn_2 routed only with their gates at least 0.72 um apart.
+     - Metal2 over any pin column pays a toll in every pass, so the router keeps columns free where it can. A port whose band across the row leaves the other nets unroutable keeps a band from its landing to one edge instead, and lands on that half of the pin tracks, so the block's vertical Metal2 still leaves the pin in a straight line. The dual-rail cells keep the rule of the whole row and no toll, because the toll moved SN's trunk in axrail_sdmlp_1 and took S against SN from 9.0 % to 14.0 % apart.
+     - ``tests/test_route_grid.py`` (the toll, the two halves of the pin tracks, the block wire and the reserved band toward each side); signoff ``routed`` on the block, where OpenROAD reaches every pin. axrail_mux2_1 went from 5.28 to 4.32 um and axrail_ebufn_2 from 6.24 to 4.80 um (``make views``).
+   * - M2
+     - medium
+     - Above 10 columns the order search is greedy. On axrail_mux4_1 it interleaved the two AOI22, so the internal node n0 ran across the other AOI22, and that order did not route.
+     - A subcircuit may give its columns' order (``*.ORDER``). The synthesiser keeps that order, turns each column for the fewest diffusion breaks, and breaks ties by the placed width and then the wire length along x.
+     - ``tests/test_netlist.py`` (an order that leaves out, repeats or invents a device, or pairs two NMOS, stops the read) and ``tests/test_order.py`` (a given order keeps its columns and shares diffusion, and the narrower of two equal sharings wins).
+   * - M3
+     - medium
+     - One S0 inverter fed both AOI22 of axrail_mux4_1, so S0 and S0n both crossed the whole cell, and no order we tried routed with that circuit.
+     - A second S0 inverter beside the second AOI22 drives its own S0m, so only S0 crosses the cell. It costs two transistors.
+     - ``tests/test_static.py::test_mux4_routes`` (11.04 um) and ``test_mux4_first_order_is_freed_by_negotiation`` (the fixed order blocks S0m, negotiation frees it); signoff on axrail_mux4_1.
+   * - M4
+     - high
+     - The platform's power grid drops a Via1 stack onto every rail under each TopMetal1 stripe, whose Metal2 pad lies 0.175 um from a cell's Metal2 on the track beside the rail, under M2.b. Once axrail_einvn_2 used that track, signoff's ``routed`` check found the violation at (33.66, 60.25) in the block.
+     - ``block/platform/stripe_keepout.tcl`` fills the rows under each stripe, with 0.21 um to spare, with fixed fill cells before placement, so no logic cell lies under a stripe. Keeping Metal2 off the two tracks in every cell instead cost up to 1.44 um of width (axrail_einvn_2 at 5.76 um) and 16 minutes of drawing.
+     - signoff ``routed`` on the block (KLayout DRC clean, LVS matching); ``doc/block.md``.

@@ -85,8 +85,12 @@ def test_row_layout_is_flat_and_keeps_every_label(tmp_path, cells):
     top = layout.top_cell()
     assert top.name == f"{CELL}_row"
     assert layout.cells() == 1
-    # A tap of 0.96 um each side of axrail_einvn_2, 4.80 um wide
-    assert top.bbox(layout.find_layer(*kit_lvs.BOUNDARY)) == klayout.db.Box(0, 0, 960 + 4800 + 960, 3780)
+    # A tap of 0.96 um each side of axrail_einvn_2, as wide as its own boundary
+    alone = klayout.db.Layout()
+    alone.read(str(gds / f"{CELL}.gds"))
+    width = alone.top_cell().bbox(alone.find_layer(*kit_lvs.BOUNDARY)).width()
+    assert width > 0
+    assert top.bbox(layout.find_layer(*kit_lvs.BOUNDARY)) == klayout.db.Box(0, 0, 960 + width + 960, 3780)
     labels = sorted(shape.text_string for shape in top.shapes(layout.find_layer(*kit_lvs.METAL1_TEXT)).each())
     assert labels == ["A", "TE_B", "VDD", "VDD", "VDD", "VSS", "VSS", "VSS", "Z"]
 

@@ -59,3 +59,37 @@ def test_missing_ends_stops(tmp_path):
 def test_missing_file_stops(tmp_path):
     with pytest.raises(netlist.NetlistError, match="missing"):
         netlist.read(tmp_path / "none.sp")
+
+
+ORDERED = INVERTER.replace("*.PININFO A:I Y:O VDD:B VSS:B", "*.PININFO A:I Y:O VDD:B VSS:B\n*.ORDER Xn/Xp")
+
+
+def test_reads_a_column_order(tmp_path):
+    circuit = netlist.read(write(tmp_path, ORDERED))["inv"]
+    assert circuit.order == [("Xn", "Xp")]
+
+
+def test_an_order_without_a_device_stops(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="ORDER leaves out Xp"):
+        netlist.read(write(tmp_path, ORDERED.replace("*.ORDER Xn/Xp", "*.ORDER Xn")))
+
+
+def test_an_order_naming_a_device_twice_stops(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="ORDER names Xn twice"):
+        netlist.read(write(tmp_path, ORDERED.replace("*.ORDER Xn/Xp", "*.ORDER Xn/Xp Xn")))
+
+
+def test_an_order_naming_no_device_stops(tmp_path):
+    with pytest.raises(netlist.NetlistError, match="ORDER names Xq, which is not a device"):
+        netlist.read(write(tmp_path, ORDERED.replace("*.ORDER Xn/Xp", "*.ORDER Xn/Xp Xq")))
+
+
+def test_an_order_column_of_two_nmos_stops(tmp_path):
+    text = ORDERED.replace("Xp Y A VDD VDD sg13_lv_pmos", "Xp Y A VSS VSS sg13_lv_nmos")
+    with pytest.raises(netlist.NetlistError, match="column Xn/Xp is not one NMOS and one PMOS"):
+        netlist.read(write(tmp_path, text))
+
+
+def test_a_garbled_order_stops_with_the_line(tmp_path):
+    with pytest.raises(netlist.NetlistError, match=r"cell\.sp:4: .* is not a list"):
+        netlist.read(write(tmp_path, ORDERED.replace("*.ORDER Xn/Xp", "*.ORDER Xn//Xp")))

@@ -56,3 +56,44 @@ def test_least_measure_wins_either_way():
     for favoured in ("A", "B"):
         sequence = order.order(fingers, measure=lambda option: 0 if option[0].gate == favoured else 1)
         assert sequence[0].gate == favoured
+
+
+def test_a_given_order_keeps_its_columns_and_turns_them_to_share():
+    # Two inverters on one output, named B before A: the order stays, and the shared Y meets
+    fingers = [finger("Xna", "nmos", "A", "VSS", "Y"), finger("Xpa", "pmos", "A", "VDD", "Y"),
+               finger("Xnb", "nmos", "B", "VSS", "Y"), finger("Xpb", "pmos", "B", "VDD", "Y")]
+    sequence = order.hinted(fingers, [("Xnb", "Xpb"), ("Xna", "Xpa")])
+    assert [column.gate for column in sequence] == ["B", "A"]
+    assert not any(column.gap_before for column in sequence)
+    assert chains(sequence) == ["VSS|B|Y Y|A|VSS", "VDD|B|Y Y|A|VDD"]
+
+
+def test_a_given_order_takes_the_narrower_of_equal_sharings():
+    fingers = [finger("Xna", "nmos", "A", "VSS", "Y"), finger("Xpa", "pmos", "A", "VDD", "Y")]
+
+    def measure(sequence):
+        # Either turn shares nothing; here the one with VSS on the left measures wider
+        return 2.0 if sequence[0].nmos.left == "VSS" else 1.0
+
+    assert order.hinted(fingers, [("Xna", "Xpa")], measure)[0].nmos.left == "Y"
+    assert order.hinted(fingers, [("Xna", "Xpa")], lambda sequence: 3.0 - measure(sequence))[0].nmos.left == "VSS"
+
+
+def test_a_given_order_of_a_folded_device_stops():
+    fingers = [finger("Xna", "nmos", "A", "VSS", "Y"), finger("Xna", "nmos", "A", "VSS", "Y")]
+    try:
+        order.hinted(fingers, [("Xna",)])
+    except order.OrderError as error:
+        assert "one finger, not 2" in str(error)
+    else:
+        raise AssertionError("a folded device in a given order was accepted")
+
+
+def test_a_given_column_of_two_gates_stops():
+    fingers = [finger("Xna", "nmos", "A", "VSS", "Y"), finger("Xpb", "pmos", "B", "VDD", "Y")]
+    try:
+        order.hinted(fingers, [("Xna", "Xpb")])
+    except order.OrderError as error:
+        assert "share a gate" in str(error)
+    else:
+        raise AssertionError("a column of two gates was accepted")

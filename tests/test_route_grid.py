@@ -96,3 +96,54 @@ def test_negotiation_keeps_a_nets_own_cuts_apart():
     negotiator.cuts = [layout.cut(0, 1)]
     assert negotiator.price("A", (1, 1, route.M1), (1, 1, route.M2), 2.0) is None
     assert negotiator.price("A", (2, 1, route.M1), (2, 1, route.M2), 2.0) == 2.0
+
+
+# TOLLS AND BANDS TOWARD ONE SIDE
+def test_a_toll_charges_metal2_over_a_pin_column_only(slice_):
+    band = static.pin_band(slice_, 1.68, ())[2]
+    layout = grid([1.2, 1.68, 2.16, 2.64])
+    layout.tolls = [(route.M2, band, 2.0)]
+    router = route.Router(layout)
+    assert router.price("A", (0, 1, route.M2), (1, 1, route.M2), 1.0) == 3.0
+    assert router.price("A", (2, 1, route.M2), (3, 1, route.M2), 1.0) == 1.0   # 2.005 um, past the band's 1.99 um
+    assert router.price("A", (0, 1, route.M1), (1, 1, route.M1), 1.0) == 1.0   # Metal1 pays nothing
+    negotiator = route.Negotiator(layout)
+    assert negotiator.price("A", (0, 1, route.M2), (1, 1, route.M2), 1.0) == 3.0
+
+
+def test_side_tracks_split_the_pin_tracks(slice_):
+    tracks = [2, 3, 4, 5, 6, 7]
+    assert static.side_tracks(slice_, tracks, static.FULL) == tracks
+    assert static.side_tracks(slice_, tracks, static.DOWN) == [2, 3, 4]
+    assert static.side_tracks(slice_, tracks, static.UP) == [5, 6, 7]
+    # An odd count gives the middle track to both sides
+    assert static.side_tracks(slice_, [2, 3, 4], static.DOWN) == [2, 3]
+    assert static.side_tracks(slice_, [2, 3, 4], static.UP) == [3, 4]
+
+
+def test_block_wire_toward_one_side_runs_from_the_landing(slice_):
+    # V1.a / 2 + V1.c1 = 0.095 + 0.05 = 0.145 um past the landing's centre
+    full = static.block_wire(slice_, 1.68)
+    down = static.block_wire(slice_, 1.68, static.DOWN, 1.26)
+    up = static.block_wire(slice_, 1.68, static.UP, 1.26)
+    assert (full.y0, full.y1) == (0.0, slice_.height)
+    assert (down.y0, round(down.y1, 4)) == (0.0, 1.405)
+    assert (round(up.y0, 4), up.y1) == (1.115, slice_.height)
+    assert (down.x0, down.x1) == (full.x0, full.x1)
+
+
+def test_reserved_band_toward_one_side_leaves_the_other_open(slice_):
+    layout = grid([1.2, 1.68, 2.16], tracks=[slice_.track_y(track) for track in range(10)])
+    tracks = [2, 3, 4, 5, 6, 7]
+    _, nets, down = static.reserved_band(slice_, layout, tracks, 1, static.DOWN, "P")
+    _, _, up = static.reserved_band(slice_, layout, tracks, 1, static.UP, "P")
+    _, _, full = static.reserved_band(slice_, layout, tracks, 1, static.FULL, "P")
+    assert nets == {"P"}
+    # Down: to track 4 at 1.68 um plus 0.145 um of Via1 Metal2 and M2.b = 0.21 um
+    assert round(down.y1, 4) == 2.035 and down.y0 == full.y0
+    # Up: from track 5 at 2.10 um less the same 0.355 um
+    assert round(up.y0, 4) == 1.745 and up.y1 == full.y1
+    router = route.Router(grid([1.2, 1.68, 2.16], tracks=[slice_.track_y(track) for track in range(10)],
+                               reserved=[(route.M2, nets, down)]))
+    assert not router.edge_ok((0, 4, route.M2), (1, 4, route.M2), "Q")
+    assert router.edge_ok((0, 6, route.M2), (1, 6, route.M2), "Q")

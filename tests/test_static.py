@@ -91,7 +91,7 @@ def test_device_that_cannot_fold_leaves_no_view(tmp_path, capsys):
 
 def mux4_grid(slice_):
     circuit = netlist.read_cell(views.ROOT / "cells", "axrail_mux4_1")
-    placement = static.plan(circuit.devices, slice_, circuit.ports)
+    placement = static.plan(circuit.devices, slice_, circuit.ports, hint=circuit.order)
     cell = CellLayout(circuit.name, placement.width, slice_.height)
     tap.rails(cell, slice_)
     drawn = static.draw_devices(cell, placement, slice_, static.pin_xs(slice_, placement.width))
@@ -101,13 +101,10 @@ def mux4_grid(slice_):
     return grid, nets, drawn.terminals
 
 
-@pytest.mark.xfail(strict=True, raises=route.RouteError,
-                   reason="on the dense placement negotiation leaves S0 and S0n, and X and Y0n among others, "
-                          "too close after its last pass")
 def test_mux4_first_order_is_freed_by_negotiation(slice_):
     grid, nets, terminals = mux4_grid(slice_)
     router = route.Router(grid)
-    with pytest.raises(route.RouteError, match="^S0: no path"):
+    with pytest.raises(route.RouteError, match="^S0m: no path"):
         for net in nets:
             router.route(net, terminals[net])
 
@@ -116,8 +113,9 @@ def test_mux4_first_order_is_freed_by_negotiation(slice_):
     assert sorted(negotiated.edges) == sorted(nets)
 
 
-@pytest.mark.xfail(strict=True, raises=static.SynthesisError,
-                   reason="listed miss: at every placement tried negotiation leaves overlaps after its last pass "
-                          "(signoff/pending)")
 def test_mux4_routes(slice_):
-    static.synthesise(netlist.read_cell(views.ROOT / "cells", "axrail_mux4_1"), slice_)
+    circuit = netlist.read_cell(views.ROOT / "cells", "axrail_mux4_1")
+    cell = static.synthesise(circuit, slice_)
+    # The kit's sg13g2_mux4_1 is 10.08 um wide; ours holds two more transistors
+    assert cell.width == 11.04
+    assert sorted(pin.name for pin in cell.pins) == sorted(circuit.ports)

@@ -77,11 +77,42 @@ def platform_copy(tmp_path, files):
 
 
 def test_platform_script_taps_and_checks(tmp_path):
-    script = platform_copy(tmp_path, ["tapcell.tcl", "tap_policy.tcl"])
+    script = platform_copy(tmp_path, ["tapcell.tcl", "tap_policy.tcl", "stripe_keepout.tcl"])
     status, output = run("platform_tapcell", tmp_path, TAPCELL_TCL=str(script))
     assert status == 0, output
     assert "Inserted 6 endcaps" in output
     assert "Tap policy holds in 3 rows" in output
+    # pdn.tcl's stripes, 2.2 um wide from 13.6 um into the core and 75.6 um apart, 0.21 um either
+    # side, out to whole sites: 33.76 -/+ 1.31 um gives 32.16 to 35.52 um, and 109.36 gives 108.00 to 110.88
+    assert "stripe keep-out 32.16 to 35.52 um" in output
+    assert "stripe keep-out 108.0 to 110.88 um" in output
+
+
+def test_platform_script_without_its_keepout_fails(tmp_path):
+    script = platform_copy(tmp_path, ["tapcell.tcl", "tap_policy.tcl"])
+    status, output = run("platform_tapcell", tmp_path, TAPCELL_TCL=str(script))
+    assert status != 0
+    assert "stripe_keepout.tcl" in output
+
+
+# STRIPE KEEP-OUT
+def test_keepout_fills_round_a_tap(tmp_path):
+    # 32.16 to 33.12 um takes one fill_2, the tap stays, 34.08 to 35.52 um a fill_2 and a fill_1,
+    # and 108.00 to 110.88 um three fill_2
+    status, output = run("stripe_round_tap", tmp_path)
+    assert status == 0, output
+    assert "stripe keep-out: 6 fill cells" in output
+    placed = sorted(line.split()[1:] for line in output.splitlines() if line.startswith("placed "))
+    assert ["axrail_tap", "33.12", "34.08"] in placed
+    assert ["axrail_fill_2", "32.16", "33.12"] in placed
+    assert ["axrail_fill_1", "35.04", "35.52"] in placed
+    assert sum(1 for item in placed if item[0] == "axrail_fill_2") == 5
+
+
+def test_keepout_without_a_stripe_in_the_core_stops(tmp_path):
+    status, output = run("stripe_outside", tmp_path)
+    assert status != 0
+    assert "no stripe falls in the core" in output
 
 
 def test_platform_script_without_its_check_fails(tmp_path):

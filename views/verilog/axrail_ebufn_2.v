@@ -11,10 +11,10 @@ module axrail_ebufn_2 (
 
   // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
   specify
-    if (~TE_B) (A => Z) = (0.39249, 0.34293);
+    if (~TE_B) (A => Z) = (0.39818, 0.34882);
     // Six delays in the order 01, 10, 0z, z1, 1z, z0; 0z and 1z come from the disable group,
     // whose cell_rise is a low output let go and cell_fall a high one.
-    (TE_B => Z) = (0.32399, 0.29271, 0.15791, 0.32399, 0.043242, 0.29271);
+    (TE_B => Z) = (0.32079, 0.30002, 0.165365, 0.32079, 0.044511, 0.30002);
   endspecify
 
 endmodule

@@ -12,10 +12,10 @@ module axrail_mux2_1 (
 
   // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
   specify
-    if (~S) (A0 => X) = (0.37912, 0.34952);
-    if (S) (A1 => X) = (0.35415, 0.34322);
-    if (A0 & ~A1) (S => X) = (0.41985, 0.40172);
-    if (~A0 & A1) (S => X) = (0.34063, 0.32787);
+    if (~S) (A0 => X) = (0.37309, 0.34225);
+    if (S) (A1 => X) = (0.34844, 0.33583);
+    if (A0 & ~A1) (S => X) = (0.41507, 0.39519);
+    if (~A0 & A1) (S => X) = (0.33397, 0.31902);
   endspecify
 
 endmodule

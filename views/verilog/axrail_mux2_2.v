@@ -12,10 +12,10 @@ module axrail_mux2_2 (
 
   // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
   specify
-    if (~S) (A0 => X) = (0.31741, 0.31242);
-    if (S) (A1 => X) = (0.29557, 0.31036);
-    if (A0 & ~A1) (S => X) = (0.3654, 0.37336);
-    if (~A0 & A1) (S => X) = (0.27561, 0.28807);
+    if (~S) (A0 => X) = (0.30899, 0.30247);
+    if (S) (A1 => X) = (0.28733, 0.30038);
+    if (A0 & ~A1) (S => X) = (0.34913, 0.35503);
+    if (~A0 & A1) (S => X) = (0.26988, 0.28249);
   endspecify
 
 endmodule

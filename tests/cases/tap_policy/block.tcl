@@ -4,6 +4,8 @@ set root [file normalize [file join [file dirname [info script]] .. .. ..]]
 read_lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
 read_lef [file join $root views lef axrail_slice.lef]
 read_lef [file join $root views lef axrail_tap.lef]
+read_lef [file join $root views lef axrail_fill_1.lef]
+read_lef [file join $root views lef axrail_fill_2.lef]
 source [file join $root block platform tap_policy.tcl]
 
 # BLOCK

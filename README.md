@@ -28,20 +28,21 @@ Views are generated into `build/generated/` and copied into the tree by `make`.
 | cell | function | width (um) | state |
 |---|---|---|---|
 | axrail_tap | NWell and substrate ties | 0.96 | drawn |
-| axrail_mux2_1 | static 2:1 mux, X = S ? A1 : A0 | 5.28 | drawn |
-| axrail_einvn_2 | tri-state inverter, Z = !A while TE_B is low | 4.80 | drawn |
+| axrail_mux2_1 | static 2:1 mux, X = S ? A1 : A0 | 4.32 | drawn |
+| axrail_einvn_2 | tri-state inverter, Z = !A while TE_B is low | 4.32 | drawn |
 | axrail_sdmlp_1 | SDMLp dual-rail precharged 2:1 mux | 8.16 | drawn, mirrored about its middle pin column |
 | axrail_pdbuf_2 | pre-discharge clock buffer, S = D & CLK and SN = DN & CLK | 6.24 | drawn, mirrored about its middle pin column |
 | axrail_inv_1 | inverter, Y = !A | 1.44 | drawn |
 | axrail_buf_1 | buffer, X = A | 1.92 | drawn |
 | axrail_nand2_1 | two-input NAND, Y = !(A & B) | 1.92 | drawn |
 | axrail_nor2_1 | two-input NOR, Y = !(A \| B) | 1.92 | drawn |
-| axrail_mux2_2 | static 2:1 mux at drive 2 | 5.76 | drawn |
-| axrail_ebufn_1, axrail_ebufn_2 | tri-state buffer, Z = A while TE_B is low | 4.32, 6.24 | drawn |
+| axrail_mux2_2 | static 2:1 mux at drive 2 | 4.80 | drawn |
+| axrail_mux4_1 | static 4:1 mux, X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0) | 11.04 | drawn |
+| axrail_ebufn_1, axrail_ebufn_2 | tri-state buffer, Z = A while TE_B is low | 3.36, 4.80 | drawn |
 | axrail_tie | constant outputs HI and LO | 1.44 | drawn |
 | axrail_fill_1, axrail_fill_2 | row fill | 0.48, 0.96 | drawn |
 
-The drawn cells pass signoff's drc, abutment, lvs, pex, lef and original checks, and each logic cell also passes the kit's own KLayout LVS between two taps (`make kit-lvs`). The tap has no device for that run to compare, so signoff's lvs alone checks it. Every drawn logic cell has its Liberty at tt and ss, its Verilog and its datasheet. Every cell of the first release that is not drawn yet is listed in `signoff/pending`. [doc/area.md](doc/area.md) compares the areas with the kit's cells.
+The drawn cells pass signoff's drc, abutment, lvs, pex, lef and original checks, and each logic cell also passes the kit's own KLayout LVS between two taps (`make kit-lvs`). The tap has no device for that run to compare, so signoff's lvs alone checks it. Every drawn logic cell has its Liberty at tt and ss, its Verilog and its datasheet. Every cell of the first release is drawn. [doc/area.md](doc/area.md) compares the areas with the kit's cells.
 
 Synthesis and place-and-route tools read the whole library at a corner, `views/lib/axrail_tt.lib` or `views/lib/axrail_ss.lib`. In it the dual-rail cells axrail_sdmlp_1 and axrail_pdbuf_2 are `dont_use`, because they only work under their precharge protocol, so a mapper never picks them for ordinary logic. They are instantiated by hand or by the tiler. `tests/test_synth.py` maps a small function (`tests/cases/synth/vote.v`) onto the tt library with yosys and ABC and simulates the mapped netlist on the cells' Verilog over every input.
 
@@ -50,15 +51,19 @@ Synthesis and place-and-route tools read the whole library at a corner, `views/l
 A static cell is drawn in one pass from its subcircuit (`axrail/static.py`):
 
 1. Each device wider than the slice's largest finger is folded into the fewest equal fingers that fit (`axrail/fold.py`).
-2. The fingers are ordered into columns, NMOS and PMOS gates of one net sharing a column, with the fewest diffusion breaks, then the narrowest placement and then the shortest nets (`axrail/order.py`).
+2. The fingers are ordered into columns, NMOS and PMOS gates of one net sharing a column, with the fewest diffusion breaks, then the narrowest placement and then the shortest nets (`axrail/order.py`). Up to 10 columns the search is exact, and above that a greedy search runs from each start. A subcircuit may fix the columns' order with a `*.ORDER` line of NMOS/PMOS device pairs, as axrail_mux4_1 does, and each column is then turned for the fewest breaks.
 3. Gates are placed at the rule pitches (`axrail/place.py`): Gat.a + Gat.b apart on shared uncontacted diffusion, Gat.a + 2 Cnt.f + Cnt.a apart across a contact, and wider where a gate's poly pad faces a neighbour (0.48 um) or two pads face each other (0.65 um). Each pad is drawn flush with its line on the side of uncontacted diffusion, and all pads lie on one track between the diffusions. Contacts sit at the rail side of each diffusion, so the middle tracks stay free for Metal1. Where a cell does not route at its least width, wider placements are tried, the narrowest first: one site wider at three offsets, and the gates at least 0.72 um and 0.96 um apart. A dual-rail cell takes up to three more sites each side of its axis.
-4. A maze router (`axrail/route.py`) joins each net on a grid whose columns are the pin columns and the x of every contact, and whose rows are the Metal2 tracks, with Metal1 and Metal2 both ways and Via1 pads along x. Every move is checked against the other nets' metal with the kit's spacing rules. Nets are routed in a fixed order, and a net that finds no path is moved to the front. Where every order blocks a net, negotiated rip-up and reroute takes over for at most 30 passes, with other nets' metal as an obstacle whose cost grows with each pass in which two nets are too close. Gaps under the space rule between pieces of one net are filled, and Metal1 pieces under M1.d are lengthened. Each port gets a pin on a pin column where the block can land a Via1 on its Metal1 and no other net's Metal2 lies within M2.b of the block's vertical Metal2 wire.
+4. A maze router (`axrail/route.py`) joins each net on a grid whose columns are the pin columns and the x of every contact, and whose rows are the Metal2 tracks, with Metal1 and Metal2 both ways and Via1 pads along x. Every move is checked against the other nets' metal with the kit's spacing rules. Nets are routed in a fixed order, and a net that finds no path is moved to the front. Where every order blocks a net, negotiated rip-up and reroute takes over for at most 30 passes, with other nets' metal as an obstacle whose cost grows with each pass in which two nets are too close. Gaps under the space rule between pieces of one net are filled, and Metal1 pieces under M1.d are lengthened. Each port gets a pin on a pin column where the block can land a Via1 on its Metal1 and no other net's Metal2 lies within M2.b of the block's vertical Metal2 wire. Metal2 over any pin column costs more, so the router keeps columns free where it can. Where no column stays free across the whole row, the port keeps a column free from its landing to one edge, and the block's wire leaves the pin toward that edge. The dual-rail cells are routed without the toll and with every pin column free across the row.
 
 A dual-rail cell (`axrail/mirror.py`) is drawn as one half, routed with its shared select nets crossing the middle pin column on Metal1, and reflected about that column, so each rail pair is a mirror image. [doc/balance.md](doc/balance.md) gives each pair's extracted capacitance (`make balance`) and the comparison with klayout-pex (`make pex-compare`).
 
+## Characterisation
+
+`axrail.characterise` derives each cell's arcs from its function. An input's arc to an output holds in the states of the other inputs where toggling it toggles the output, and each group of those states that one product of literals covers becomes an arc with that product as its `when`, as the kit's sg13g2_mux4_1 has two arcs a sense from each select. Every arc is run over the kit's 7 x 7 grid of transition and load. An arc's table is the slowest over its side states, point by point. An arc with more than two side states (the data and select arcs of axrail_mux4_1) is first run on every side state at the grid's middle point, and the whole grid is run on the state with the largest sum of both edges' delays there.
+
 ## The routed block
 
-`make block` places and routes `block/axrail_block.v`, which uses every row cell, with OpenROAD-flow-scripts on a copy of the kit's platform that takes our site, tracks and tap policy ([doc/block.md](doc/block.md)). signoff's `routed` check runs the kit's DRC and LVS on its GDS.
+`make block` places and routes `block/axrail_block.v`, which uses every row cell, with OpenROAD-flow-scripts on a copy of the kit's platform that takes our site, tracks and tap policy ([doc/block.md](doc/block.md)). Before placement, the rows under each power stripe are filled with fixed fill cells, because the stripe's Via1 stacks onto the rails leave no room for Metal2 on the tracks beside them. signoff's `routed` check runs the kit's DRC and LVS on its GDS.
 
 ## Setup
 

@@ -8,11 +8,12 @@ Our cells are compared with their neighbours in the kit's standard cell library.
 | axrail_buf_1 | 1.92 | 7.258 | sg13g2_buf_1 | 1.92 | 7.258 | 1.00 |
 | axrail_nand2_1 | 1.92 | 7.258 | sg13g2_nand2_1 | 1.92 | 7.258 | 1.00 |
 | axrail_nor2_1 | 1.92 | 7.258 | sg13g2_nor2_1 | 1.92 | 7.258 | 1.00 |
-| axrail_mux2_1 | 5.28 | 19.958 | sg13g2_mux2_1 | 4.80 | 18.144 | 1.10 |
-| axrail_mux2_2 | 5.76 | 21.773 | sg13g2_mux2_2 | 5.28 | 19.958 | 1.09 |
-| axrail_einvn_2 | 4.80 | 18.144 | sg13g2_einvn_2 | 4.32 | 16.330 | 1.11 |
-| axrail_ebufn_1 | 4.32 | 16.330 | none at drive 1 | | | |
-| axrail_ebufn_2 | 6.24 | 23.587 | sg13g2_ebufn_2 | 4.80 | 18.144 | 1.30 |
+| axrail_mux2_1 | 4.32 | 16.330 | sg13g2_mux2_1 | 4.80 | 18.144 | 0.90 |
+| axrail_mux2_2 | 4.80 | 18.144 | sg13g2_mux2_2 | 5.28 | 19.958 | 0.91 |
+| axrail_mux4_1 | 11.04 | 41.731 | sg13g2_mux4_1 | 10.08 | 38.102 | 1.10 |
+| axrail_einvn_2 | 4.32 | 16.330 | sg13g2_einvn_2 | 4.32 | 16.330 | 1.00 |
+| axrail_ebufn_1 | 3.36 | 12.701 | none at drive 1 | | | |
+| axrail_ebufn_2 | 4.80 | 18.144 | sg13g2_ebufn_2 | 4.80 | 18.144 | 1.00 |
 | axrail_sdmlp_1 | 8.16 | 30.845 | sg13g2_mux2_1 | 4.80 | 18.144 | 1.70 |
 | axrail_tie | 1.44 | 5.443 | sg13g2_tiehi and sg13g2_tielo | 1.92 each | 7.258 each | 0.38 of the pair |
 | axrail_pdbuf_2 | 6.24 | 23.587 | none | | | |
@@ -21,4 +22,6 @@ The kit has no dual-rail cell, so axrail_sdmlp_1 stands beside the kit's single-
 
 Our cells are tapless, while each kit cell carries its own ties under the rails, so a row of ours also pays for one 0.96 um `axrail_tap` at least every 36 um.
 
-Gates are placed at the rule pitches: 0.31 um apart on shared uncontacted diffusion, 0.51 um across a contact, 0.48 um where a poly pad faces a neighbour's line and 0.65 um where two pads face each other, with 1.02 um across a diffusion break. The inverter, buffer, NAND, NOR and tie cells are drawn at their least width. axrail_pdbuf_2 keeps the rule pitches and takes one more site on each side of its axis, and axrail_sdmlp_1 three more. axrail_einvn_2 routes at the rule pitches one site wider than its least width. axrail_mux2_1, axrail_mux2_2 and the tri-state buffers do not route at the rule pitches even with negotiation, so they are drawn with the gates at least 0.72 um apart, which is most of what is left over the kit.
+Gates are placed at the rule pitches: 0.31 um apart on shared uncontacted diffusion, 0.51 um across a contact, 0.48 um where a poly pad faces a neighbour's line and 0.65 um where two pads face each other, with 1.02 um across a diffusion break. Every static cell is now drawn at its least width at these pitches. axrail_pdbuf_2 takes one more site on each side of its axis, and axrail_sdmlp_1 three more. The two 2:1 muxes and the tri-state buffers shrank by one to three sites when the router began to keep pin columns free of Metal2 and to let a port's column stay free toward one edge only (design review M1).
+
+axrail_mux4_1 is the one static cell above its neighbour. It has 30 transistors to the kit's 26, because each AOI22 has an S0 inverter of its own (design review M3), and its diffusion breaks in five places, four of them beside the select inverters.

@@ -6,7 +6,7 @@ The balance bench (`balance_sdmlp` in `signoff/axrail.toml`, run by `signoff run
 
 ## Results
 
-Made by `make balance` (Magic through `signoff extract`, both orientations) on the cells drawn at the rule pitches, axrail_sdmlp_1 8.16 um wide and axrail_pdbuf_2 6.24 um.
+Made by `make balance` (Magic through `signoff extract`, both orientations) on the cells drawn at the rule pitches, axrail_sdmlp_1 8.16 um wide and axrail_pdbuf_2 6.24 um. The run was repeated after the router changes that came with axrail_mux4_1, which leave both cells as they were drawn, and gave the same figures.
 
 | cell | pair | first (fF) | second (fF) | difference (%) |
 |---|---|---|---|---|

@@ -18,13 +18,13 @@ The SDMLp cell's Out is the complement of its selected input, so each data input
 
 ## Results
 
-Made by `signoff run signoff/axrail.toml` (its bench `energy`) on the cells drawn at the rule pitches, axrail_sdmlp_1 8.16 um and axrail_mux2_1 5.28 um wide. The cases at tt were read from the run log of `signoff sim signoff/axrail.toml energy --corner tt`.
+Made by `signoff run signoff/axrail.toml` (its bench `energy`) on the cells as now drawn, axrail_sdmlp_1 8.16 um and axrail_mux2_1 4.32 um wide. The SDMLp figures equal those of the run before axrail_mux2_1 shrank from 5.28 um, since the router changes left axrail_sdmlp_1 as it was drawn. The cases at tt were read from the run log of `signoff sim signoff/axrail.toml energy --corner tt`.
 
 | figure | SDMLp tt | SDMLp ss | static mux2 tt | static mux2 ss |
 |---|---|---|---|---|
-| mean energy per cycle (fJ) | 33.66 | 27.38 | 17.33 | 13.96 |
-| spread, largest less smallest over the mean (%) | 2.16 | 2.69 | 120.00 | 121.23 |
-| standard deviation over the mean (%) | 0.88 | 0.99 | 36.57 | 36.84 |
+| mean energy per cycle (fJ) | 33.66 | 27.38 | 16.83 | 13.53 |
+| spread, largest less smallest over the mean (%) | 2.16 | 2.69 | 118.37 | 119.44 |
+| standard deviation over the mean (%) | 0.88 | 0.99 | 36.39 | 36.62 |
 
 At tt every SDMLp cycle costs one of four figures, 33.27, 33.44, 33.83 or 34.00 fJ. The AND configuration (S = b, Ip1 = a', Ip2 = b') takes all four: 33.27 fJ for a = 0 and b = 0, 34.00 for a = 0 and b = 1, 33.83 for a = 1 and b = 0, and 33.44 for a = 1 and b = 1. With a = 0 the cycle in which S evaluates (b = 1) costs 0.73 fJ more than the one in which SN does, and with a = 1 it costs 0.39 fJ less, so the cost depends on the select and the data together. On the 9.12 um layout drawn before the placement at the rule pitches the cost depended on the select alone (32.01 or 33.51 fJ, a spread of 4.57 % at tt).
 

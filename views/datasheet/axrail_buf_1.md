@@ -5,7 +5,7 @@ The cell computes `X = A`.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 2.38 |
+| A | input | 2.35 |
 | X | output | — |
 
 The cell is 1.92 um wide and 3.78 um high, an area of 7.2576 um².
@@ -16,8 +16,8 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to X |  | rise | 364.6 | 543.8 | 330.8 | 510.9 |
-| A to X |  | fall | 326.2 | 501.3 | 252.3 | 418.3 |
+| A to X |  | rise | 366.8 | 546.8 | 331.2 | 511.6 |
+| A to X |  | fall | 328.6 | 504.6 | 252.9 | 419.2 |
 
 ## Energy
 
@@ -25,8 +25,8 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A to X |  | rise | 3.30 | 2.56 |
-| A to X |  | fall | 6.68 | 5.20 |
+| A to X |  | rise | 3.51 | 2.73 |
+| A to X |  | fall | 6.87 | 5.36 |
 
 ## Figures
 

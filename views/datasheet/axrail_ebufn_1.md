@@ -5,11 +5,11 @@ The cell computes `Z = A`, with `Z` floating while `TE_B` is 1.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 2.03 |
-| TE_B | input | 4.31 |
-| Z | output | 2.27 |
+| A | input | 2.26 |
+| TE_B | input | 4.03 |
+| Z | output | 2.36 |
 
-The cell is 4.32 um wide and 3.78 um high, an area of 16.3296 um².
+The cell is 3.36 um wide and 3.78 um high, an area of 12.7008 um².
 
 ## Timing
 
@@ -17,12 +17,12 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to Z | !TE_B | rise | 549.7 | 834.5 | 547.1 | 848.9 |
-| A to Z | !TE_B | fall | 439.4 | 682.7 | 373.1 | 615.1 |
-| TE_B to Z, enable |  | rise from z | 509.1 | 739.2 | 547.2 | 848.9 |
-| TE_B to Z, enable |  | fall from z | 411.1 | 643.4 | 373.0 | 615.1 |
-| TE_B to Z |  | low to z | 121.2 | 161.8 | 121.2 | 161.8 |
-| TE_B to Z |  | high to z | 26.3 | 25.6 | 26.3 | 25.6 |
+| A to Z | !TE_B | rise | 555.5 | 842.1 | 547.1 | 848.7 |
+| A to Z | !TE_B | fall | 446.1 | 691.1 | 373.1 | 614.8 |
+| TE_B to Z, enable |  | rise from z | 508.9 | 738.7 | 547.2 | 848.8 |
+| TE_B to Z, enable |  | fall from z | 397.6 | 626.1 | 372.7 | 614.8 |
+| TE_B to Z |  | low to z | 110.5 | 148.7 | 110.5 | 148.7 |
+| TE_B to Z |  | high to z | 24.8 | 22.3 | 24.8 | 22.3 |
 
 ## Energy
 
@@ -30,10 +30,10 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A to Z | !TE_B | rise | 6.73 | 5.29 |
-| A to Z | !TE_B | fall | 8.88 | 7.01 |
-| TE_B to Z |  | rise | 9.06 | 7.16 |
-| TE_B to Z |  | fall | 8.83 | 7.03 |
+| A to Z | !TE_B | rise | 6.61 | 5.20 |
+| A to Z | !TE_B | fall | 9.74 | 7.70 |
+| TE_B to Z |  | rise | 8.30 | 6.51 |
+| TE_B to Z |  | fall | 8.48 | 6.70 |
 
 ## Figures
 

@@ -5,11 +5,11 @@ The cell computes `Z = A`, with `Z` floating while `TE_B` is 1.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 2.30 |
-| TE_B | input | 5.33 |
-| Z | output | 3.51 |
+| A | input | 2.39 |
+| TE_B | input | 6.02 |
+| Z | output | 3.43 |
 
-The cell is 6.24 um wide and 3.78 um high, an area of 23.5872 um².
+The cell is 4.8 um wide and 3.78 um high, an area of 18.144 um².
 
 ## Timing
 
@@ -17,12 +17,12 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to Z | !TE_B | rise | 392.5 | 576.0 | 285.6 | 442.6 |
-| A to Z | !TE_B | fall | 342.9 | 506.3 | 199.4 | 327.1 |
-| TE_B to Z, enable |  | rise from z | 324.0 | 447.2 | 300.6 | 443.4 |
-| TE_B to Z, enable |  | fall from z | 292.7 | 439.6 | 198.7 | 327.0 |
-| TE_B to Z |  | low to z | 157.9 | 197.8 | 157.9 | 197.8 |
-| TE_B to Z |  | high to z | 43.2 | 38.9 | 43.2 | 38.9 |
+| A to Z | !TE_B | rise | 398.2 | 581.5 | 284.3 | 440.3 |
+| A to Z | !TE_B | fall | 348.8 | 512.4 | 197.3 | 323.1 |
+| TE_B to Z, enable |  | rise from z | 320.8 | 442.1 | 299.5 | 440.5 |
+| TE_B to Z, enable |  | fall from z | 300.0 | 447.0 | 196.8 | 322.8 |
+| TE_B to Z |  | low to z | 165.4 | 202.1 | 165.4 | 202.1 |
+| TE_B to Z |  | high to z | 44.5 | 41.4 | 44.5 | 41.4 |
 
 ## Energy
 
@@ -30,15 +30,15 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A to Z | !TE_B | rise | 12.09 | 9.58 |
-| A to Z | !TE_B | fall | 14.68 | 11.73 |
-| TE_B to Z |  | rise | 13.04 | 10.41 |
-| TE_B to Z |  | fall | 12.66 | 10.20 |
+| A to Z | !TE_B | rise | 11.75 | 9.28 |
+| A to Z | !TE_B | fall | 14.59 | 11.59 |
+| TE_B to Z |  | rise | 13.20 | 10.51 |
+| TE_B to Z |  | fall | 13.05 | 10.46 |
 
 ## Figures
 
 | figure | tt | ss | unit |
 |---|---|---|---|
-| leakage, mean over 4 states | 155.8 | 781.6 | pW |
+| leakage, mean over 4 states | 155.8 | 781.5 | pW |
 | leakage, least | 114.5 | 558.4 | pW |
 | leakage, most | 224.3 | 1382.9 | pW |

@@ -5,11 +5,11 @@ The cell computes `Z = !A`, with `Z` floating while `TE_B` is 1.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 5.81 |
-| TE_B | input | 5.93 |
+| A | input | 5.83 |
+| TE_B | input | 5.77 |
 | Z | output | 3.53 |
 
-The cell is 4.8 um wide and 3.78 um high, an area of 18.144 um².
+The cell is 4.32 um wide and 3.78 um high, an area of 16.3296 um².
 
 ## Timing
 
@@ -17,12 +17,12 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to Z | !TE_B | rise | 328.3 | 467.0 | 292.0 | 440.2 |
-| A to Z | !TE_B | fall | 282.1 | 397.6 | 209.0 | 324.3 |
-| TE_B to Z, enable |  | rise from z | 319.7 | 440.0 | 300.6 | 441.1 |
-| TE_B to Z, enable |  | fall from z | 293.6 | 439.6 | 196.1 | 322.3 |
-| TE_B to Z |  | low to z | 166.1 | 211.7 | 166.1 | 211.7 |
-| TE_B to Z |  | high to z | 40.1 | 35.7 | 40.1 | 35.7 |
+| A to Z | !TE_B | rise | 327.9 | 466.3 | 291.9 | 439.9 |
+| A to Z | !TE_B | fall | 281.8 | 396.9 | 208.9 | 324.1 |
+| TE_B to Z, enable |  | rise from z | 319.9 | 440.3 | 300.5 | 441.0 |
+| TE_B to Z, enable |  | fall from z | 290.3 | 435.5 | 196.0 | 322.1 |
+| TE_B to Z |  | low to z | 163.9 | 209.2 | 163.9 | 209.2 |
+| TE_B to Z |  | high to z | 39.6 | 35.2 | 39.6 | 35.2 |
 
 ## Energy
 
@@ -30,10 +30,10 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A to Z | !TE_B | rise | 11.32 | 8.96 |
-| A to Z | !TE_B | fall | 3.15 | 2.72 |
-| TE_B to Z |  | rise | 12.01 | 9.53 |
-| TE_B to Z |  | fall | 11.58 | 9.29 |
+| A to Z | !TE_B | rise | 11.28 | 8.92 |
+| A to Z | !TE_B | fall | 3.05 | 2.64 |
+| TE_B to Z |  | rise | 11.82 | 9.37 |
+| TE_B to Z |  | fall | 11.29 | 9.05 |
 
 ## Figures
 

@@ -5,12 +5,12 @@ The cell computes `X = (A1&S)|(A0&!S)`.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A0 | input | 2.97 |
-| A1 | input | 2.16 |
-| S | input | 4.81 |
+| A0 | input | 3.17 |
+| A1 | input | 2.13 |
+| S | input | 4.65 |
 | X | output | — |
 
-The cell is 5.28 um wide and 3.78 um high, an area of 19.9584 um².
+The cell is 4.32 um wide and 3.78 um high, an area of 16.3296 um².
 
 ## Timing
 
@@ -18,14 +18,14 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A0 to X | !S | rise | 379.1 | 552.0 | 270.2 | 418.2 |
-| A0 to X | !S | fall | 349.5 | 528.2 | 204.9 | 337.6 |
-| A1 to X | S | rise | 354.2 | 519.8 | 269.6 | 416.1 |
-| A1 to X | S | fall | 343.2 | 510.9 | 205.5 | 337.8 |
-| S to X | A0&!A1 | rise | 419.9 | 631.1 | 269.9 | 417.9 |
-| S to X | A0&!A1 | fall | 401.7 | 613.9 | 204.1 | 337.7 |
-| S to X | !A0&A1 | rise | 340.6 | 507.8 | 269.3 | 415.9 |
-| S to X | !A0&A1 | fall | 327.9 | 491.7 | 206.0 | 337.9 |
+| A0 to X | !S | rise | 373.1 | 543.2 | 270.5 | 418.5 |
+| A0 to X | !S | fall | 342.2 | 517.2 | 205.4 | 338.1 |
+| A1 to X | S | rise | 348.4 | 511.5 | 269.9 | 416.7 |
+| A1 to X | S | fall | 335.8 | 500.2 | 205.8 | 338.2 |
+| S to X | A0&!A1 | rise | 415.1 | 622.3 | 270.1 | 418.3 |
+| S to X | A0&!A1 | fall | 395.2 | 602.8 | 204.3 | 338.1 |
+| S to X | !A0&A1 | rise | 334.0 | 497.8 | 269.6 | 416.5 |
+| S to X | !A0&A1 | fall | 319.0 | 478.9 | 206.2 | 338.3 |
 
 ## Energy
 
@@ -33,19 +33,19 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A0 to X | !S | rise | 6.64 | 5.47 |
-| A0 to X | !S | fall | 12.94 | 10.31 |
-| A1 to X | S | rise | 4.36 | 3.42 |
-| A1 to X | S | fall | 11.86 | 9.32 |
-| S to X | A0&!A1 | rise | 15.77 | 12.84 |
-| S to X | A0&!A1 | fall | 13.77 | 11.03 |
-| S to X | !A0&A1 | rise | 6.23 | 4.98 |
-| S to X | !A0&A1 | fall | 16.72 | 13.00 |
+| A0 to X | !S | rise | 6.36 | 5.19 |
+| A0 to X | !S | fall | 12.52 | 9.93 |
+| A1 to X | S | rise | 4.47 | 3.47 |
+| A1 to X | S | fall | 11.33 | 8.83 |
+| S to X | A0&!A1 | rise | 15.37 | 12.45 |
+| S to X | A0&!A1 | fall | 13.21 | 10.53 |
+| S to X | !A0&A1 | rise | 6.24 | 4.94 |
+| S to X | !A0&A1 | fall | 15.98 | 12.34 |
 
 ## Figures
 
 | figure | tt | ss | unit |
 |---|---|---|---|
-| leakage, mean over 8 states | 190.8 | 1121.5 | pW |
-| leakage, least | 169.5 | 713.8 | pW |
+| leakage, mean over 8 states | 190.8 | 1121.4 | pW |
+| leakage, least | 169.5 | 713.7 | pW |
 | leakage, most | 216.6 | 1441.6 | pW |

@@ -5,12 +5,12 @@ The cell computes `X = (A1&S)|(A0&!S)`.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A0 | input | 2.97 |
-| A1 | input | 2.16 |
-| S | input | 4.71 |
+| A0 | input | 3.17 |
+| A1 | input | 2.14 |
+| S | input | 4.72 |
 | X | output | — |
 
-The cell is 5.76 um wide and 3.78 um high, an area of 21.7728 um².
+The cell is 4.8 um wide and 3.78 um high, an area of 18.144 um².
 
 ## Timing
 
@@ -18,14 +18,14 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A0 to X | !S | rise | 317.4 | 448.5 | 146.2 | 225.4 |
-| A0 to X | !S | fall | 312.4 | 456.7 | 120.5 | 193.7 |
-| A1 to X | S | rise | 295.6 | 419.1 | 145.8 | 223.3 |
-| A1 to X | S | fall | 310.4 | 442.0 | 120.9 | 194.0 |
-| S to X | A0&!A1 | rise | 365.4 | 543.4 | 144.2 | 223.7 |
-| S to X | A0&!A1 | fall | 373.4 | 559.1 | 118.9 | 193.8 |
-| S to X | !A0&A1 | rise | 275.6 | 399.3 | 144.3 | 221.5 |
-| S to X | !A0&A1 | fall | 288.1 | 413.0 | 121.4 | 193.6 |
+| A0 to X | !S | rise | 309.0 | 435.5 | 144.7 | 222.7 |
+| A0 to X | !S | fall | 302.5 | 441.0 | 118.7 | 190.3 |
+| A1 to X | S | rise | 287.3 | 406.9 | 144.5 | 220.8 |
+| A1 to X | S | fall | 300.4 | 427.0 | 119.1 | 190.6 |
+| S to X | A0&!A1 | rise | 349.1 | 518.0 | 142.8 | 221.3 |
+| S to X | A0&!A1 | fall | 355.0 | 530.7 | 116.6 | 190.2 |
+| S to X | !A0&A1 | rise | 269.9 | 390.5 | 143.2 | 219.5 |
+| S to X | !A0&A1 | fall | 282.5 | 404.5 | 119.9 | 190.5 |
 
 ## Energy
 
@@ -33,19 +33,19 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A0 to X | !S | rise | 11.08 | 9.06 |
-| A0 to X | !S | fall | 16.79 | 13.42 |
-| A1 to X | S | rise | 8.19 | 6.55 |
-| A1 to X | S | fall | 16.22 | 12.86 |
-| S to X | A0&!A1 | rise | 20.96 | 17.04 |
-| S to X | A0&!A1 | fall | 18.94 | 15.21 |
-| S to X | !A0&A1 | rise | 10.29 | 8.28 |
-| S to X | !A0&A1 | fall | 20.60 | 16.17 |
+| A0 to X | !S | rise | 9.82 | 7.95 |
+| A0 to X | !S | fall | 16.11 | 12.80 |
+| A1 to X | S | rise | 7.59 | 5.98 |
+| A1 to X | S | fall | 15.10 | 11.87 |
+| S to X | A0&!A1 | rise | 19.33 | 15.60 |
+| S to X | A0&!A1 | fall | 17.40 | 13.88 |
+| S to X | !A0&A1 | rise | 9.46 | 7.52 |
+| S to X | !A0&A1 | fall | 19.67 | 15.33 |
 
 ## Figures
 
 | figure | tt | ss | unit |
 |---|---|---|---|
-| leakage, mean over 8 states | 248.8 | 1424.9 | pW |
-| leakage, least | 207.0 | 1188.8 | pW |
+| leakage, mean over 8 states | 248.8 | 1424.8 | pW |
+| leakage, least | 207.0 | 1188.7 | pW |
 | leakage, most | 278.3 | 1573.3 | pW |

@@ -5,8 +5,8 @@ The cell computes `Y = !(A&B)`.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 2.03 |
-| B | input | 2.24 |
+| A | input | 1.96 |
+| B | input | 2.19 |
 | Y | output | — |
 
 The cell is 1.92 um wide and 3.78 um high, an area of 7.2576 um².
@@ -17,10 +17,10 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to Y | B | rise | 378.1 | 517.6 | 335.9 | 512.0 |
-| A to Y | B | fall | 410.7 | 598.0 | 365.2 | 598.6 |
-| B to Y | A | rise | 381.8 | 523.0 | 339.8 | 517.9 |
-| B to Y | A | fall | 403.9 | 598.8 | 365.0 | 598.6 |
+| A to Y | B | rise | 378.2 | 517.8 | 335.8 | 511.9 |
+| A to Y | B | fall | 410.8 | 598.3 | 365.1 | 598.5 |
+| B to Y | A | rise | 381.6 | 522.7 | 339.7 | 517.8 |
+| B to Y | A | fall | 403.6 | 598.3 | 364.9 | 598.5 |
 
 ## Energy
 
@@ -28,10 +28,10 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A to Y | B | rise | 4.39 | 3.51 |
-| A to Y | B | fall | -0.18 | -0.07 |
-| B to Y | A | rise | 5.53 | 4.39 |
-| B to Y | A | fall | -0.16 | -0.03 |
+| A to Y | B | rise | 4.42 | 3.54 |
+| A to Y | B | fall | -0.22 | -0.09 |
+| B to Y | A | rise | 5.48 | 4.35 |
+| B to Y | A | fall | -0.16 | -0.04 |
 
 ## Figures
 

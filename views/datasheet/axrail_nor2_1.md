@@ -5,8 +5,8 @@ The cell computes `Y = !(A|B)`.
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| A | input | 3.28 |
-| B | input | 2.88 |
+| A | input | 2.98 |
+| B | input | 3.14 |
 | Y | output | — |
 
 The cell is 1.92 um wide and 3.78 um high, an area of 7.2576 um².
@@ -17,10 +17,10 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to Y | !B | rise | 488.6 | 705.7 | 503.2 | 780.5 |
-| A to Y | !B | fall | 340.2 | 473.0 | 257.8 | 416.5 |
-| B to Y | !A | rise | 478.4 | 703.5 | 503.5 | 780.5 |
-| B to Y | !A | fall | 343.4 | 478.3 | 261.4 | 422.9 |
+| A to Y | !B | rise | 488.8 | 705.8 | 504.2 | 782.0 |
+| A to Y | !B | fall | 340.2 | 473.1 | 258.4 | 417.4 |
+| B to Y | !A | rise | 480.3 | 706.7 | 504.5 | 782.1 |
+| B to Y | !A | fall | 344.5 | 480.1 | 261.7 | 423.6 |
 
 ## Energy
 
@@ -28,10 +28,10 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A to Y | !B | rise | 4.71 | 3.75 |
-| A to Y | !B | fall | -0.38 | -0.20 |
-| B to Y | !A | rise | 5.87 | 4.62 |
-| B to Y | !A | fall | 0.01 | 0.16 |
+| A to Y | !B | rise | 4.59 | 3.65 |
+| A to Y | !B | fall | -0.11 | 0.01 |
+| B to Y | !A | rise | 6.12 | 4.84 |
+| B to Y | !A | fall | 0.07 | 0.21 |
 
 ## Figures
 
