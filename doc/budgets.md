@@ -1,20 +1,21 @@
 # Budgets
 
-CI prints the wall time of each stage. The figures below are from two runs of `.ci/run` on clean clones: one on all 8 cores of the machine (the commit that added the routed block), and one on a later commit pinned to 2 cores with `taskset -c 0,1`, where every stage that runs ngspice, KLayout or OpenROAD used both.
+CI prints the wall time of each stage. The 8-core column is from `.ci/run` on a clean clone of commit 7c32614 (the one that drew axrail_mux4_1), on all 8 cores of the machine with one pytest run beside it for part of the time. The 2-core column is from an earlier commit, before axrail_mux4_1 and the rule-pitch placement, pinned to 2 cores with `taskset -c 0,1`. It was not repeated for 7c32614.
 
-| stage | 8 cores (s) | 2 cores (s) | what it runs |
+| stage | 8 cores (s) | 2 cores, earlier commit (s) | what it runs |
 |---|---|---|---|
-| environment | 6 | 7 | the Python 3.12 environment, from uv's cache |
-| views | 9 | 8 | layout sources, CDL and LEF of every cell |
-| layout | 24 | 20 | one process builds every GDS, most of it gdsfactory's import |
-| kit LVS | 49 | 51 | the kit's KLayout LVS on each logic cell between taps |
-| second extraction | 10 | 12 | klayout-pex on axrail_sdmlp_1 |
-| extraction | 2 | 3 | `signoff extract` of the logic cells |
-| characterisation tt | 101 | 304 | ten cells, 7 × 7 grids |
-| characterisation ss | 140 | 344 | the same at ss |
-| models | 28 | 31 | Liberty, setup and hold of the SDMLp cell, balance figures |
-| block | 40 | 47 | OpenROAD-flow-scripts on the routed block |
-| test | 204 | 350 | pytest and `signoff run`, whose fault replays take the most |
-| whole run | 613 | 1177 | |
+| environment | 9 | 7 | the Python 3.12 environment, from uv's cache |
+| views | 182 | 8 | layout sources, CDL and LEF of every cell, a worker a cell, most of it axrail_mux4_1 in one worker |
+| layout | 25 | 20 | one process builds every GDS, most of it gdsfactory's import |
+| kit LVS | 55 | 51 | the kit's KLayout LVS on each logic cell between taps |
+| second extraction | 12 | 12 | klayout-pex on axrail_sdmlp_1 |
+| extraction | 1 | 3 | `signoff extract` of the logic cells |
+| characterisation tt | 164 | 304 | thirteen cells, 7 × 7 grids |
+| characterisation ss | 121 | 344 | the same at ss |
+| models | 24 | 31 | Liberty, setup and hold of the SDMLp cell, balance figures |
+| block | 56 | 47 | OpenROAD-flow-scripts on the routed block |
+| disable arcs | 5 | | the kit's tri-state cells through our disable runs |
+| test | 996 | 350 | pytest (677 s, one process) and `signoff run` with its fault replays; `make test` also repeats the block and the second extraction |
+| whole run | 1651 | 1177 | |
 
-The plan budgeted 2 minutes for the layout of every cell, 10 minutes for the block on 2 cores and 45 minutes for the whole of CI on 2 cores. All three hold, the whole run taking under 20 minutes on 2 cores. Characterisation is the largest stage: a whole `make` (views, layout, extraction and characterisation of the whole library at both corners) took 20 min 49 s of CPU and 3 min 50 s of wall time on 8 cores, against the plan's 25 minutes of CPU for characterisation alone.
+The plan budgeted 2 minutes for the layout of every cell, 10 minutes for the block on 2 cores and 45 minutes for the whole of CI on 2 cores. The views stage now takes 3 minutes on 8 cores, because routing axrail_mux4_1 takes most of that time in one worker, so the layout budget is missed by a minute. On 2 cores the views stage would take about 6 minutes and pytest, which draws the views and axrail_mux4_1 again, longer than on 8. The whole run on 2 cores was not measured for this commit.
