@@ -67,7 +67,7 @@ A dual-rail cell (`axrail/mirror.py`) is drawn as one half, routed with its shar
 
 ## Setup
 
-The tools are those of the machine: the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice and `uv`. The flow makes its own Python 3.12 environment under `build/venv` with gdsfactory 9.51.0 and ihp-gdsfactory 2.0.1 (installed with `--no-deps`, beside the packages it needs to import).
+The tools are those of the machine: the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic, Netgen, ngspice and `uv`. The flow makes its own Python 3.12 environment under `build/venv` with gdsfactory 9.51.0 and ihp-gdsfactory 2.0.1 (installed with `--no-deps`, beside the packages it needs to import), and `dd` 0.6.0, whose wheel carries CUDD, for the tiler.
 
     make          # builds every cell and view that exists
     make test     # runs the tests and signoff run signoff/axrail.toml
@@ -84,7 +84,7 @@ The tools are those of the machine: the IHP SG13G2 kit under `$PDK_ROOT`, KLayou
 | [doc/energy.md](doc/energy.md) | energy per cycle over the Table I configurations |
 | [doc/block.md](doc/block.md) | the routed block |
 | [doc/budgets.md](doc/budgets.md) | CI's stage times |
-| [doc/tiler.md](doc/tiler.md) | rules for the ROBDD tiler, which is not built yet |
+| [doc/tiler.md](doc/tiler.md) | the ROBDD tiler's diagram and cell count, and the rules for the rest of it |
 | [doc/design_review.rst](doc/design_review.rst) | the design review's findings and what covers each |
 
 ## Sign-off

@@ -1,6 +1,12 @@
 # The ROBDD tiler
 
-The tiler is not built yet. This note holds the rules that it must follow, which the second review of the plan added. Each is backed by a schematic run of `make review` (ngspice-45, IHP SG13G2 models at mos_tt, 1.2 V, 2 fF on every output, no extraction).
+The tiler reads a function from a Berkeley PLA file (`axrail/pla.py`, types f and fr, with no don't-care) and builds its ROBDD with CUDD through the `dd` package, over one variable order or every order (`axrail/tiler.py`). Outputs share one diagram. It counts one cell for each non-terminal node, a bare literal included, and one for a node and its complement together, since CUDD keeps them as one node with complemented edges.
+
+    python -m axrail.tiler tests/cases/tiler/proof.pla --all-orders --brute-force
+
+prints each order's count, checks each against a brute force that builds the order's diagram in a fresh manager and takes CUDD's own shared node count, and prints the least. The proof case, f = a·b + (c ⊕ d), takes 4 cells in the order a, b, c, d and 7 in d, b, c, a. The cells, their wiring, the clocking and the generated Verilog and bench are not built yet.
+
+This note also holds the rules that the rest of the tiler must follow, which the second review of the plan added. Each is backed by a schematic run of `make review` (ngspice-45, IHP SG13G2 models at mos_tt, 1.2 V, 2 fF on every output, no extraction).
 
 ## Rail polarity
 
