@@ -10,7 +10,7 @@ LAYOUTS := $(wildcard views/layout/*.py)
 # Cells with devices; a row of taps or fill has nothing for the kit's LVS to compare
 LOGIC_CELLS := $(filter-out axrail_tap axrail_fill_%,$(notdir $(basename $(LAYOUTS))))
 
-.PHONY: all env generated views gds build kit-lvs balance pex-compare char models derived test signoff clean review neighbours disable-arcs
+.PHONY: all env generated views gds build kit-lvs balance pex-compare char models derived test signoff clean review neighbours disable-arcs tiler
 
 all:
 	$(MAKE) --no-print-directory generated
@@ -176,6 +176,12 @@ block: build/gds/ready
 # Our cells and the kit's, extracted by signoff and characterised alike at one grid point
 neighbours: build/gds/ready
 	$(PY) -m axrail.neighbours --workers $(JOBS)
+
+# TILER
+# The proof case's block: its Verilog and placement hint under build/, and its bench, which signoff runs
+tiler: $(VENV)/ready
+	$(PY) -m axrail.tiler tests/cases/tiler/proof.pla --all-orders --brute-force \
+	    --verilog build/tiler/proof.v --bench benches/tiler_proof.sp
 
 # THREE-STATE DISABLE ARCS
 # The kit's tri-state cells through our own disable runs, beside the disable tables of the kit's Liberty

@@ -15,6 +15,7 @@ class Pla:
     inputs: list
     outputs: list
     kind: str = "f"
+    path: Path = None
     on: dict = field(default_factory=dict)      # output -> cubes, each a string of 0, 1 and -
     off: dict = field(default_factory=dict)     # output -> cubes, type fr only
 
@@ -50,7 +51,7 @@ def read(path):
         rows.append((line.split(), where))
 
     inputs, outputs, kind = names(header, path)
-    pla = Pla(inputs, outputs, kind, {name: [] for name in outputs}, {name: [] for name in outputs})
+    pla = Pla(inputs, outputs, kind, path, {name: [] for name in outputs}, {name: [] for name in outputs})
     for fields, where in rows:
         if len(fields) != 2:
             raise PlaError(f"{where}: a row is an input cube and an output part")

@@ -1,10 +1,19 @@
 import argparse
 import itertools
+import math
 import sys
+from dataclasses import dataclass
+from pathlib import Path
 
 from dd import cudd
 
-from axrail import pla
+from axrail import netlist, pla, verilog
+
+ROOT = Path(__file__).resolve().parent.parent
+MARGIN = 1.5                # a level's clock delay over one SDMLp evaluation at ss
+LOW = 3.0                   # ns of pre-discharge a cycle in the bench
+EDGE = 0.05                 # ns a ramp
+LOAD = 5                    # fF on each output rail
 
 
 class TilerError(Exception):
@@ -73,6 +82,239 @@ def literal_nodes(found):
     return sum(1 for node in found if node.low.var is None and node.high.var is None)
 
 
+@dataclass
+class Cell:
+    """One axrail_sdmlp_1 for one node, by its pins' nets."""
+    name: str
+    var: str
+    pins: dict
+
+
+TIE_HIGH, TIE_LOW = "tie_hi", "tie_lo"
+
+
+def select_pair(var):
+    return f"s_{var}", f"sn_{var}"
+
+
+def rails_of(node, names):
+    """The true and complement rail of an edge: a cell's Out and Outbar, or the ties for a terminal,
+    swapped where the edge is complemented."""
+    if node.var is None:
+        pair = (TIE_HIGH, TIE_LOW) if node == node.bdd.true else (TIE_LOW, TIE_HIGH)
+        return pair
+    name = names[int(node) & ~1]
+    pair = (f"{name}_out", f"{name}_outbar")
+    return pair[::-1] if node.negated else pair
+
+
+def cells(function, order):
+    """Every node as one cell, and each output's true and complement rail.
+
+    The cell's Out is the complement of the input its select picks, so Ip1 and Ip2 take the
+    children's complement rails and Ip1N and Ip2N their true rails; S is high where the node's
+    variable is 1 and picks the high child."""
+    _, roots = build(function, order)
+    found = nodes(roots)
+    names = {int(node) & ~1: f"n{index}" for index, node in enumerate(found)}
+    built = []
+    for node in found:
+        name = names[int(node) & ~1]
+        high_true, high_false = rails_of(node.high, names)
+        low_true, low_false = rails_of(node.low, names)
+        s, sn = select_pair(node.var)
+        # dd gives the regular node's cofactors even through a complemented edge, so each cell is
+        # the regular node
+        built.append(Cell(name, node.var, {
+            "Ip1": high_false, "Ip1N": high_true, "Ip2": low_false, "Ip2N": low_true,
+            "S": s, "SN": sn, "Out": f"{name}_out", "Outbar": f"{name}_outbar"}))
+    outputs = {name: rails_of(root, names) for name, root in roots.items()}
+    return built, outputs
+
+
+def chain_length(library=ROOT / "views" / "lib" / "ss"):
+    """Buffers in each level's clock delay: MARGIN times the slowest evaluation of an SDMLp cell at
+    ss (a select's rise to an output's rise), over the slowest edge of one axrail_buf_1, both read
+    from the ss Liberty at the point the Verilog models use."""
+    sdmlp = verilog.read_liberty(Path(library) / "axrail_sdmlp_1.lib", "axrail_sdmlp_1")
+    evaluations = [verilog.table_value(timing, "cell_rise", sdmlp) for timing in sdmlp.timings
+                   if timing.related in ("S", "SN") and timing.pin in ("Out", "Outbar")]
+    buffer = verilog.read_liberty(Path(library) / "axrail_buf_1.lib", "axrail_buf_1")
+    steps = [verilog.table_value(timing, name, buffer) for timing in buffer.timings
+             for name in ("cell_rise", "cell_fall")]
+    if not evaluations or not steps:
+        raise TilerError(f"{library}: no evaluation arc of axrail_sdmlp_1 or no arc of axrail_buf_1")
+    evaluation, step = max(evaluations), min(steps)
+    return max(1, math.ceil(MARGIN * evaluation / step - 1e-9)), evaluation, step
+
+
+def levels(order, built):
+    """The variables that hold a node, from the bottom of the diagram up."""
+    used = {cell.var for cell in built}
+    return [var for var in reversed(order) if var in used]
+
+
+def instances(order, built, chain):
+    """Every instance of the block as (name, cell, pins), ties and level clocks first."""
+    found = [("u_tie", "axrail_tie", {"HI": TIE_HIGH, "LO": TIE_LOW})]
+    below = "CLK"
+    for var in levels(order, built):
+        source = below
+        for index in range(chain):
+            found.append((f"u_dly_{var}_{index}", "axrail_buf_1", {"A": source, "X": f"dly_{var}_{index}"}))
+            source = f"dly_{var}_{index}"
+        found.append((f"u_gate_{var}", "axrail_mux2_1", {"A0": TIE_LOW, "A1": source, "S": "CLK", "X": f"clk_{var}"}))
+        s, sn = select_pair(var)
+        found.append((f"u_sel_{var}", "axrail_pdbuf_2",
+                      {"D": var, "DN": f"{var}_n", "CLK": f"clk_{var}", "S": s, "SN": sn}))
+        below = f"clk_{var}"
+    found += [(f"u_{cell.name}", "axrail_sdmlp_1", dict(cell.pins)) for cell in built]
+    return found
+
+
+def block_verilog(function, order, built, outputs, chain, name="axrail_tiled"):
+    """Structural Verilog of the block: dual-rail ports, the ties, each level's clock and select
+    pair, and one axrail_sdmlp_1 a node."""
+    ports = ["  input  CLK"]
+    for var in function.inputs:
+        ports += [f"  input  {var}", f"  input  {var}_n"]
+    for output in function.outputs:
+        ports += [f"  output {output}", f"  output {output}_n"]
+    lines = [f"// Generated by axrail.tiler from {function.path.name}, order {','.join(order)}; do not edit.",
+             f"module {name} (", ",\n".join(ports), ");", ""]
+    found = instances(order, built, chain)
+    named = set(function.inputs) | {f"{var}_n" for var in function.inputs} | {"CLK"}
+    wires = []
+    for _, _, pins in found:
+        for net in pins.values():
+            if net not in named and net not in wires:
+                wires.append(net)
+    lines += [f"  wire {wire};" for wire in wires]
+    sections = {"axrail_tie": "TERMINALS", "axrail_buf_1": "LEVEL CLOCKS", "axrail_sdmlp_1": "NODES"}
+    for instance, cell, pins in found:
+        if sections.get(cell):
+            lines += ["", f"  // {sections.pop(cell)}"]
+            if cell == "axrail_buf_1":
+                lines += ["  // Each level's clock is CLK gated with a delayed copy of the level below's, the bottom",
+                          "  // level's with a delayed CLK, so rises climb the diagram and every fall comes from CLK."]
+        connections = ", ".join(f".{pin}({net})" for pin, net in pins.items())
+        lines.append(f"  {cell} {instance} ({connections});")
+    lines += ["", "  // OUTPUTS"]
+    for output, (true, false) in outputs.items():
+        lines += [f"  assign {output} = {true};", f"  assign {output}_n = {false};"]
+    lines += ["", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def rise_lines(pairs, windows):
+    """ngspice control lines that count, over every window (ns) and pair, the pairs whose rails did
+    not rise exactly once between them (not_once) and those whose rails both rose (both_rose). A
+    rail's rises are the positive steps of its level against half the supply."""
+    lines = ["let not_once = 0", "let both_rose = 0", "let steps = length(time)", "let later = time[1,steps-1]"]
+    for index, rail in enumerate(rail for pair in pairs for rail in pair):
+        lines += [f"let above = v({rail.lower()}) gt 0.5 * vdd_value",
+                  "let step = above[1,steps-1] - above[0,steps-2]",
+                  f"let up{index} = (step + abs(step)) / 2"]
+    for start, end in windows:
+        lines.append(f"let window = (later ge {start:.3f}e-9) * (later lt {end:.3f}e-9)")
+        for number in range(len(pairs)):
+            lines += [f"let first = mean(up{2 * number} * window) * length(window)",
+                      f"let second = mean(up{2 * number + 1} * window) * length(window)",
+                      "let not_once = not_once + ((first + second) ne 1)",
+                      "let both_rose = both_rose + (first gt 0) * (second gt 0)"]
+    return lines
+
+
+def bench_deck(function, order, built, outputs, chain, step, cells_folder=ROOT / "cells"):
+    """An ngspice deck of the block over every input, a whole pre-discharge and evaluation cycle
+    each after a first cycle that repeats the last input. It prints the outputs that miss the
+    truth table, the rail rises other than one a pair and cycle, and the energy of each cycle."""
+    found = instances(order, built, chain)
+    ports = {name: netlist.read_cell(cells_folder, name).ports for name in {cell for _, cell, _ in found}}
+    used = levels(order, built)
+    high = 2.0 + len(used) * (chain + 2) * step
+    period = LOW + high
+    points = [dict(zip(function.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(function.inputs))]
+    cycles = [points[-1]] + points
+    stop = period * len(cycles)
+
+    def wave(levels_at):
+        # Inputs change halfway through the pre-discharge, when every select has fallen
+        items = ["0", "{vdd}" if levels_at[0] else "0"]
+        for index, value in enumerate(levels_at[1:], 1):
+            start = index * period + LOW / 2
+            items += [f"{start:.3f}n", "{vdd}" if levels_at[index - 1] else "0",
+                      f"{start + EDGE:.3f}n", "{vdd}" if value else "0"]
+        return f"PWL({' '.join(items)})"
+
+    lines = [f"* Tiled block of {function.path.name} in the order {','.join(order)}, over every input",
+             "* Generated by axrail.tiler; do not edit.", "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+    clock = ["0", "0"]
+    for index in range(len(cycles)):
+        rise = index * period + LOW
+        clock += [f"{rise:.3f}n", "0", f"{rise + EDGE:.3f}n", "{vdd}",
+                  f"{rise + high:.3f}n", "{vdd}", f"{rise + high + EDGE:.3f}n", "0"]
+    lines.append(f"Vclk clk 0 PWL({' '.join(clock)})")
+    drivers = ["Vclk"]
+    for var in function.inputs:
+        values = [cycle[var] for cycle in cycles]
+        lines.append(f"V{var} {var} 0 {wave(values)}")
+        lines.append(f"V{var}_n {var}_n 0 {wave([1 - value for value in values])}")
+        drivers += [f"V{var}", f"V{var}_n"]
+    for instance, cell, pins in found:
+        nets = [pins.get(port, {"VDD": "vdd", "VSS": "vss"}.get(port)) for port in ports[cell]]
+        if None in nets:
+            raise TilerError(f"{instance}: no net on a pin of {cell}")
+        lines.append(f"X{instance} {' '.join(net.lower() for net in nets)} {cell}")
+    for output, rails in outputs.items():
+        for rail in rails:
+            if rail not in (TIE_HIGH, TIE_LOW):
+                lines.append(f"Cload_{output}_{rail} {rail} 0 {LOAD}f")
+
+    # MEASUREMENTS
+    pairs = [(cell.pins["Out"], cell.pins["Outbar"]) for cell in built]
+    pairs += [select_pair(var) for var in used]
+    charge = " + ".join(f"((-i({name})) + abs(-i({name}))) / 2" for name in drivers)
+    lines += [".control", "set noaskquit", "set num_threads=1", f"tran 5p {stop:.3f}n",
+              "let vdd_value = v(vdd)[0]", f"let power = v(vdd) * (-i(Vdd)) + vdd_value * ({charge})",
+              "let wrong = 0", f"let energy = vector({len(points)})"]
+    windows = [(index * period, (index + 1) * period) for index in range(1, len(cycles))]
+    lines += rise_lines(pairs, windows)
+    for index, cycle in enumerate(cycles[1:], 1):
+        start, end = index * period, (index + 1) * period
+        sample = start + LOW + high - 0.1
+        want = {name: any(all(c in ("-", str(cycle[var])) for c, var in zip(cube, function.inputs))
+                          for cube in function.on[name]) for name in function.outputs}
+        lines.append(f"meas tran e{index} integ power from={start:.3f}n to={end:.3f}n")
+        lines.append(f"let energy[{index - 1}] = e{index} * 1e15")
+        for name, (true, false) in outputs.items():
+            high_rail, low_rail = (true, false) if want[name] else (false, true)
+            lines += [f"meas tran h{index}_{name} find v({high_rail.lower()}) at={sample:.3f}n",
+                      f"meas tran l{index}_{name} find v({low_rail.lower()}) at={sample:.3f}n",
+                      f"if h{index}_{name} lt 0.8 * vdd_value",
+                      "  let wrong = wrong + 1", "end",
+                      f"if l{index}_{name} gt 0.2 * vdd_value",
+                      "  let wrong = wrong + 1", "end"]
+    lines += ["let mean = mean(energy)", "let spread = (vecmax(energy) - vecmin(energy)) / mean * 100",
+              "let deviation = sqrt(mean((energy - mean) * (energy - mean))) / mean * 100",
+              'echo "wrong_outputs = $&wrong"', 'echo "pairs_not_once = $&not_once"',
+              'echo "pairs_both_rose = $&both_rose"', 'echo "energy_mean_fj = $&mean"',
+              'echo "energy_spread_pct = $&spread"', 'echo "energy_sd_pct = $&deviation"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def placement(order, built):
+    """The nodes in columns by level, the top variable leftmost, one row a node."""
+    column = {var: index for index, var in enumerate(order)}
+    rows = {}
+    lines = [f"# Generated by axrail.tiler; instance, column, row"]
+    for cell in built:
+        row = rows.get(cell.var, 0)
+        rows[cell.var] = row + 1
+        lines.append(f"u_{cell.name} {column[cell.var]} {row}")
+    return "\n".join(lines) + "\n"
+
+
 def cell_count(function, order):
     _, roots = build(function, order)
     return len(nodes(roots))
@@ -92,6 +334,9 @@ def main(argv=None):
     group.add_argument("--all-orders", action="store_true", help="every order of the variables")
     parser.add_argument("--brute-force", action="store_true",
                         help="count every order again in fresh managers and compare")
+    parser.add_argument("--verilog", type=Path, help="structural Verilog of the block in the first least order, "
+                                                    "and its placement hint beside it (.place)")
+    parser.add_argument("--bench", type=Path, help="an ngspice deck of the same block over every input")
     args = parser.parse_args(argv)
 
     try:
@@ -114,11 +359,23 @@ def main(argv=None):
             if wrong:
                 return 1
             print(f"brute force: every one of {len(orders)} orders agrees")
+        least = min(count for count, _ in counts)
+        first = next(order for count, order in counts if count == least)
         if len(counts) > 1:
-            least = min(count for count, _ in counts)
-            first = next(order for count, order in counts if count == least)
             print(f"least: {least} cells, order {','.join(first)}")
-    except (pla.PlaError, TilerError) as error:
+        if args.verilog or args.bench:
+            built, outputs = cells(function, first)
+            chain, evaluation, step = chain_length()
+        if args.bench:
+            args.bench.parent.mkdir(parents=True, exist_ok=True)
+            args.bench.write_text(bench_deck(function, first, built, outputs, chain, step), encoding="utf-8")
+        if args.verilog:
+            args.verilog.parent.mkdir(parents=True, exist_ok=True)
+            args.verilog.write_text(block_verilog(function, first, built, outputs, chain), encoding="utf-8")
+            args.verilog.with_suffix(".place").write_text(placement(first, built), encoding="utf-8")
+            print(f"level delay: {chain} axrail_buf_1 of {step * 1000:.1f} ps for an evaluation of "
+                  f"{evaluation * 1000:.1f} ps at ss, margin {MARGIN}")
+    except (pla.PlaError, TilerError, verilog.LibertyError, netlist.NetlistError) as error:
         print(f"axrail.tiler: {error}", file=sys.stderr)
         return 1
     return 0

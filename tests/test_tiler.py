@@ -1,9 +1,12 @@
 import itertools
+import math
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from axrail import pla, tiler
+from axrail import logic, netlist, pla, tiler, verilog, views
 
 CASES = Path(__file__).resolve().parent / "cases" / "tiler"
 
@@ -121,3 +124,208 @@ def test_a_garbled_file_fails(tmp_path, capsys):
 def test_a_missing_file_fails(tmp_path, capsys):
     assert tiler.main([str(tmp_path / "none.pla")]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+# CELLS
+def evaluate(built, outputs, inputs, values):
+    """Each output's true and complement rail, from the cells' own functions in the SDMLp subcircuit."""
+    circuit = netlist.read_cell(views.ROOT / "cells", "axrail_sdmlp_1")
+    functions = {pin: logic.Expression(text) for pin, text in circuit.functions.items()}
+    nets = {tiler.TIE_HIGH: 1, tiler.TIE_LOW: 0}
+    for name in inputs:
+        nets[f"s_{name}"], nets[f"sn_{name}"] = values[name], 1 - values[name]
+    left = list(built)
+    while left:
+        ready = [cell for cell in left if all(cell.pins[pin] in nets for pin in ("Ip1", "Ip1N", "Ip2", "Ip2N"))]
+        assert ready, "the cells form a loop"
+        for cell in ready:
+            pins = {pin: nets[net] for pin, net in cell.pins.items() if net in nets}
+            for pin in ("Out", "Outbar"):
+                nets[cell.pins[pin]] = int(bool(functions[pin](pins)))
+            left.remove(cell)
+    return {name: (nets[true], nets[false]) for name, (true, false) in outputs.items()}
+
+
+def expected(function, values):
+    point = "".join(str(values[name]) for name in function.inputs)
+    covered = {name: any(all(c in ("-", p) for c, p in zip(cube, point)) for cube in function.on[name])
+               for name in function.outputs}
+    return {name: int(value) for name, value in covered.items()}
+
+
+@pytest.mark.parametrize("case", ["proof.pla", "shared.pla"])
+def test_cells_give_the_truth_table_in_every_order(case):
+    function = pla.read(CASES / case)
+    for order in itertools.permutations(function.inputs):
+        built, outputs = tiler.cells(function, list(order))
+        assert len(built) == tiler.cell_count(function, list(order))
+        for bits in itertools.product((0, 1), repeat=len(function.inputs)):
+            values = dict(zip(function.inputs, bits))
+            rails = evaluate(built, outputs, function.inputs, values)
+            want = expected(function, values)
+            for name in function.outputs:
+                assert rails[name] == (want[name], 1 - want[name]), (order, values, name)
+
+
+def test_a_literal_node_takes_the_ties():
+    # In the order a, b, c, d the node of d reads the ties: d's true rail is Ip1N's tie high
+    built, _ = tiler.cells(pla.read(CASES / "proof.pla"), list("abcd"))
+    literal = next(cell for cell in built if cell.var == "d")
+    assert {literal.pins[pin] for pin in ("Ip1", "Ip1N", "Ip2", "Ip2N")} == {tiler.TIE_HIGH, tiler.TIE_LOW}
+    assert literal.pins["Ip1N"] != literal.pins["Ip2N"]
+
+
+def test_true_rails_on_ip1_and_ip2_give_wrong_outputs():
+    # The plan's first wiring, which the second review found wrong: each cell reads its children's
+    # true rails on Ip1 and Ip2
+    function = pla.read(CASES / "proof.pla")
+    built, outputs = tiler.cells(function, list("abcd"))
+    for cell in built:
+        pins = cell.pins
+        pins["Ip1"], pins["Ip1N"], pins["Ip2"], pins["Ip2N"] = pins["Ip1N"], pins["Ip1"], pins["Ip2N"], pins["Ip2"]
+    wrong = 0
+    for bits in itertools.product((0, 1), repeat=4):
+        values = dict(zip(function.inputs, bits))
+        wrong += evaluate(built, outputs, function.inputs, values)["f"][0] != expected(function, values)["f"]
+    assert wrong > 0
+
+
+# VERILOG
+CELL_MODELS = ["axrail_tie", "axrail_buf_1", "axrail_mux2_1", "axrail_pdbuf_2", "axrail_sdmlp_1"]
+
+
+def bench(function, delay):
+    """Every input in a pre-discharge and an evaluation cycle; prints each wrong rail."""
+    lines = ["`timescale 1ns / 1ps", "module bench;", "  reg CLK = 0;"]
+    for var in function.inputs:
+        lines.append(f"  reg {var} = 0, {var}_n = 1;")
+    for output in function.outputs:
+        lines.append(f"  wire {output}, {output}_n;")
+    ports = ", ".join([".CLK(CLK)"] + [f".{var}({var}), .{var}_n({var}_n)" for var in function.inputs]
+                      + [f".{name}({name}), .{name}_n({name}_n)" for name in function.outputs])
+    lines += [f"  axrail_tiled dut ({ports});", "  integer point, wrong = 0;", "  initial begin"]
+    lines.append(f"    for (point = 0; point < {2 ** len(function.inputs)}; point = point + 1) begin")
+    for index, var in enumerate(function.inputs):
+        shift = len(function.inputs) - 1 - index
+        lines.append(f"      {var} = (point >> {shift}) & 1; {var}_n = ~((point >> {shift}) & 1);")
+    lines.append(f"      #{delay} CLK = 1; #{delay};")
+    for output in function.outputs:
+        lines.append(f'      $display("point %0d {output} %b %b", point, {output}, {output}_n);')
+    lines.append(f"      CLK = 0; #{delay};")
+    for output in function.outputs:
+        lines.append(f'      if ({output} !== 0 || {output}_n !== 0) wrong = wrong + 1;')
+    lines += ["    end", '    $display("discharged wrong %0d", wrong);', "    $finish;", "  end", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("case, order", [("proof.pla", None), ("proof.pla", "d,b,c,a"), ("shared.pla", None)])
+def test_generated_verilog_gives_the_truth_table(tmp_path, case, order):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    function = pla.read(CASES / case)
+    block = tmp_path / "block.v"
+    arguments = [str(CASES / case), "--verilog", str(block)] + (["--order", order] if order else ["--all-orders"])
+    assert tiler.main(arguments) == 0
+    assert (tmp_path / "block.place").is_file()
+    (tmp_path / "bench.v").write_text(bench(function, 10))
+    models = [str(views.ROOT / "views" / "verilog" / f"{name}.v") for name in CELL_MODELS]
+    subprocess.run(["iverilog", "-o", str(tmp_path / "sim"), str(tmp_path / "bench.v"), str(block)] + models,
+                   check=True, capture_output=True, text=True)
+    output = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], check=True, capture_output=True, text=True).stdout
+    seen = 0
+    for line in output.splitlines():
+        if line.startswith("point "):
+            _, point, name, true, false = line.split()
+            values = dict(zip(function.inputs, (int(bit) for bit in format(int(point), f"0{len(function.inputs)}b"))))
+            want = expected(function, values)[name]
+            assert (int(true), int(false)) == (want, 1 - want), line
+            seen += 1
+    assert seen == 2 ** len(function.inputs) * len(function.outputs)
+    assert "discharged wrong 0" in output
+
+
+def test_level_delay_is_read_from_the_ss_liberty():
+    chain, evaluation, step = tiler.chain_length()
+    assert chain == math.ceil(tiler.MARGIN * evaluation / step - 1e-9)
+    assert 0.1 < evaluation < 2.0 and 0.1 < step < 2.0
+
+
+def test_a_missing_liberty_stops(tmp_path):
+    with pytest.raises(verilog.LibertyError, match="axrail_sdmlp_1"):
+        tiler.chain_length(tmp_path)
+
+
+# RAIL RISES
+def count_rises(tmp_path, waves, pairs, windows):
+    lines = ["* rail rises", "Vdd vdd 0 1.2"]
+    lines += [f"V{name} {name} 0 PWL({wave})" for name, wave in waves.items()]
+    lines += [f"R{name} {name} 0 1k" for name in waves]
+    lines += [".control", "set noaskquit", "tran 10p 20n", "let vdd_value = 1.2"]
+    lines += tiler.rise_lines(pairs, windows)
+    lines += ['echo "not_once = $&not_once"', 'echo "both_rose = $&both_rose"', ".endc", ".end"]
+    (tmp_path / "rises.sp").write_text("\n".join(lines) + "\n")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    output = subprocess.run(["ngspice", "-b", "rises.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=60).stdout
+    found = {}
+    for line in output.splitlines():
+        if line.startswith(("not_once =", "both_rose =")):
+            name, value = line.split("=")
+            found[name.strip()] = float(value)
+    assert set(found) == {"not_once", "both_rose"}, output
+    return found["not_once"], found["both_rose"]
+
+
+ONCE = "0 0 2n 0 2.1n 1.2 8n 1.2 8.1n 0"
+TWICE = "0 0 2n 0 2.1n 1.2 4n 1.2 4.1n 0 6n 0 6.1n 1.2 8n 1.2 8.1n 0"
+NEVER = "0 0"
+LATE = "0 0 12n 0 12.1n 1.2 18n 1.2 18.1n 0"
+
+
+@pytest.mark.parametrize("a, b, expected", [
+    (ONCE, NEVER, (0, 0)), (NEVER, ONCE, (0, 0)), (ONCE, ONCE, (1, 1)), (NEVER, NEVER, (1, 0)),
+    (TWICE, NEVER, (1, 0)), (NEVER, TWICE, (1, 0)), (TWICE, ONCE, (1, 1)),
+])
+def test_a_pair_that_does_not_rise_once_counts(tmp_path, a, b, expected):
+    assert count_rises(tmp_path, {"a": a, "b": b}, [("a", "b")], [(0, 10)]) == expected
+
+
+def test_rises_are_counted_in_their_own_window(tmp_path):
+    # a rises in the first 10 ns and b in the second
+    waves = {"a": ONCE, "b": LATE}
+    assert count_rises(tmp_path, waves, [("a", "b")], [(0, 10), (10, 20)]) == (0, 0)
+    assert count_rises(tmp_path, waves, [("a", "b")], [(0, 20)]) == (1, 1)
+
+
+def test_committed_bench_is_the_tilers(tmp_path):
+    assert tiler.main([str(CASES / "proof.pla"), "--all-orders", "--bench", str(tmp_path / "bench.sp")]) == 0
+    committed = views.ROOT / "benches" / "tiler_proof.sp"
+    assert (tmp_path / "bench.sp").read_text() == committed.read_text()
+    assert committed.read_text().splitlines()[1] == "* Generated by axrail.tiler; do not edit."
+
+
+# A SMALL CASE BY HAND
+# f = a.b in the order a, b:
+#
+#     a ---1---> b ---1---> 1
+#     |          |
+#     0          0
+#     v          v
+#     0          0
+#
+# Two nodes, so two cells, and the same in the order b, a. CUDD keeps 0 as the complement of 1, so
+# each node's low edge is complemented: node a reads n1's rails on Ip1 and Ip1N and the ties on Ip2
+# and Ip2N, and node b, a literal, reads the ties on all four.
+def test_and2_counts_two_cells_by_hand():
+    function = pla.read(CASES / "and2.pla")
+    assert tiler.cell_count(function, ["a", "b"]) == 2
+    assert tiler.cell_count(function, ["b", "a"]) == 2
+
+
+def test_and2_verilog_is_the_expected_file(tmp_path):
+    chain, _, _ = tiler.chain_length()
+    # The expected file holds two buffers a level, as the ss Liberty gives now
+    assert chain == 2
+    assert tiler.main([str(CASES / "and2.pla"), "--order", "a,b", "--verilog", str(tmp_path / "and2.v")]) == 0
+    assert (tmp_path / "and2.v").read_text() == (CASES / "and2.v").read_text()

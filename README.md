@@ -61,6 +61,10 @@ A dual-rail cell (`axrail/mirror.py`) is drawn as one half, routed with its shar
 
 `axrail.characterise` derives each cell's arcs from its function. An input's arc to an output holds in the states of the other inputs where toggling it toggles the output, and each group of those states that one product of literals covers becomes an arc with that product as its `when`, as the kit's sg13g2_mux4_1 has two arcs a sense from each select. Every arc is run over the kit's 7 x 7 grid of transition and load. An arc's table is the slowest over its side states, point by point. An arc with more than two side states (the data and select arcs of axrail_mux4_1) is first run on every side state at the grid's middle point, and the whole grid is run on the state with the largest sum of both edges' delays there.
 
+## The tiler
+
+`python -m axrail.tiler FILE.pla [--order a,b,c,d | --all-orders] [--brute-force] [--verilog OUT.v] [--bench OUT.sp]` builds a dual-rail block from a Berkeley PLA file: one axrail_sdmlp_1 for each node of the function's ROBDD (CUDD through `dd`), a select buffer and a clock gate for each variable level, and a tie for the terminals. It prints each order's cell count, checks it against a brute force with `--brute-force`, and writes the block's structural Verilog, a placement hint and an ngspice deck for the first order of least count. `make tiler` does this for the proof case, and signoff runs its deck as the bench `tiler_proof` ([doc/tiler.md](doc/tiler.md)).
+
 ## The routed block
 
 `make block` places and routes `block/axrail_block.v`, which uses every row cell, with OpenROAD-flow-scripts on a copy of the kit's platform that takes our site, tracks and tap policy ([doc/block.md](doc/block.md)). Before placement, the rows under each power stripe are filled with fixed fill cells, because the stripe's Via1 stacks onto the rails leave no room for Metal2 on the tracks beside them. signoff's `routed` check runs the kit's DRC and LVS on its GDS.
@@ -84,7 +88,7 @@ The tools are those of the machine: the IHP SG13G2 kit under `$PDK_ROOT`, KLayou
 | [doc/energy.md](doc/energy.md) | energy per cycle over the Table I configurations |
 | [doc/block.md](doc/block.md) | the routed block |
 | [doc/budgets.md](doc/budgets.md) | CI's stage times |
-| [doc/tiler.md](doc/tiler.md) | the ROBDD tiler's diagram and cell count, and the rules for the rest of it |
+| [doc/tiler.md](doc/tiler.md) | the ROBDD tiler, its clocking and its block's bench after extraction |
 | [doc/design_review.rst](doc/design_review.rst) | the design review's findings and what covers each |
 
 ## Sign-off

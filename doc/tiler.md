@@ -1,12 +1,39 @@
 # The ROBDD tiler
 
-The tiler reads a function from a Berkeley PLA file (`axrail/pla.py`, types f and fr, with no don't-care) and builds its ROBDD with CUDD through the `dd` package, over one variable order or every order (`axrail/tiler.py`). Outputs share one diagram. It counts one cell for each non-terminal node, a bare literal included, and one for a node and its complement together, since CUDD keeps them as one node with complemented edges.
+The tiler reads a function from a Berkeley PLA file (`axrail/pla.py`, types f and fr, with no don't-care) and builds its ROBDD with CUDD through the `dd` package, over one variable order or every order (`axrail/tiler.py`). Outputs share one diagram. Every non-terminal node becomes one axrail_sdmlp_1, a bare literal included, and a node and its complement are one cell, since CUDD keeps them as one node with complemented edges. Terminals are the outputs of one axrail_tie.
 
-    python -m axrail.tiler tests/cases/tiler/proof.pla --all-orders --brute-force
+    make tiler
 
-prints each order's count, checks each against a brute force that builds the order's diagram in a fresh manager and takes CUDD's own shared node count, and prints the least. The proof case, f = a·b + (c ⊕ d), takes 4 cells in the order a, b, c, d and 7 in d, b, c, a. The cells, their wiring, the clocking and the generated Verilog and bench are not built yet.
+runs `python -m axrail.tiler tests/cases/tiler/proof.pla --all-orders --brute-force --verilog build/tiler/proof.v --bench benches/tiler_proof.sp`. It prints each order's cell count, checks each against a brute force that builds the order's diagram in a fresh manager and takes CUDD's own shared node count, and builds the first order of least count. The proof case, f = a·b + (c ⊕ d), takes 4 cells in the order a, b, c, d and 7 in d, b, c, a, and its diagram has complemented edges and a literal node (the node of d, which reads the ties).
 
-This note also holds the rules that the rest of the tiler must follow, which the second review of the plan added. Each is backed by a schematic run of `make review` (ngspice-45, IHP SG13G2 models at mos_tt, 1.2 V, 2 fF on every output, no extraction).
+## Clocking
+
+Each variable level has its own axrail_pdbuf_2, whose select pair is the level's variable and its complement gated by the level's clock. That clock is CLK gated by an axrail_mux2_1 (A0 tied low, S on CLK) with a delayed copy of the clock of the level below, and the bottom level's with a delayed copy of CLK. So rises climb the diagram, and every fall comes from CLK through one gate. The delay is a chain of axrail_buf_1, as many as 1.5 times one SDMLp evaluation at ss needs. At the Liberty point the Verilog models use (329.4 ps transition, 64.8 fF), the slowest select-to-output rise at ss is 569.2 ps and a buffer's faster edge 504.6 ps, so each level has two buffers. Both figures are read at that one heavy load, while the buffers in the chain drive one buffer each, so the sizing is a first one. The bench after extraction below is what shows that it holds, and the routed block's timing (the next issue) is to bound it. Only a drive of 2 exists for the pre-discharge buffer, so no level's drive is chosen for its fan-out yet.
+
+## Outputs and bench
+
+The tiler writes the block's structural Verilog (dual-rail ports `a`/`a_n` for each input and `f`/`f_n` for each output, plus CLK), a placement hint beside it (`.place`, each node's instance with its level as a column), and an ngspice deck of the same block. `tests/test_tiler.py` simulates the Verilog with Icarus on the cells' models over every input of the proof case, in two orders, and of a two-output case whose outputs share a node.
+
+The deck (`benches/tiler_proof.sp`) is the bench `tiler_proof` of `signoff/axrail.toml`, so signoff runs it on the cells it extracts at tt and ss. Each input takes a whole cycle of 3 ns of pre-discharge and of evaluation long enough for every level, after one cycle that repeats the last input. Inputs change halfway through the pre-discharge. At the end of each evaluation every output rail is read against the truth table (above 0.8 of the supply for the true value, under 0.2 for the other). In each cycle each rail pair, and each select pair, must show exactly one rise across half the supply. The deck prints the count of wrong outputs, the count of rises other than one a pair and cycle, and the mean energy per cycle from VDD and the input drivers.
+
+## Results
+
+Made by `signoff sim signoff/axrail.toml tiler_proof` at tt and at ss, on the netlists that signoff extracts from the cells as now drawn, with the deck that `make tiler` wrote.
+
+| figure | tt | ss |
+|---|---|---|
+| outputs that miss the truth table | 0 | 0 |
+| pairs that did not rise exactly once in a cycle | 0 | 0 |
+| pairs whose rails both rose in a cycle | 0 | 0 |
+| mean energy per cycle (fJ) | 450.27 | 360.98 |
+| spread over the inputs (%) | 2.98 | 2.86 |
+| standard deviation over the mean (%) | 0.94 | 0.90 |
+
+The block holds four SDMLp cells, one tie, and for each of its four levels two buffers, a gate and a pre-discharge buffer. One SDMLp cell alone costs 33.66 fJ a cycle at tt in the energy bench (`doc/energy.md`), so the four cells' own share is about 135 fJ of the 450 fJ. The rest goes to the level clocks, since every cycle each level's buffers, gate and select buffer switch up and down, but this bench does not measure the parts apart. The spread over the inputs (2.98 % at tt) is of the order of one cell's (2.16 %), since every cycle charges one rail of every pair whatever the data.
+
+The fault `tiler_first_wiring` (`tests/faults/tiler_first_wiring.patch`) wires each cell to its children's true rails on Ip1 and Ip2, as the plan first did, and signoff's `faults` check requires the truth-table row to fail on it.
+
+This note also holds the rules that the tiler follows, which the second review of the plan added. Each is backed by a schematic run of `make review` (ngspice-45, IHP SG13G2 models at mos_tt, 1.2 V, 2 fF on every output, no extraction).
 
 ## Rail polarity
 
