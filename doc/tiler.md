@@ -14,7 +14,7 @@ Each variable level has its own axrail_pdbuf_2, whose select pair is the level's
 
 The tiler writes the block's structural Verilog (dual-rail ports `a`/`a_n` for each input and `f`/`f_n` for each output, plus CLK), a placement hint beside it (`.place`, each node's instance with its level as a column), and an ngspice deck of the same block. `tests/test_tiler.py` simulates the Verilog with Icarus on the cells' models over every input of the proof case, in two orders, and of a two-output case whose outputs share a node.
 
-The deck (`benches/tiler_proof.sp`) is the bench `tiler_proof` of `signoff/axrail.toml`, so signoff runs it on the cells it extracts at tt and ss. Each input takes a whole cycle of 3 ns of pre-discharge and of evaluation long enough for every level, after one cycle that repeats the last input. Inputs change halfway through the pre-discharge. At the end of each evaluation every output rail is read against the truth table (above 0.8 of the supply for the true value, under 0.2 for the other). In each cycle each rail pair, and each select pair, must show exactly one rise across half the supply. The deck prints the count of wrong outputs, the count of rises other than one a pair and cycle, and the mean energy per cycle from VDD and the input drivers.
+The deck (`benches/tiler_proof.sp`) is the bench `tiler_proof` of `signoff/axrail.toml`, so signoff runs it on the cells it extracts at tt and ss. Each input takes a whole cycle of 3 ns of pre-discharge and of evaluation long enough for every level, after one cycle that repeats the last input. Inputs change halfway through the pre-discharge. At the end of each evaluation every output rail is read against the truth table (above 0.8 of the supply for the true value, under 0.2 for the other). In each cycle each rail pair, and each select pair, must show exactly one rise across half the supply. The deck prints the count of wrong outputs, the count of pairs that did not rise exactly once in a cycle, the count of pairs whose rails both rose in one, and the mean, spread and standard deviation over the inputs of the energy per cycle from VDD and the drivers of CLK and every input, as `doc/energy.md` defines it.
 
 ## Results
 
@@ -29,7 +29,7 @@ Made by `signoff sim signoff/axrail.toml tiler_proof` at tt and at ss, on the ne
 | spread over the inputs (%) | 2.98 | 2.86 |
 | standard deviation over the mean (%) | 0.94 | 0.90 |
 
-The block holds four SDMLp cells, one tie, and for each of its four levels two buffers, a gate and a pre-discharge buffer. One SDMLp cell alone costs 33.66 fJ a cycle at tt in the energy bench (`doc/energy.md`), so the four cells' own share is about 135 fJ of the 450 fJ. The rest goes to the level clocks, since every cycle each level's buffers, gate and select buffer switch up and down, but this bench does not measure the parts apart. The spread over the inputs (2.98 % at tt) is of the order of one cell's (2.16 %), since every cycle charges one rail of every pair whatever the data.
+The block holds four SDMLp cells, one tie, and for each of its four levels two buffers, a gate and a pre-discharge buffer. One SDMLp cell alone costs 33.66 fJ a cycle at tt in the energy bench (`doc/energy.md`), and four times that is about 135 fJ of the block's 450 fJ, though the cells' loads in the block differ from the bench's 5 fF. The rest goes to the level clocks, since every cycle each level's buffers, gate and select buffer switch up and down, but this bench does not measure the parts apart. The spread over the inputs (2.98 % at tt) is of the order of one cell's (2.16 %), since every cycle charges one rail of every pair whatever the data.
 
 The fault `tiler_first_wiring` (`tests/faults/tiler_first_wiring.patch`) wires each cell to its children's true rails on Ip1 and Ip2, as the plan first did, and signoff's `faults` check requires the truth-table row to fail on it.
 
