@@ -224,7 +224,7 @@ def hinted(fingers, hint, measure=None):
                 raise OrderError(f"{name}: an ORDER column takes a device of one finger, not {len(found)}")
             pair[found[0].kind == "pmos"] = found[0]
         if pair[0] and pair[1] and pair[0].gate != pair[1].gate:
-            raise OrderError(f"{'/'.join(names)}: a column's devices share a gate")
+            raise OrderError(f"{'/'.join(names)}: a column's devices must share a gate")
         columns.append(tuple(pair))
 
     # Fewest breaks to each pair of right-hand nets, every tie kept

@@ -112,6 +112,7 @@ class Router:
         self.fixed_count = {layer: len(shapes) for layer, shapes in self.shapes.items()}
         self.edges = {}
         self.vias = {}
+        self.tolled = {}        # move -> what the grid's tolls charge for it
 
     def clear(self, layer, box, net):
         for reserved_layer, nets, band in self.grid.reserved:
@@ -185,12 +186,11 @@ class Router:
         if not self.grid.tolls:
             return 0.0
         move = (min(node, following), max(node, following))
-        cache = self.__dict__.setdefault("tolled", {})
-        if move not in cache:
-            cache[move] = sum(cost for layer, band, cost in self.grid.tolls
-                              for drawn_layer, box in pieces(self.grid, move)
-                              if drawn_layer == layer and overlaps(box, band))
-        return cache[move]
+        if move not in self.tolled:
+            self.tolled[move] = sum(cost for layer, band, cost in self.grid.tolls
+                                    for drawn_layer, box in pieces(self.grid, move)
+                                    if drawn_layer == layer and overlaps(box, band))
+        return self.tolled[move]
 
     def route(self, net, terminals):
         """Join every terminal (a set of Metal1 nodes) of one net into a tree."""
