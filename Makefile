@@ -171,6 +171,11 @@ block: build/gds/ready
 	echo "block flow: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores, log in $(BLOCK_RUN)/flow.log"
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RUN)/
 	$(PY) -m axrail.block_counts block/axrail_block.v $(BLOCK_RUN)/6_final.odb
+	$(PY) -m axrail.margins --netlist $(BLOCK_RESULTS)/6_final.v --spef $(BLOCK_RESULTS)/6_final.spef \
+	    --sdc $(BLOCK_RESULTS)/6_final.sdc
+	$(PY) -m axrail.pairs $(BLOCK_RESULTS)/6_final.spef
+	$(PY) -m axrail.routed_deck --verilog $(BLOCK_RESULTS)/6_final.v --spef $(BLOCK_RESULTS)/6_final.spef \
+	    --out $(BLOCK_RUN)/routed_proof.sp
 
 # KIT NEIGHBOURS
 # Our cells and the kit's, extracted by signoff and characterised alike at one grid point
@@ -178,10 +183,11 @@ neighbours: build/gds/ready
 	$(PY) -m axrail.neighbours --workers $(JOBS)
 
 # TILER
-# The proof case's block: its Verilog and placement hint under build/, and its bench, which signoff runs
+# The proof case's block: its Verilog and placement hint, its bench and the routed block's Verilog,
+# all under build/. signoff's rebuilt check compares the last two with the committed copies.
 tiler: $(VENV)/ready
 	$(PY) -m axrail.tiler tests/cases/tiler/proof.pla --all-orders --brute-force \
-	    --verilog build/tiler/proof.v --bench benches/tiler_proof.sp
+	    --verilog build/tiler/proof.v --bench build/tiler/tiler_proof.sp --block build/tiler/axrail_block.v
 
 # THREE-STATE DISABLE ARCS
 # The kit's tri-state cells through our own disable runs, beside the disable tables of the kit's Liberty

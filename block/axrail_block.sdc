@@ -1,6 +1,6 @@
 # CLOCK
-# The block has no register, so its ports are timed against a virtual clock. The port clk is
-# a data input here, which gates the select pairs.
+# The block has no register, so its ports are timed against a virtual clock. The port CLK is
+# a data input here, from which every level's clock and select pair is gated.
 set clk_period 5.0
 create_clock -name vclk -period $clk_period
 

@@ -23,8 +23,6 @@ module axrail_tiled (
   wire sn_a;
   wire n1_outbar;
   wire n1_out;
-  wire n0_out;
-  wire n0_outbar;
 
   // TERMINALS
   axrail_tie u_tie (.HI(tie_hi), .LO(tie_lo));
@@ -42,11 +40,7 @@ module axrail_tiled (
   axrail_pdbuf_2 u_sel_a (.D(a), .DN(a_n), .CLK(clk_a), .S(s_a), .SN(sn_a));
 
   // NODES
-  axrail_sdmlp_1 u_n0 (.Ip1(n1_outbar), .Ip1N(n1_out), .Ip2(tie_hi), .Ip2N(tie_lo), .S(s_a), .SN(sn_a), .Out(n0_out), .Outbar(n0_outbar));
+  axrail_sdmlp_1 u_n0 (.Ip1(n1_outbar), .Ip1N(n1_out), .Ip2(tie_hi), .Ip2N(tie_lo), .S(s_a), .SN(sn_a), .Out(f), .Outbar(f_n));
   axrail_sdmlp_1 u_n1 (.Ip1(tie_lo), .Ip1N(tie_hi), .Ip2(tie_hi), .Ip2N(tie_lo), .S(s_b), .SN(sn_b), .Out(n1_out), .Outbar(n1_outbar));
-
-  // OUTPUTS
-  assign f = n0_out;
-  assign f_n = n0_outbar;
 
 endmodule

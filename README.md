@@ -63,11 +63,11 @@ A dual-rail cell (`axrail/mirror.py`) is drawn as one half, routed with its shar
 
 ## The tiler
 
-`python -m axrail.tiler FILE.pla [--order a,b,c,d | --all-orders] [--brute-force] [--verilog OUT.v] [--bench OUT.sp]` builds a dual-rail block from a Berkeley PLA file: one axrail_sdmlp_1 for each node of the function's ROBDD (CUDD through `dd`), a select buffer and a clock gate for each variable level, and a tie for the terminals. It prints each order's cell count, checks it against a brute force with `--brute-force`, and writes the block's structural Verilog, a placement hint and an ngspice deck for the first order of least count. `make tiler` does this for the proof case, and signoff runs its deck as the bench `tiler_proof` ([doc/tiler.md](doc/tiler.md)).
+`python -m axrail.tiler FILE.pla [--order a,b,c,d | --all-orders] [--brute-force] [--verilog OUT.v] [--bench OUT.sp] [--block OUT.v]` builds a dual-rail block from a Berkeley PLA file: one axrail_sdmlp_1 for each node of the function's ROBDD (CUDD through `dd`), a select buffer and a clock gate for each variable level, and a tie for the terminals. It prints each order's cell count, checks it against a brute force with `--brute-force`, and writes the block's structural Verilog, a placement hint and an ngspice deck for the first order of least count. With `--block` it writes the routed block's Verilog, the same block with one instance of each other row cell. `make tiler` does this for the proof case under `build/tiler`, and signoff runs its deck as the bench `tiler_proof` ([doc/tiler.md](doc/tiler.md)).
 
 ## The routed block
 
-`make block` places and routes `block/axrail_block.v`, which uses every row cell, with OpenROAD-flow-scripts on a copy of the kit's platform that takes our site, tracks and tap policy ([doc/block.md](doc/block.md)). Before placement, the rows under each power stripe are filled with fixed fill cells, because the stripe's Via1 stacks onto the rails leave no room for Metal2 on the tracks beside them. signoff's `routed` check runs the kit's DRC and LVS on its GDS.
+`make block` places and routes `block/axrail_block.v`, the tiler's proof block with one instance of each other row cell, with OpenROAD-flow-scripts on a copy of the kit's platform that takes our site, tracks and tap policy ([doc/block.md](doc/block.md)). Before placement, the rows under each power stripe are filled with fixed fill cells, because the stripe's Via1 stacks onto the rails leave no room for Metal2 on the tracks beside them. After routing, `make block` compares the cell counts with the Verilog, times the tiled part's rise and fall margins at tt and ss with OpenSTA on the routed SPEF (`axrail.margins`, failing on a negative one), prints each rail pair's routed wire capacitance (`axrail.pairs`), and writes the routed block's bench (`axrail.routed_deck`), which signoff simulates as `routed_proof`. signoff's `routed` check runs the kit's DRC and LVS on its GDS.
 
 ## Setup
 

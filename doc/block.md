@@ -1,25 +1,23 @@
 # Routed block
 
-The block `axrail_block` (`block/axrail_block.v`) holds two SDMLp dual-rail muxes on one select. An axrail_inv_1 makes sel_n, and two axrail_einvn_2 cells with TE_B tied low make the complements of d0 and d1. The first mux, `u_q_mux`, takes its select pair from an axrail_mux2_1 and an axrail_mux2_2 that pass sel and sel_n while clk is high and a tied-low A0 while it is low. The second, `u_r_mux`, takes its pair from an axrail_pdbuf_2 (S = sel·clk, SN = sel_n·clk) clocked through an axrail_buf_1, and sees the data inputs swapped. An axrail_ebufn_1 and an axrail_ebufn_2 put q and r out on three-state ports, an axrail_nand2_1 and an axrail_nor2_1 combine d0 and d1, and an axrail_mux4_1 picks among d0, d1 and their complements on sel and d1. Every cell of the block is ours, and the flow adds the taps, the fill and the tie.
+The block `axrail_block` is the tiler's proof block with one instance of each row cell that the tiler does not use. `make tiler` writes its Verilog (`python -m axrail.tiler tests/cases/tiler/proof.pla --all-orders --block ...`), and `block/axrail_block.v` is the committed copy, which signoff's `rebuilt` check holds to a fresh one. The tiled part computes f = a·b + (c ⊕ d) in the order a, b, c, d with four axrail_sdmlp_1 cells, one axrail_tie, and for each of the four levels two axrail_buf_1 in the delay chain, an axrail_mux2_1 gate and an axrail_pdbuf_2 select buffer (doc/tiler.md). The other eight cells sit on ports of their own, so the tiled part's energy can be measured alone.
 
 | port | direction | function |
 |---|---|---|
-| clk | input | high evaluates, low precharges |
-| sel | input | selects d1 for q and d0 for r while high |
-| d0, d1 | input | data |
-| q, q_n | output | !(sel ? d1 : d0) and its complement while clk is high, both low while clk is low |
-| r, r_n | output | !(sel ? d0 : d1) and its complement while clk is high, both low while clk is low |
-| y0 | output | q while sel is low, floating while it is high |
-| y1 | output | r while sel is high, floating while it is low |
-| n0 | output | !(d0 & d1) |
-| n1 | output | !(d0 \| d1) |
-| m | output | d1 ? (sel ? !d0 : !d1) : (sel ? d1 : d0) |
+| CLK | input | high evaluates, low pre-discharges |
+| a, a_n ... d, d_n | input | the dual-rail inputs, changing only while CLK is low |
+| f, f_n | output | a·b + (c ⊕ d) and its complement while CLK is high, both low while CLK is low |
+| e0, e1, e2 | input | data for the one-of-each cells |
+| g_nand, g_nor | output | !(e0 & e1), !(e0 \| e1) from axrail_nand2_1 and axrail_nor2_1 |
+| g_einv | output | !e1 from axrail_einvn_2, its enable tied on |
+| y0 | output | e2 ? e1 : e0 through axrail_mux2_2, driven by axrail_ebufn_1 while e2 is low |
+| y1 | output | axrail_mux4_1's output (e1 ? (e2 ? !e0 : e1) : (e2 ? !(e0 & e1) : e0)), driven by axrail_ebufn_2 while e0 is high |
+
+axrail_inv_1 makes e0's complement for the last two rows. The single tie of the tiled part also enables axrail_einvn_2, so the flow maps no tie of its own.
 
 ## Clocking
 
-While clk is low both select pairs are low whatever sel and sel_n do, so both muxes precharge and all four outputs are low. sel, d0 and d1 must change only while clk is low. Then sel_n and the data complements have settled before clk rises, S and SN of each pair are never high together, and the data is stable while a select is high, as the SDMLp cell requires.
-
-The block has no register. `block/axrail_block.sdc` times every port against a virtual clock `vclk` of 5 ns, with 1 ns input and output delays, so clk is timed as a data input.
+Every level's clock is CLK gated by an axrail_mux2_1 with a delayed copy of the clock of the level below, so rises climb the diagram and every fall comes from CLK through one gate. The block has no register, and `block/axrail_block.sdc` times every port against a virtual clock `vclk` of 5 ns with 1 ns input and output delays, so CLK is timed as a data input.
 
 ## Flow
 
@@ -31,50 +29,122 @@ The block has no register. `block/axrail_block.sdc` times every port against a v
 - `pdn.tcl` drops a Via1 stack onto every rail under each TopMetal1 stripe, and its Metal2 pad lies 0.175 um from a cell's Metal2 on the track beside the rail, under M2.b (0.21 um). `tapcell.tcl` therefore calls `stripe_keepout` from `stripe_keepout.tcl`, which fills every row under each stripe, 0.21 um either side and out to whole sites, with fixed axrail_fill_1 and axrail_fill_2 cells before placement, round the taps already there. With 2.2 um stripes 75.6 um apart from 13.6 um into the core, that is 32.16 to 35.52 um and 108.00 to 110.88 um, 170 fill cells.
 - The platform's `pdn.tcl` runs unchanged. Its Metal1 follow-pin rails are 0.44 um wide and centred on the row edges, as our cells' rails are, and its ring lies 16.5 um outside the core. In the routed database all 27 rails are centred on row edges and every supply pin of every instance is connected.
 - `block/dont_touch.tcl`, the floorplan's PRE hook, connects the supplies and then sets every instance dont_touch, so no repair, dead-logic removal or `remove_buffers` can resize or delete one. The supplies come first because `global_connect` skips a dont_touch instance (ODB-0383).
-- Detailed routing has `OR_SEED=1` and at most 20 iterations, and the whole run has a 600 s time-out. Two runs gave the same database at every stage.
+- Detailed routing has `OR_SEED=1` and at most 20 iterations, and the whole run has a 600 s time-out. Two runs of the block below gave the same counts, margins and pair table.
 
-The last step, `python -m axrail.block_counts block/axrail_block.v build/block/6_final.odb`, counts each cell in the routed database through OpenROAD and compares the count with the Verilog. Taps, fill and ties are counted apart, and any other difference fails the target.
+After the flow, `make block` runs four steps of our own on its results (`build/block/results/ihp-sg13g2/axrail_block/base`), and any of them stops the target when it fails.
+
+| step | reads | prints or writes |
+|---|---|---|
+| `python -m axrail.block_counts` | the Verilog and `6_final.odb` | each cell's count in both, failing on any difference but the taps, fill and ties the flow adds |
+| `python -m axrail.margins` | `6_final.v`, `6_final.sdc`, `6_final.spef`, our tt and ss Liberty | every rise and fall margin below, failing on a negative one |
+| `python -m axrail.pairs` | `6_final.spef` | the pair table below |
+| `python -m axrail.routed_deck` | `6_final.v`, `6_final.spef` | `build/block/routed_proof.sp`, the bench `routed_proof` of `signoff/axrail.toml` |
+
 
 ## Results
 
-Made by `make block` on the cells as now committed, on 8 cores.
+Made by `make block` on the cells as now committed, on 8 cores, twice with the same figures.
 
 | figure | value |
 |---|---|
-| flow wall time | 75 s |
-| detailed-route violations | 0 (`logs/.../5_2_route.log`) |
-| signoff's `routed` check | KLayout DRC clean, LVS 104 devices matching, every drawn row cell used as drawn |
+| flow wall time | 43 s and 49 s |
+| detailed-route violations | 0 after the second iteration (`logs/.../5_2_route.log`) |
+| antenna violations after routing | 0 nets, 0 pins |
+| signoff's `routed` check | KLayout DRC clean, LVS 252 devices matching, every row cell used as drawn |
 
 | cell | in the Verilog | in the routed database |
 |---|---|---|
-| axrail_buf_1 | 1 | 1 |
+| axrail_buf_1 | 8 | 8 |
 | axrail_ebufn_1 | 1 | 1 |
 | axrail_ebufn_2 | 1 | 1 |
-| axrail_einvn_2 | 2 | 2 |
+| axrail_einvn_2 | 1 | 1 |
 | axrail_inv_1 | 1 | 1 |
-| axrail_mux2_1 | 1 | 1 |
+| axrail_mux2_1 | 4 | 4 |
 | axrail_mux2_2 | 1 | 1 |
 | axrail_mux4_1 | 1 | 1 |
 | axrail_nand2_1 | 1 | 1 |
 | axrail_nor2_1 | 1 | 1 |
-| axrail_pdbuf_2 | 1 | 1 |
-| axrail_sdmlp_1 | 2 | 2 |
-| axrail_tie | 0 | 1 |
+| axrail_pdbuf_2 | 4 | 4 |
+| axrail_sdmlp_1 | 4 | 4 |
+| axrail_tie | 1 | 1 |
 | axrail_tap | 0 | 122 |
-| axrail_fill_1 | 0 | 110 |
-| axrail_fill_2 | 0 | 2482 |
+| axrail_fill_1 | 0 | 109 |
+| axrail_fill_2 | 0 | 2423 |
 
-The counts come from the count step of `make block`. The block has 137 instances without the fill and 2729 with it, and we hold the 200-instance budget to the first figure.
+The block has 29 instances without the taps and fill and 2683 with them. We hold the 200-instance budget to the first figure. The results for sign-off are `build/block/6_final.odb` and `build/block/6_final.gds`.
 
-The results for sign-off are `build/block/6_final.odb` and `build/block/6_final.gds`. In the GDS the pins lie on datatype 2 and their labels on datatype 25, which is the kit's own layer map, so no copy step is added.
+## Timing margins
+
+Two bounds hold the tiled part together, and `python -m axrail.margins` times both for every edge of the diagram (a parent cell and a child cell whose rails it reads) with OpenSTA, on our Liberty at tt and at ss and on the routed wires of `6_final.spef`.
+
+- **Rise.** The child's rails must have settled before the parent's select rises. The margin is the earliest rise of the parent's S or SN after CLK rises, less the latest rise of the child's Out or Outbar. Both paths run from CLK through the delay chains, so they are held to pin A1 of every level's gate from the bottom up. A path through a gate's S pin is false on this edge, because the gate's A1 is still low when CLK rises.
+- **Fall.** The parent's select must fall before any rail of its children falls. The margin is the earliest fall of the child's Out or Outbar after CLK falls, less the latest fall of the parent's S or SN. Both paths run from CLK through the S pin of their level's gate.
+
+The select buffers' data arcs are disabled for both, since the data settles in the pre-discharge, and so is each gate's arc that cannot move its output on the edge being timed. Every path that STA reports is checked for its start edge, end edge and gate pins, and a missing or unreadable report fails. A negative margin stops `make block`. The flow writes one SPEF, from the platform's typical RCX rules, and it is used at both corners.
+
+The same margins are measured in ngspice by the bench before routing (`tiler_proof`) and after it (`routed_proof`), from the times at which each pair's summed level passes half the supply, least over the 16 cycles. Those times have a resolution of 5 ps. In ps:
+
+| edge | bound | STA tt | ngspice tt, routed | ngspice tt, before | STA ss | ngspice ss, routed | ngspice ss, before |
+|---|---|---|---|---|---|---|---|
+| u_n0 over u_n3 | rise | 145.4 | 140 | 135 | 235.9 | 225 | 220 |
+| u_n0 over u_n3 | fall | 131.3 | 130 | 125 | 213.5 | 215 | 205 |
+| u_n0 over u_n1 | rise | 364.7 | 370 | 350 | 592.5 | 600 | 565 |
+| u_n0 over u_n1 | fall | 138.1 | 150 | 140 | 225.4 | 240 | 225 |
+| u_n1 over u_n2 | rise | 164.0 | 155 | 145 | 265.3 | 255 | 225 |
+| u_n1 over u_n2 | fall | 116.4 | 125 | 125 | 189.8 | 200 | 205 |
+| u_n3 over u_n1 | rise | 155.4 | 145 | 140 | 251.5 | 240 | 225 |
+| u_n3 over u_n1 | fall | 127.6 | 140 | 130 | 208.7 | 225 | 210 |
+
+The STA columns are from `make block`. The ngspice columns are from `signoff sim signoff/axrail.toml routed_proof` and `signoff sim signoff/axrail.toml tiler_proof` at each corner, on the cells that signoff extracts. STA and the routed simulation agree within 17 ps on every edge. The least margins are 145.4 ps (rise) and 116.4 ps (fall) at tt, and 235.9 and 189.8 ps at ss, so none is negative. The fall margin is about one SDMLp pre-discharge, because the parent's and the child's selects fall through equal paths. The rise margin is about one buffer, which is what the chain's 1.5 of an evaluation at the heavy Liberty point leaves once a routed SDMLp evaluates in about 60 ps at tt and 240 ps at ss.
+
+## Simulation after routing
+
+`python -m axrail.routed_deck` writes the tiler's bench with the routed block in place of the cells: every logic instance of `6_final.v`, and each net's resistors and capacitors from `6_final.spef`, coupling capacitors between the two nets' nodes. Each net's driving pin keeps the net's name, so the bench's sources and probes land on it. The one-of-each cells take a supply of their own and their inputs are held low, so the energy from VDD, CLK and the inputs is the tiled part's alone. signoff runs the deck as the bench `routed_proof` at tt and ss on the cells it extracts, with the same rows as `tiler_proof`.
+
+| figure | tt, before routing | tt, routed | ss, before routing | ss, routed |
+|---|---|---|---|---|
+| outputs that miss the truth table | 0 | 0 | 0 | 0 |
+| pairs that did not rise exactly once in a cycle | 0 | 0 | 0 | 0 |
+| pairs whose rails both rose in a cycle | 0 | 0 | 0 | 0 |
+| mean energy per cycle (fJ) | 450.27 | 510.95 | 360.98 | 410.41 |
+| spread over the inputs (%) | 2.98 | 4.66 | 2.86 | 4.64 |
+| standard deviation over the mean (%) | 0.94 | 1.41 | 0.90 | 1.40 |
+
+From `signoff sim signoff/axrail.toml tiler_proof` and `routed_proof`, each at tt and ss. A run of `routed_proof` takes about 170 s.
+
+Routing adds 60.7 fJ a cycle at tt. As a hand check, the nets that switch every cycle (CLK, the eight chain nets and the four level clocks) hold 18.3 fF of wire in the SPEF, and one rail of each of the eight pairs switches, 10.9 fF on the average of the pairs. At 1.2 V that is 1.44 × 29.2 = 42.0 fJ. The inputs change 30 times in the 16 cycles, and each change charges one input rail of 4.6 fF on the average, another 12.4 fJ a cycle. The estimate of 54.4 fJ is 11 % under the simulated 60.7 fJ, partly because a wire that couples to another switching net draws more than its capacitance to ground.
+
+## Rail balance after routing
+
+`python -m axrail.pairs` reads the routed wire capacitance of each net of every rail pair and select pair from `6_final.spef`, ground and coupling together, and gives their difference as a share of the pair's mean. Our target for the worst pair is 5 %.
+
+| driver | rail | wire (fF) | rail | wire (fF) | difference (fF) | of the mean (%) |
+|---|---|---|---|---|---|---|
+| u_n0 | f | 5.148 | f_n | 2.701 | +2.447 | +62.4 |
+| u_n1 | n1_out | 1.780 | n1_outbar | 1.225 | +0.555 | +36.9 |
+| u_n2 | n2_out | 1.737 | n2_outbar | 1.013 | +0.724 | +52.7 |
+| u_n3 | n3_out | 1.544 | n3_outbar | 0.398 | +1.146 | +118.1 |
+| u_sel_d | s_d | 0.277 | sn_d | 0.322 | -0.045 | -15.2 |
+| u_sel_c | s_c | 0.486 | sn_c | 0.883 | -0.397 | -58.0 |
+| u_sel_b | s_b | 1.216 | sn_b | 1.469 | -0.253 | -18.8 |
+| u_sel_a | s_a | 0.782 | sn_a | 0.733 | +0.049 | +6.4 |
+
+From `make block`. The worst pair differs by 118 % and only the select pair of level a meets 5 %, so the routed block misses the target by far and the pair stays open (`plan:block:pair_balance`). As a hand check of the reader, n3_out is routed as 9.6 um of Metal3 and 2.1 um of Metal2 in `6_final.def`. The tech LEF's area and edge capacitance give a 0.2 um wire 0.092 fF/um on Metal3 and 0.093 fF/um on Metal2, so 1.08 fF, against the SPEF's 1.38 fF to ground (1.54 fF with coupling), which also holds the pin shapes and vias. n3_outbar is 2.1 um of Metal2, 0.20 fF by hand against 0.26 fF to ground.
+
+The pairs are unbalanced by placement before routing. In axrail_sdmlp_1, Out lands 3.06 um from the left edge and Outbar 5.05 um, while a reader's Ip1 and Ip2 lie in the left half and Ip1N and Ip2N in the right half, mirrored. A child directly under its parent would see mirrored wires. The placer put u_n3 4.8 um to the left of u_n0 in the row below, so n3_outbar drops straight onto u_n0's Ip1 and n3_out crosses the cell to Ip1N. f and f_n end on two ports 2.9 um apart at the die's top edge, at different distances from u_n0. The select pairs come from axrail_pdbuf_2, whose S and SN are mirrored too, but each reader sits at a different distance. Three changes would close it:
+
+- Place the tiled part from the tiler's placement hint, each child on its parent's axis where it has one parent. A child read by two parents (u_n1 here) can be on only one axis, so its other reader needs the next change.
+- Route each pair as a pair: both rails on the same layers, side by side, to readers mirrored about the pair's axis. OpenROAD's detailed router has no matched pairs, so this means routing the pairs with our own router before the flow routes the rest, as the cells' pairs are routed.
+- Trim after routing: a Metal stub on the lighter rail of each pair, sized from the SPEF, as the select-symmetry issue plans inside the cell. This closes the capacitance but not the resistance.
+
+Port pairs such as f and f_n need their pins placed side by side, in the same order as the driver's pins.
 
 ## What did not work
 
 - An earlier LEF put only each pin's access shape in its PORT and the rest of its net under OBS, where the detailed router found no access point (DRT-0073). The LEF writer now puts all of a pin net's Metal1 and Metal2 in its PORT and every Via1 cut under OBS, and the flow reads `views/lef` as it is.
-- The block must keep exactly the cells of its Verilog, so it does no repair. `repair_design`, `repair_timing` and CTS are replaced with stubs in `block/no_buffer.tcl` (they stopped with RSZ-0022 or RSZ-0110 before the library had a buffer), `remove_buffers` runs in floorplan, and timing-driven placement is off, because it sizes through the same resizer.
-- Every load of a constant is dont_touch, so the tie fanout repair cannot move one. Its step is off, and the single axrail_tie that yosys maps drives the five tied-low pins.
-- The fill makes up most of the instances. We kept the core at about 100 um for the platform's ring, and the two fill widths need 2592 cells to fill it, 170 of them under the power stripes.
-- The library has no diode, so the flow's antenna repair has nothing to insert (GRT-0246). Our LEFs carry each input's gate area and each output's diffusion area, and the antenna checks after global and detailed routing found 0 net and 0 pin violations.
+- The block must keep exactly the cells of its Verilog, so it does no repair. `repair_design`, `repair_timing` and CTS are replaced with stubs in `block/no_buffer.tcl` (they stopped with RSZ-0022 or RSZ-0110 before the library had a buffer), `remove_buffers` runs in floorplan, and timing-driven placement is off, because it sizes through the same resizer. So the delay chains, select buffers and one-of-each cells keep their place in the netlist.
+- The library has no diode, so the flow's antenna repair has nothing to insert (GRT-0246). Our LEFs carry each input's gate area and each output's diffusion area, and the antenna checks after global and detailed routing found no violation.
 - A placement blockage under each power stripe kept our cells off the stripes' Via1 stacks, but the filler step left the blocked sites empty, and the NWell of the cells beside each gap missed NW.c (0.31 um round P+ diffusion). Fixed fill cells placed before placement take the blockage's place.
 - Before the keep-out, signoff's `routed` check found one M2.b violation at (33.66, 60.25), where a stripe's Via1 stack met the Metal2 of axrail_einvn_2 on the track beside its rail. Keeping our cells' Metal2 off those two tracks instead made axrail_einvn_2 5.76 um wide and axrail_mux4_1 12.96 um, and took 16 minutes to draw the library.
-- The block has no tiler levels yet, so no level delay is timed at ss.
+- In OpenSTA 3.1.0, `report_checks -rise_to` on an internal pin such as `u_n0/S` finds no path and gives no error, so the margins take `-rise_through` on the pin and read its arrival from the path. A rise path held only to the parent's own gate took a lower gate's S pin, which is why every gate below is named.
+- signoff takes a command bench's figures only once the command has read one cell's extracted netlist, so the worst pair from the block's SPEF cannot be a signoff stretch row. `make block` prints it instead, and `tests/test_pairs.py` tests the reader (`plan:block:pair_balance_row`).

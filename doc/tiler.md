@@ -4,21 +4,21 @@ The tiler reads a function from a Berkeley PLA file (`axrail/pla.py`, types f an
 
     make tiler
 
-runs `python -m axrail.tiler tests/cases/tiler/proof.pla --all-orders --brute-force --verilog build/tiler/proof.v --bench benches/tiler_proof.sp`. It prints each order's cell count, checks each against a brute force that builds the order's diagram in a fresh manager and takes CUDD's own shared node count, and builds the first order of least count. The proof case, f = a·b + (c ⊕ d), takes 4 cells in the order a, b, c, d and 7 in d, b, c, a, and its diagram has complemented edges and a literal node (the node of d, which reads the ties).
+runs `python -m axrail.tiler tests/cases/tiler/proof.pla --all-orders --brute-force --verilog build/tiler/proof.v --bench build/tiler/tiler_proof.sp --block build/tiler/axrail_block.v`. The bench and the routed block's Verilog are committed as `benches/tiler_proof.sp` and `block/axrail_block.v`, and signoff's `rebuilt` check compares each with the fresh copy. It prints each order's cell count, checks each against a brute force that builds the order's diagram in a fresh manager and takes CUDD's own shared node count, and builds the first order of least count. The proof case, f = a·b + (c ⊕ d), takes 4 cells in the order a, b, c, d and 7 in d, b, c, a, and its diagram has complemented edges and a literal node (the node of d, which reads the ties).
 
 ## Clocking
 
-Each variable level has its own axrail_pdbuf_2, whose select pair is the level's variable and its complement gated by the level's clock. That clock is CLK gated by an axrail_mux2_1 (A0 tied low, S on CLK) with a delayed copy of the clock of the level below, and the bottom level's with a delayed copy of CLK. So rises climb the diagram, and every fall comes from CLK through one gate. The delay is a chain of axrail_buf_1, as many as 1.5 times one SDMLp evaluation at ss needs. At the Liberty point the Verilog models use (329.4 ps transition, 64.8 fF), the slowest select-to-output rise at ss is 569.2 ps and a buffer's faster edge 504.6 ps, so each level has two buffers. Both figures are read at that one heavy load, while the buffers in the chain drive one buffer each, so the sizing is a first one. The bench after extraction below is what shows that it holds, and the routed block's timing (the next issue) is to bound it. Only a drive of 2 exists for the pre-discharge buffer, so no level's drive is chosen for its fan-out yet.
+Each variable level has its own axrail_pdbuf_2, whose select pair is the level's variable and its complement gated by the level's clock. That clock is CLK gated by an axrail_mux2_1 (A0 tied low, S on CLK) with a delayed copy of the clock of the level below, and the bottom level's with a delayed copy of CLK. So rises climb the diagram, and every fall comes from CLK through one gate. The delay is a chain of axrail_buf_1, as many as 1.5 times one SDMLp evaluation at ss needs. At the Liberty point the Verilog models use (329.4 ps transition, 64.8 fF), the slowest select-to-output rise at ss is 569.2 ps and a buffer's faster edge 504.6 ps, so each level has two buffers. Both figures are read at that one heavy load, while the buffers in the chain drive one buffer each, so the sizing is a first one. The bench after extraction below shows that it holds, and the routed block's margins in `doc/block.md` bound it with OpenSTA at tt and ss (least rise margin 145.4 ps at tt). Only a drive of 2 exists for the pre-discharge buffer, so no level's drive is chosen for its fan-out yet.
 
 ## Outputs and bench
 
 The tiler writes the block's structural Verilog (dual-rail ports `a`/`a_n` for each input and `f`/`f_n` for each output, plus CLK), a placement hint beside it (`.place`, each node's instance with its level as a column), and an ngspice deck of the same block. `tests/test_tiler.py` simulates the Verilog with Icarus on the cells' models over every input of the proof case, in two orders, and of a two-output case whose outputs share a node.
 
-The deck (`benches/tiler_proof.sp`) is the bench `tiler_proof` of `signoff/axrail.toml`, so signoff runs it on the cells it extracts at tt and ss. Each input takes a whole cycle of 3 ns of pre-discharge and of evaluation long enough for every level, after one cycle that repeats the last input. Inputs change halfway through the pre-discharge. At the end of each evaluation every output rail is read against the truth table (above 0.8 of the supply for the true value, under 0.2 for the other). In each cycle each rail pair, and each select pair, must show exactly one rise across half the supply. The deck prints the count of wrong outputs, the count of pairs that did not rise exactly once in a cycle, the count of pairs whose rails both rose in one, and the mean, spread and standard deviation over the inputs of the energy per cycle from VDD and the drivers of CLK and every input, as `doc/energy.md` defines it.
+The deck (`benches/tiler_proof.sp`) is the bench `tiler_proof` of `signoff/axrail.toml`, so signoff runs it on the cells it extracts at tt and ss. Each input takes a whole cycle of 3 ns of pre-discharge and of evaluation long enough for every level, after one cycle that repeats the last input. Inputs change halfway through the pre-discharge. At the end of each evaluation every output rail is read against the truth table (above 0.8 of the supply for the true value, under 0.2 for the other). In each cycle each rail pair, and each select pair, must show exactly one rise across half the supply. For every edge of the diagram the deck also prints the least rise and fall margin over the cycles (`rise_margin_*`, `fall_margin_*`, in ps, as `doc/block.md` defines them, from where each pair's summed level passes half the supply), and `margin_unclear` counts the windows in which a pair crossed other than once. The deck prints the count of wrong outputs, the count of pairs that did not rise exactly once in a cycle, the count of pairs whose rails both rose in one, and the mean, spread and standard deviation over the inputs of the energy per cycle from VDD and the drivers of CLK and every input, as `doc/energy.md` defines it.
 
 ## Results
 
-Made by `signoff sim signoff/axrail.toml tiler_proof` at tt and at ss, on the netlists that signoff extracts from the cells as now drawn, with the deck that `make tiler` wrote.
+Made by `signoff sim signoff/axrail.toml tiler_proof` at tt and at ss, on the netlists that signoff extracts from the cells as now drawn, with the deck that `make tiler` wrote. The margins are those of the table in `doc/block.md`, whose last columns come from this bench.
 
 | figure | tt | ss |
 |---|---|---|
@@ -50,7 +50,7 @@ The tiled block is simulated against the function's truth table at tt and ss, ov
 
 ## Fall order
 
-Every level's select must be low before any rail of its children falls. In `benches/review/select_fall_order.sp`, a parent select that fell 60 ps after its child's let the parent's second rail rise in 8 of 16 cycles, and 40 ps or less gave none. The same gating cell therefore drives every level, the bottom one included, so all selects fall through equal paths. After routing, the block is timed at tt and ss to show that each parent's select falls before every child rail that it reads.
+Every level's select must be low before any rail of its children falls. In `benches/review/select_fall_order.sp`, a parent select that fell 60 ps after its child's let the parent's second rail rise in 8 of 16 cycles, and 40 ps or less gave none. The same gating cell therefore drives every level, the bottom one included, so all selects fall through equal paths. After routing, the block is timed at tt and ss to show that each parent's select falls before every child rail that it reads. The least such margin is 116.4 ps at tt and 189.8 ps at ss (`doc/block.md`).
 
 ## Every node is a cell
 
