@@ -54,9 +54,12 @@ gds: build/gds/ready
 build: generated gds
 
 # KIT LVS
-# Each logic cell between two taps, through the kit's own KLayout LVS
+# Each logic cell between two taps, through the kit's own KLayout LVS. A listed miss stands in
+# signoff/pending with its reason, and the run fails if it ever matches.
+KIT_LVS_MISSES := axrail_sdmlps_1
 build/kit_lvs/ready: build/gds/ready $(wildcard views/cdl/*.cdl)
-	$(PY) -m axrail.kit_lvs --gds build/gds --cdl views/cdl --out build/kit_lvs $(LOGIC_CELLS)
+	$(PY) -m axrail.kit_lvs --gds build/gds --cdl views/cdl --out build/kit_lvs \
+	    $(KIT_LVS_MISSES:%=--listed-miss %) $(LOGIC_CELLS)
 	touch $@
 
 kit-lvs: build/kit_lvs/ready
@@ -113,8 +116,10 @@ char: build/char/tt/ready build/char/ss/ready
 # Liberty from the runs; Verilog and datasheets from the committed Liberty, so they rebuild exactly
 models: char balance
 	rm -rf $(GENERATED)/views/lib $(GENERATED)/views/figures
-	$(PY) -m axrail.dynamic --figures $(GENERATED)/views/figures \
-	    --balance build/balance/drawn/axrail_sdmlp_1.spice build/balance/mirrored/axrail_sdmlp_1.spice
+	for cell in axrail_sdmlp_1 axrail_sdmlps_1; do \
+	    $(PY) -m axrail.dynamic --cell $$cell --figures $(GENERATED)/views/figures \
+	        --balance build/balance/drawn/$$cell.spice build/balance/mirrored/$$cell.spice || exit 1; \
+	done
 	$(PY) -m axrail.liberty $(GENERATED)/views/lib $(LOGIC_CELLS)
 
 derived: $(VENV)/ready
@@ -188,6 +193,8 @@ neighbours: build/gds/ready
 tiler: $(VENV)/ready
 	$(PY) -m axrail.tiler tests/cases/tiler/proof.pla --all-orders --brute-force \
 	    --verilog build/tiler/proof.v --bench build/tiler/tiler_proof.sp --block build/tiler/axrail_block.v
+	$(PY) -m axrail.tiler tests/cases/tiler/proof.pla --all-orders --cell axrail_sdmlps_1 \
+	    --bench build/tiler/tiler_proof_sdmlps.sp
 
 # THREE-STATE DISABLE ARCS
 # The kit's tri-state cells through our own disable runs, beside the disable tables of the kit's Liberty

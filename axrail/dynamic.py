@@ -22,13 +22,13 @@ def ramp(name, start, middle, full, low, high):
     return f"V{name} {name} 0 PWL(0 {low} {begin:.6f}n {low} {begin + full:.6f}n {high})"
 
 
-def setup_deck(corner, extracted, setup, late_true, slew, load):
+def setup_deck(corner, extracted, setup, late_true, slew, load, cell=CELL):
     """Both selects low, data rails low; the data rail arrives setup before S rises.
 
     late_true: the true rail Ip1 arrives (Out must stay low); else Ip1N arrives (Outbar must)."""
     vdd = corner.vdd
     full = slew / (characterise.SLEW_HIGH - characterise.SLEW_LOW)
-    lines = deck_header(corner, extracted, CELL)
+    lines = deck_header(corner, extracted, cell)
     arriving = "ip1" if late_true else "ip1n"
     quiet = "ip1n" if late_true else "ip1"
     lines += [ramp(arriving, 0, SELECT_AT - setup, full, 0, vdd),
@@ -36,7 +36,7 @@ def setup_deck(corner, extracted, setup, late_true, slew, load):
               ramp("ip2n", 0, 0.3, full, 0, vdd), "Vip2 ip2 0 0",
               ramp("s", 0, SELECT_AT, full, 0, vdd), "Vsn sn 0 0",
               f"Cout out 0 {load}p", f"Coutbar outbar 0 {load}p",
-              f"Xdut {' '.join(port.lower() for port in PORTS)} {CELL}"]
+              f"Xdut {' '.join(port.lower() for port in PORTS)} {cell}"]
     watched, driven = ("out", "outbar") if late_true else ("outbar", "out")
     stop = SELECT_AT + full + 3 + 20 * load
     lines += [".control", "set noaskquit", "set num_threads=1", "option reltol=1e-4",
@@ -55,24 +55,24 @@ def works(output, vdd, where):
     return wrong < WRONG * vdd and right > RIGHT * vdd
 
 
-def setup_works(corner, extracted, setup, late_true, slew, load, folder):
+def setup_works(corner, extracted, setup, late_true, slew, load, folder, cell=CELL):
     where = folder / f"setup_{'true' if late_true else 'complement'}_{setup:.4f}"
-    output = run_deck(where, setup_deck(corner, extracted, setup, late_true, slew, load))
+    output = run_deck(where, setup_deck(corner, extracted, setup, late_true, slew, load, cell))
     return works(output, corner.vdd, where)
 
 
-def setup_time(corner, extracted, slew, load, folder, low=-1.0, high=2.0):
+def setup_time(corner, extracted, slew, load, folder, low=-1.0, high=2.0, cell=CELL):
     """Least time, in ns, from a data rail's 50 % point to the select's at which the cell works."""
     worst = None
     for late_true in (True, False):
-        if setup_works(corner, extracted, low, late_true, slew, load, folder):
+        if setup_works(corner, extracted, low, late_true, slew, load, folder, cell):
             raise CharacteriseError(f"the cell works with data {low} ns after the select; the search has no bound")
-        if not setup_works(corner, extracted, high, late_true, slew, load, folder):
+        if not setup_works(corner, extracted, high, late_true, slew, load, folder, cell):
             raise CharacteriseError(f"the cell fails with data {high} ns before the select")
         failing, passing = low, high
         while passing - failing > RESOLUTION:
             middle = (failing + passing) / 2
-            if setup_works(corner, extracted, middle, late_true, slew, load, folder):
+            if setup_works(corner, extracted, middle, late_true, slew, load, folder, cell):
                 passing = middle
             else:
                 failing = middle
@@ -80,17 +80,17 @@ def setup_time(corner, extracted, slew, load, folder, low=-1.0, high=2.0):
     return worst
 
 
-def hold_deck(corner, extracted, load, selected=1):
+def hold_deck(corner, extracted, load, selected=1, cell=CELL):
     """Evaluation with Ip1 high: x holds the precharge alone, and Out must stay low.
 
     With selected 0 the same bench sees Out rise, as a check that it can see a loss."""
     vdd = corner.vdd
-    lines = deck_header(corner, extracted, CELL)
+    lines = deck_header(corner, extracted, cell)
     data = ramp("ip1", 0, 0.3, 0.05, 0, vdd) if selected else "Vip1 ip1 0 0"
     lines += [data, "Vip1n ip1n 0 0", "Vip2 ip2 0 0",
               ramp("ip2n", 0, 0.3, 0.05, 0, vdd), ramp("s", 0, 1.0, 0.05, 0, vdd), "Vsn sn 0 0",
               f"Cout out 0 {load}p", f"Coutbar outbar 0 {load}p",
-              f"Xdut {' '.join(port.lower() for port in PORTS)} {CELL}",
+              f"Xdut {' '.join(port.lower() for port in PORTS)} {cell}",
               ".control", "set noaskquit", "set num_threads=1",
               f"tran 1n {LONGEST_HOLD:.0f}n 0 {LONGEST_HOLD / 200:.0f}n",
               f"meas tran lost when v(out)={WRONG * vdd} rise=1",
@@ -100,10 +100,10 @@ def hold_deck(corner, extracted, load, selected=1):
     return "\n".join(lines) + "\n"
 
 
-def hold_time(corner, extracted, load, folder, selected=1):
+def hold_time(corner, extracted, load, folder, selected=1, cell=CELL):
     """Time in ns from the select's rise until Out leaves low, or None where it never does."""
     where = folder / f"hold_{selected}"
-    output = run_deck(where, hold_deck(corner, extracted, load, selected))
+    output = run_deck(where, hold_deck(corner, extracted, load, selected, cell))
     match = re.search(r"^hold (\S*) (\S+) (\S+)$", output, re.M)
     if not match:
         raise CharacteriseError(f"{where}: no hold measurement")
@@ -129,52 +129,53 @@ def figures_file(results, balance_rows, generator):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m axrail.dynamic")
+    parser.add_argument("--cell", default=CELL, help="the SDMLp cell")
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
     parser.add_argument("--out", type=Path, default=Path("build/char"))
     parser.add_argument("--figures", type=Path, help="folder for the datasheet's figures, NAME.toml")
     parser.add_argument("--balance", type=Path, nargs=2, metavar=("DRAWN", "MIRRORED"),
                         help="the cell's netlists as drawn and mirrored, for the pair balance")
     args = parser.parse_args(argv)
+    cell = args.cell
 
     slews, loads = characterise.kit_grid()
     slew, load = slews[3], loads[3]
-    extracted = args.extracted.resolve() / f"{CELL}.spice"
+    extracted = args.extracted.resolve() / f"{cell}.spice"
     failed = 0
     results = {}
     for corner in characterise.corners():
-        folder = args.out / "runs" / corner.name / CELL / "dynamic"
-        target = args.out / corner.name / f"{CELL}.dynamic.json"
+        folder = args.out / "runs" / corner.name / cell / "dynamic"
+        target = args.out / corner.name / f"{cell}.dynamic.json"
         target.unlink(missing_ok=True)
         try:
-            setup = setup_time(corner, extracted, slew, load, folder)
-            hold, highest, x_end = hold_time(corner, extracted, load, folder)
+            setup = setup_time(corner, extracted, slew, load, folder, cell=cell)
+            hold, highest, x_end = hold_time(corner, extracted, load, folder, cell=cell)
         except CharacteriseError as error:
-            print(f"axrail.dynamic: {corner.name}: {error}", file=sys.stderr)
+            print(f"axrail.dynamic: {cell}: {corner.name}: {error}", file=sys.stderr)
             failed += 1
             continue
         result = {"corner": corner.name, "slew": slew, "load": load, "setup_ns": setup, "hold_ns": hold,
                   "hold_span_ns": LONGEST_HOLD, "out_highest_v": highest, "x_end_v": x_end}
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(json.dumps(result, indent=1) + "\n")
-        print(f"axrail.dynamic: {corner.name}: setup {setup:.3f} ns, hold "
+        print(f"axrail.dynamic: {cell}: {corner.name}: setup {setup:.3f} ns, hold "
               f"{'past the span' if hold is None else f'{hold:.1f} ns'}, Out at most {highest:.3f} V")
         results[corner.name] = result
     if failed or not args.figures:
         return 1 if failed else 0
 
     try:
-        pairs = netlist.read_cell(ROOT / "cells", CELL).pairs
-        rows = balance.measure(CELL, pairs, [("drawn", args.balance[0]), ("mirrored", args.balance[1])])
+        pairs = netlist.read_cell(ROOT / "cells", cell).pairs
+        rows = balance.measure(cell, pairs, [("drawn", args.balance[0]), ("mirrored", args.balance[1])])
     except (balance.BalanceError, netlist.NetlistError, TypeError) as error:
-        print(f"axrail.dynamic: balance: {error}", file=sys.stderr)
+        print(f"axrail.dynamic: {cell}: balance: {error}", file=sys.stderr)
         return 1
     generator = (f"Generated by axrail.dynamic from ngspice runs on the netlist that signoff extract wrote for "
-                 f"{CELL}, and from its extraction as drawn and mirrored; do not edit.")
-    target = args.figures / f"{CELL}.toml"
+                 f"{cell}, and from its extraction as drawn and mirrored; do not edit.")
+    target = args.figures / f"{cell}.toml"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(figures_file(results, rows, generator))
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -314,13 +314,24 @@ def main(argv=None):
     parser.add_argument("--cdl", type=Path, default=Path("views/cdl"), help="folder of NAME.cdl")
     parser.add_argument("--out", type=Path, default=Path("build/kit_lvs"), help="folder of the run folders")
     parser.add_argument("--timeout", type=int, default=TIMEOUT, help="seconds for each row")
+    parser.add_argument("--listed-miss", action="append", default=[], metavar="CELL",
+                        help="a cell whose mismatch stands in signoff/pending; it fails if it matches")
     args = parser.parse_args(argv)
 
+    unknown = [name for name in args.listed_miss if name not in args.cells]
+    if unknown:
+        print(f"axrail.kit_lvs: listed miss {', '.join(unknown)} is not among the cells run", file=sys.stderr)
+        return 1
     failed = 0
     for name in args.cells:
         matched, reason = check(name, args.gds, args.cdl, args.out, args.timeout)
-        print(f"kit LVS {name}: match" if matched else f"kit LVS {name}: MISMATCH ({reason})", flush=True)
-        failed += not matched
+        listed = name in args.listed_miss
+        if matched:
+            print(f"kit LVS {name}: match" + (", but it is a listed miss: take it off the list" if listed else ""),
+                  flush=True)
+        else:
+            print(f"kit LVS {name}: MISMATCH ({reason})" + (", a listed miss" if listed else ""), flush=True)
+        failed += matched == listed
     return 1 if failed else 0
 
 

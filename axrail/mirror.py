@@ -1,7 +1,7 @@
 import itertools
 import math
 
-from axrail import place, route, static
+from axrail import place, route, static, stub, wirecap
 from axrail.geometry import Box, CellLayout, Pin, um
 from axrail.static import SUPPLIES, SynthesisError
 from axrail.tap import rails
@@ -140,6 +140,40 @@ def draw_mirrored(circuit, slice_, mapping, half, half_ports, least, extra):
         if index == 1:
             boxes = [mirrored(box, axis_x) for box in boxes]
         cell.add_pin(Pin(net, circuit.directions[net], "SIGNAL", "Metal1drawing", boxes))
+
+    # BALANCE
+    pairs = [pair for pair in circuit.pairs if set(pair) <= set(shared)]
+    if pairs:
+        columns = dict(pins) | {net: beside for net in shared}
+        room = stub.Room(grid, router, axis_x, slice_.rules.grid, keeps_landings(router, grid, slice_, columns))
+        try:
+            tables = stub.read_tables(wirecap.kit_tech())
+            for first, second in pairs:
+                chosen, _ = stub.level(stub.cell_shapes(cell), first, second, tables, room, axis_x)
+                for piece in chosen:
+                    for _, net, box in piece.drawn(axis_x):
+                        cell.add(static.LAYER[piece.start[2]], box, net)
+        except stub.StubError as error:
+            raise SynthesisError(f"{circuit.name}: {error}") from None
     static.finish(cell, slice_)
     cell.pins.sort(key=lambda pin: circuit.ports.index(pin.name))
     return cell
+
+
+def keeps_landings(router, grid, slice_, columns):
+    """Accepts a stub and its reflection only where each net keeps the landing its pin column had."""
+    tracks = [track for track in slice_.pin_tracks if track in grid.m1_tracks]
+
+    def reachable(net, column):
+        return any(static.landing(router, grid, slice_, net, column, track) for track in tracks)
+
+    held = {net: column for net, column in columns.items() if reachable(net, column)}
+
+    def accept(net, layer, box, image):
+        shapes = router.shapes[layer]
+        shapes += [(net, box), (net, image)]
+        try:
+            return all(reachable(owner, column) for owner, column in held.items())
+        finally:
+            del shapes[-2:]
+    return accept

@@ -15,6 +15,7 @@ DRAWN = {
     "axrail_einvn_2": static.synthesise,
     "axrail_sdmlp_1": mirror.synthesise,
     "axrail_pdbuf_2": mirror.synthesise,
+    "axrail_sdmlps_1": mirror.synthesise,
     "axrail_tie": static.synthesise,
     "axrail_inv_1": static.synthesise,
     "axrail_buf_1": static.synthesise,

@@ -18,7 +18,9 @@ module axrail_block (
   output g_nor,
   output g_einv,
   output y0,
-  output y1
+  output y1,
+  output h,
+  output h_n
 );
 
   wire tie_hi;
@@ -92,5 +94,6 @@ module axrail_block (
   axrail_mux4_1 u_mux4 (.A0(e0), .A1(e1), .A2(e0_n), .A3(g_nand), .S0(e2), .S1(e1), .X(g_mux4));
   axrail_ebufn_1 u_ebuf1 (.A(g_mux2), .TE_B(e2), .Z(y0));
   axrail_ebufn_2 u_ebuf2 (.A(g_mux4), .TE_B(e0_n), .Z(y1));
+  axrail_sdmlps_1 u_sdmlps (.Ip1(e0), .Ip2(e0_n), .Ip1N(e0_n), .Ip2N(e0), .S(e2), .SN(tie_lo), .Out(h), .Outbar(h_n));
 
 endmodule

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and the faults found are listed below with their fixes, which the plan now carries. A second review of the plan, by reading only, raised the cases S1 to S4. The review of the first release raised F1 to F11, and the review of the changed plan R11 to R13 (R14 belongs to the sizing sweep, which is not built yet). Drawing axrail_mux4_1 raised M1 to M4. Where a covering test belongs to a part that is not built yet, the test is named by its row in ``signoff/pending``.
+The plan was reviewed before design work, and the faults found are listed below with their fixes, which the plan now carries. A second review of the plan, by reading only, raised the cases S1 to S4. The review of the first release raised F1 to F11, and the review of the changed plan R11 to R13 (R14 belongs to the sizing sweep, which is not built yet). Drawing axrail_mux4_1 raised M1 to M4, the routed tiled block B1 and B2, and select symmetry Y1 and Y2. Where a covering test belongs to a part that is not built yet, the test is named by its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ The plan was reviewed before design work, and the faults found are listed below 
      - high
      - Level clocks from a buffer chain delay the falling edge too, so a parent sees its selected input fall under a high select and raises a second rail (31.0 against 13.7 fJ per cycle at tt in the reviewer's two-cell deck).
      - Each level's clock is CLK gated with a delayed copy of the level below's clock, so rises cascade upward and every fall comes straight from CLK.
-     - A bench that counts rail rises per cycle over every input at tt and ss; not built yet (``plan:bench:rail_rises``).
+     - The tiler's bench and the routed block's bench count, in every cycle over every input at tt and ss, the pairs that did not rise exactly once and those whose rails both rose (signoff rows ``tiler_rises_once``, ``tiler_both_rails``, ``routed_rises_once``, ``routed_both_rails``); ``tests/test_tiler.py`` tests the counter with waves that rise twice, never and in the wrong window.
    * - R4
      - high
      - ORFS runs ``remove_buffers`` in timing-driven global placement and removed a three-buffer chain in front of a mux select (RSZ-0026).
      - Dont-touch on the delay chains, the pre-discharge buffers and the one-of-each instances; cell counts compared after routing; level delays timed at ss.
-     - The count comparison of ``make block`` (``axrail.block_counts``, every instance of the routed block against its Verilog); the level-delay report waits for the tiler (``plan:block:level_delays``).
+     - The count comparison of ``make block`` (``axrail.block_counts``, every instance of the routed block against its Verilog), and the rise margins of ``axrail.margins`` at tt and ss on the routed SPEF, which fail ``make block`` when one is negative (``doc/block.md``, ``tests/test_margins.py``).
    * - R5
      - high
      - The rule reader asked the JSON for M2 rules, which it keeps under ``Mn_*``, and the running decks print values from variables.
@@ -76,17 +76,17 @@ The plan was reviewed before design work, and the faults found are listed below 
      - medium
      - With router columns 0.255 um apart, Metal1 on neighbouring columns is 0.045 um apart without sharing a node, so costs on shared nodes never see the conflict.
      - Each move claims its drawn metal's neighbourhood, costs are charged on overlapping claims, every net is ripped up and rerouted each pass for at most 30 passes, and a cell with an overlap left stops with the nets' names.
-     - ``tests/test_route_grid.py::test_metal1_on_columns_0_255_apart_conflicts`` and ``test_conflict_just_past_the_space``; ``tests/test_route.py`` (a net blocked by the first order and freed, a grid with no solution stopping with both nets' names, via pads conflicting without a shared node, identical runs). axrail_mux4_1 still ends with overlaps and is listed (``axrail:drc:axrail_mux4_1`` and its other rows).
+     - ``tests/test_route_grid.py::test_metal1_on_columns_0_255_apart_conflicts`` and ``test_conflict_just_past_the_space``; ``tests/test_route.py`` (a net blocked by the first order and freed, a grid with no solution stopping with both nets' names, via pads conflicting without a shared node, identical runs). axrail_mux4_1 routes clean since the changes of M1 to M3.
    * - S1
      - high
      - The SDMLp cell inverts, but the plan's tiler reads Out as the true rail. A schematic deck of f = a ? b·c : d gave the wrong value in 8 of 16 input cases at tt (``make review``, ``tiler_polarity``), and no planned check compares the block with its function.
      - Ip1 and Ip2 take each child's complement rail and Ip1N and Ip2N its true rail, so Out is the node's value (all 16 cases right in the same deck); the tiled block is simulated against its truth table. Written in ``doc/tiler.md``.
-     - Not built yet (``plan:tiler:truth_table``).
+     - signoff rows ``tiler_truth_table`` and ``routed_truth_table`` at tt and ss, over every input of the proof case, and the fault ``tiler_first_wiring``, which wires the plan's first polarity and must fail the first row.
    * - S2
      - high
      - Upper-level selects fall through one more gate than the bottom level's. In a schematic deck a parent select 60 ps late gave a second rail rise in 8 of 16 cycles at tt (``make review``, ``select_fall_order``), and only the rising cascade was to be timed.
      - The same gating cell on every level, the bottom one included; after routing, timing at tt and ss shows each parent's select low before any child rail falls. Written in ``doc/tiler.md``.
-     - Not built yet (``plan:block:select_fall_order``).
+     - The fall margins of ``axrail.margins`` at tt and ss on the routed SPEF, compared edge by edge with the same margins measured by the routed block's bench (``doc/block.md``); ``tests/test_margins.py`` holds a select falling 1 ps after and 1 ps before a child rail, in both orders of listing.
    * - S3
      - medium
      - Energy per cycle did not say whether input and select drivers count. At tt the select pins took 5.0 fJ a cycle beside 12.3 fJ from the cell's VDD (``make review``, ``select_energy``), so a VDD-only bench favours SDMLp and misleads the sizing sweep.
@@ -96,7 +96,7 @@ The plan was reviewed before design work, and the faults found are listed below 
      - medium
      - The plan made bare literal nodes into wires, against the rule that every non-terminal node is one SDMLp cell, and a wired pair held for two cycles has no rail rise in the second. Found by reading; no simulation serves before the tiler exists.
      - Every non-terminal node is a cell, a literal node taking tie outputs as data; only complement nodes are shared. The brute-force count follows the same rule. Written in ``doc/tiler.md``.
-     - Not built yet (``plan:tiler:literal_nodes``).
+     - ``tests/test_tiler.py::test_a_literal_node_takes_the_ties`` and the brute-force count over every order; the proof case's node of d is a literal node, and its pair rises once a cycle in the benches.
    * - F1
      - high
      - A seeded draw of layout changes lengthened one Metal2 shape on the xbar side of axrail_sdmlp_1 by 0.555 um (x/xbar 2.9 %, Ip1/Ip1N 4.5 %) and one Metal1 shape of x by 0.37 um (x/xbar 7.4 %). Both passed, because no row read the balance bench's figures for pairs other than Out/Outbar and S/SN.
@@ -172,3 +172,23 @@ The plan was reviewed before design work, and the faults found are listed below 
      - The platform's power grid drops a Via1 stack onto every rail under each TopMetal1 stripe, whose Metal2 pad lies 0.175 um from a cell's Metal2 on the track beside the rail, under M2.b. Once axrail_einvn_2 used that track, signoff's ``routed`` check found the violation at (33.66, 60.25) in the block.
      - ``block/platform/stripe_keepout.tcl`` fills the rows under each stripe, with 0.21 um to spare, with fixed fill cells before placement, so no logic cell lies under a stripe. Keeping Metal2 off the two tracks in every cell instead cost up to 1.44 um of width (axrail_einvn_2 at 5.76 um) and 16 minutes of drawing.
      - signoff ``routed`` on the block (KLayout DRC clean, LVS matching); ``doc/block.md``.
+   * - B1
+     - medium
+     - In the routed block the rails of a pair run to mirrored pins of their reader, at distances that the placer sets. The worst pair, n3_out against n3_outbar, differs by 79 % of its mean in routed wire capacitance, against our target of 5 %.
+     - Not fixed. ``doc/block.md`` names three changes: placing each child on its parent's axis from the tiler's hint, routing each pair as a pair with our own router before the flow routes the rest, and trimming the lighter rail with a stub from the SPEF.
+     - ``make block`` prints every pair through ``axrail.pairs`` (``tests/test_pairs.py``); the miss stands in ``signoff/pending`` (``plan:block:pair_balance``).
+   * - B2
+     - high
+     - OpenSTA timed a level clock's rise through a lower level's gate from its S pin, a path that cannot switch because that gate's A1 is still low when CLK rises, and ``-rise_to`` on an internal pin found no path at all without an error.
+     - Each rise path is held to pin A1 of every gate from the bottom level up, each fall path to its own gate's S pin, the arcs that cannot switch on the edge timed are disabled, and each query uses ``-rise_through`` or ``-fall_through`` on the pin; every reported path is checked for its edges and pins.
+     - ``tests/test_margins.py`` (a path through the wrong gate pin, a missing query, a garbled report) and the agreement within 19 ps with the routed block's bench (``doc/block.md``).
+   * - Y1
+     - high
+     - S and SN of axrail_sdmlp_1 ran on trunks with different surroundings, 9.0 % apart in extracted capacitance against the 2 % bound, and those of axrail_sdmlps_1 13.96 % apart.
+     - The mirror flow adds mirrored stubs to the lighter of every self-symmetric pair, sized by an estimate that follows Magic's model (``axrail/stub.py``): 0.52 % and 0.53 % after extraction. axrail_sdmlps_1 balances only from 12.00 um.
+     - signoff rows ``balance_sdmlp_select`` and ``balance_sdmlps_select``, drawn and mirrored; ``tests/test_stub.py`` (S lighter, SN lighter, room 5 nm short of the tolerance).
+   * - Y2
+     - medium
+     - The kit's KLayout LVS reports axrail_sdmlps_1 mismatched: its comparer pairs the layout's qbar with the schematic's pbar, two nets that differ only in the order of their stack's gates, and cannot recover.
+     - None in the cell, whose stack nodes are shared diffusion with no metal for a label. ``make kit-lvs`` runs it as a listed miss that fails if it ever matches, and signoff's lvs stands in.
+     - ``tests/test_kit_lvs.py`` (the netlists match once the four nodes are named and mismatch when the names are swapped, and a listed miss that matches fails); ``plan:kit_lvs:axrail_sdmlps_1``.

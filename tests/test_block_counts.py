@@ -67,4 +67,5 @@ def test_block_netlist_reads():
     counts = block_counts.netlist_counts(Path(__file__).parents[1] / "block" / "axrail_block.v")
     assert counts == {"axrail_buf_1": 8, "axrail_ebufn_1": 1, "axrail_ebufn_2": 1, "axrail_einvn_2": 1,
                       "axrail_inv_1": 1, "axrail_mux2_1": 4, "axrail_mux2_2": 1, "axrail_mux4_1": 1, "axrail_nand2_1": 1,
-                      "axrail_nor2_1": 1, "axrail_pdbuf_2": 4, "axrail_sdmlp_1": 4, "axrail_tie": 1}
+                      "axrail_nor2_1": 1, "axrail_pdbuf_2": 4, "axrail_sdmlp_1": 4, "axrail_sdmlps_1": 1,
+                      "axrail_tie": 1}

@@ -210,3 +210,98 @@ def test_rows_through_the_kit(tmp_path, cells, capsys):
         f"kit LVS {kit_lvs.TAP}: MISMATCH (nothing compared, the row extracts to no devices)",
     ]
     assert status == 1
+
+
+# LISTED MISSES
+def test_a_listed_miss_that_mismatches_passes(tmp_path, cells, capsys):
+    gds, cdl = cells
+    status = kit_lvs.main(["--gds", str(gds), "--cdl", str(cdl), "--out", str(tmp_path), "--listed-miss",
+                           kit_lvs.TAP, CELL, kit_lvs.TAP])
+    assert capsys.readouterr().out.splitlines()[1].endswith(", a listed miss")
+    assert status == 0
+
+
+def test_a_listed_miss_that_matches_fails(tmp_path, cells, capsys):
+    gds, cdl = cells
+    status = kit_lvs.main(["--gds", str(gds), "--cdl", str(cdl), "--out", str(tmp_path), "--listed-miss", CELL, CELL])
+    assert "take it off the list" in capsys.readouterr().out
+    assert status == 1
+
+
+def test_a_listed_miss_not_run_fails(tmp_path, cells, capsys):
+    gds, cdl = cells
+    status = kit_lvs.main(["--gds", str(gds), "--cdl", str(cdl), "--out", str(tmp_path), "--listed-miss",
+                           "axrail_nokit_1", CELL])
+    assert "axrail_nokit_1" in capsys.readouterr().err
+    assert status == 1
+
+
+# THE SYMMETRIC CELL'S LISTED MISS
+# The kit's run of axrail_sdmlps_1 mismatches. These tests show that its netlist is the schematic's
+# and that the kit's comparer decides otherwise only for want of names on the four stack nodes.
+SYMMETRIC = ROOT / "build" / "kit_lvs" / "axrail_sdmlps_1"
+
+
+def symmetric_netlists():
+    layout_path = SYMMETRIC / "axrail_sdmlps_1_row_extracted.cir"
+    schematic_path = SYMMETRIC / "axrail_sdmlps_1_row.cdl"
+    for path in (layout_path, schematic_path):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing, run make kit-lvs")
+    netlists = []
+    for path in (layout_path, schematic_path):
+        netlist = klayout.db.Netlist()
+        netlist.read(str(path), klayout.db.NetlistSpiceReader())
+        netlists.append(netlist)
+    layout, schematic = netlists
+    for circuit in list(schematic.each_circuit()):
+        if circuit.name.upper() in ("AXRAIL_SDMLPS_1", kit_lvs.TAP.upper()):
+            schematic.flatten_circuit(circuit)
+    return layout, schematic
+
+
+def stack_names(circuit):
+    """Each stack node by its devices: p or q by the select on its VDD side, bar where it reaches
+    the node whose inverter drives Outbar. The SPICE reader gives every name in capitals."""
+    pmos = {device.id() for device in circuit.each_device() if device.device_class().name.upper().endswith("PMOS")}
+    inverter_input = {}
+    for device in circuit.each_device():
+        for output in ("OUT", "OUTBAR"):
+            if output in (device.net_for_terminal("D").name, device.net_for_terminal("S").name):
+                inverter_input[device.net_for_terminal("G").name] = output
+    names = {}
+    for net in {device.net_for_terminal(terminal).name for device in circuit.each_device()
+                if device.id() in pmos for terminal in ("S", "D")}:
+        touching = [device for device in circuit.each_device()
+                    if net in (device.net_for_terminal(terminal).name for terminal in ("S", "G", "D"))]
+        if len(touching) != 2 or any(device.id() not in pmos or device.net_for_terminal("G").name == net
+                                     for device in touching):
+            continue
+        ends = {}
+        for device in touching:
+            other = ({device.net_for_terminal("S").name, device.net_for_terminal("D").name} - {net}).pop()
+            ends[other] = device.net_for_terminal("G").name
+        if set(ends) - {"VDD"} and "VDD" in ends and len(ends) == 2:
+            node = next(other for other in ends if other != "VDD")
+            stem = "P" if ends["VDD"] == "S" else "Q"
+            names[net] = stem + ("BAR" if inverter_input.get(node) == "OUTBAR" else "")
+    return names
+
+
+def test_the_symmetric_cell_mismatches_as_extracted():
+    layout, schematic = symmetric_netlists()
+    assert not klayout.db.NetlistComparer().compare(layout, schematic)
+
+
+@pytest.mark.parametrize("swapped, matches", [(False, True), (True, False)])
+def test_the_symmetric_cell_matches_once_its_stack_nodes_are_named(swapped, matches):
+    layout, schematic = symmetric_netlists()
+    circuit = next(layout.each_circuit())
+    names = stack_names(circuit)
+    assert sorted(names.values()) == ["P", "PBAR", "Q", "QBAR"]
+    for net in circuit.each_net():
+        if net.name in names:
+            name = names[net.name]
+            net.name = name.replace("P", "Q") if swapped and name.startswith("P") else \
+                name.replace("Q", "P") if swapped else name
+    assert klayout.db.NetlistComparer().compare(layout, schematic) is matches

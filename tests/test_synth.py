@@ -34,7 +34,7 @@ def test_library_holds_every_cell_file():
 
 
 def test_only_dual_rail_cells_are_dont_use():
-    assert sorted(dont_use_cells(LIBRARY.read_text())) == ["axrail_pdbuf_2", "axrail_sdmlp_1"]
+    assert sorted(dont_use_cells(LIBRARY.read_text())) == ["axrail_pdbuf_2", "axrail_sdmlp_1", "axrail_sdmlps_1"]
 
 
 def test_cell_groups_equal_the_single_files():

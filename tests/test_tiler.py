@@ -356,7 +356,16 @@ def test_one_of_each_leaves_out_the_cells_the_tiled_part_uses():
     _, found = tiler.one_of_each(used, tiler.row_cells())
     cells = [cell for _, cell, _ in found]
     assert "axrail_inv_1" not in cells and "axrail_mux2_2" not in cells
-    assert len(cells) == len(set(cells)) == len(tiler.ONE_OF_EACH) - 2
+    # axrail_sdmlp_1 is used, so its entry goes too and axrail_sdmlps_1 stays
+    assert "axrail_sdmlp_1" not in cells and "axrail_sdmlps_1" in cells
+    assert len(cells) == len(set(cells)) == len(tiler.ONE_OF_EACH) - 3
+
+
+def test_a_tiled_part_of_the_symmetric_cell_takes_the_reference_as_one_of_each():
+    used = {"axrail_buf_1", "axrail_mux2_1", "axrail_pdbuf_2", "axrail_sdmlps_1"}
+    _, found = tiler.one_of_each(used, tiler.row_cells())
+    cells = [cell for _, cell, _ in found]
+    assert "axrail_sdmlp_1" in cells and "axrail_sdmlps_1" not in cells
 
 
 def test_output_rails_take_the_port_names(proof):
@@ -469,15 +478,15 @@ ONE_OF_EACH_BENCH = """`timescale 1ns / 1ps
 module bench;
   reg CLK = 0, a = 0, a_n = 1, b = 0, b_n = 1, c = 0, c_n = 1, d = 0, d_n = 1;
   reg e0 = 0, e1 = 0, e2 = 0;
-  wire f, f_n, g_nand, g_nor, g_einv, y0, y1;
+  wire f, f_n, g_nand, g_nor, g_einv, y0, y1, h, h_n;
   axrail_block dut (.CLK(CLK), .a(a), .a_n(a_n), .b(b), .b_n(b_n), .c(c), .c_n(c_n), .d(d), .d_n(d_n),
                     .f(f), .f_n(f_n), .e0(e0), .e1(e1), .e2(e2), .g_nand(g_nand), .g_nor(g_nor),
-                    .g_einv(g_einv), .y0(y0), .y1(y1));
+                    .g_einv(g_einv), .y0(y0), .y1(y1), .h(h), .h_n(h_n));
   integer point;
   initial begin
     for (point = 0; point < 8; point = point + 1) begin
       {e0, e1, e2} = point;
-      #10 $display("each %0d %b %b %b %b %b %b %b", point, e0, e1, e2, g_nand, g_nor, g_einv, {y0, y1});
+      #10 $display("each %0d %b %b %b %b %b %b %b %b", point, e0, e1, e2, g_nand, g_nor, g_einv, {y0, y1}, {h, h_n});
     end
     a = 1; a_n = 0; b = 1; b_n = 0;
     #10 CLK = 1; #10 $display("tiled %b %b", f, f_n);
@@ -498,12 +507,13 @@ def test_the_block_ports_do_what_doc_block_says(tmp_path):
     seen = 0
     for line in output.splitlines():
         if line.startswith("each "):
-            _, _, e0, e1, e2, nand, nor, einv, ys = line.split()
+            _, _, e0, e1, e2, nand, nor, einv, ys, hs = line.split()
             e0, e1, e2 = int(e0), int(e1), int(e2)
             assert (int(nand), int(nor), int(einv)) == (1 - (e0 & e1), 1 - (e0 | e1), 1 - e1), line
             y0 = str(e0) if not e2 else "z"
             y1 = str((1 - e0) if e1 else (e0 & (1 - e2))) if e0 else "z"
             assert ys == y0 + y1, line
+            assert hs == f"{e2 & (1 - e0)}{e2 & e0}", line
             seen += 1
     assert seen == 8
     assert "tiled 1 0" in output

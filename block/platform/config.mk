@@ -3,7 +3,7 @@ export PROCESS = ihp-sg13g2
 # LIBRARIES
 # The block's cells only, so a cell whose views are still being drawn cannot stop the run
 # One line: the project's Makefile reads it with sed
-ROW_CELLS := axrail_tap axrail_fill_1 axrail_fill_2 axrail_tie axrail_mux2_1 axrail_mux2_2 axrail_einvn_2 axrail_inv_1 axrail_buf_1 axrail_ebufn_1 axrail_ebufn_2 axrail_nand2_1 axrail_nor2_1 axrail_mux4_1 axrail_pdbuf_2 axrail_sdmlp_1
+ROW_CELLS := axrail_tap axrail_fill_1 axrail_fill_2 axrail_tie axrail_mux2_1 axrail_mux2_2 axrail_einvn_2 axrail_inv_1 axrail_buf_1 axrail_ebufn_1 axrail_ebufn_2 axrail_nand2_1 axrail_nor2_1 axrail_mux4_1 axrail_pdbuf_2 axrail_sdmlp_1 axrail_sdmlps_1
 
 export TECH_LEF = $(PLATFORM_DIR)/lef/sg13g2_tech.lef
 export SC_LEF = $(PLATFORM_DIR)/lef/axrail_slice.lef

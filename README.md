@@ -31,6 +31,7 @@ Views are generated into `build/generated/` and copied into the tree by `make`.
 | axrail_mux2_1 | static 2:1 mux, X = S ? A1 : A0 | 4.32 | drawn |
 | axrail_einvn_2 | tri-state inverter, Z = !A while TE_B is low | 4.32 | drawn |
 | axrail_sdmlp_1 | SDMLp dual-rail precharged 2:1 mux | 8.16 | drawn, mirrored about its middle pin column |
+| axrail_sdmlps_1 | the same mux with a pre-discharge network symmetric in S and SN | 12.00 | drawn, mirrored about its middle pin column; the kit's LVS is a listed miss |
 | axrail_pdbuf_2 | pre-discharge clock buffer, S = D & CLK and SN = DN & CLK | 6.24 | drawn, mirrored about its middle pin column |
 | axrail_inv_1 | inverter, Y = !A | 1.44 | drawn |
 | axrail_buf_1 | buffer, X = A | 1.92 | drawn |
@@ -42,9 +43,9 @@ Views are generated into `build/generated/` and copied into the tree by `make`.
 | axrail_tie | constant outputs HI and LO | 1.44 | drawn |
 | axrail_fill_1, axrail_fill_2 | row fill | 0.48, 0.96 | drawn |
 
-The drawn cells pass signoff's drc, abutment, lvs, pex, lef and original checks, and each logic cell also passes the kit's own KLayout LVS between two taps (`make kit-lvs`). The tap has no device for that run to compare, so signoff's lvs alone checks it. Every drawn logic cell has its Liberty at tt and ss, its Verilog and its datasheet. Every cell of the first release is drawn. [doc/area.md](doc/area.md) compares the areas with the kit's cells.
+The drawn cells pass signoff's drc, abutment, lvs, pex, lef and original checks, and each logic cell but axrail_sdmlps_1 also passes the kit's own KLayout LVS between two taps (`make kit-lvs`). The tap has no device for that run to compare, so signoff's lvs alone checks it. The kit's run pairs two internal nets of axrail_sdmlps_1 wrongly and reports a mismatch, so the cell is a listed miss there ([doc/select_symmetry.md](doc/select_symmetry.md)). Every drawn logic cell has its Liberty at tt and ss, its Verilog and its datasheet. Every cell of the first release is drawn. [doc/area.md](doc/area.md) compares the areas with the kit's cells.
 
-Synthesis and place-and-route tools read the whole library at a corner, `views/lib/axrail_tt.lib` or `views/lib/axrail_ss.lib`. In it the dual-rail cells axrail_sdmlp_1 and axrail_pdbuf_2 are `dont_use`, because they only work under their precharge protocol, so a mapper never picks them for ordinary logic. They are instantiated by hand or by the tiler. `tests/test_synth.py` maps a small function (`tests/cases/synth/vote.v`) onto the tt library with yosys and ABC and simulates the mapped netlist on the cells' Verilog over every input.
+Synthesis and place-and-route tools read the whole library at a corner, `views/lib/axrail_tt.lib` or `views/lib/axrail_ss.lib`. In it the dual-rail cells axrail_sdmlp_1, axrail_sdmlps_1 and axrail_pdbuf_2 are `dont_use`, because they only work under their precharge protocol, so a mapper never picks them for ordinary logic. They are instantiated by hand or by the tiler. `tests/test_synth.py` maps a small function (`tests/cases/synth/vote.v`) onto the tt library with yosys and ABC and simulates the mapped netlist on the cells' Verilog over every input.
 
 ## The synthesiser
 
@@ -63,7 +64,7 @@ A dual-rail cell (`axrail/mirror.py`) is drawn as one half, routed with its shar
 
 ## The tiler
 
-`python -m axrail.tiler FILE.pla [--order a,b,c,d | --all-orders] [--brute-force] [--verilog OUT.v] [--bench OUT.sp] [--block OUT.v]` builds a dual-rail block from a Berkeley PLA file: one axrail_sdmlp_1 for each node of the function's ROBDD (CUDD through `dd`), a select buffer and a clock gate for each variable level, and a tie for the terminals. It prints each order's cell count, checks it against a brute force with `--brute-force`, and writes the block's structural Verilog, a placement hint and an ngspice deck for the first order of least count. With `--block` it writes the routed block's Verilog, the same block with one instance of each other row cell. `make tiler` does this for the proof case under `build/tiler`, and signoff runs its deck as the bench `tiler_proof` ([doc/tiler.md](doc/tiler.md)).
+`python -m axrail.tiler FILE.pla [--order a,b,c,d | --all-orders] [--brute-force] [--verilog OUT.v] [--bench OUT.sp] [--block OUT.v] [--cell axrail_sdmlp_1 | axrail_sdmlps_1]` builds a dual-rail block from a Berkeley PLA file: one dual-rail cell (axrail_sdmlp_1 unless `--cell` names the other) for each node of the function's ROBDD (CUDD through `dd`), a select buffer and a clock gate for each variable level, and a tie for the terminals. It prints each order's cell count, checks it against a brute force with `--brute-force`, and writes the block's structural Verilog, a placement hint and an ngspice deck for the first order of least count. With `--block` it writes the routed block's Verilog, the same block with one instance of each other row cell. `make tiler` does this for the proof case under `build/tiler`, and signoff runs its decks as the benches `tiler_proof` and, with axrail_sdmlps_1, `tiler_proof_sdmlps` ([doc/tiler.md](doc/tiler.md)).
 
 ## The routed block
 
@@ -89,6 +90,7 @@ The tools are those of the machine: the IHP SG13G2 kit under `$PDK_ROOT`, KLayou
 | [doc/block.md](doc/block.md) | the routed block |
 | [doc/budgets.md](doc/budgets.md) | CI's stage times |
 | [doc/tiler.md](doc/tiler.md) | the ROBDD tiler, its clocking and its block's bench after extraction |
+| [doc/select_symmetry.md](doc/select_symmetry.md) | axrail_sdmlps_1, whose cycle costs the same whichever select evaluates |
 | [doc/design_review.rst](doc/design_review.rst) | the design review's findings and what covers each |
 
 ## Sign-off

@@ -15,10 +15,11 @@ Our cells are compared with their neighbours in the kit's standard cell library.
 | axrail_ebufn_1 | 3.36 | 12.701 | none at drive 1 | | | |
 | axrail_ebufn_2 | 4.80 | 18.144 | sg13g2_ebufn_2 | 4.80 | 18.144 | 1.00 |
 | axrail_sdmlp_1 | 8.16 | 30.845 | sg13g2_mux2_1 | 4.80 | 18.144 | 1.70 |
+| axrail_sdmlps_1 | 12.00 | 45.360 | sg13g2_mux2_1 | 4.80 | 18.144 | 2.50 |
 | axrail_tie | 1.44 | 5.443 | sg13g2_tiehi and sg13g2_tielo | 1.92 each | 7.258 each | 0.38 of the pair |
 | axrail_pdbuf_2 | 6.24 | 23.587 | none | | | |
 
-The kit has no dual-rail cell, so axrail_sdmlp_1 stands beside the kit's single-rail mux2. It holds twelve transistors for both rails and is drawn as two mirrored halves with an empty column on the axis.
+The kit has no dual-rail cell, so axrail_sdmlp_1 stands beside the kit's single-rail mux2. It holds twelve transistors for both rails and is drawn as two mirrored halves with an empty column on the axis. axrail_sdmlps_1 holds sixteen. It would route at 7.20 um, but its select trunks balance only at 12.00 um (`doc/select_symmetry.md`), so it pays 47 % more area than axrail_sdmlp_1 for an energy that does not depend on the select.
 
 Our cells are tapless, while each kit cell carries its own ties under the rails, so a row of ours also pays for one 0.96 um `axrail_tap` at least every 36 um.
 

@@ -6,24 +6,39 @@ The balance bench (`balance_sdmlp` in `signoff/axrail.toml`, run by `signoff run
 
 ## Results
 
-Made by `make balance` (Magic through `signoff extract`, both orientations) on the cells drawn at the rule pitches, axrail_sdmlp_1 8.16 um wide and axrail_pdbuf_2 6.24 um. The run was repeated after the router changes that came with axrail_mux4_1, which leave both cells as they were drawn, and gave the same figures.
+Made by `make balance` (Magic through `signoff extract`, both orientations) on the cells as now drawn: axrail_sdmlp_1 8.16 um wide with one stub on S, axrail_sdmlps_1 12.00 um with three stubs on SN, and axrail_pdbuf_2 6.24 um.
 
 | cell | pair | first (fF) | second (fF) | difference (%) |
 |---|---|---|---|---|
-| axrail_sdmlp_1 | Ip1 / Ip1N | 0.2829 | 0.2829 | 0.000 |
-| axrail_sdmlp_1 | Ip2 / Ip2N | 0.6417 | 0.6417 | 0.000 |
-| axrail_sdmlp_1 | x / xbar | 1.5276 | 1.5276 | 0.000 |
+| axrail_sdmlp_1 | Ip1 / Ip1N | 0.2910 | 0.2910 | 0.000 |
+| axrail_sdmlp_1 | Ip2 / Ip2N | 0.7063 | 0.7063 | 0.000 |
+| axrail_sdmlp_1 | x / xbar | 1.5281 | 1.5281 | 0.000 |
 | axrail_sdmlp_1 | p / pbar | 0.0165 | 0.0165 | 0.000 |
 | axrail_sdmlp_1 | Out / Outbar | 0.6198 | 0.6198 | 0.000 |
-| axrail_sdmlp_1 | S / SN | 2.8593 | 3.1295 | 9.021 |
+| axrail_sdmlp_1 | S / SN | 3.1459 | 3.1295 | 0.523 |
+| axrail_sdmlps_1 | Ip1 / Ip1N | 0.1696 | 0.1696 | 0.000 |
+| axrail_sdmlps_1 | Ip2 / Ip2N | 0.1065 | 0.1065 | 0.000 |
+| axrail_sdmlps_1 | x / xbar | 1.7201 | 1.7201 | 0.000 |
+| axrail_sdmlps_1 | p / pbar | 0.0222 | 0.0222 | 0.000 |
+| axrail_sdmlps_1 | q / qbar | 0.0232 | 0.0232 | 0.000 |
+| axrail_sdmlps_1 | Out / Outbar | 0.7569 | 0.7569 | 0.000 |
+| axrail_sdmlps_1 | S / SN | 3.7311 | 3.7115 | 0.528 |
 | axrail_pdbuf_2 | D / DN | 0.5452 | 0.5452 | 0.000 |
 | axrail_pdbuf_2 | n / nbar | 1.4597 | 1.4597 | 0.000 |
 | axrail_pdbuf_2 | m / mbar | 0.0230 | 0.0230 | 0.000 |
 | axrail_pdbuf_2 | S / SN | 0.7234 | 0.7234 | 0.000 |
 
-The mirrored extraction gave the same figures as the drawn one, so no orientation artefact showed in either cell. Every declared pair has a row of at most 2 % in `signoff/axrail.toml`, the worse orientation counting.
+The mirrored extraction gave the same figures as the drawn one, so no orientation artefact showed in any cell. Every declared pair has a row of at most 2 % in `signoff/axrail.toml`, the worse orientation counting, and every pair meets it.
 
-S and SN of axrail_sdmlp_1 miss the bound. Their trunks cross the cell on different tracks, with different surroundings, and their pins beside the axis lie on different tracks too (y 2.52 um for S and 2.10 um for SN), so they are not mirror images. In a tiled block the select is data, so this difference makes the energy of a cycle depend on the select's value. It stands in `signoff/pending` until the router balances the two trunks.
+## Select stubs
+
+S and SN of an SDMLp cell reach gates in both halves, so each is its own reflection and cannot be balanced by mirroring. Their trunks cross the cell on different tracks with different surroundings, and before the stubs S and SN of axrail_sdmlp_1 were 9.02 % apart (2.859 against 3.130 fF), those of axrail_sdmlps_1 13.96 %.
+
+After the half is routed and reflected, the mirror flow balances every declared pair whose two nets are their own reflections (`axrail/stub.py`). It estimates the wiring capacitance of both nets from the drawn shapes with the nominal coefficients of the kit's Magic extraction tech, following Magic's model: area and perimeter to substrate, overlap and fringe between planes with Magic's shielding of the fringe, and sidewall coupling with its offset on Magic's 0.01 um grid. It then grows a straight Metal1 or Metal2 bar from a grid node of the lighter net, drawn with its reflection so the mirror still holds, where the router's spacing checks clear both and every pin keeps its landing. The bar is cut back in 0.005 um steps until the estimate balances. The estimate must end within 0.5 % with at most four bars a pair, or the drawing fails and the next wider candidate is tried.
+
+On the layout before the stub the estimate gave S less SN as -0.287 fF against Magic's -0.270 fF, and every other net within 2 % of Magic. axrail_sdmlp_1 took one bar on S (Metal1, 1.05 um, and its reflection) at its old width. axrail_sdmlps_1 balances only from 12.00 um. At 7.20 um, where it is drawn without the rule, two bars left 7.22 % by the estimate, at 9.12 um three left 3.26 %, and the other candidates below 12.00 um did not route. `tests/test_stub.py` holds a case with S lighter and one with SN lighter, each balanced, a case whose room runs out 5 nm short of the tolerance, and garbled and missing tech files.
+
+The pins of S and SN beside the axis still lie on different tracks (y 2.52 um for S and 2.10 um for SN in axrail_sdmlp_1), so they are not mirror images (`plan:tests:sdmlp_select_pins`).
 
 ## Second extraction
 

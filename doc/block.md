@@ -1,6 +1,6 @@
 # Routed block
 
-The block `axrail_block` is the tiler's proof block with one instance of each row cell that the tiler does not use. `make tiler` writes its Verilog (`python -m axrail.tiler tests/cases/tiler/proof.pla --all-orders --block ...`), and `block/axrail_block.v` is the committed copy, which signoff's `rebuilt` check holds to a fresh one. The tiled part computes f = a·b + (c ⊕ d) in the order a, b, c, d with four axrail_sdmlp_1 cells, one axrail_tie, and for each of the four levels two axrail_buf_1 in the delay chain, an axrail_mux2_1 gate and an axrail_pdbuf_2 select buffer (doc/tiler.md). The other eight cells sit on ports of their own, so the tiled part's energy can be measured alone.
+The block `axrail_block` is the tiler's proof block with one instance of each row cell that the tiler does not use. `make tiler` writes its Verilog (`python -m axrail.tiler tests/cases/tiler/proof.pla --all-orders --block ...`), and `block/axrail_block.v` is the committed copy, which signoff's `rebuilt` check holds to a fresh one. The tiled part computes f = a·b + (c ⊕ d) in the order a, b, c, d with four axrail_sdmlp_1 cells, one axrail_tie, and for each of the four levels two axrail_buf_1 in the delay chain, an axrail_mux2_1 gate and an axrail_pdbuf_2 select buffer (doc/tiler.md). The other nine cells sit on ports of their own, so the tiled part's energy can be measured alone.
 
 | port | direction | function |
 |---|---|---|
@@ -11,9 +11,10 @@ The block `axrail_block` is the tiler's proof block with one instance of each ro
 | g_nand, g_nor | output | !(e0 & e1), !(e0 \| e1) from axrail_nand2_1 and axrail_nor2_1 |
 | g_einv | output | !e1 from axrail_einvn_2, its enable tied on |
 | y0 | output | e2 ? e1 : e0 through axrail_mux2_2, driven by axrail_ebufn_1 while e2 is low |
-| y1 | output | axrail_mux4_1's output (e1 ? (e2 ? !e0 : e1) : (e2 ? !(e0 & e1) : e0)), driven by axrail_ebufn_2 while e0 is high |
+| y1 | output | axrail_mux4_1's output, e1 ? !e0 : (e0 & !e2), driven by axrail_ebufn_2 while e0 is high |
+| h, h_n | output | e2 & !e0 and e2 & e0 from axrail_sdmlps_1, with S on e2 and SN tied low |
 
-axrail_inv_1 makes e0's complement for the last two rows. The single tie of the tiled part also enables axrail_einvn_2, so the flow maps no tie of its own.
+axrail_inv_1 makes e0's complement for the last three rows. The single tie of the tiled part also enables axrail_einvn_2 and holds SN of axrail_sdmlps_1 low, so the flow maps no tie of its own. `tests/test_tiler.py` simulates the block's Verilog with Icarus on the cells' models and checks every one-of-each output above over all eight values of e0 to e2.
 
 ## Clocking
 
@@ -43,14 +44,14 @@ After the flow, `make block` runs four steps of our own on its results (`build/b
 
 ## Results
 
-Made by `make block` on the cells as now committed, on 8 cores, twice with the same figures.
+Made by `make block` on the cells as now committed, on 8 cores.
 
 | figure | value |
 |---|---|
-| flow wall time | 43 s and 49 s |
-| detailed-route violations | 0 after the second iteration (`logs/.../5_2_route.log`) |
+| flow wall time | 48 s |
+| detailed-route violations | 8 after the first iteration, 0 after the second (`logs/.../5_2_route.log`) |
 | antenna violations after routing | 0 nets, 0 pins |
-| signoff's `routed` check | KLayout DRC clean, LVS 252 devices matching, every row cell used as drawn |
+| signoff's `routed` check | KLayout DRC clean, LVS 268 devices matching, every row cell used as drawn |
 
 | cell | in the Verilog | in the routed database |
 |---|---|---|
@@ -66,12 +67,13 @@ Made by `make block` on the cells as now committed, on 8 cores, twice with the s
 | axrail_nor2_1 | 1 | 1 |
 | axrail_pdbuf_2 | 4 | 4 |
 | axrail_sdmlp_1 | 4 | 4 |
+| axrail_sdmlps_1 | 1 | 1 |
 | axrail_tie | 1 | 1 |
 | axrail_tap | 0 | 122 |
-| axrail_fill_1 | 0 | 109 |
-| axrail_fill_2 | 0 | 2423 |
+| axrail_fill_1 | 0 | 116 |
+| axrail_fill_2 | 0 | 2407 |
 
-The block has 29 instances without the taps and fill and 2683 with them. We hold the 200-instance budget to the first figure. The results for sign-off are `build/block/6_final.odb` and `build/block/6_final.gds`.
+The block has 30 instances without the taps and fill and 2675 with them. We hold the 200-instance budget to the first figure. The results for sign-off are `build/block/6_final.odb` and `build/block/6_final.gds`.
 
 ## Timing margins
 
@@ -86,16 +88,16 @@ The same margins are measured in ngspice by the bench before routing (`tiler_pro
 
 | edge | bound | STA tt | ngspice tt, routed | ngspice tt, before | STA ss | ngspice ss, routed | ngspice ss, before |
 |---|---|---|---|---|---|---|---|
-| u_n0 over u_n3 | rise | 145.4 | 140 | 135 | 235.9 | 225 | 220 |
-| u_n0 over u_n3 | fall | 131.3 | 130 | 125 | 213.5 | 215 | 205 |
-| u_n0 over u_n1 | rise | 364.7 | 370 | 350 | 592.5 | 600 | 565 |
-| u_n0 over u_n1 | fall | 138.1 | 150 | 140 | 225.4 | 240 | 225 |
-| u_n1 over u_n2 | rise | 164.0 | 155 | 145 | 265.3 | 255 | 225 |
-| u_n1 over u_n2 | fall | 116.4 | 125 | 125 | 189.8 | 200 | 205 |
-| u_n3 over u_n1 | rise | 155.4 | 145 | 140 | 251.5 | 240 | 225 |
-| u_n3 over u_n1 | fall | 127.6 | 140 | 130 | 208.7 | 225 | 210 |
+| u_n0 over u_n3 | rise | 145.9 | 135 | 135 | 236.3 | 225 | 220 |
+| u_n0 over u_n3 | fall | 134.0 | 140 | 130 | 218.3 | 220 | 205 |
+| u_n0 over u_n1 | rise | 365.6 | 365 | 345 | 593.7 | 595 | 565 |
+| u_n0 over u_n1 | fall | 140.3 | 150 | 140 | 228.5 | 245 | 225 |
+| u_n1 over u_n2 | rise | 157.9 | 150 | 140 | 255.6 | 245 | 225 |
+| u_n1 over u_n2 | fall | 125.2 | 135 | 125 | 203.8 | 215 | 205 |
+| u_n3 over u_n1 | rise | 156.5 | 145 | 135 | 253.4 | 235 | 225 |
+| u_n3 over u_n1 | fall | 128.7 | 135 | 130 | 209.6 | 225 | 210 |
 
-The STA columns are from `make block`. The ngspice columns are from `signoff sim signoff/axrail.toml routed_proof` and `signoff sim signoff/axrail.toml tiler_proof` at each corner, on the cells that signoff extracts. STA and the routed simulation agree within 17 ps on every edge. The least margins are 145.4 ps (rise) and 116.4 ps (fall) at tt, and 235.9 and 189.8 ps at ss, so none is negative. The fall margin is about one SDMLp pre-discharge, because the parent's and the child's selects fall through equal paths. The rise margin is about one buffer, which is what the chain's 1.5 of an evaluation at the heavy Liberty point leaves once a routed SDMLp evaluates in about 60 ps at tt and 240 ps at ss.
+The STA columns are from `make block`. The ngspice columns are from the benches `routed_proof` and `tiler_proof` of one `signoff run signoff/axrail.toml`, on the cells that signoff extracts. STA and the routed simulation agree within 12 ps on every edge at tt and 19 ps at ss. The least margins are 145.9 ps (rise) and 125.2 ps (fall) at tt, and 236.3 and 203.8 ps at ss, so none is negative. The fall margin is about one SDMLp pre-discharge, because the parent's and the child's selects fall through equal paths. The rise margin is about one buffer, which is what the chain's 1.5 of an evaluation at the heavy Liberty point leaves once a routed SDMLp evaluates in about 60 ps at tt and 240 ps at ss.
 
 ## Simulation after routing
 
@@ -106,13 +108,15 @@ The STA columns are from `make block`. The ngspice columns are from `signoff sim
 | outputs that miss the truth table | 0 | 0 | 0 | 0 |
 | pairs that did not rise exactly once in a cycle | 0 | 0 | 0 | 0 |
 | pairs whose rails both rose in a cycle | 0 | 0 | 0 | 0 |
-| mean energy per cycle (fJ) | 450.27 | 510.95 | 360.98 | 410.41 |
-| spread over the inputs (%) | 2.98 | 4.66 | 2.86 | 4.64 |
-| standard deviation over the mean (%) | 0.94 | 1.41 | 0.90 | 1.40 |
+| mean energy per cycle (fJ) | 451.46 | 510.27 | 361.95 | 409.87 |
+| spread over the inputs (%) | 2.96 | 5.21 | 2.84 | 5.16 |
+| standard deviation over the mean (%) | 0.95 | 1.80 | 0.91 | 1.79 |
 
-From `signoff sim signoff/axrail.toml tiler_proof` and `routed_proof`, each at tt and ss. A run of `routed_proof` takes about 170 s.
+From the benches `tiler_proof` and `routed_proof` of one `signoff run signoff/axrail.toml` on the cells as now drawn. A run of `routed_proof` takes about 170 s.
 
-Routing adds 60.7 fJ a cycle at tt. As a hand check, the nets that switch every cycle (CLK, the eight chain nets and the four level clocks) hold 18.3 fF of wire in the SPEF, and one rail of each of the eight pairs switches, 10.9 fF on the average of the pairs. At 1.2 V that is 1.44 × 29.2 = 42.0 fJ. The inputs change 30 times in the 16 cycles, and each change charges one input rail of 4.6 fF on the average, another 12.4 fJ a cycle. The estimate of 54.4 fJ is 11 % under the simulated 60.7 fJ, partly because a wire that couples to another switching net draws more than its capacitance to ground.
+Routing adds 58.8 fJ a cycle at tt. As a hand check, the nets that switch every cycle (CLK, the eight chain nets and the four level clocks) hold 17.1 fF of wire in the SPEF, and one rail of each of the eight pairs switches, 10.8 fF on the average of the pairs. At 1.2 V that is 1.44 × 27.9 = 40.2 fJ. The inputs change 30 times in the 16 cycles, and each change charges one input rail of 4.5 fF on the average, another 12.3 fJ a cycle. The estimate of 52.5 fJ is 11 % under the simulated 58.8 fJ, partly because a wire that couples to another switching net draws more than its capacitance to ground.
+
+The spread over the inputs is mostly the inputs' own. Between 1 and 4 input rails rise at the start of a cycle, as the count steps through the 16 values, and a rail of 4.5 fF costs 6.5 fJ. Routing adds wire to the input nets, so the spread grows from 2.96 to 5.21 %.
 
 ## Rail balance after routing
 
@@ -120,18 +124,18 @@ Routing adds 60.7 fJ a cycle at tt. As a hand check, the nets that switch every 
 
 | driver | rail | wire (fF) | rail | wire (fF) | difference (fF) | of the mean (%) |
 |---|---|---|---|---|---|---|
-| u_n0 | f | 5.148 | f_n | 2.701 | +2.447 | +62.4 |
-| u_n1 | n1_out | 1.780 | n1_outbar | 1.225 | +0.555 | +36.9 |
-| u_n2 | n2_out | 1.737 | n2_outbar | 1.013 | +0.724 | +52.7 |
-| u_n3 | n3_out | 1.544 | n3_outbar | 0.398 | +1.146 | +118.1 |
-| u_sel_d | s_d | 0.277 | sn_d | 0.322 | -0.045 | -15.2 |
-| u_sel_c | s_c | 0.486 | sn_c | 0.883 | -0.397 | -58.0 |
-| u_sel_b | s_b | 1.216 | sn_b | 1.469 | -0.253 | -18.8 |
-| u_sel_a | s_a | 0.782 | sn_a | 0.733 | +0.049 | +6.4 |
+| u_n0 | f | 3.429 | f_n | 3.537 | -0.108 | -3.1 |
+| u_n1 | n1_out | 1.671 | n1_outbar | 1.773 | -0.101 | -5.9 |
+| u_n2 | n2_out | 1.708 | n2_outbar | 1.003 | +0.705 | +52.0 |
+| u_n3 | n3_out | 1.933 | n3_outbar | 0.836 | +1.097 | +79.2 |
+| u_sel_d | s_d | 1.117 | sn_d | 0.986 | +0.131 | +12.5 |
+| u_sel_c | s_c | 0.710 | sn_c | 0.592 | +0.118 | +18.1 |
+| u_sel_b | s_b | 0.816 | sn_b | 0.606 | +0.210 | +29.6 |
+| u_sel_a | s_a | 0.545 | sn_a | 0.427 | +0.118 | +24.3 |
 
-From `make block`. The worst pair differs by 118 % and only the select pair of level a meets 5 %, so the routed block misses the target by far and the pair stays open (`plan:block:pair_balance`). As a hand check of the reader, n3_out is routed as 9.6 um of Metal3 and 2.1 um of Metal2 in `6_final.def`. The tech LEF's area and edge capacitance give a 0.2 um wire 0.092 fF/um on Metal3 and 0.093 fF/um on Metal2, so 1.08 fF, against the SPEF's 1.38 fF to ground (1.54 fF with coupling), which also holds the pin shapes and vias. n3_outbar is 2.1 um of Metal2, 0.20 fF by hand against 0.26 fF to ground.
+From `make block`. The worst pair differs by 79 % and only f against f_n meets 5 %, so the routed block misses the target by far and the pairs stay open (`plan:block:pair_balance`). As a hand check of the reader, n3_out is routed as 12.96 um of Metal3 and 0.84 um of Metal2 in `6_final.def`. The tech LEF's area and edge capacitance give a 0.2 um wire 0.092 fF/um on Metal3 and 0.093 fF/um on Metal2, so 1.27 fF, against the SPEF's 1.32 fF to ground (1.93 fF with coupling). n3_outbar is 3.36 um of Metal3 and 0.58 um of Metal2, 0.36 fF by hand against 0.25 fF to ground.
 
-The pairs are unbalanced by placement before routing. In axrail_sdmlp_1, Out lands 3.06 um from the left edge and Outbar 5.05 um, while a reader's Ip1 and Ip2 lie in the left half and Ip1N and Ip2N in the right half, mirrored. A child directly under its parent would see mirrored wires. The placer put u_n3 4.8 um to the left of u_n0 in the row below, so n3_outbar drops straight onto u_n0's Ip1 and n3_out crosses the cell to Ip1N. f and f_n end on two ports 2.9 um apart at the die's top edge, at different distances from u_n0. The select pairs come from axrail_pdbuf_2, whose S and SN are mirrored too, but each reader sits at a different distance. Three changes would close it:
+The pairs are unbalanced by placement before routing. In axrail_sdmlp_1, Out lands 3.06 um from the left edge and Outbar 5.05 um, while a reader's Ip1 and Ip2 lie in the left half and Ip1N and Ip2N in the right half, mirrored. A child directly under its parent would see mirrored wires. The placer put u_n3 in u_n0's own row, abutting it on the left, so n3_outbar runs 3.4 um to u_n0's Ip1 while n3_out crosses the whole of u_n0 to Ip1N, 13.0 um. The select pairs come from axrail_pdbuf_2, whose S and SN are mirrored too, but their readers sit at different distances. Three changes would close it:
 
 - Place the tiled part from the tiler's placement hint, each child on its parent's axis where it has one parent. A child read by two parents (u_n1 here) can be on only one axis, so its other reader needs the next change.
 - Route each pair as a pair: both rails on the same layers, side by side, to readers mirrored about the pair's axis. OpenROAD's detailed router has no matched pairs, so this means routing the pairs with our own router before the flow routes the rest, as the cells' pairs are routed.

@@ -1,6 +1,6 @@
 # The ROBDD tiler
 
-The tiler reads a function from a Berkeley PLA file (`axrail/pla.py`, types f and fr, with no don't-care) and builds its ROBDD with CUDD through the `dd` package, over one variable order or every order (`axrail/tiler.py`). Outputs share one diagram. Every non-terminal node becomes one axrail_sdmlp_1, a bare literal included, and a node and its complement are one cell, since CUDD keeps them as one node with complemented edges. Terminals are the outputs of one axrail_tie.
+The tiler reads a function from a Berkeley PLA file (`axrail/pla.py`, types f and fr, with no don't-care) and builds its ROBDD with CUDD through the `dd` package, over one variable order or every order (`axrail/tiler.py`). Outputs share one diagram. Every non-terminal node becomes one dual-rail cell, axrail_sdmlp_1 or with `--cell axrail_sdmlps_1` the select-symmetric cell, a bare literal included, and a node and its complement are one cell, since CUDD keeps them as one node with complemented edges. Terminals are the outputs of one axrail_tie.
 
     make tiler
 
@@ -18,18 +18,18 @@ The deck (`benches/tiler_proof.sp`) is the bench `tiler_proof` of `signoff/axrai
 
 ## Results
 
-Made by `signoff sim signoff/axrail.toml tiler_proof` at tt and at ss, on the netlists that signoff extracts from the cells as now drawn, with the deck that `make tiler` wrote. The margins are those of the table in `doc/block.md`, whose last columns come from this bench.
+Made by one `signoff run signoff/axrail.toml` (its bench `tiler_proof`) at tt and at ss, on the netlists that signoff extracts from the cells as now drawn, with the deck that `make tiler` wrote. The margins are those of the table in `doc/block.md`, whose last columns come from this bench, and the same block tiled with axrail_sdmlps_1 is compared in `doc/energy.md`.
 
 | figure | tt | ss |
 |---|---|---|
 | outputs that miss the truth table | 0 | 0 |
 | pairs that did not rise exactly once in a cycle | 0 | 0 |
 | pairs whose rails both rose in a cycle | 0 | 0 |
-| mean energy per cycle (fJ) | 450.27 | 360.98 |
-| spread over the inputs (%) | 2.98 | 2.86 |
-| standard deviation over the mean (%) | 0.94 | 0.90 |
+| mean energy per cycle (fJ) | 451.46 | 361.95 |
+| spread over the inputs (%) | 2.96 | 2.84 |
+| standard deviation over the mean (%) | 0.95 | 0.91 |
 
-The block holds four SDMLp cells, one tie, and for each of its four levels two buffers, a gate and a pre-discharge buffer. One SDMLp cell alone costs 33.66 fJ a cycle at tt in the energy bench (`doc/energy.md`), and four times that is about 135 fJ of the block's 450 fJ, though the cells' loads in the block differ from the bench's 5 fF. The rest goes to the level clocks, since every cycle each level's buffers, gate and select buffer switch up and down, but this bench does not measure the parts apart. The spread over the inputs (2.98 % at tt) is of the order of one cell's (2.16 %), since every cycle charges one rail of every pair whatever the data.
+The block holds four SDMLp cells, one tie, and for each of its four levels two buffers, a gate and a pre-discharge buffer. One SDMLp cell alone costs 34.23 fJ a cycle at tt in the energy bench (`doc/energy.md`), and four times that is about 137 fJ of the block's 451 fJ, though the cells' loads in the block differ from the bench's 5 fF. The rest goes to the level clocks, since every cycle each level's buffers, gate and select buffer switch up and down, but this bench does not measure the parts apart. The spread over the inputs comes mostly from the inputs themselves, since between 1 and 4 input rails rise at the start of a cycle as the count steps through the 16 values.
 
 The fault `tiler_first_wiring` (`tests/faults/tiler_first_wiring.patch`) wires each cell to its children's true rails on Ip1 and Ip2, as the plan first did, and signoff's `faults` check requires the truth-table row to fail on it.
 

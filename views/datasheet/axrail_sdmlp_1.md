@@ -5,11 +5,11 @@ The cell computes `Out = (S&!Ip1)|(SN&!Ip2)` and `Outbar = (S&!Ip1N)|(SN&!Ip2N)`
 
 | pin | direction | capacitance at tt (fF) |
 |---|---|---|
-| Ip1 | input | 0.69 |
-| Ip2 | input | 1.05 |
-| Ip1N | input | 0.69 |
-| Ip2N | input | 1.05 |
-| S | input | 5.18 |
+| Ip1 | input | 0.70 |
+| Ip2 | input | 1.11 |
+| Ip1N | input | 0.70 |
+| Ip2N | input | 1.11 |
+| S | input | 5.47 |
 | SN | input | 5.84 |
 | Out | output | — |
 | Outbar | output | — |
@@ -37,12 +37,12 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| S to Out | !Ip1&!SN | rise | 2.06 | 1.66 |
-| S to Out | !Ip1&!SN | fall | 8.90 | 7.07 |
+| S to Out | !Ip1&!SN | rise | 1.97 | 1.58 |
+| S to Out | !Ip1&!SN | fall | 9.00 | 7.14 |
 | SN to Out | !Ip2&!S | rise | 1.72 | 1.39 |
 | SN to Out | !Ip2&!S | fall | 8.76 | 6.89 |
-| S to Outbar | !Ip1N&!SN | rise | 2.06 | 1.66 |
-| S to Outbar | !Ip1N&!SN | fall | 8.90 | 7.07 |
+| S to Outbar | !Ip1N&!SN | rise | 1.97 | 1.58 |
+| S to Outbar | !Ip1N&!SN | fall | 9.00 | 7.14 |
 | SN to Outbar | !Ip2N&!S | rise | 1.72 | 1.39 |
 | SN to Outbar | !Ip2N&!S | fall | 8.76 | 6.89 |
 
@@ -62,4 +62,4 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 | pair balance, x against its complement | 0.00 | 0.00 | % |
 | pair balance, p against its complement | 0.00 | 0.00 | % |
 | pair balance, out against its complement | 0.00 | 0.00 | % |
-| pair balance, s against its complement | 9.02 | 9.02 | % |
+| pair balance, s against its complement | 0.52 | 0.52 | % |
