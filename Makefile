@@ -10,7 +10,7 @@ LAYOUTS := $(wildcard views/layout/*.py)
 # Cells with devices; a row of taps or fill has nothing for the kit's LVS to compare
 LOGIC_CELLS := $(filter-out axrail_tap axrail_fill_%,$(notdir $(basename $(LAYOUTS))))
 
-.PHONY: all env generated views gds build kit-lvs balance pex-compare char models derived test signoff clean review neighbours disable-arcs tiler
+.PHONY: all env generated views gds build kit-lvs balance pex-compare char models derived test signoff clean review neighbours disable-arcs tiler least-energy
 
 all:
 	$(MAKE) --no-print-directory generated
@@ -201,3 +201,11 @@ tiler: $(VENV)/ready
 # tests/test_disable_arcs.py judges its results
 disable-arcs: $(VENV)/ready
 	$(PY) -m axrail.disable_arcs --workers $(JOBS)
+
+# LEAST ENERGY
+# 27 candidates for each SDMLp cell: three widths of the pass devices, of the pre-discharge devices
+# and of the output inverter. Not run in CI; doc/budgets.md gives its time.
+SWEEP_COUNT := 54
+least-energy: $(VENV)/ready
+	rm -rf build/sweep
+	$(PY) -m axrail.sweep --count $(SWEEP_COUNT) --workers $(JOBS) --report doc/least_energy.md

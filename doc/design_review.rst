@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and the faults found are listed below with their fixes, which the plan now carries. A second review of the plan, by reading only, raised the cases S1 to S4. The review of the first release raised F1 to F11, and the review of the changed plan R11 to R13 (R14 belongs to the sizing sweep, which is not built yet). Drawing axrail_mux4_1 raised M1 to M4, the routed tiled block B1 and B2, and select symmetry Y1 and Y2. Where a covering test belongs to a part that is not built yet, the test is named by its row in ``signoff/pending``.
+The plan was reviewed before design work, and the faults found are listed below with their fixes, which the plan now carries. A second review of the plan, by reading only, raised the cases S1 to S4. The review of the first release raised F1 to F11, and the review of the changed plan R11 to R14. Drawing axrail_mux4_1 raised M1 to M4, the routed tiled block B1 and B2, and select symmetry Y1 and Y2. Where a covering test belongs to a part that is not built yet, the test is named by its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +77,11 @@ The plan was reviewed before design work, and the faults found are listed below 
      - With router columns 0.255 um apart, Metal1 on neighbouring columns is 0.045 um apart without sharing a node, so costs on shared nodes never see the conflict.
      - Each move claims its drawn metal's neighbourhood, costs are charged on overlapping claims, every net is ripped up and rerouted each pass for at most 30 passes, and a cell with an overlap left stops with the nets' names.
      - ``tests/test_route_grid.py::test_metal1_on_columns_0_255_apart_conflicts`` and ``test_conflict_just_past_the_space``; ``tests/test_route.py`` (a net blocked by the first order and freed, a grid with no solution stopping with both nets' names, via pads conflicting without a shared node, identical runs). axrail_mux4_1 routes clean since the changes of M1 to M3.
+   * - R14
+     - medium
+     - In a schematic deck, pre-discharge devices and the inverter's NMOS at 0.15 um cut the tt cycle from 25.9 to 20.3 fJ and sped select rise to Out rise at ss from 103.6 to 84.9 ps, so a rule that bounds only that delay admits them, while select fall to Out fall at ss grew from 210.5 to 364.7 ps.
+     - The sweep admits a candidate only if its select rise to Out rise, its pre-discharge from select fall to Out fall and the hold of node x, all at ss into the bench's load, are each no worse than the present sizes give (``axrail.sweep``).
+     - ``tests/test_sweep.py``: each delay bound and the hold bound with a candidate 1 ps worse and 1 ps better, the least energy picked with the candidates in both orders, and a candidate whose run fails, which fails the sweep.
    * - S1
      - high
      - The SDMLp cell inverts, but the plan's tiler reads Out as the true rail. A schematic deck of f = a ? b·c : d gave the wrong value in 8 of 16 input cases at tt (``make review``, ``tiler_polarity``), and no planned check compares the block with its function.
@@ -91,7 +96,7 @@ The plan was reviewed before design work, and the faults found are listed below 
      - medium
      - Energy per cycle did not say whether input and select drivers count. At tt the select pins took 5.0 fJ a cycle beside 12.3 fJ from the cell's VDD (``make review``, ``select_energy``), so a VDD-only bench favours SDMLp and misleads the sizing sweep.
      - Energy is that from the cell's VDD plus that delivered into every input and select pin over a whole cycle, for both styles and in the sweep. Written in ``doc/energy.md``.
-     - The bench ``energy`` (``doc/energy.md``), run by signoff at tt and ss, counts the drivers' energy into every input and select pin; the sizing sweep is not built yet (``plan:study:least_energy``).
+     - The bench ``energy`` (``doc/energy.md``), run by signoff at tt and ss, counts the drivers' energy into every input and select pin, and ``make least-energy`` (``axrail.sweep``) counts the same for every candidate; ``tests/test_sweep.py`` checks that the sweep drives each candidate with the bench's own sources.
    * - S4
      - medium
      - The plan made bare literal nodes into wires, against the rule that every non-terminal node is one SDMLp cell, and a wired pair held for two cycles has no rail rise in the second. Found by reading; no simulation serves before the tiler exists.

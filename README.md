@@ -53,7 +53,7 @@ A static cell is drawn in one pass from its subcircuit (`axrail/static.py`):
 
 1. Each device wider than the slice's largest finger is folded into the fewest equal fingers that fit (`axrail/fold.py`).
 2. The fingers are ordered into columns, NMOS and PMOS gates of one net sharing a column, with the fewest diffusion breaks, then the narrowest placement and then the shortest nets (`axrail/order.py`). Up to 10 columns the search is exact, and above that a greedy search runs from each start. A subcircuit may fix the columns' order with a `*.ORDER` line of NMOS/PMOS device pairs, as axrail_mux4_1 does, and each column is then turned for the fewest breaks.
-3. Gates are placed at the rule pitches (`axrail/place.py`): Gat.a + Gat.b apart on shared uncontacted diffusion, Gat.a + 2 Cnt.f + Cnt.a apart across a contact, and wider where a gate's poly pad faces a neighbour (0.48 um) or two pads face each other (0.65 um). Each pad is drawn flush with its line on the side of uncontacted diffusion, and all pads lie on one track between the diffusions. Contacts sit at the rail side of each diffusion, so the middle tracks stay free for Metal1. Where a cell does not route at its least width, wider placements are tried, the narrowest first: one site wider at three offsets, and the gates at least 0.72 um and 0.96 um apart. A dual-rail cell takes up to three more sites each side of its axis.
+3. Gates are placed at the rule pitches (`axrail/place.py`): Gat.a + Gat.b apart on shared uncontacted diffusion, Gat.a + 2 Cnt.f + Cnt.a apart across a contact, and wider where a gate's poly pad faces a neighbour (0.48 um) or two pads face each other (0.65 um). Each pad is drawn flush with its line on the side of uncontacted diffusion, and all pads lie on one track between the diffusions. Contacts sit at the rail side of each diffusion, so the middle tracks stay free for Metal1. Where a cell does not route at its least width, wider placements are tried, the narrowest first: one site wider at three offsets, and the gates at least 0.72 um and 0.96 um apart. A dual-rail cell takes up to three more sites each side of its axis at each of these placements. It is drawn only once its self-symmetric pairs (S and SN) balance after stubs, which took axrail_sdmlps_1 from 7.20 to 12.00 um ([doc/balance.md](doc/balance.md)).
 4. A maze router (`axrail/route.py`) joins each net on a grid whose columns are the pin columns and the x of every contact, and whose rows are the Metal2 tracks, with Metal1 and Metal2 both ways and Via1 pads along x. Every move is checked against the other nets' metal with the kit's spacing rules. Nets are routed in a fixed order, and a net that finds no path is moved to the front. Where every order blocks a net, negotiated rip-up and reroute takes over for at most 30 passes, with other nets' metal as an obstacle whose cost grows with each pass in which two nets are too close. Gaps under the space rule between pieces of one net are filled, and Metal1 pieces under M1.d are lengthened. Each port gets a pin on a pin column where the block can land a Via1 on its Metal1 and no other net's Metal2 lies within M2.b of the block's vertical Metal2 wire. Metal2 over any pin column costs more, so the router keeps columns free where it can. Where no column stays free across the whole row, the port keeps a column free from its landing to one edge, and the block's wire leaves the pin toward that edge. The dual-rail cells are routed without the toll and with every pin column free across the row.
 
 A dual-rail cell (`axrail/mirror.py`) is drawn as one half, routed with its shared select nets crossing the middle pin column on Metal1, and reflected about that column, so each rail pair is a mirror image. [doc/balance.md](doc/balance.md) gives each pair's extracted capacitance (`make balance`) and the comparison with klayout-pex (`make pex-compare`).
@@ -76,6 +76,7 @@ The tools are those of the machine: the IHP SG13G2 kit under `$PDK_ROOT`, KLayou
 
     make          # builds every cell and view that exists
     make test     # runs the tests and signoff run signoff/axrail.toml
+    make least-energy   # the sizing sweep of the SDMLp cells, not part of CI
 
 ## Notes
 
@@ -86,7 +87,8 @@ The tools are those of the machine: the IHP SG13G2 kit under `$PDK_ROOT`, KLayou
 | [doc/neighbours.md](doc/neighbours.md) | delay, energy, capacitance and leakage beside the kit's cells (`make neighbours`) |
 | [doc/disable_arcs.md](doc/disable_arcs.md) | our three-state disable definition run on the kit's cells, beside the kit's Liberty (`make disable-arcs`) |
 | [doc/balance.md](doc/balance.md) | each rail pair's extracted capacitance, and the klayout-pex comparison |
-| [doc/energy.md](doc/energy.md) | energy per cycle over the Table I configurations |
+| [doc/energy.md](doc/energy.md) | energy per cycle over the Table I configurations, and the sizing sweep |
+| [doc/least_energy.md](doc/least_energy.md) | the sizing sweep's report, generated by `make least-energy` |
 | [doc/block.md](doc/block.md) | the routed block |
 | [doc/budgets.md](doc/budgets.md) | CI's stage times |
 | [doc/tiler.md](doc/tiler.md) | the ROBDD tiler, its clocking and its block's bench after extraction |

@@ -30,7 +30,7 @@ Every level's clock is CLK gated by an axrail_mux2_1 with a delayed copy of the 
 - `pdn.tcl` drops a Via1 stack onto every rail under each TopMetal1 stripe, and its Metal2 pad lies 0.175 um from a cell's Metal2 on the track beside the rail, under M2.b (0.21 um). `tapcell.tcl` therefore calls `stripe_keepout` from `stripe_keepout.tcl`, which fills every row under each stripe, 0.21 um either side and out to whole sites, with fixed axrail_fill_1 and axrail_fill_2 cells before placement, round the taps already there. With 2.2 um stripes 75.6 um apart from 13.6 um into the core, that is 32.16 to 35.52 um and 108.00 to 110.88 um, 170 fill cells.
 - The platform's `pdn.tcl` runs unchanged. Its Metal1 follow-pin rails are 0.44 um wide and centred on the row edges, as our cells' rails are, and its ring lies 16.5 um outside the core. In the routed database all 27 rails are centred on row edges and every supply pin of every instance is connected.
 - `block/dont_touch.tcl`, the floorplan's PRE hook, connects the supplies and then sets every instance dont_touch, so no repair, dead-logic removal or `remove_buffers` can resize or delete one. The supplies come first because `global_connect` skips a dont_touch instance (ODB-0383).
-- Detailed routing has `OR_SEED=1` and at most 20 iterations, and the whole run has a 600 s time-out. Two runs of the block below gave the same counts, margins and pair table.
+- Detailed routing has `OR_SEED=1` and at most 20 iterations, and the whole run has a 600 s time-out. The block below gave the same counts, margins and pair table in every run, here and in the CI runs of commit 69c4e99.
 
 After the flow, `make block` runs four steps of our own on its results (`build/block/results/ihp-sg13g2/axrail_block/base`), and any of them stops the target when it fails.
 

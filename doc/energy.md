@@ -57,6 +57,29 @@ The tiler takes the dual-rail cell by name (`--cell`), and `make tiler` writes t
 
 The block's spread does not follow the cell's. Between 1 and 4 of its input rails rise at the start of a cycle, and the level clocks and select buffers switch in every cycle, so the four cells are a small part of the block's energy and the inputs' own variation sets the spread (`doc/block.md`).
 
+## Least energy
+
+`make least-energy` runs `python -m axrail.sweep --count 54` over a fixed grid of 27 candidates for each SDMLp cell: the pass devices at 0.30, 0.40 and 0.50 um, every pre-discharge device at the same three widths, and the output inverter at 0.50/0.30, 0.67/0.40 and 0.84/0.50 um (P/N). 0.30 um is the narrowest finger that holds a contact. Each candidate's SPICE is written from the cell's, drawn by the synthesiser with its select stubs, extracted by `signoff extract` against its own CDL, and run in a folder of its own under `build/sweep`:
+
+- the energy bench's half for the SDMLp cell at tt, every Table I case into 5 fF, with the energy counted as above;
+- at ss into the same 5 fF, the delay from a select's rise to Out's rise and from its fall to Out's fall (the pre-discharge), the slower of S and SN, at the kit grid's fourth input transition;
+- at ss, the hold bench of `axrail.dynamic`, which watches Out while x holds the precharge alone for 1 ms.
+
+A candidate is admitted only if each of the three is no worse than the present sizes give, so the sweep trades no speed for energy (design review R14). A candidate whose run fails fails the sweep. `doc/least_energy.md` is the sweep's report, written by the run that made the figures below (54 candidates, 8 workers, 6.5 minutes on this machine).
+
+For both cells the present sizes are the least-energy admitted point of the grid, and they stay in `cells/`. The sweep's energy at the present sizes equals the energy bench's mean from `signoff run` to the last digit (34.23 and 35.48 fJ), since both run the same cases on the same extraction.
+
+| cell | candidate | energy tt (fJ) | rise ss (ps) | pre-discharge ss (ps) | spread tt (%) |
+|---|---|---|---|---|---|
+| axrail_sdmlp_1 | present, 0.50 / 0.50 / 0.84-0.50 | 34.23 | 225.6 | 340.7 | 4.00 |
+| axrail_sdmlp_1 | least energy, 0.30 / 0.30 / 0.50-0.30 | 29.25 | 272.3 | 418.1 | 3.72 |
+| axrail_sdmlp_1 | fastest rise, 0.50 / 0.30 / 0.84-0.50 | 33.18 | 219.3 | 431.6 | 3.12 |
+| axrail_sdmlps_1 | present, 0.50 / 0.30 / 0.84-0.50 | 35.48 | 239.3 | 335.6 | 0.41 |
+| axrail_sdmlps_1 | least energy, 0.30 / 0.30 / 0.50-0.30 | 31.48 | 298.8 | 336.0 | 0.53 |
+| axrail_sdmlps_1 | fastest pre-discharge, 0.30 / 0.50 / 0.84-0.50 | 35.25 | 294.9 | 265.3 | 0.44 |
+
+Every narrower pass device or inverter slows the rise, and a narrower stack in axrail_sdmlp_1 slows the pre-discharge, so no cheaper candidate is admitted. In axrail_sdmlps_1 a wider stack speeds the pre-discharge but slows the rise, because it loads x. Near the chosen point, 0.1 um less pass width saves 1.15 fJ in axrail_sdmlp_1 and 1.21 fJ in axrail_sdmlps_1, 0.1 um less inverter NMOS (with its PMOS) saves 0.83 and 0.79 fJ, and 0.1 um less stack saves 0.51 fJ in axrail_sdmlp_1, while 0.1 um more stack costs 1.10 fJ in axrail_sdmlps_1. The admission holds the cells at the corner of the grid, so a cheaper cell needs a looser delay bound, which the requirements do not give.
+
 ## Hand estimate
 
-One axrail_sdmlp_1 cycle at tt charges one rail of each data pair, one select, one of x and xbar, and one output. From the tt Liberty (Ip1 0.70 fF, Ip2 1.11 fF, S 5.47 fF), from `make balance` (x 1.53 fF of wiring, Out 0.62 fF), with the inverter's gates on x taken as 2.4 fF (1.34 um of gate width at 0.13 um, about 14 fF/um²), the 5 fF load and about 0.6 fF of drain junction on Out, the charged capacitance is about 17.4 fF, or 25.1 fJ at 1.2 V. The bench's 34.2 fJ is 1.36 times that. The rest is crowbar current through the output inverter and the pre-discharge stack, and junctions the estimate leaves out. A factor of 2 in the bench's integration would show as 2.7 or 0.68.
+One axrail_sdmlp_1 cycle at tt charges one rail of each data pair, one select, one of x and xbar, and one output. From the tt Liberty (Ip1 0.70 fF, Ip2 1.11 fF, S 5.47 fF), from `make balance` (x 1.53 fF of wiring, Out 0.62 fF), with the inverter's gates on x taken as 2.4 fF (1.34 um of gate width at 0.13 um, about 14 fF/um²), the 5 fF load and about 0.6 fF of drain junction on Out, the charged capacitance is about 17.4 fF, or 25.1 fJ at 1.2 V. The bench's 34.2 fJ is 1.36 times that. The rest is crowbar current through the output inverter and the pre-discharge stack, and junctions the estimate leaves out. A factor of 2 in the bench's integration would show as 2.7 or 0.68. axrail_sdmlps_1 at its chosen sizes charges Ip1 0.58 fF, Ip2 0.51 fF and S 6.51 fF (tt Liberty), x's 1.72 fF and Out's 0.76 fF of wiring (`make balance`), the same inverter gates, load and junction, about 18.1 fF or 26.0 fJ, and the sweep's 35.48 fJ is 1.36 times that, the same factor.

@@ -11,7 +11,7 @@ The new cell splits each half's stack in two, S over SN through p and SN over S 
 | output inverter, P and N | 0.84 and 0.50 um | 0.84 and 0.50 um |
 | transistors | 12 | 16 |
 
-A schematic deck sized the stack devices at 0.25 um, which keeps the PMOS gate width on S equal to the reference's. The layout takes 0.30 um instead, because our fold needs a finger to hold a contact (Cnt.a plus twice Cnt.c), so the cell has 20 % more PMOS gate on each select and pre-discharges slightly faster.
+A schematic deck sized the stack devices at 0.25 um, which keeps the PMOS gate width on S equal to the reference's. The layout takes 0.30 um instead, because our fold needs a finger to hold a contact (Cnt.a plus twice Cnt.c), so the cell has 20 % more PMOS gate on each select and pre-discharges slightly faster. The sizing sweep (`doc/energy.md`, Least energy) kept these sizes: every cheaper candidate of its grid evaluates slower at ss.
 
 ## Schematic check
 
