@@ -188,8 +188,9 @@ neighbours: build/gds/ready
 	$(PY) -m axrail.neighbours --workers $(JOBS)
 
 # TILER
-# The proof case's block: its Verilog and placement hint, its bench and the routed block's Verilog,
-# all under build/. signoff's rebuilt check compares the last two with the committed copies.
+# The proof case's block: its Verilog and placement hint, its bench with each SDMLp cell, and the routed
+# block's Verilog and rows, all under build/. signoff's rebuilt check compares all but the first two with
+# the committed copies.
 tiler: $(VENV)/ready
 	$(PY) -m axrail.tiler tests/cases/tiler/proof.pla --all-orders --brute-force \
 	    --verilog build/tiler/proof.v --bench build/tiler/tiler_proof.sp --block build/tiler/axrail_block.v

@@ -14,6 +14,10 @@ export DIE_AREA = 0 0 141.12 143.64
 export CORE_AREA = 20.16 22.68 120.96 120.96
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_touch.tcl
 
+# The tiled part's cells and select buffers are fixed on one axis from row 24 down, before placement
+export TILED_ROWS_TCL = $(BLOCK_DIR)/tiled_rows.tcl
+export TILED_TOP_ROW = 24
+
 # Every load of a constant is dont_touch, so the tie fanout repair could move none of them
 export SKIP_REPAIR_TIE_FANOUT = 1
 

@@ -41,12 +41,12 @@ The plan was reviewed before design work, and the faults found are listed below 
      - medium
      - An NWell edge from NW.c, NW.e, pSD.i and pSD.j alone puts NMOS 0.30 um from it, which fails NW.d (0.31 um) in every logic cell.
      - NMOS side from NW.d and pSD.j, PMOS side from NW.c and pSD.i; N to P diffusion at least 0.62 um.
-     - ``tests/test_slice.py::test_sides_are_not_swapped`` and the hand calculation; signoff ``drc`` on every drawn cell (axrail_tap, axrail_mux2_1 and axrail_einvn_2 today).
+     - ``tests/test_slice.py::test_sides_are_not_swapped`` and the hand calculation; signoff ``drc`` on every drawn cell.
    * - R7
      - medium
      - S and SN are both self-symmetric, but only one pin column lies on the axis.
      - S and SN pins on the two columns beside the axis, mirror images of each other; the balance bench reports S against SN.
-     - ``tests/test_mirror.py::test_select_pins_sit_beside_the_axis``; the balance bench's S/SN figure, held by the project's row ``balance_sdmlp_select``, which misses at 10.7 % (``axrail:spec:balance_sdmlp_select``).
+     - ``tests/test_mirror.py::test_select_pins_sit_beside_the_axis``; the balance bench's S/SN figure, held by the project's rows ``balance_sdmlp_select`` and ``balance_sdmlps_select``, met at 0.52 % and 0.53 % since the select stubs (Y1). The pins are beside the axis but on different tracks, which stays listed (``plan:tests:sdmlp_select_pins``).
    * - R8
      - medium
      - A budget of 40 runs per cell and corner misses the kit's mux4 (98 decks per corner); characterisation and signoff had no line in CI's time.
@@ -179,14 +179,14 @@ The plan was reviewed before design work, and the faults found are listed below 
      - signoff ``routed`` on the block (KLayout DRC clean, LVS matching); ``doc/block.md``.
    * - B1
      - medium
-     - In the routed block the rails of a pair run to mirrored pins of their reader, at distances that the placer sets. The worst pair, n3_out against n3_outbar, differs by 79 % of its mean in routed wire capacitance, against our target of 5 %.
-     - Not fixed. ``doc/block.md`` names three changes: placing each child on its parent's axis from the tiler's hint, routing each pair as a pair with our own router before the flow routes the rest, and trimming the lighter rail with a stub from the SPEF.
-     - ``make block`` prints every pair through ``axrail.pairs`` (``tests/test_pairs.py``); the miss stands in ``signoff/pending`` (``plan:block:pair_balance``).
+     - In the routed block the rails of a pair run to mirrored pins of their reader, at distances that the placer sets. With the cells left to the placer the worst pair, n3_out against n3_outbar, differed by 79 % of its mean in routed wire capacitance, against our target of 5 %.
+     - In part. ``block/platform/tiled_place.tcl`` fixes the tiled part's cells and select buffers on one axis before placement, from the rows the tiler writes, which brings the worst pair to 34 % (f against f_n). ``doc/block.md`` names what would close the rest: a free track beside each rail, routing each pair as a pair with our own router, and trimming the lighter rail from the SPEF.
+     - ``make block`` prints every pair through ``axrail.pairs`` (``tests/test_pairs.py``); ``tests/test_tap_policy.py`` runs the placement on hand-made rows; the miss stands in ``signoff/pending`` (``plan:block:pair_balance``).
    * - B2
      - high
      - OpenSTA timed a level clock's rise through a lower level's gate from its S pin, a path that cannot switch because that gate's A1 is still low when CLK rises, and ``-rise_to`` on an internal pin found no path at all without an error.
      - Each rise path is held to pin A1 of every gate from the bottom level up, each fall path to its own gate's S pin, the arcs that cannot switch on the edge timed are disabled, and each query uses ``-rise_through`` or ``-fall_through`` on the pin; every reported path is checked for its edges and pins.
-     - ``tests/test_margins.py`` (a path through the wrong gate pin, a missing query, a garbled report) and the agreement within 19 ps with the routed block's bench (``doc/block.md``).
+     - ``tests/test_margins.py`` (a path through the wrong gate pin, a missing query, a garbled report) and the agreement within 21 ps with the routed block's bench (``doc/block.md``).
    * - Y1
      - high
      - S and SN of axrail_sdmlp_1 ran on trunks with different surroundings, 9.0 % apart in extracted capacitance against the 2 % bound, and those of axrail_sdmlps_1 13.96 % apart.

@@ -77,7 +77,7 @@ def platform_copy(tmp_path, files):
 
 
 def test_platform_script_taps_and_checks(tmp_path):
-    script = platform_copy(tmp_path, ["tapcell.tcl", "tap_policy.tcl", "stripe_keepout.tcl"])
+    script = platform_copy(tmp_path, ["tapcell.tcl", "tap_policy.tcl", "stripe_keepout.tcl", "tiled_place.tcl"])
     status, output = run("platform_tapcell", tmp_path, TAPCELL_TCL=str(script))
     assert status == 0, output
     assert "Inserted 6 endcaps" in output
@@ -86,6 +86,13 @@ def test_platform_script_taps_and_checks(tmp_path):
     # side, out to whole sites: 33.76 -/+ 1.31 um gives 32.16 to 35.52 um, and 109.36 gives 108.00 to 110.88
     assert "stripe keep-out 32.16 to 35.52 um" in output
     assert "stripe keep-out 108.0 to 110.88 um" in output
+
+
+def test_platform_script_without_its_tiled_placement_fails(tmp_path):
+    script = platform_copy(tmp_path, ["tapcell.tcl", "tap_policy.tcl", "stripe_keepout.tcl"])
+    status, output = run("platform_tapcell", tmp_path, TAPCELL_TCL=str(script))
+    assert status != 0
+    assert "tiled_place.tcl" in output
 
 
 def test_platform_script_without_its_keepout_fails(tmp_path):
@@ -121,3 +128,39 @@ def test_platform_script_without_its_check_fails(tmp_path):
     assert status != 0
     assert "tap_policy.tcl" in output
     assert "Tap policy holds" not in output
+
+
+# TILED PLACEMENT
+def placed(output):
+    return {line.split()[1]: tuple(line.split()[2:]) for line in output.splitlines() if line.startswith("placed ")}
+
+
+def test_tiled_rows_go_round_a_tap(tmp_path):
+    # The middle is 70.56 um, where the tap stands in row 1, so the column starts one site left
+    status, output = run("tiled_rows", tmp_path, TILED_ROWS="{c0} {c1}", TILED_TOP_ROW="2")
+    assert status == 0, output
+    assert "tiled placement: 2 cells in 2 rows from x = 70.08 um" in output
+    assert placed(output)["c0"] == ("70.08", "30.24", "R0")
+    assert placed(output)["c1"] == ("70.08", "26.46", "MX")
+
+
+def test_a_narrower_row_is_centred_on_the_axis(tmp_path):
+    # c0 and c0b are 1.92 um wide and c1 0.48 um, so c1 starts 0.72 um in, cut to a whole site. From
+    # the middle or one site left c1 would stand on the tap, so the column starts one site right.
+    status, output = run("tiled_rows", tmp_path, TILED_ROWS="{c0 c0b} {c1}", TILED_TOP_ROW="2")
+    assert status == 0, output
+    found = placed(output)
+    assert found["c0"][0] == "71.04" and found["c0b"][0] == "72.0" and found["c1"][0] == "71.52"
+
+
+@pytest.mark.parametrize("rows, top, environment, message", [
+    ("{c0} {nosuch}", "2", {}, "no instance nosuch"),
+    ("{c0} {c1} {c0b} {c0}", "2", {}, "are not all in the core"),
+    ("{c0}", "3", {}, "are not all in the core"),
+    ("{c0} {c1} {c0b}", "2", {"FULL_ROW": "1"}, "no column is clear"),
+])
+def test_tiled_placement_that_cannot_be_made_stops(tmp_path, rows, top, environment, message):
+    status, output = run("tiled_rows", tmp_path, TILED_ROWS=rows, TILED_TOP_ROW=top, **environment)
+    assert status != 0
+    assert message in output
+    assert " cells in " not in output

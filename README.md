@@ -64,11 +64,11 @@ A dual-rail cell (`axrail/mirror.py`) is drawn as one half, routed with its shar
 
 ## The tiler
 
-`python -m axrail.tiler FILE.pla [--order a,b,c,d | --all-orders] [--brute-force] [--verilog OUT.v] [--bench OUT.sp] [--block OUT.v] [--cell axrail_sdmlp_1 | axrail_sdmlps_1]` builds a dual-rail block from a Berkeley PLA file: one dual-rail cell (axrail_sdmlp_1 unless `--cell` names the other) for each node of the function's ROBDD (CUDD through `dd`), a select buffer and a clock gate for each variable level, and a tie for the terminals. It prints each order's cell count, checks it against a brute force with `--brute-force`, and writes the block's structural Verilog, a placement hint and an ngspice deck for the first order of least count. With `--block` it writes the routed block's Verilog, the same block with one instance of each other row cell. `make tiler` does this for the proof case under `build/tiler`, and signoff runs its decks as the benches `tiler_proof` and, with axrail_sdmlps_1, `tiler_proof_sdmlps` ([doc/tiler.md](doc/tiler.md)).
+`python -m axrail.tiler FILE.pla [--order a,b,c,d | --all-orders] [--brute-force] [--verilog OUT.v] [--bench OUT.sp] [--block OUT.v] [--cell axrail_sdmlp_1 | axrail_sdmlps_1]` builds a dual-rail block from a Berkeley PLA file: one dual-rail cell (axrail_sdmlp_1 unless `--cell` names the other) for each node of the function's ROBDD (CUDD through `dd`), a select buffer and a clock gate for each variable level, and a tie for the terminals. It prints each order's cell count, checks it against a brute force with `--brute-force`, and writes the block's structural Verilog, a placement hint and an ngspice deck for the first order of least count. With `--block` it writes the routed block's Verilog, the same block with one instance of each other row cell, and beside it `tiled_rows.tcl`, the rows in which the flow fixes the tiled part's cells. `make tiler` does this for the proof case under `build/tiler`, and signoff runs its decks as the benches `tiler_proof` and, with axrail_sdmlps_1, `tiler_proof_sdmlps` ([doc/tiler.md](doc/tiler.md)).
 
 ## The routed block
 
-`make block` places and routes `block/axrail_block.v`, the tiler's proof block with one instance of each other row cell, with OpenROAD-flow-scripts on a copy of the kit's platform that takes our site, tracks and tap policy ([doc/block.md](doc/block.md)). Before placement, the rows under each power stripe are filled with fixed fill cells, because the stripe's Via1 stacks onto the rails leave no room for Metal2 on the tracks beside them. After routing, `make block` compares the cell counts with the Verilog, times the tiled part's rise and fall margins at tt and ss with OpenSTA on the routed SPEF (`axrail.margins`, failing on a negative one), prints each rail pair's routed wire capacitance (`axrail.pairs`), and writes the routed block's bench (`axrail.routed_deck`), which signoff simulates as `routed_proof`. signoff's `routed` check runs the kit's DRC and LVS on its GDS.
+`make block` places and routes `block/axrail_block.v`, the tiler's proof block with one instance of each other row cell, with OpenROAD-flow-scripts on a copy of the kit's platform that takes our site, tracks and tap policy ([doc/block.md](doc/block.md)). Before placement, the rows under each power stripe are filled with fixed fill cells, because the stripe's Via1 stacks onto the rails leave no room for Metal2 on the tracks beside them, and the tiled part's cells and select buffers are fixed on one axis, a level a row, so each pair reaches mirrored pins of its reader. After routing, `make block` compares the cell counts with the Verilog, times the tiled part's rise and fall margins at tt and ss with OpenSTA on the routed SPEF (`axrail.margins`, failing on a negative one), prints each rail pair's routed wire capacitance (`axrail.pairs`), and writes the routed block's bench (`axrail.routed_deck`), which signoff simulates as `routed_proof`. signoff's `routed` check runs the kit's DRC and LVS on its GDS.
 
 ## Setup
 

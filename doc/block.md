@@ -29,8 +29,9 @@ Every level's clock is CLK gated by an axrail_mux2_1 with a delayed copy of the 
 - `tapcell` places axrail_tap at both ends of every row and inside the rows at a pitch of 35.52 um or less, staggered between rows. `tapcell.tcl` then calls `check_tap_policy` from `tap_policy.tcl`, which stops the run if the block has no rows, a row lacks an end tap or two taps of a row lie more than 36 um apart, centre to centre. `tests/test_tap_policy.py` runs that check in OpenROAD on hand-placed rows, each bad case just past its limit.
 - `pdn.tcl` drops a Via1 stack onto every rail under each TopMetal1 stripe, and its Metal2 pad lies 0.175 um from a cell's Metal2 on the track beside the rail, under M2.b (0.21 um). `tapcell.tcl` therefore calls `stripe_keepout` from `stripe_keepout.tcl`, which fills every row under each stripe, 0.21 um either side and out to whole sites, with fixed axrail_fill_1 and axrail_fill_2 cells before placement, round the taps already there. With 2.2 um stripes 75.6 um apart from 13.6 um into the core, that is 32.16 to 35.52 um and 108.00 to 110.88 um, 170 fill cells.
 - The platform's `pdn.tcl` runs unchanged. Its Metal1 follow-pin rails are 0.44 um wide and centred on the row edges, as our cells' rails are, and its ring lies 16.5 um outside the core. In the routed database all 27 rails are centred on row edges and every supply pin of every instance is connected.
+- `tapcell.tcl` then calls `place_tiled` from `tiled_place.tcl`, which fixes the tiled part's cells on one vertical axis before placement, a row for each level's cells and the row below each for the level's axrail_pdbuf_2, from row 24 down (`block/tiled_rows.tcl`, which the tiler writes beside the Verilog, and `TILED_TOP_ROW` in `block/config.mk`). Each row is centred on the axis on a whole site, and the axis is the first from the core's middle outwards where no tap or keep-out fill stands in any of those rows. Here that is x = 74.40 um, rows 17 to 24. Global placement puts the delay chains, gates, tie and one-of-each cells round them. `tests/test_tap_policy.py` runs it on hand-made rows with a tap in the way, and with an instance, rows or room missing.
 - `block/dont_touch.tcl`, the floorplan's PRE hook, connects the supplies and then sets every instance dont_touch, so no repair, dead-logic removal or `remove_buffers` can resize or delete one. The supplies come first because `global_connect` skips a dont_touch instance (ODB-0383).
-- Detailed routing has `OR_SEED=1` and at most 20 iterations, and the whole run has a 600 s time-out. The block below gave the same counts, margins and pair table in every run, here and in the CI runs of commit 69c4e99.
+- Detailed routing has `OR_SEED=1` and at most 20 iterations, and the whole run has a 600 s time-out. Before the tiled placement, the block gave the same counts, margins and pair table in every run, here and in the CI runs of commit 69c4e99.
 
 After the flow, `make block` runs four steps of our own on its results (`build/block/results/ihp-sg13g2/axrail_block/base`), and any of them stops the target when it fails.
 
@@ -41,15 +42,14 @@ After the flow, `make block` runs four steps of our own on its results (`build/b
 | `python -m axrail.pairs` | `6_final.spef` | the pair table below |
 | `python -m axrail.routed_deck` | `6_final.v`, `6_final.spef` | `build/block/routed_proof.sp`, the bench `routed_proof` of `signoff/axrail.toml` |
 
-
 ## Results
 
 Made by `make block` on the cells as now committed, on 8 cores.
 
 | figure | value |
 |---|---|
-| flow wall time | 48 s |
-| detailed-route violations | 8 after the first iteration, 0 after the second (`logs/.../5_2_route.log`) |
+| flow wall time | 49 s |
+| detailed-route violations | 25 after the first iteration, 1 after the second, 0 after the third (`logs/.../5_2_route.log`) |
 | antenna violations after routing | 0 nets, 0 pins |
 | signoff's `routed` check | KLayout DRC clean, LVS 268 devices matching, every row cell used as drawn |
 
@@ -70,10 +70,10 @@ Made by `make block` on the cells as now committed, on 8 cores.
 | axrail_sdmlps_1 | 1 | 1 |
 | axrail_tie | 1 | 1 |
 | axrail_tap | 0 | 122 |
-| axrail_fill_1 | 0 | 116 |
-| axrail_fill_2 | 0 | 2407 |
+| axrail_fill_1 | 0 | 122 |
+| axrail_fill_2 | 0 | 2404 |
 
-The block has 30 instances without the taps and fill and 2675 with them. We hold the 200-instance budget to the first figure. The results for sign-off are `build/block/6_final.odb` and `build/block/6_final.gds`.
+The block has 30 instances without the taps and fill and 2678 with them. We hold the 200-instance budget to the first figure. The results for sign-off are `build/block/6_final.odb` and `build/block/6_final.gds`.
 
 ## Timing margins
 
@@ -88,16 +88,16 @@ The same margins are measured in ngspice by the bench before routing (`tiler_pro
 
 | edge | bound | STA tt | ngspice tt, routed | ngspice tt, before | STA ss | ngspice ss, routed | ngspice ss, before |
 |---|---|---|---|---|---|---|---|
-| u_n0 over u_n3 | rise | 145.9 | 135 | 135 | 236.3 | 225 | 220 |
-| u_n0 over u_n3 | fall | 134.0 | 140 | 130 | 218.3 | 220 | 205 |
-| u_n0 over u_n1 | rise | 365.6 | 365 | 345 | 593.7 | 595 | 565 |
-| u_n0 over u_n1 | fall | 140.3 | 150 | 140 | 228.5 | 245 | 225 |
-| u_n1 over u_n2 | rise | 157.9 | 150 | 140 | 255.6 | 245 | 225 |
-| u_n1 over u_n2 | fall | 125.2 | 135 | 125 | 203.8 | 215 | 205 |
-| u_n3 over u_n1 | rise | 156.5 | 145 | 135 | 253.4 | 235 | 225 |
-| u_n3 over u_n1 | fall | 128.7 | 135 | 130 | 209.6 | 225 | 210 |
+| u_n0 over u_n3 | rise | 145.6 | 140 | 135 | 235.8 | 225 | 220 |
+| u_n0 over u_n3 | fall | 135.4 | 140 | 130 | 219.6 | 225 | 205 |
+| u_n0 over u_n1 | rise | 362.5 | 365 | 345 | 588.7 | 585 | 565 |
+| u_n0 over u_n1 | fall | 141.3 | 150 | 140 | 229.3 | 240 | 225 |
+| u_n1 over u_n2 | rise | 153.7 | 145 | 140 | 248.9 | 235 | 225 |
+| u_n1 over u_n2 | fall | 132.2 | 140 | 125 | 215.2 | 230 | 205 |
+| u_n3 over u_n1 | rise | 154.7 | 145 | 135 | 250.4 | 230 | 225 |
+| u_n3 over u_n1 | fall | 128.0 | 140 | 130 | 208.3 | 220 | 210 |
 
-The STA columns are from `make block`. The ngspice columns are from the benches `routed_proof` and `tiler_proof` of one `signoff run signoff/axrail.toml`, on the cells that signoff extracts. STA and the routed simulation agree within 12 ps on every edge at tt and 19 ps at ss. The least margins are 145.9 ps (rise) and 125.2 ps (fall) at tt, and 236.3 and 203.8 ps at ss, so none is negative. The fall margin is about one SDMLp pre-discharge, because the parent's and the child's selects fall through equal paths. The rise margin is about one buffer, which is what the chain's 1.5 of an evaluation at the heavy Liberty point leaves once a routed SDMLp evaluates in about 60 ps at tt and 240 ps at ss.
+The STA columns are from `make block`. The routed columns are from `signoff sim signoff/axrail.toml routed_proof` at each corner, and the columns before routing from the bench `tiler_proof` of one `signoff run signoff/axrail.toml`, all on the cells that signoff extracts. STA and the routed simulation agree within 12 ps on every edge at tt and 21 ps at ss. The least margins are 145.6 ps (rise) and 128.0 ps (fall) at tt, and 235.8 and 208.3 ps at ss, so none is negative. The fall margin is about one SDMLp pre-discharge, because the parent's and the child's selects fall through equal paths. The rise margin is about one buffer, which is what the chain's 1.5 of an evaluation at the heavy Liberty point leaves once a routed SDMLp evaluates in about 60 ps at tt and 240 ps at ss.
 
 ## Simulation after routing
 
@@ -108,15 +108,15 @@ The STA columns are from `make block`. The ngspice columns are from the benches 
 | outputs that miss the truth table | 0 | 0 | 0 | 0 |
 | pairs that did not rise exactly once in a cycle | 0 | 0 | 0 | 0 |
 | pairs whose rails both rose in a cycle | 0 | 0 | 0 | 0 |
-| mean energy per cycle (fJ) | 451.46 | 510.27 | 361.95 | 409.87 |
-| spread over the inputs (%) | 2.96 | 5.21 | 2.84 | 5.16 |
-| standard deviation over the mean (%) | 0.95 | 1.80 | 0.91 | 1.79 |
+| mean energy per cycle (fJ) | 451.46 | 512.29 | 361.95 | 411.46 |
+| spread over the inputs (%) | 2.96 | 7.05 | 2.84 | 7.07 |
+| standard deviation over the mean (%) | 0.95 | 2.38 | 0.91 | 2.37 |
 
-From the benches `tiler_proof` and `routed_proof` of one `signoff run signoff/axrail.toml` on the cells as now drawn. A run of `routed_proof` takes about 170 s.
+The columns before routing are from the bench `tiler_proof` of one `signoff run signoff/axrail.toml`, and the routed ones from `signoff sim signoff/axrail.toml routed_proof` at each corner, on the cells as now drawn. A run of `routed_proof` takes about 170 s.
 
-Routing adds 58.8 fJ a cycle at tt. As a hand check, the nets that switch every cycle (CLK, the eight chain nets and the four level clocks) hold 17.1 fF of wire in the SPEF, and one rail of each of the eight pairs switches, 10.8 fF on the average of the pairs. At 1.2 V that is 1.44 × 27.9 = 40.2 fJ. The inputs change 30 times in the 16 cycles, and each change charges one input rail of 4.5 fF on the average, another 12.3 fJ a cycle. The estimate of 52.5 fJ is 11 % under the simulated 58.8 fJ, partly because a wire that couples to another switching net draws more than its capacitance to ground.
+Routing adds 60.8 fJ a cycle at tt. As a hand check, the nets that switch every cycle (CLK, the eight chain nets and the four level clocks) hold 17.1 fF of wire in the SPEF, and one rail of each of the eight pairs switches, 10.4 fF on the average of the pairs. At 1.2 V that is 1.44 × 27.5 = 39.6 fJ. The inputs change 30 times in the 16 cycles, and each change charges one input rail of 6.0 fF on the average, another 16.2 fJ a cycle. The estimate of 55.8 fJ is 8 % under the simulated 60.8 fJ, partly because a wire that couples to another switching net draws more than its capacitance to ground.
 
-The spread over the inputs is mostly the inputs' own. Between 1 and 4 input rails rise at the start of a cycle, as the count steps through the 16 values, and a rail of 4.5 fF costs 6.5 fJ. Routing adds wire to the input nets, so the spread grows from 2.96 to 5.21 %.
+The spread over the inputs is mostly the inputs' own. Between 1 and 4 input rails rise at the start of a cycle, as the count steps through the 16 values, and a rail of 6.0 fF costs 8.7 fJ. With the tiled part fixed on one axis the input nets run further to it, so the spread grows from 2.96 % before routing to 7.05 %.
 
 ## Rail balance after routing
 
@@ -124,22 +124,22 @@ The spread over the inputs is mostly the inputs' own. Between 1 and 4 input rail
 
 | driver | rail | wire (fF) | rail | wire (fF) | difference (fF) | of the mean (%) |
 |---|---|---|---|---|---|---|
-| u_n0 | f | 3.429 | f_n | 3.537 | -0.108 | -3.1 |
-| u_n1 | n1_out | 1.671 | n1_outbar | 1.773 | -0.101 | -5.9 |
-| u_n2 | n2_out | 1.708 | n2_outbar | 1.003 | +0.705 | +52.0 |
-| u_n3 | n3_out | 1.933 | n3_outbar | 0.836 | +1.097 | +79.2 |
-| u_sel_d | s_d | 1.117 | sn_d | 0.986 | +0.131 | +12.5 |
-| u_sel_c | s_c | 0.710 | sn_c | 0.592 | +0.118 | +18.1 |
-| u_sel_b | s_b | 0.816 | sn_b | 0.606 | +0.210 | +29.6 |
-| u_sel_a | s_a | 0.545 | sn_a | 0.427 | +0.118 | +24.3 |
+| u_n0 | f | 2.776 | f_n | 3.910 | -1.135 | -33.9 |
+| u_n1 | n1_out | 1.672 | n1_outbar | 1.884 | -0.212 | -11.9 |
+| u_n2 | n2_out | 1.949 | n2_outbar | 1.900 | +0.048 | +2.5 |
+| u_n3 | n3_out | 1.590 | n3_outbar | 1.183 | +0.407 | +29.4 |
+| u_sel_d | s_d | 0.467 | sn_d | 0.412 | +0.055 | +12.6 |
+| u_sel_c | s_c | 0.552 | sn_c | 0.515 | +0.038 | +7.0 |
+| u_sel_b | s_b | 0.440 | sn_b | 0.411 | +0.029 | +6.9 |
+| u_sel_a | s_a | 0.616 | sn_a | 0.549 | +0.067 | +11.5 |
 
-From `make block`. The worst pair differs by 79 % and only f against f_n meets 5 %, so the routed block misses the target by far and the pairs stay open (`plan:block:pair_balance`). As a hand check of the reader, n3_out is routed as 12.96 um of Metal3 and 0.84 um of Metal2 in `6_final.def`. The tech LEF's area and edge capacitance give a 0.2 um wire 0.092 fF/um on Metal3 and 0.093 fF/um on Metal2, so 1.27 fF, against the SPEF's 1.32 fF to ground (1.93 fF with coupling). n3_outbar is 3.36 um of Metal3 and 0.58 um of Metal2, 0.36 fF by hand against 0.25 fF to ground.
+From `make block`. The worst pair differs by 34 % and only n2's rails meet 5 %, so the routed block misses the target and the pairs stay open (`plan:block:pair_balance`). As a hand check of the reader, f is routed as 27.36 um of Metal2 in `6_final.def`, straight up from u_n0 to its port. The tech LEF's area and edge capacitance give a 0.2 um Metal2 wire 0.093 fF/um, so 2.54 fF, against the SPEF's 2.78 fF to ground.
 
-The pairs are unbalanced by placement before routing. In axrail_sdmlp_1, Out lands 3.06 um from the left edge and Outbar 5.05 um, while a reader's Ip1 and Ip2 lie in the left half and Ip1N and Ip2N in the right half, mirrored. A child directly under its parent would see mirrored wires. The placer put u_n3 in u_n0's own row, abutting it on the left, so n3_outbar runs 3.4 um to u_n0's Ip1 while n3_out crosses the whole of u_n0 to Ip1N, 13.0 um. The select pairs come from axrail_pdbuf_2, whose S and SN are mirrored too, but their readers sit at different distances. Three changes would close it:
+The tiled placement took the worst pair from 79 % to 34 %. Before it, the placer put u_n3 in u_n0's own row, abutting it on the left, so n3_outbar ran 3.4 um to u_n0's Ip1 while n3_out crossed the whole of u_n0 to Ip1N, 13.0 um, and the select pairs reached their readers from wherever the placer put each axrail_pdbuf_2, up to 30 % apart. With each child under its parent and each select buffer under its level's cell, the select pairs are within 13 %. The rails are not yet mirror images. In axrail_sdmlp_1, Out lands 3.06 um from the left edge and Outbar 5.05 um, while a reader's Ip1 and Ip2 lie in the left half and Ip1N and Ip2N in the right half, so a child's two rails cross each other to reach its parent, and the detailed router routes the crossing nets apart (n3_out 1.59 fF against n3_outbar 1.18 fF). f_n runs beside the input net a_n on its way to its port and couples 0.99 fF to it, while f couples to no other net. Three more changes would close it:
 
-- Place the tiled part from the tiler's placement hint, each child on its parent's axis where it has one parent. A child read by two parents (u_n1 here) can be on only one axis, so its other reader needs the next change.
+- Keep a free track beside each rail of a pair, so no other net couples to one rail alone (a_n to f_n here).
 - Route each pair as a pair: both rails on the same layers, side by side, to readers mirrored about the pair's axis. OpenROAD's detailed router has no matched pairs, so this means routing the pairs with our own router before the flow routes the rest, as the cells' pairs are routed.
-- Trim after routing: a Metal stub on the lighter rail of each pair, sized from the SPEF, as the select-symmetry issue plans inside the cell. This closes the capacitance but not the resistance.
+- Trim after routing: a Metal stub on the lighter rail of each pair, sized from the SPEF, as the mirror flow now does for S and SN inside the SDMLp cells (`doc/balance.md`). This closes the capacitance but not the resistance.
 
 Port pairs such as f and f_n need their pins placed side by side, in the same order as the driver's pins.
 
@@ -150,5 +150,6 @@ Port pairs such as f and f_n need their pins placed side by side, in the same or
 - The library has no diode, so the flow's antenna repair has nothing to insert (GRT-0246). Our LEFs carry each input's gate area and each output's diffusion area, and the antenna checks after global and detailed routing found no violation.
 - A placement blockage under each power stripe kept our cells off the stripes' Via1 stacks, but the filler step left the blocked sites empty, and the NWell of the cells beside each gap missed NW.c (0.31 um round P+ diffusion). Fixed fill cells placed before placement take the blockage's place.
 - Before the keep-out, signoff's `routed` check found one M2.b violation at (33.66, 60.25), where a stripe's Via1 stack met the Metal2 of axrail_einvn_2 on the track beside its rail. Keeping our cells' Metal2 off those two tracks instead made axrail_einvn_2 5.76 um wide and axrail_mux4_1 12.96 um, and took 16 minutes to draw the library.
+- Fixing only the tiled part's cells on the axis, with the select buffers left to the placer, brought the worst rail pair to 14 %, but the placer then put axrail_pdbuf_2 of level c far from its cell and s_c against sn_c came to 60 %. The select buffers now sit on the axis too.
 - In OpenSTA 3.1.0, `report_checks -rise_to` on an internal pin such as `u_n0/S` finds no path and gives no error, so the margins take `-rise_through` on the pin and read its arrival from the path. A rise path held only to the parent's own gate took a lower gate's S pin, which is why every gate below is named.
 - signoff takes a command bench's figures only once the command has read one cell's extracted netlist, so the worst pair from the block's SPEF cannot be a signoff stretch row. `make block` prints it instead, and `tests/test_pairs.py` tests the reader (`plan:block:pair_balance_row`).

@@ -22,7 +22,7 @@ Made by one `signoff run signoff/axrail.toml` (its bench `energy`) on the cells 
 
 | figure | SDMLp tt | SDMLp ss | SDMLp symmetric tt | SDMLp symmetric ss | static mux2 tt | static mux2 ss |
 |---|---|---|---|---|---|---|
-| mean energy per cycle (fJ) | 34.23 | 27.85 | 35.49 | 28.90 | 16.83 | 13.53 |
+| mean energy per cycle (fJ) | 34.23 | 27.85 | 35.48 | 28.90 | 16.83 | 13.53 |
 | spread, largest less smallest over the mean (%) | 4.00 | 4.58 | 0.41 | 0.44 | 118.37 | 119.44 |
 | standard deviation over the mean (%) | 1.47 | 1.73 | 0.21 | 0.23 | 36.39 | 36.62 |
 | S cases less SN cases (fJ) | 0.82 | 0.83 | -0.15 | -0.13 | | |
