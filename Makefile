@@ -68,7 +68,7 @@ kit-lvs: build/kit_lvs/ready
 # Every drawn cell with pair hints, extracted by signoff as drawn and mirrored
 DUAL_RAIL := $(filter $(LOGIC_CELLS),$(notdir $(basename $(shell grep -l '^\* pair' cells/*.sp))))
 
-balance: build/gds/ready
+build/balance/ready: build/gds/ready
 	@for cell in $(DUAL_RAIL); do \
 	    for side in drawn mirrored; do \
 	        gds=build/gds; [ $$side = mirrored ] && gds=build/gds/mirrored; \
@@ -78,6 +78,9 @@ balance: build/gds/ready
 	    $(PY) -m axrail.balance $$cell --netlist build/balance/drawn/$$cell.spice \
 	        --mirrored build/balance/mirrored/$$cell.spice --table || exit 1; \
 	done
+	touch $@
+
+balance: build/balance/ready
 
 # SECOND EXTRACTION
 # klayout-pex (2.5D engine) beside Magic on Out and Outbar of the SDMLp cell
@@ -89,7 +92,7 @@ $(KPEX_VENV)/ready:
 	$(UV) pip install -q --python $(KPEX_VENV)/bin/python klayout-pex==0.6.12
 	touch $@
 
-pex-compare: $(KPEX_VENV)/ready build/gds/ready
+$(KPEX_RUN)/ready: $(KPEX_VENV)/ready build/gds/ready
 	rm -rf $(KPEX_RUN)
 	signoff extract signoff/axrail.toml axrail_sdmlp_1 --to $(KPEX_RUN)/magic --out $(KPEX_RUN)/magic/log > /dev/null
 	$(KPEX_VENV)/bin/kpex extract --pdk ihp_sg13g2 --2.5D --threads 1 --gds build/gds/axrail_sdmlp_1.gds \
@@ -98,6 +101,9 @@ pex-compare: $(KPEX_VENV)/ready build/gds/ready
 	$(PY) -m axrail.pex_compare axrail_sdmlp_1 --magic $(KPEX_RUN)/magic/axrail_sdmlp_1.spice \
 	    --other $(KPEX_RUN)/kpex/axrail_sdmlp_1__axrail_sdmlp_1/axrail_sdmlp_1_k25d_pex_netlist.spice \
 	    --gds build/gds/axrail_sdmlp_1.gds
+	touch $@
+
+pex-compare: $(KPEX_RUN)/ready
 
 # CHARACTERISATION
 # Our own ngspice runs on the netlists that signoff extracts, one worker a core
@@ -114,20 +120,27 @@ build/char/%/ready: build/extracted/ready $(wildcard cells/*.sp) $(wildcard axra
 char: build/char/tt/ready build/char/ss/ready
 
 # Liberty from the runs; Verilog and datasheets from the committed Liberty, so they rebuild exactly
-models: char balance
+$(GENERATED)/models.ready: build/char/tt/ready build/char/ss/ready build/balance/ready
 	rm -rf $(GENERATED)/views/lib $(GENERATED)/views/figures
 	for cell in axrail_sdmlp_1 axrail_sdmlps_1; do \
 	    $(PY) -m axrail.dynamic --cell $$cell --figures $(GENERATED)/views/figures \
 	        --balance build/balance/drawn/$$cell.spice build/balance/mirrored/$$cell.spice || exit 1; \
 	done
 	$(PY) -m axrail.liberty $(GENERATED)/views/lib $(LOGIC_CELLS)
+	touch $@
 
-derived: $(VENV)/ready
+models: $(GENERATED)/models.ready
+
+$(GENERATED)/derived.ready: $(VENV)/ready $(SOURCES) $(wildcard views/lib/*/*.lib views/lef/*.lef views/figures/*)
 	rm -rf $(GENERATED)/views/verilog $(GENERATED)/views/datasheet
 	$(PY) -m axrail.verilog $(GENERATED)/views/verilog $(LOGIC_CELLS)
 	$(PY) -m axrail.datasheet $(GENERATED)/views/datasheet $(LOGIC_CELLS)
+	touch $@
+
+derived: $(GENERATED)/derived.ready
 
 # TESTS AND SIGN-OFF
+# Each stage before the tests leaves a stamp, so a stage that CI has run is not run again here
 test: build kit-lvs pex-compare models derived block disable-arcs
 	$(PY) -m pytest -q
 	$(MAKE) --no-print-directory signoff
@@ -161,8 +174,7 @@ BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/axrail_block/base
 BLOCK_CELLS := $(shell sed -n 's/^ROW_CELLS := //p' block/platform/config.mk)
 KIT_PLATFORM_FILES := pdn.tcl setRC.tcl fastroute.tcl sg13g2.lyt sg13g2.map
 
-.PHONY: block
-block: build/gds/ready
+$(BLOCK_RUN)/ready: build/gds/ready $(wildcard block/* block/platform/* views/lef/*.lef views/lib/*.lib)
 	rm -rf $(BLOCK_RUN) && mkdir -p $(BLOCK_PLATFORM)/lef
 	cp $(addprefix $(FLOW_HOME)/platforms/ihp-sg13g2/,$(KIT_PLATFORM_FILES)) block/platform/* $(BLOCK_PLATFORM)/
 	cp $(FLOW_HOME)/platforms/ihp-sg13g2/IHP_rcx_patterns.rules $(BLOCK_PLATFORM)/rcx_patterns.rules
@@ -181,6 +193,10 @@ block: build/gds/ready
 	$(PY) -m axrail.pairs $(BLOCK_RESULTS)/6_final.spef
 	$(PY) -m axrail.routed_deck --verilog $(BLOCK_RESULTS)/6_final.v --spef $(BLOCK_RESULTS)/6_final.spef \
 	    --out $(BLOCK_RUN)/routed_proof.sp
+	touch $@
+
+.PHONY: block
+block: $(BLOCK_RUN)/ready
 
 # KIT NEIGHBOURS
 # Our cells and the kit's, extracted by signoff and characterised alike at one grid point
@@ -200,8 +216,11 @@ tiler: $(VENV)/ready
 # THREE-STATE DISABLE ARCS
 # The kit's tri-state cells through our own disable runs, beside the disable tables of the kit's Liberty
 # tests/test_disable_arcs.py judges its results
-disable-arcs: $(VENV)/ready
+build/disable_arcs/ready: $(VENV)/ready $(wildcard axrail/*.py)
 	$(PY) -m axrail.disable_arcs --workers $(JOBS)
+	touch $@
+
+disable-arcs: build/disable_arcs/ready
 
 # LEAST ENERGY
 # 27 candidates for each SDMLp cell: three widths of the pass devices, of the pre-discharge devices

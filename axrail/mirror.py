@@ -51,14 +51,14 @@ def synthesise(circuit, slice_, spare=3):
     mapping, half, _ = split(circuit)
     half_nets = {net for device in half for net in (device.drain, device.gate, device.source, device.body)}
     half_ports = [port for port in circuit.ports if port in half_nets]
-    candidates = []
-    for rank, floor in enumerate(static.FLOORS):
-        least = static.plan(half, slice_, half_ports, floor)
+
+    def expand(rank, least):
         for extra in range(spare + 1):
-            candidates.append(((axis_steps(least, slice_) + extra, rank, extra), least))
+            yield (axis_steps(least, slice_) + extra, rank, extra), least
 
     failure = None
-    for (_, _, extra), least in sorted(candidates, key=lambda candidate: candidate[0]):
+    for (_, _, extra), least in static.narrowest_first(lambda floor: static.plan(half, slice_, half_ports, floor),
+                                                       expand, lambda least: axis_steps(least, slice_)):
         try:
             return draw_mirrored(circuit, slice_, mapping, half, half_ports, least, extra)
         except SynthesisError as error:

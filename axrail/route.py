@@ -29,6 +29,9 @@ class Grid:
     reserved: list = field(default_factory=list)    # (layer, nets, Box) that only those nets' metal may overlap
     pitch: float = 0.0                              # steps along x cost their length over this; 0 for one a step
     tolls: list = field(default_factory=list)       # (layer, Box, cost) where metal is allowed but unwelcome
+    # Bars, pads, cuts and each node's moves, kept once computed, since x, y and the widths never
+    # change after the grid is made
+    memo: dict = field(default_factory=dict, repr=False, compare=False)
 
     def inside(self, node):
         column, track, layer = node
@@ -37,19 +40,28 @@ class Grid:
         return track in (self.m1_tracks if layer == M1 else self.m2_tracks)
 
     def bar(self, start, end):
-        half = self.wire[start[2]] / 2
-        x0, x1 = sorted((self.x[start[0]], self.x[end[0]]))
-        y0, y1 = sorted((self.y[start[1]], self.y[end[1]]))
-        return Box(um(x0 - half), um(y0 - half), um(x1 + half), um(y1 + half))
+        key = (start, end)
+        if key not in self.memo:
+            half = self.wire[start[2]] / 2
+            x0, x1 = sorted((self.x[start[0]], self.x[end[0]]))
+            y0, y1 = sorted((self.y[start[1]], self.y[end[1]]))
+            self.memo[key] = Box(um(x0 - half), um(y0 - half), um(x1 + half), um(y1 + half))
+        return self.memo[key]
 
     def pad(self, column, track, layer):
-        x, y = self.x[column], self.y[track]
-        half, end = self.wire[layer] / 2, self.via_end[layer]
-        return Box(um(x - end), um(y - half), um(x + end), um(y + half))
+        key = ("pad", column, track, layer)
+        if key not in self.memo:
+            x, y = self.x[column], self.y[track]
+            half, end = self.wire[layer] / 2, self.via_end[layer]
+            self.memo[key] = Box(um(x - end), um(y - half), um(x + end), um(y + half))
+        return self.memo[key]
 
     def cut(self, column, track):
-        x, y, half = self.x[column], self.y[track], self.via / 2
-        return Box(um(x - half), um(y - half), um(x + half), um(y + half))
+        key = ("cut", column, track)
+        if key not in self.memo:
+            x, y, half = self.x[column], self.y[track], self.via / 2
+            self.memo[key] = Box(um(x - half), um(y - half), um(x + half), um(y + half))
+        return self.memo[key]
 
     def node(self, node):
         return self.bar(node, node)
@@ -64,6 +76,20 @@ class Grid:
         if not self.pitch or start[0] == end[0]:
             return 1.0
         return abs(self.x[end[0]] - self.x[start[0]]) / self.pitch
+
+    def steps(self, node):
+        """The moves out of a node with their weights: steps along its layer, then the via."""
+        key = ("steps", node)
+        if key not in self.memo:
+            column, track, layer = node
+            found = []
+            for (dx, dy), weight in STEPS[layer]:
+                following = (column + dx, track + dy, layer)
+                if self.inside(following):
+                    found.append((following, weight * self.length(node, following)))
+            found.append(((column, track, 1 - layer), VIA_COST))
+            self.memo[key] = found
+        return self.memo[key]
 
 
 def spacing(first, second):
@@ -112,13 +138,20 @@ class Router:
         self.fixed_count = {layer: len(shapes) for layer, shapes in self.shapes.items()}
         self.edges = {}
         self.vias = {}
-        self.tolled = {}        # move -> what the grid's tolls charge for it
+        # move -> what the grid's tolls charge for it, shared by every router on the same tolls
+        self.tolled = grid.memo.setdefault(("tolls", tuple(grid.tolls)), {})
 
     def clear(self, layer, box, net):
         for reserved_layer, nets, band in self.grid.reserved:
             if reserved_layer == layer and net not in nets and overlaps(box, band):
                 return False
+        # A shape at least the space away along x or y is never too close, since the distance is at
+        # least that gap; this skips most shapes before the exact test
+        limit = (self.grid.space[layer] if layer != "via" else self.grid.via_space) - 1e-9
         for other, shape in self.shapes[layer]:
+            if (shape.x0 - box.x1 >= limit or box.x0 - shape.x1 >= limit
+                    or shape.y0 - box.y1 >= limit or box.y0 - shape.y1 >= limit):
+                continue
             # Metal of one net may meet; cuts keep their space whatever their nets
             if other == net and (layer != "via" or shape == box):
                 continue
@@ -155,18 +188,11 @@ class Router:
                 return path[::-1]
             if distance > cost[node]:
                 continue
-            column, track, layer = node
             moves = []
-            for (dx, dy), weight in STEPS[layer]:
-                following = (column + dx, track + dy, layer)
-                if not self.grid.inside(following):
-                    continue
-                price = self.price(net, node, following, weight * self.grid.length(node, following))
+            for following, weight in self.grid.steps(node):
+                price = self.price(net, node, following, weight)
                 if price is not None:
                     moves.append((following, price))
-            price = self.price(net, node, (column, track, 1 - layer), VIA_COST)
-            if price is not None:
-                moves.append(((column, track, 1 - layer), price))
             for following, weight in moves:
                 total = distance + weight
                 if total < cost.get(following, float("inf")):
@@ -185,7 +211,9 @@ class Router:
         """What the grid's tolls charge for a move's metal."""
         if not self.grid.tolls:
             return 0.0
-        move = (min(node, following), max(node, following))
+        return self.move_toll((min(node, following), max(node, following)))
+
+    def move_toll(self, move):
         if move not in self.tolled:
             self.tolled[move] = sum(cost for layer, band, cost in self.grid.tolls
                                     for drawn_layer, box in pieces(self.grid, move)
@@ -340,7 +368,8 @@ class Negotiator(Router):
             cut = self.grid.cut(node[0], node[1])
             if any(cut != other and too_close(self.grid, "via", cut, other) for other in self.cuts):
                 return None
-        weight += self.toll(node, following)
+        if self.grid.tolls:
+            weight += self.move_toll(move)
         return (weight + self.history.get(following, 0.0)) * (1 + self.present * self.sharing(move, net))
 
     def keep(self, net, start, end, edges, vias):

@@ -261,24 +261,43 @@ def synthesise(circuit, slice_, spare=1):
     for port in circuit.ports:
         if port not in circuit.directions:
             raise SynthesisError(f"{port}: no direction")
-    candidates = []
-    for rank, floor in enumerate(FLOORS):
+    def plan_floor(floor):
         try:
-            least = plan(circuit.devices, slice_, circuit.ports, floor, circuit.order)
+            return plan(circuit.devices, slice_, circuit.ports, floor, circuit.order)
         except place.PlaceError as error:
             raise SynthesisError(f"{circuit.name}: {error}") from None
+
+    def expand(rank, least):
         for extra in range(spare + 1):
             width = um(least.width + extra * slice_.site_width)
             for offset, share in enumerate(SHARES):
-                candidates.append(((width, rank, extra, offset), least, share))
+                yield (width, rank, extra, offset), (least, width, share)
 
     failure = None
-    for (width, _, _, _), least, share in sorted(candidates, key=lambda candidate: candidate[0]):
+    for _, (least, width, share) in narrowest_first(plan_floor, expand, lambda least: least.width):
         try:
             return draw_cell(circuit, slice_, place.widened(least, width, slice_.rules.grid, share))
         except SynthesisError as error:
             failure = failure or error
     raise failure
+
+
+def narrowest_first(plan_floor, expand, least_key):
+    """Candidates of every floor in order of their keys, each floor planned only once the next key
+    could be one of its own.
+
+    A key starts with a width and the floor's rank in FLOORS. Floors are planned from the smallest
+    up, and a larger floor never narrows a placement, so no candidate of a floor not yet planned
+    comes before (least_key of the last planned floor, the least rank not yet planned)."""
+    floors = sorted(enumerate(FLOORS), key=lambda item: (item[1], item[0]))
+    waiting = []
+    for position, (rank, floor) in enumerate(floors):
+        least = plan_floor(floor)
+        waiting = sorted(waiting + list(expand(rank, least)), key=lambda candidate: candidate[0])
+        later = [other for other, _ in floors[position + 1:]]
+        bound = (least_key(least), min(later)) if later else None
+        while waiting and (bound is None or waiting[0][0] < bound):
+            yield waiting.pop(0)
 
 
 def draw_cell(circuit, slice_, placement):

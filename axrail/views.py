@@ -88,6 +88,8 @@ def main(argv=None):
         "doc/slice.md": slice_doc.render(slice_, header),
     })
 
+    # The largest cells start first, so that the last one to finish is a small one
+    names = sorted(names, key=lambda name: (-device_count(args.netlists, name), name))
     failed = 0
     with ProcessPoolExecutor(max_workers=max(1, min(args.jobs, len(names)))) as pool:
         results = pool.map(build_cell, names, [args.netlists] * len(names))
@@ -99,6 +101,14 @@ def main(argv=None):
                 continue
             write(args.out, files)
     return 1 if failed else 0
+
+
+def device_count(netlists, name):
+    """Devices in a cell's subcircuit, or none where it cannot be read; build_cell reports that."""
+    try:
+        return len(netlist.read_cell(netlists, name).devices)
+    except (netlist.NetlistError, OSError):
+        return 0
 
 
 def build_cell(name, netlists):
