@@ -1,3 +1,4 @@
+import json
 from dataclasses import astuple, dataclass, field
 
 import klayout.db as kdb
@@ -112,3 +113,31 @@ def rectangles(boxes):
         result += upright if len(upright) < len(across) else across
     result.sort(key=lambda item: (item[1], item[0], item[3], item[2]))
     return [Box(um(x0 * DBU), um(y0 * DBU), um(x1 * DBU), um(y1 * DBU)) for x0, y0, x1, y1 in result]
+
+
+# SERIALISATION
+def dump(cell):
+    """The drawn cell as JSON, each layer's shapes in drawing order."""
+    return json.dumps({
+        "name": cell.name, "width": cell.width, "height": cell.height, "lef_class": cell.lef_class,
+        "shapes": {layer: [astuple(box) for box in boxes] for layer, boxes in cell.shapes.items()},
+        "pins": [{**vars(pin), "boxes": [astuple(box) for box in pin.boxes]} for pin in cell.pins],
+        "nets": [[layer, astuple(box), net] for (layer, box), net in cell.nets.items()],
+    }) + "\n"
+
+
+def load(text):
+    """A cell written by dump; anything else is refused."""
+    try:
+        data = json.loads(text)
+        cell = CellLayout(data["name"], data["width"], data["height"], data["lef_class"])
+        for layer, boxes in data["shapes"].items():
+            cell.shapes[layer] = [Box(*box) for box in boxes]
+        for pin in data["pins"]:
+            cell.pins.append(Pin(pin["name"], pin["direction"], pin["use"], pin["layer"],
+                                 [Box(*box) for box in pin["boxes"]]))
+        for layer, box, net in data["nets"]:
+            cell.nets[(layer, Box(*box))] = net
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"not a drawn cell: {error!r}") from None
+    return cell

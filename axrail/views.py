@@ -4,7 +4,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from axrail import mirror, netlist, rules, slice as slice_template, slice_doc, static, tap, writers
+from axrail import geometry, mirror, netlist, rules, slice as slice_template, slice_doc, static, tap, writers
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -43,11 +43,14 @@ def cell_views(name, slice_, cells=ROOT / "cells"):
         f"views/layout/{name}.py": writers.layout_source(layout, header),
         f"views/cdl/{name}.cdl": writers.cdl(circuit, header),
         f"views/lef/{name}.lef": writers.lef(layout, slice_.site, header),
+        # Not a view; the tests read the drawn cell here instead of drawing it again
+        f"drawn/{name}.json": geometry.dump(layout),
     }
 
 
 def remove_views(out, name):
-    for pattern in (f"views/layout/{name}.py", f"views/cdl/{name}.cdl", f"views/lef/{name}.lef"):
+    for pattern in (f"views/layout/{name}.py", f"views/cdl/{name}.cdl", f"views/lef/{name}.lef",
+                    f"drawn/{name}.json"):
         path = out / pattern
         if path.exists():
             path.unlink()
@@ -62,7 +65,7 @@ def write(out, files):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m axrail.views")
-    parser.add_argument("out", type=Path, help="folder that receives views/ and doc/")
+    parser.add_argument("out", type=Path, help="folder that receives views/, doc/ and drawn/")
     parser.add_argument("cells", nargs="*", help="cells to build (default: every drawn cell)")
     parser.add_argument("--netlists", type=Path, default=ROOT / "cells", help="folder of the cells' SPICE")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="cells drawn at once")

@@ -8,10 +8,8 @@ from axrail.characterise import CharacteriseError
 from axrail.disable_arcs import EDGES, HIGH, LOW, DisableError
 from axrail.neighbours import PAIRS
 
-ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "disable_arcs"
 LIBERTY = CASES / "small.lib"
-RESULTS = ROOT / "build" / "disable_arcs" / "results.json"
 
 # Figures of one run of make disable-arcs, sg13g2_ebufn_2 at tt, in ps; our release from high is made up to agree
 KIT = {"rise": 109.7, "fall": 31.9}
@@ -253,8 +251,8 @@ def cases(misses):
 
 
 @pytest.fixture(scope="module")
-def results():
-    return disable_arcs.read_results(RESULTS)
+def results(built):
+    return disable_arcs.read_results(built.path("disable_arcs/results.json"))
 
 
 @pytest.mark.parametrize("corner, cell, edge", cases(OUTSIDE))

@@ -1,31 +1,26 @@
 import json
 import re
-from pathlib import Path
 
 import pytest
 
 from axrail import characterise, dynamic
 
-ROOT = Path(__file__).resolve().parent.parent
-EXTRACTED = ROOT / "build" / "extracted" / "axrail_sdmlp_1.spice"
-FOUND = ROOT / "build" / "char" / "tt" / "axrail_sdmlp_1.dynamic.json"
 STEP = 0.01     # ns either side of the setup that the search found
 
 
 @pytest.fixture(scope="module")
-def tt():
-    if not EXTRACTED.is_file() or not FOUND.is_file():
-        pytest.fail("run make models first: the extracted netlist and the setup search are needed")
+def tt(built):
+    found = json.loads(built.path("char/tt/axrail_sdmlp_1.dynamic.json").read_text())
     corner = next(corner for corner in characterise.corners() if corner.name == "tt")
     slews, loads = characterise.kit_grid()
-    return corner, slews[3], loads[3], json.loads(FOUND.read_text())
+    return corner, slews[3], loads[3], found, built.extracted("axrail_sdmlp_1")
 
 
 def test_setup_just_inside_and_just_past_the_limit(tt, tmp_path):
-    corner, slew, load, found = tt
+    corner, slew, load, found, extracted = tt
     setup = found["setup_ns"]
-    inside = [dynamic.setup_works(corner, EXTRACTED, setup + STEP, late, slew, load, tmp_path) for late in (True, False)]
-    past = [dynamic.setup_works(corner, EXTRACTED, setup - STEP, late, slew, load, tmp_path) for late in (True, False)]
+    inside = [dynamic.setup_works(corner, extracted, setup + STEP, late, slew, load, tmp_path) for late in (True, False)]
+    past = [dynamic.setup_works(corner, extracted, setup - STEP, late, slew, load, tmp_path) for late in (True, False)]
     assert all(inside)
     assert not all(past)
 
@@ -34,8 +29,8 @@ def test_setup_against_an_input_that_never_arrives(tt, tmp_path):
     # Second simulation: with the data rail held low, the wrong output crosses 10 % some time after
     # the select; a data edge that works must begin before that, so its midpoint is at most half a
     # ramp later, and a setup past that bound (or of the other sign) is caught
-    corner, slew, load, found = tt
-    deck = dynamic.setup_deck(corner, EXTRACTED, -50.0, True, slew, load)
+    corner, slew, load, found, extracted = tt
+    deck = dynamic.setup_deck(corner, extracted, -50.0, True, slew, load)
     deck = deck.replace("meas tran wrong max", f"meas tran crossing when v(out)={dynamic.WRONG * corner.vdd} rise=1\n"
                                                "meas tran wrong max")
     deck = deck.replace('echo "setup', 'echo "crossing $&crossing"\necho "setup')
@@ -46,17 +41,17 @@ def test_setup_against_an_input_that_never_arrives(tt, tmp_path):
 
 
 def test_hold_bench_sees_a_loss(tt, tmp_path):
-    corner, slew, load, _ = tt
-    lost, highest, _ = dynamic.hold_time(corner, EXTRACTED, load, tmp_path, selected=0)
+    corner, slew, load, _, extracted = tt
+    lost, highest, _ = dynamic.hold_time(corner, extracted, load, tmp_path, selected=0)
     assert lost is not None and 0 < lost < 5
     assert highest > 0.9 * corner.vdd
 
 
 def test_hold_agrees_with_the_operating_point(tt, tmp_path):
     # Second simulation: x's level after the hold span is the DC operating point with the select high
-    corner, slew, load, _ = tt
-    lost, highest, x_end = dynamic.hold_time(corner, EXTRACTED, load, tmp_path)
-    deck = dynamic.hold_deck(corner, EXTRACTED, load)
+    corner, slew, load, _, extracted = tt
+    lost, highest, x_end = dynamic.hold_time(corner, extracted, load, tmp_path)
+    deck = dynamic.hold_deck(corner, extracted, load)
     deck = re.sub(r"tran .*\n(meas .*\n)*echo .*\n", 'op\necho "x $&v(xdut.x)"\n', deck)
     deck = re.sub(r"PWL\(0 0 \S+ 0 \S+ (\S+)\)", r"\1", deck)
     output = characterise.run_deck(tmp_path / "op", deck)

@@ -12,11 +12,12 @@ CELL = "axrail_einvn_2"
 
 
 @pytest.fixture(scope="module")
-def cells():
-    gds, cdl = ROOT / "build" / "gds", ROOT / "views" / "cdl"
-    for view in (gds / f"{kit_lvs.TAP}.gds", gds / f"{CELL}.gds", cdl / f"{kit_lvs.TAP}.cdl", cdl / f"{CELL}.cdl"):
+def cells(built):
+    gds, cdl = built.gds(CELL).parent, ROOT / "views" / "cdl"
+    built.gds(kit_lvs.TAP)
+    for view in (cdl / f"{kit_lvs.TAP}.cdl", cdl / f"{CELL}.cdl"):
         if not view.is_file():
-            pytest.fail(f"{view} is missing, run make build")
+            pytest.fail(f"{view} is missing")
     return gds, cdl
 
 
@@ -115,20 +116,20 @@ def test_time_out_fails(tmp_path, cells):
 
 
 # SUPPLY LABELS
-def cell_labels(member=CELL):
+def cell_labels(gds, member=CELL):
     """Where a cell's GDS puts each label, in database units."""
     layout = klayout.db.Layout()
-    layout.read(str(ROOT / "build" / "gds" / f"{member}.gds"))
+    layout.read(str(gds / f"{member}.gds"))
     texts = layout.top_cell().shapes(layout.find_layer(*kit_lvs.METAL1_TEXT))
     return {shape.text_string: (shape.text_trans.disp.x, shape.text_trans.disp.y) for shape in texts.each()}
 
 
-def relabelled(tmp_path, supplies, member=CELL):
+def relabelled(tmp_path, cells, supplies, member=CELL):
     """A GDS folder of the tap and the cell, where member's supply labels are supplies, in that order."""
     gds = tmp_path / "gds"
     gds.mkdir()
     for name in (kit_lvs.TAP, CELL):
-        shutil.copy(ROOT / "build" / "gds" / f"{name}.gds", gds)
+        shutil.copy(cells[0] / f"{name}.gds", gds)
     layout = klayout.db.Layout()
     layout.read(str(gds / f"{member}.gds"))
     texts = layout.top_cell().shapes(layout.find_layer(*kit_lvs.METAL1_TEXT))
@@ -146,9 +147,9 @@ def off_rail(supply, x, y):
 
 @pytest.mark.parametrize("supply", ["VDD", "VSS"])
 def test_supply_label_on_the_output_fails(tmp_path, cells, supply):
-    labels = cell_labels()
+    labels = cell_labels(cells[0])
     moved = {**labels, supply: labels["Z"]}
-    gds = relabelled(tmp_path, [(text, *moved[text]) for text in kit_lvs.SUPPLIES])
+    gds = relabelled(tmp_path, cells, [(text, *moved[text]) for text in kit_lvs.SUPPLIES])
     assert kit_lvs.check(CELL, gds, cells[1], tmp_path / "out") == (False, off_rail(supply, *labels["Z"]))
 
 
@@ -160,44 +161,44 @@ def test_supply_label_on_the_output_fails(tmp_path, cells, supply):
     ("VDD", 3600, 3559),  # 1 nm below the VDD rail
 ])
 def test_supply_label_off_its_rail_fails(tmp_path, cells, supply, x, y):
-    labels = cell_labels()
+    labels = cell_labels(cells[0])
     moved = {**labels, supply: (x, y)}
-    gds = relabelled(tmp_path, [(text, *moved[text]) for text in kit_lvs.SUPPLIES])
+    gds = relabelled(tmp_path, cells, [(text, *moved[text]) for text in kit_lvs.SUPPLIES])
     assert kit_lvs.check(CELL, gds, cells[1], tmp_path / "out") == (False, off_rail(supply, x, y))
 
 
 def test_supply_label_on_the_rail_edge_passes(tmp_path, cells):
-    gds = relabelled(tmp_path, [("VDD", 3600, 3560), ("VSS", *cell_labels()["VSS"])])
+    gds = relabelled(tmp_path, cells, [("VDD", 3600, 3560), ("VSS", *cell_labels(cells[0])["VSS"])])
     assert kit_lvs.build_row(gds, CELL, tmp_path / "row.gds").is_file()
 
 
 @pytest.mark.parametrize("stray_first", [True, False])
 def test_every_supply_label_is_checked(tmp_path, cells, stray_first):
-    labels = cell_labels()
+    labels = cell_labels(cells[0])
     supplies = [("VDD", *labels["Z"]), ("VDD", *labels["VDD"])]
     if not stray_first:
         supplies.reverse()
-    gds = relabelled(tmp_path, supplies + [("VSS", *labels["VSS"])])
+    gds = relabelled(tmp_path, cells, supplies + [("VSS", *labels["VSS"])])
     assert kit_lvs.check(CELL, gds, cells[1], tmp_path / "out") == (False, off_rail("VDD", *labels["Z"]))
 
 
 @pytest.mark.parametrize("supply", ["VDD", "VSS"])
 def test_cell_without_a_supply_label_fails(tmp_path, cells, supply):
-    labels = cell_labels()
-    gds = relabelled(tmp_path, [(text, *labels[text]) for text in kit_lvs.SUPPLIES if text != supply])
+    labels = cell_labels(cells[0])
+    gds = relabelled(tmp_path, cells, [(text, *labels[text]) for text in kit_lvs.SUPPLIES if text != supply])
     assert kit_lvs.check(CELL, gds, cells[1], tmp_path / "out") == (False, f"{CELL} labels no {supply}")
 
 
 def test_tap_label_off_metal_fails(tmp_path, cells):
-    labels = cell_labels(kit_lvs.TAP)
-    gds = relabelled(tmp_path, [("VDD", 480, 5000), ("VSS", *labels["VSS"])], member=kit_lvs.TAP)
+    labels = cell_labels(cells[0], kit_lvs.TAP)
+    gds = relabelled(tmp_path, cells, [("VDD", 480, 5000), ("VSS", *labels["VSS"])], member=kit_lvs.TAP)
     reason = f"{kit_lvs.TAP}'s VDD label touches no Metal1"
     assert kit_lvs.check(CELL, gds, cells[1], tmp_path / "out") == (False, reason)
 
 
 def test_tap_without_a_supply_label_fails(tmp_path, cells):
-    labels = cell_labels(kit_lvs.TAP)
-    gds = relabelled(tmp_path, [("VDD", *labels["VDD"])], member=kit_lvs.TAP)
+    labels = cell_labels(cells[0], kit_lvs.TAP)
+    gds = relabelled(tmp_path, cells, [("VDD", *labels["VDD"])], member=kit_lvs.TAP)
     assert kit_lvs.check(CELL, gds, cells[1], tmp_path / "out") == (False, f"{kit_lvs.TAP} labels no VSS on 8/25")
 
 
@@ -239,15 +240,12 @@ def test_a_listed_miss_not_run_fails(tmp_path, cells, capsys):
 # THE SYMMETRIC CELL'S LISTED MISS
 # The kit's run of axrail_sdmlps_1 mismatches. These tests show that its netlist is the schematic's
 # and that the kit's comparer decides otherwise only for want of names on the four stack nodes.
-SYMMETRIC = ROOT / "build" / "kit_lvs" / "axrail_sdmlps_1"
+SYMMETRIC = "kit_lvs/axrail_sdmlps_1"
 
 
-def symmetric_netlists():
-    layout_path = SYMMETRIC / "axrail_sdmlps_1_row_extracted.cir"
-    schematic_path = SYMMETRIC / "axrail_sdmlps_1_row.cdl"
-    for path in (layout_path, schematic_path):
-        if not path.is_file():
-            pytest.fail(f"{path} is missing, run make kit-lvs")
+def symmetric_netlists(built):
+    layout_path = built.path(f"{SYMMETRIC}/axrail_sdmlps_1_row_extracted.cir")
+    schematic_path = built.path(f"{SYMMETRIC}/axrail_sdmlps_1_row.cdl")
     netlists = []
     for path in (layout_path, schematic_path):
         netlist = klayout.db.Netlist()
@@ -288,14 +286,14 @@ def stack_names(circuit):
     return names
 
 
-def test_the_symmetric_cell_mismatches_as_extracted():
-    layout, schematic = symmetric_netlists()
+def test_the_symmetric_cell_mismatches_as_extracted(built):
+    layout, schematic = symmetric_netlists(built)
     assert not klayout.db.NetlistComparer().compare(layout, schematic)
 
 
 @pytest.mark.parametrize("swapped, matches", [(False, True), (True, False)])
-def test_the_symmetric_cell_matches_once_its_stack_nodes_are_named(swapped, matches):
-    layout, schematic = symmetric_netlists()
+def test_the_symmetric_cell_matches_once_its_stack_nodes_are_named(built, swapped, matches):
+    layout, schematic = symmetric_netlists(built)
     circuit = next(layout.each_circuit())
     names = stack_names(circuit)
     assert sorted(names.values()) == ["P", "PBAR", "Q", "QBAR"]

@@ -2,23 +2,16 @@ import re
 
 import pytest
 
-from axrail import antenna, netlist, slice as slice_template, views, writers
+from axrail import antenna, netlist, views, writers
 from axrail.geometry import Box, CellLayout, Pin, rectangles, region
 
 RECT = re.compile(r"^\s+RECT (\S+) (\S+) (\S+) (\S+) ;$")
 
 
 @pytest.fixture(scope="module")
-def slice_():
-    return slice_template.build()
-
-
-@pytest.fixture(scope="module")
-def cells(slice_):
-    drawn = {}
-    for name, draw in views.DRAWN.items():
-        circuit = netlist.read_cell(views.ROOT / "cells", name)
-        drawn[name] = (circuit, draw(circuit, slice_))
+def cells(built):
+    def drawn(name):
+        return netlist.read_cell(views.ROOT / "cells", name), built.cell(name)
     return drawn
 
 
@@ -86,7 +79,7 @@ def test_garbled_shape_is_refused():
 
 @pytest.mark.parametrize("name", sorted(views.DRAWN))
 def test_written_rectangles_cover_exactly_the_drawn_union(cells, name):
-    _, cell = cells[name]
+    _, cell = cells(name)
     text = writers.lef(cell, "axrail_slice", "test")
     written = written_layers(text)
 
@@ -110,7 +103,7 @@ def test_written_rectangles_cover_exactly_the_drawn_union(cells, name):
 
 # ANTENNA FIGURES
 def test_inverter_figures_match_a_hand_calculation(cells):
-    _, cell = cells["axrail_inv_1"]
+    _, cell = cells("axrail_inv_1")
 
     # Gate of A, from cells/axrail_inv_1.sp with one finger each:
     # 0.60 x 0.13 + 0.90 x 0.13 = 0.078 + 0.117 = 0.195 um2.
@@ -126,7 +119,7 @@ def test_inverter_figures_match_a_hand_calculation(cells):
 
 @pytest.mark.parametrize("name", sorted(views.DRAWN))
 def test_gate_area_matches_the_netlist(cells, name):
-    circuit, cell = cells[name]
+    circuit, cell = cells(name)
     figures = antenna.areas(cell)
     for pin in cell.pins:
         if pin.use != "SIGNAL":
@@ -138,7 +131,7 @@ def test_gate_area_matches_the_netlist(cells, name):
 
 @pytest.mark.parametrize("name", sorted(views.DRAWN))
 def test_every_output_has_diffusion_and_supplies_have_nothing(cells, name):
-    _, cell = cells[name]
+    _, cell = cells(name)
     text = writers.lef(cell, "axrail_slice", "test")
     for pin in cell.pins:
         block = pin_block(text, pin.name)
@@ -149,7 +142,7 @@ def test_every_output_has_diffusion_and_supplies_have_nothing(cells, name):
 
 
 def test_input_on_diffusion_only_has_no_gate_area(cells):
-    _, cell = cells["axrail_sdmlp_1"]
+    _, cell = cells("axrail_sdmlp_1")
     figures = antenna.areas(cell)
     text = writers.lef(cell, "axrail_slice", "test")
     for name in ("Ip1", "Ip2", "Ip1N", "Ip2N"):
@@ -198,7 +191,7 @@ def test_pin_on_metal2_reaches_the_gate_below():
 
 
 def test_unconnected_output_is_refused(cells):
-    _, inverter = cells["axrail_inv_1"]
+    _, inverter = cells("axrail_inv_1")
     cell = CellLayout("sample", inverter.width, inverter.height, shapes={
         layer: list(boxes) for layer, boxes in inverter.shapes.items()}, pins=list(inverter.pins))
     cell.add_pin(Pin("Z", "OUTPUT", "SIGNAL", "Metal1drawing", [Box(2.0, 1.0, 2.2, 2.0)]))
@@ -208,7 +201,7 @@ def test_unconnected_output_is_refused(cells):
 
 @pytest.mark.parametrize("layer", ["Activdrawing", "GatPolydrawing", "Contdrawing", "Metal1drawing"])
 def test_missing_layer_is_refused(cells, layer):
-    _, inverter = cells["axrail_inv_1"]
+    _, inverter = cells("axrail_inv_1")
     shapes = {name: list(boxes) for name, boxes in inverter.shapes.items() if name != layer}
     cell = CellLayout("sample", inverter.width, inverter.height, shapes=shapes, pins=list(inverter.pins))
     with pytest.raises(ValueError, match=f"no {layer}"):
@@ -216,7 +209,7 @@ def test_missing_layer_is_refused(cells, layer):
 
 
 def test_garbled_layer_is_refused(cells):
-    _, inverter = cells["axrail_inv_1"]
+    _, inverter = cells("axrail_inv_1")
     shapes = {name: list(boxes) for name, boxes in inverter.shapes.items()}
     shapes["GatPolydrawing"].append("0.655 0.3 0.785 3.48")
     cell = CellLayout("sample", inverter.width, inverter.height, shapes=shapes, pins=list(inverter.pins))
@@ -224,7 +217,7 @@ def test_garbled_layer_is_refused(cells):
         writers.lef(cell, "axrail_slice", "test")
 
 
-def test_cell_without_signal_pins_needs_no_devices(slice_):
-    cell = views.DRAWN["axrail_fill_1"](netlist.read_cell(views.ROOT / "cells", "axrail_fill_1"), slice_)
+def test_cell_without_signal_pins_needs_no_devices(cells):
+    _, cell = cells("axrail_fill_1")
     assert antenna.areas(cell) == {}
     assert "ANTENNA" not in writers.lef(cell, "axrail_slice", "test")

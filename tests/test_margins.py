@@ -5,8 +5,8 @@ import pytest
 
 from axrail import margins, tiler
 
-ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "margins"
+ROUTED = "block/results/ihp-sg13g2/axrail_block/base"
 
 # The hand-written reports time one edge: u_n0 on a over u_n1 on b, the bottom level
 PARENT, CHILD = tiler.Cell("n0", "a", {}), tiler.Cell("n1", "b", {})
@@ -133,8 +133,15 @@ def test_missing_sta_fails(tmp_path, capsys):
     assert "sta: not found" in capsys.readouterr().err
 
 
-def test_sta_error_fails(tmp_path, capsys):
-    assert margins.main(["--corner", "tt", "--netlist", str(ANY), "--runs", str(tmp_path)]) == 1
+def routed(built):
+    return ["--netlist", str(built.path(f"{ROUTED}/6_final.v")), "--spef", str(built.path(f"{ROUTED}/6_final.spef")),
+            "--sdc", str(built.path(f"{ROUTED}/6_final.sdc"))]
+
+
+def test_sta_error_fails(tmp_path, capsys, built):
+    arguments = routed(built)
+    arguments[1] = str(ANY)
+    assert margins.main(["--corner", "tt", *arguments, "--runs", str(tmp_path)]) == 1
     assert "tt: sta failed (Error: " in capsys.readouterr().err
 
 
@@ -150,9 +157,8 @@ def test_sta_crash_fails(tmp_path, capsys, body, message):
     assert message in capsys.readouterr().err
 
 
-def test_routed_block_at_tt(tmp_path, capsys):
-    assert (ROOT / "build" / "block" / "6_final.odb").is_file(), "no routed block; make block comes first"
-    status = margins.main(["--corner", "tt", "--runs", str(tmp_path)])
+def test_routed_block_at_tt(tmp_path, capsys, built):
+    status = margins.main(["--corner", "tt", *routed(built), "--runs", str(tmp_path)])
     output = capsys.readouterr()
     assert (tmp_path / "tt" / "margins.tcl").is_file() and (tmp_path / "tt" / "margins.rpt").is_file()
 

@@ -6,11 +6,39 @@ from axrail.geometry import Box
 
 SITE = 0.48
 
+# Two synthetic dual-rail halves: inverters alone, and NANDs sharing an enable across the axis
+PAIR_CELLS = {
+    "pair_inv": """.subckt pair_inv A AN Y YN VDD VSS
+*.PININFO A:I AN:I Y:O YN:O VDD:B VSS:B
+* pair A AN
+* pair Y YN
+Xn1 Y A VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+Xp1 Y A VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+Xn2 YN AN VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
+Xp2 YN AN VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
+.ends
+""",
+    "pair_nand": """.subckt pair_nand A AN E Y YN VDD VSS
+*.PININFO A:I AN:I E:I Y:O YN:O VDD:B VSS:B
+* pair A AN
+* pair m mbar
+* pair Y YN
+Xn1 Y A m VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+Xn2 m E VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+Xp1 Y A VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+Xp2 Y E VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+Xn3 YN AN mbar VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+Xn4 mbar E VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+Xp3 YN AN VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+Xp4 YN E VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+.ends
+""",
+}
+
 
 @pytest.fixture(scope="module", params=["axrail_sdmlp_1", "axrail_pdbuf_2"])
-def cell(request):
-    circuit = netlist.read_cell(views.ROOT / "cells", request.param)
-    return mirror.synthesise(circuit, slice_template.build()), circuit
+def cell(request, built):
+    return built.cell(request.param), netlist.read_cell(views.ROOT / "cells", request.param)
 
 
 def region(boxes):
@@ -62,10 +90,16 @@ def test_width_is_an_odd_number_of_sites(cell):
     assert sites % 2 == 1
 
 
-def test_same_inputs_give_equal_layout_sources(cell):
-    layout, circuit = cell
+# Synthetic cells in place of axrail_sdmlp_1 and axrail_pdbuf_2; the views stage's output against the
+# committed views holds every real cell to the bytes of an earlier run
+@pytest.mark.parametrize("name", sorted(PAIR_CELLS))
+def test_same_inputs_give_equal_layout_sources(tmp_path, name):
+    (tmp_path / f"{name}.sp").write_text(PAIR_CELLS[name])
+    circuit = netlist.read_cell(tmp_path, name)
+    first = mirror.synthesise(circuit, slice_template.build())
+    assert [pin.name for pin in first.pins] == circuit.ports
     again = mirror.synthesise(circuit, slice_template.build())
-    assert writers.layout_source(again, "header") == writers.layout_source(layout, "header")
+    assert writers.layout_source(again, "header") == writers.layout_source(first, "header")
 
 
 def test_pair_hints_that_do_not_mirror_stop(tmp_path):

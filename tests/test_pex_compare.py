@@ -1,11 +1,8 @@
-from pathlib import Path
-
 import pytest
 
 from axrail import pex_compare
 
 CELL = "axrail_sdmlp_1"
-GDS = Path(__file__).resolve().parent.parent / "build" / "gds" / f"{CELL}.gds"
 NO_SIDEWALL = {"Out": 0.0, "Outbar": 0.0}
 
 
@@ -60,16 +57,16 @@ def test_a_net_without_a_sidewall_figure_fails(tmp_path):
         rows(tmp_path, (1.0, 1.0), (1.0, 1.0), {"Out": 0.1})
 
 
-def test_missing_net_fails(tmp_path):
+def test_missing_net_fails(tmp_path, built):
     path = tmp_path / "other.spice"
     path.write_text(f".subckt {CELL} Out\nC0 Out 0 1f\n.ends\n")
     assert pex_compare.main([CELL, "--magic", str(netlist(tmp_path, "m.spice", 1, 1)), "--other", str(path),
-                             "--gds", str(GDS)]) == 1
+                             "--gds", str(built.gds(CELL))]) == 1
 
 
-def test_missing_file_fails(tmp_path):
+def test_missing_file_fails(tmp_path, built):
     assert pex_compare.main([CELL, "--magic", str(tmp_path / "none"), "--other", str(tmp_path / "none"),
-                             "--gds", str(GDS)]) == 1
+                             "--gds", str(built.gds(CELL))]) == 1
 
 
 def test_missing_layout_fails(tmp_path):
@@ -77,8 +74,8 @@ def test_missing_layout_fails(tmp_path):
     assert pex_compare.main([CELL, "--magic", str(magic), "--other", str(magic), "--gds", str(tmp_path / "none")]) == 1
 
 
-def test_garbled_capacitance_fails(tmp_path):
+def test_garbled_capacitance_fails(tmp_path, built):
     path = tmp_path / "other.spice"
     path.write_text(f".subckt {CELL} Out Outbar\nC0 Out 0 0.55ff1\nC1 Outbar 0 0.55f\n.ends\n")
     assert pex_compare.main([CELL, "--magic", str(netlist(tmp_path, "m.spice", 1, 1)), "--other", str(path),
-                             "--gds", str(GDS)]) == 1
+                             "--gds", str(built.gds(CELL))]) == 1

@@ -1,7 +1,19 @@
 import pytest
 
-from axrail import netlist, route, slice as slice_template, static, tap, views, writers
-from axrail.geometry import CellLayout
+from axrail import netlist, route, slice as slice_template, static, views, writers
+from axrail.geometry import Box, um
+
+# Three gates in series on the n side, so each floor gives a wider cell
+NAND3 = """.subckt nand3 A B C Y VDD VSS
+*.PININFO A:I B:I C:I Y:O VDD:B VSS:B
+Xn1 Y A m1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+Xn2 m1 B m2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+Xn3 m2 C VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+Xp1 Y A VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+Xp2 Y B VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+Xp3 Y C VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
+.ends
+"""
 
 
 @pytest.fixture(scope="module")
@@ -12,8 +24,8 @@ def slice_():
 @pytest.mark.parametrize("name", [
     "axrail_mux2_1", "axrail_einvn_2", "axrail_nand2_1",
 ])
-def test_pins_cover_pin_columns_on_pin_tracks(slice_, name):
-    cell = static.synthesise(netlist.read_cell(views.ROOT / "cells", name), slice_)
+def test_pins_cover_pin_columns_on_pin_tracks(slice_, built, name):
+    cell = built.cell(name)
     sites = round(cell.width / slice_.site_width)
     assert abs(cell.width - sites * slice_.site_width) < 1e-6
     columns = [slice_.column_x(k) for k in range(sites)]
@@ -33,15 +45,19 @@ def test_same_inputs_give_equal_layout_sources(slice_):
     assert writers.layout_source(static.synthesise(circuit, slice_), "header") == first
 
 
-def test_dense_cells_keep_the_kit_width(slice_):
+def test_dense_cells_keep_the_kit_width(built):
     # Two gates 0.51 um apart and 0.51 um at each end make 1.53 um, four sites, as wide as the kit's cells
     for name in ("axrail_nand2_1", "axrail_nor2_1", "axrail_buf_1"):
-        cell = static.synthesise(netlist.read_cell(views.ROOT / "cells", name), slice_)
-        assert round(cell.width, 4) == 1.92, name
+        assert round(built.cell(name).width, 4) == 1.92, name
 
 
+# A synthetic NAND3 in place of axrail_einvn_2, whose exact order search took a minute a run
 @pytest.mark.parametrize("floors", [(0.0, 0.72, 0.96), (0.96, 0.72, 0.0)])
-def test_placements_are_tried_narrowest_first(slice_, monkeypatch, floors):
+def test_placements_are_tried_narrowest_first(slice_, monkeypatch, tmp_path, floors):
+    (tmp_path / "nand3.sp").write_text(NAND3)
+    circuit = netlist.read_cell(tmp_path, "nand3")
+    least = {floor: static.plan(circuit.devices, slice_, circuit.ports, floor).width for floor in floors}
+    assert least == {0.0: 2.4, 0.72: 2.88, 0.96: 3.36}
     tried = []
 
     def refuse(circuit, slice_, placement):
@@ -50,9 +66,9 @@ def test_placements_are_tried_narrowest_first(slice_, monkeypatch, floors):
 
     monkeypatch.setattr(static, "FLOORS", floors)
     monkeypatch.setattr(static, "draw_cell", refuse)
-    with pytest.raises(static.SynthesisError, match="refused at 4.32$"):
-        static.synthesise(netlist.read_cell(views.ROOT / "cells", "axrail_einvn_2"), slice_)
-    assert len(tried) == 18 and tried == sorted(tried) and tried[0] == 4.32
+    with pytest.raises(static.SynthesisError, match="refused at 2.4$"):
+        static.synthesise(circuit, slice_)
+    assert len(tried) == 18 and tried == sorted(tried) and tried[0] == 2.4
 
 
 def test_spacing_check_just_past_the_limit():
@@ -89,22 +105,32 @@ def test_device_that_cannot_fold_leaves_no_view(tmp_path, capsys):
     assert not list((tmp_path / "views").rglob("axrail_mux2_1.*"))
 
 
-def mux4_grid(slice_):
-    circuit = netlist.read_cell(views.ROOT / "cells", "axrail_mux4_1")
-    placement = static.plan(circuit.devices, slice_, circuit.ports, hint=circuit.order)
-    cell = CellLayout(circuit.name, placement.width, slice_.height)
-    tap.rails(cell, slice_)
-    drawn = static.draw_devices(cell, placement, slice_, static.pin_xs(slice_, placement.width))
-    grid = static.routing_grid(drawn, slice_, static.sides(slice_, 0.0, placement.width))
-    nets = sorted((net for net in drawn.terminals if net not in static.SUPPLIES),
-                  key=lambda net: (-len(drawn.terminals[net]), net))
-    return grid, nets, drawn.terminals
+def exits():
+    """A and B each leave their left terminal one way only. A's shortest path to (2, 1) turns up through
+    (1, 1), B's only way out, and B's shortest path to (3, 0) runs through (1, 0), A's only way out:
+
+        track 2   F  .  .  .
+        track 1   B  .  A  .
+        track 0   A  .  .  B
+    """
+    half = static.WIRE[route.M1] / 2
+    x, y = [0.24, 0.72, 1.2, 1.68], [0.0, 0.42, 0.84]
+    places = {"A": [(0, 0), (2, 1)], "B": [(0, 1), (3, 0)], "F": [(0, 2)]}
+    fixed = [(route.M1, net, Box(um(x[column] - half), um(y[track] - half), um(x[column] + half),
+                                 um(y[track] + half)))
+             for net, found in places.items() for column, track in found]
+    grid = route.Grid(columns=4, tracks=3, x=x, y=y, wire=static.WIRE, via_end=static.VIA_END,
+                      space={route.M1: 0.18, route.M2: 0.21}, via=0.19, via_space=0.22, m1_tracks={0, 1, 2},
+                      m2_tracks=set(), fixed=fixed)
+    terminals = {net: [{(column, track, route.M1)} for column, track in places[net]] for net in ("A", "B")}
+    return grid, sorted(terminals, key=lambda net: (-len(terminals[net]), net)), terminals
 
 
-def test_mux4_first_order_is_freed_by_negotiation(slice_):
-    grid, nets, terminals = mux4_grid(slice_)
+# A synthetic grid in place of axrail_mux4_1's, whose first order blocked S0m
+def test_first_order_is_freed_by_negotiation():
+    grid, nets, terminals = exits()
     router = route.Router(grid)
-    with pytest.raises(route.RouteError, match="^S0m: no path"):
+    with pytest.raises(route.RouteError, match="^B: no path"):
         for net in nets:
             router.route(net, terminals[net])
 
@@ -113,9 +139,21 @@ def test_mux4_first_order_is_freed_by_negotiation(slice_):
     assert sorted(negotiated.edges) == sorted(nets)
 
 
-def test_mux4_routes(slice_):
+def test_every_order_blocked_hands_over_to_negotiation(slice_):
+    grid, nets, terminals = exits()
+    router = route.Router(grid)
+    with pytest.raises(route.RouteError, match="^A: no path"):
+        for net in reversed(nets):
+            router.route(net, terminals[net])
+
+    router, failure = static.route_all(grid, nets, terminals, slice_.rules)
+    assert failure is None and router.clashes() == []
+    assert {track for start, end in router.edges["B"] for _, track, _ in (start, end)} == {0, 1, 2}
+
+
+def test_mux4_routes(built):
     circuit = netlist.read_cell(views.ROOT / "cells", "axrail_mux4_1")
-    cell = static.synthesise(circuit, slice_)
+    cell = built.cell("axrail_mux4_1")
     # The kit's sg13g2_mux4_1 is 10.08 um wide; ours holds two more transistors
     assert cell.width == 11.04
     assert sorted(pin.name for pin in cell.pins) == sorted(circuit.ports)

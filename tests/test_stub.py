@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from axrail import mirror, netlist, route, slice as slice_template, stub, views, wirecap
+from axrail import netlist, route, stub, views, wirecap
 from axrail.geometry import Box, um
 
 CASES = Path(__file__).parent / "cases" / "stub"
@@ -191,10 +191,8 @@ def test_metal2_over_metal1_couples_by_area_and_fringe():
     assert found[("A", "B")] == pytest.approx((70 * 1.0 * 0.2 + fringe) / 1000)
 
 
-def test_poly_and_diffusion_take_the_net_of_their_contacts():
-    circuit = netlist.read_cell(views.ROOT / "cells", "axrail_sdmlp_1")
-    cell = mirror.synthesise(circuit, slice_template.build())
-    shapes = stub.cell_shapes(cell)
+def test_poly_and_diffusion_take_the_net_of_their_contacts(built):
+    shapes = stub.cell_shapes(built.cell("axrail_sdmlp_1"))
     nets = {net for plane, net, _ in shapes if plane == "poly"}
     assert {"S", "SN", "x", "xbar"} <= nets
     assert not [net for net in nets if net.startswith("poly at")]
@@ -246,11 +244,11 @@ def test_a_pair_net_without_metal_fails():
 
 
 # CELLS
-def test_select_of_the_sdmlp_cell_is_balanced_by_estimate():
+def test_select_of_the_sdmlp_cell_is_balanced_by_estimate(built):
     if not wirecap.kit_tech().is_file():
         pytest.fail(f"{wirecap.kit_tech()}: the kit's Magic tech is missing")
     circuit = netlist.read_cell(views.ROOT / "cells", "axrail_sdmlp_1")
-    cell = mirror.synthesise(circuit, slice_template.build())
+    cell = built.cell("axrail_sdmlp_1")
     totals = stub.capacitance(stub.cell_shapes(cell), stub.read_tables(wirecap.kit_tech()))
     assert cell.width == pytest.approx(8.16)
     assert stub.difference(totals, "S", "SN") <= stub.TOLERANCE
