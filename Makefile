@@ -33,7 +33,7 @@ env: $(VENV)/ready
 # Views are generated under build/ and copied into the tree only by `make views`,
 # so signoff's rebuilt check compares the committed copies with fresh ones.
 $(GENERATED)/ready: $(VENV)/ready $(SOURCES)
-	rm -rf $(GENERATED)/views/layout $(GENERATED)/views/cdl $(GENERATED)/views/lef $(GENERATED)/doc
+	rm -rf $(GENERATED)/views/layout $(GENERATED)/views/cdl $(GENERATED)/views/lef $(GENERATED)/doc $(GENERATED)/drawn
 	$(PY) -m axrail.views $(GENERATED)
 	touch $@
 
@@ -142,7 +142,7 @@ derived: $(GENERATED)/derived.ready
 # TESTS AND SIGN-OFF
 # Each stage before the tests leaves a stamp, so a stage that CI has run is not run again here
 test: build kit-lvs pex-compare models derived block disable-arcs
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q --durations=30
 	$(MAKE) --no-print-directory signoff
 
 signoff:

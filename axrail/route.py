@@ -227,6 +227,8 @@ class Router:
         return self.connect(net, terminals, edges, vias)
 
     def connect(self, net, terminals, edges, vias):
+        if not terminals or not all(terminals):
+            raise RouteError(f"{net}: a terminal with no node to reach")
         tree = set(terminals[0])
         pending = [set(terminal) for terminal in terminals[1:]]
         while pending:

@@ -45,3 +45,9 @@ def test_cached_bars_follow_the_grid():
     assert grid.bar((0, 0, route.M1), (0, 0, route.M1)) is grid.bar((0, 0, route.M1), (0, 0, route.M1))
     assert grid.pad(0, 0, route.M1) != grid.pad(0, 0, route.M2)
     assert grid.steps((0, 0, route.M1)) == [((0, 0, route.M2), route.VIA_COST)]
+
+
+@pytest.mark.parametrize("terminals", [[], [{(0, 0, route.M1)}, set()], [set(), {(0, 0, route.M1)}]])
+def test_a_terminal_with_no_node_stops_with_its_net(terminals):
+    with pytest.raises(route.RouteError, match="^A: a terminal with no node"):
+        router_with(Box(5.0, 5.0, 6.0, 6.0)).route("A", terminals)
