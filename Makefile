@@ -3,6 +3,8 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 GENERATED := build/generated
 UV ?= uv
+# Workers for the stages that run in parallel, one a core this process may use
+JOBS ?= $(shell nproc)
 export UV_CACHE_DIR ?= $(CURDIR)/build/uv-cache
 
 SOURCES := $(wildcard axrail/*.py) axrail/slice.toml $(wildcard cells/*.sp)
@@ -34,7 +36,7 @@ env: $(VENV)/ready
 # so signoff's rebuilt check compares the committed copies with fresh ones.
 $(GENERATED)/ready: $(VENV)/ready $(SOURCES)
 	rm -rf $(GENERATED)/views/layout $(GENERATED)/views/cdl $(GENERATED)/views/lef $(GENERATED)/doc $(GENERATED)/drawn
-	$(PY) -m axrail.views $(GENERATED)
+	$(PY) -m axrail.views $(GENERATED) --jobs $(JOBS)
 	touch $@
 
 generated: $(GENERATED)/ready
@@ -59,7 +61,7 @@ build: generated gds
 KIT_LVS_MISSES := axrail_sdmlps_1
 build/kit_lvs/ready: build/gds/ready $(wildcard views/cdl/*.cdl)
 	$(PY) -m axrail.kit_lvs --gds build/gds --cdl views/cdl --out build/kit_lvs \
-	    $(KIT_LVS_MISSES:%=--listed-miss %) $(LOGIC_CELLS)
+	    --workers $(JOBS) $(KIT_LVS_MISSES:%=--listed-miss %) $(LOGIC_CELLS)
 	touch $@
 
 kit-lvs: build/kit_lvs/ready
@@ -107,7 +109,6 @@ pex-compare: $(KPEX_RUN)/ready
 
 # CHARACTERISATION
 # Our own ngspice runs on the netlists that signoff extracts, one worker a core
-JOBS ?= $(shell nproc)
 
 build/extracted/ready: build/gds/ready
 	signoff extract signoff/axrail.toml $(LOGIC_CELLS) --to build/extracted --out build/extracted/log > /dev/null

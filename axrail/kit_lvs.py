@@ -1,5 +1,6 @@
 import argparse
 import contextlib
+from concurrent.futures import ProcessPoolExecutor
 import os
 import re
 import signal
@@ -316,15 +317,20 @@ def main(argv=None):
     parser.add_argument("--timeout", type=int, default=TIMEOUT, help="seconds for each row")
     parser.add_argument("--listed-miss", action="append", default=[], metavar="CELL",
                         help="a cell whose mismatch stands in signoff/pending; it fails if it matches")
+    parser.add_argument("--workers", type=int, default=1, help="rows run at once")
     args = parser.parse_args(argv)
 
     unknown = [name for name in args.listed_miss if name not in args.cells]
     if unknown:
         print(f"axrail.kit_lvs: listed miss {', '.join(unknown)} is not among the cells run", file=sys.stderr)
         return 1
+    # Each row runs in a folder of its own; the lines come out in the order the cells were named
+    count = len(args.cells)
+    with ProcessPoolExecutor(max_workers=max(1, min(args.workers, count))) as pool:
+        results = list(pool.map(check, args.cells, [args.gds] * count, [args.cdl] * count, [args.out] * count,
+                                [args.timeout] * count))
     failed = 0
-    for name in args.cells:
-        matched, reason = check(name, args.gds, args.cdl, args.out, args.timeout)
+    for name, (matched, reason) in zip(args.cells, results):
         listed = name in args.listed_miss
         if matched:
             print(f"kit LVS {name}: match" + (", but it is a listed miss: take it off the list" if listed else ""),

@@ -204,8 +204,10 @@ def test_tap_without_a_supply_label_fails(tmp_path, cells):
 
 # KIT RUN
 def test_rows_through_the_kit(tmp_path, cells, capsys):
+    # Both rows run at once, and the lines come in the order the cells were named
     gds, cdl = cells
-    status = kit_lvs.main(["--gds", str(gds), "--cdl", str(cdl), "--out", str(tmp_path), CELL, kit_lvs.TAP])
+    status = kit_lvs.main(["--gds", str(gds), "--cdl", str(cdl), "--out", str(tmp_path), "--workers", "2",
+                           CELL, kit_lvs.TAP])
     assert capsys.readouterr().out.splitlines() == [
         f"kit LVS {CELL}: match",
         f"kit LVS {kit_lvs.TAP}: MISMATCH (nothing compared, the row extracts to no devices)",
