@@ -114,7 +114,10 @@ build/extracted/ready: build/gds/ready
 	signoff extract signoff/axrail.toml $(LOGIC_CELLS) --to build/extracted --out build/extracted/log > /dev/null
 	touch $@
 
-build/char/%/ready: build/extracted/ready $(wildcard cells/*.sp) $(wildcard axrail/*.py)
+# What characterisation reads besides the netlists
+CHAR_SOURCES := $(addprefix axrail/,__init__.py characterise.py logic.py netlist.py) signoff/axrail.toml \
+    signoff/axrail.limits.toml $(wildcard cells/*.sp)
+build/char/%/ready: build/extracted/ready $(CHAR_SOURCES)
 	$(PY) -m axrail.characterise $(LOGIC_CELLS) --corner $* --workers $(JOBS)
 	touch $@
 
@@ -123,10 +126,12 @@ char: build/char/tt/ready build/char/ss/ready
 # Liberty from the runs; Verilog and datasheets from the committed Liberty, so they rebuild exactly
 $(GENERATED)/models.ready: build/char/tt/ready build/char/ss/ready build/balance/ready
 	rm -rf $(GENERATED)/views/lib $(GENERATED)/views/figures
-	for cell in axrail_sdmlp_1 axrail_sdmlps_1; do \
+	# Both cells at once, each waited for, so either one failing stops the stage
+	pids=; for cell in axrail_sdmlp_1 axrail_sdmlps_1; do \
 	    $(PY) -m axrail.dynamic --cell $$cell --figures $(GENERATED)/views/figures \
-	        --balance build/balance/drawn/$$cell.spice build/balance/mirrored/$$cell.spice || exit 1; \
-	done
+	        --balance build/balance/drawn/$$cell.spice build/balance/mirrored/$$cell.spice & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || exit 1; done
 	$(PY) -m axrail.liberty $(GENERATED)/views/lib $(LOGIC_CELLS)
 	touch $@
 
