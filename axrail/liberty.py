@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from axrail import netlist
+from axrail import characterise, netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = "delay_template_7x7"
@@ -185,15 +185,14 @@ def main(argv=None):
     failed = 0
     corners = {}
     for name in args.cells:
-        results = sorted(args.char.glob(f"*/{name}.json"))
-        if not results:
-            print(f"axrail.liberty: {name}: no characterisation in {args.char}", file=sys.stderr)
-            failed += 1
-            continue
-        for path in results:
-            corner = path.parent.name
+        for corner in [corner.name for corner in characterise.corners()]:
+            path = args.char / corner / f"{name}.json"
             target = args.out / corner / f"{name}.lib"
             target.unlink(missing_ok=True)
+            if not path.is_file():
+                print(f"axrail.liberty: {name}: no characterisation at {corner} ({path})", file=sys.stderr)
+                failed += 1
+                continue
             try:
                 circuit = netlist.read_cell(ROOT / "cells", name)
                 data = json.loads(path.read_text())
