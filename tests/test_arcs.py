@@ -59,33 +59,42 @@ def test_mux4_arcs_are_those_of_the_kit():
 
 def test_two_arcs_of_one_pin_run_in_folders_of_their_own(tmp_path, monkeypatch):
     # S0 of axrail_mux4_1 has two positive arcs that differ only in their condition
-    seen = {}
-    def side(circuit, corner, extracted, arc, index, state, slews, loads, folder):
-        seen.setdefault(folder / f"{arc.related}_{arc.sense}_{index}", set()).add(arc.when)
-        # The screening run at the middle point picks each arc's last side state, the whole grid runs it
-        table = [[float(index)]]
-        return {key: table for key in ("first_delay", "first_slew", "second_delay", "second_slew",
-                                        "first_energy", "second_energy")}
+    decks = []
+    def sides(circuit, corner, extracted, arc, runs, slews, loads, folder):
+        decks.append((folder.relative_to(tmp_path), arc.when, runs))
+        # The screening runs at the middle point pick each arc's last side state
+        return {run: {key: float(run[0]) for key in ("first_delay", "first_slew", "second_delay", "second_slew",
+                                                     "first_energy", "second_energy")} for run in runs}
 
-    monkeypatch.setattr(characterise, "characterise_side", side)
-    monkeypatch.setattr(characterise, "_capacitance", lambda *args: {"rise": 1.0, "fall": 1.0})
-    monkeypatch.setattr(characterise, "_leakage", lambda *args: 1.0)
+    monkeypatch.setattr(characterise, "run_sides", sides)
+    monkeypatch.setattr(characterise, "_capacitance",
+                        lambda circuit, corner, extracted, cases, *args: {pin: {"rise": 1.0, "fall": 1.0}
+                                                                          for pin, _ in cases})
+    monkeypatch.setattr(characterise, "_leakage", lambda circuit, corner, extracted, states, folder: [1.0] * len(states))
     extracted = tmp_path / "axrail_mux4_1.spice"
     extracted.write_text("* stand-in\n")
     circuit = netlist.read_cell(views.ROOT / "cells", "axrail_mux4_1")
     corner = characterise.Corner("tt", "tt", 1.2, 25)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        result = characterise.characterise(circuit, corner, extracted, tmp_path / "runs", pool, ([0.1], [0.01]))
+        result = characterise.characterise(circuit, corner, extracted, tmp_path / "runs", pool,
+                                           ([0.1, 0.2], [0.01]))
     assert len(result["arcs"]) == 12
-    assert all(len(whens) == 1 for whens in seen.values())
-    # 64 screening runs and one whole grid an arc
-    assert len(seen) == 4 * 8 + 8 * 4 + 12
-    grids = sorted(str(path.relative_to(tmp_path)) for path in seen if "screen" not in str(path))
-    assert grids[0] == "runs/arc_0/A0_positive_unate_7"
+    whens = {}
+    for folder, when, _ in decks:
+        whens.setdefault(folder, set()).add(when)
+    assert all(len(found) == 1 for found in whens.values())
+
+    # One screening deck an arc, 64 runs at the middle point, then the rest of the grid on the chosen state
+    screens = [runs for folder, _, runs in decks if folder.name == "screen"]
+    assert len(screens) == 12 and sum(len(runs) for runs in screens) == 4 * 8 + 8 * 4
+    assert all(point[1:] == (1, 0) for runs in screens for point in runs)
+    grids = sorted((str(folder), runs) for folder, _, runs in decks if folder.name != "screen")
+    assert len(grids) == 12
+    assert grids[0] == ("runs/arc_0/A0_X_combinational_positive_unate_7", [(7, 0, 0)])
 
 
 def delays(first, second):
-    return {"first_delay": [[first]], "second_delay": [[second]]}
+    return {"first_delay": first, "second_delay": second, "first_slew": 0.0, "second_slew": 0.0}
 
 
 @pytest.mark.parametrize("results, index", [
@@ -95,9 +104,10 @@ def delays(first, second):
     ([delays(10.0, 20.0), delays(25.0, 5.0)], 0),
 ])
 def test_slowest_side_takes_the_largest_sum_of_both_edges(results, index):
-    assert characterise.slowest_side(results) == index
+    found = {(side, 0, 0): figures for side, figures in enumerate(results)}
+    assert characterise.chosen_sides(found, (0, 0), ()) == [index]
 
 
 def test_no_side_to_choose_from_stops():
     with pytest.raises(characterise.CharacteriseError, match="no side state"):
-        characterise.slowest_side([])
+        characterise.chosen_sides({}, (0, 0), ())

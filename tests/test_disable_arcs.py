@@ -118,7 +118,7 @@ def test_the_deck_senses_the_current_between_the_pin_and_the_bus():
     lines = deck.splitlines()
     assert "Vdrive pin out 0" in lines
     assert "Rpull out vss 10000.0" in lines
-    assert "Cload out 0 'load'" in lines
+    assert "Cload out 0 1f" in lines
     assert "Xdut p_a in pin vdd vss cell" in lines
 
 

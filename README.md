@@ -60,7 +60,7 @@ A dual-rail cell (`axrail/mirror.py`) is drawn as one half, routed with its shar
 
 ## Characterisation
 
-`axrail.characterise` derives each cell's arcs from its function. An input's arc to an output holds in the states of the other inputs where toggling it toggles the output, and each group of those states that one product of literals covers becomes an arc with that product as its `when`, as the kit's sg13g2_mux4_1 has two arcs a sense from each select. Every arc is run over the kit's 7 x 7 grid of transition and load. An arc's table is the slowest over its side states, point by point. An arc with more than two side states (the data and select arcs of axrail_mux4_1) is first run on every side state at the grid's middle point, and the whole grid is run on the state with the largest sum of both edges' delays there.
+`axrail.characterise` derives each cell's arcs from its function. An input's arc to an output holds in the states of the other inputs where toggling it toggles the output, and each group of those states that one product of literals covers becomes an arc with that product as its `when`, as the kit's sg13g2_mux4_1 has two arcs a sense from each select. Every arc is run over the kit's 7 x 7 grid of transition and load. An arc's table is the slowest over its side states, point by point. An arc with two side states runs both at the grid's four corners and its middle first, and the whole grid on the state with the larger sum of both edges' delays at the middle. The other state also runs the whole grid if it is slower at one of those five points in one of the four tables by more than 0.1 % or 0.1 ps. An arc with more than two side states (the data and select arcs of axrail_mux4_1) is first run on every side state at the grid's middle point, and the whole grid is run on the state with the largest sum of both edges' delays there. No state runs a grid point twice. Each run starts from its own operating point, and ngspice's truncation error sets its step, so the edges get short steps and the settled tails long ones.
 
 ## The tiler
 
