@@ -235,8 +235,8 @@ NO_KIT_FALL = "the kit's sg13g2_einvn_2 has no cell_fall (release from high) in 
 OUTSIDE = {
     ("tt", "sg13g2_einvn_2", "fall"): NO_KIT_FALL,
     ("ss", "sg13g2_einvn_2", "fall"): NO_KIT_FALL,
-    ("tt", "sg13g2_ebufn_2", "fall"): "our release from high is 2.81 times the kit's (89.6 ps against 31.9 ps)",
-    ("ss", "sg13g2_ebufn_2", "fall"): "our release from high is 2.22 times the kit's (88.9 ps against 40.1 ps)",
+    ("tt", "sg13g2_ebufn_2", "fall"): "our release from high is 2.81 times the kit's (89.5 ps against 31.9 ps)",
+    ("ss", "sg13g2_ebufn_2", "fall"): "our release from high is 2.21 times the kit's (88.9 ps against 40.1 ps)",
 }
 SWAPPED_INSIDE = {
     ("tt", "sg13g2_einvn_2", "rise"): NO_KIT_FALL + ", so our release from low has no other edge to pair with",

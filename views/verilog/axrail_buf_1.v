@@ -10,7 +10,7 @@ module axrail_buf_1 (
 
   // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
   specify
-    (A => X) = (0.36683, 0.32855);
+    (A => X) = (0.36706, 0.32848);
   endspecify
 
 endmodule

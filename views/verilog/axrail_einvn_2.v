@@ -11,10 +11,10 @@ module axrail_einvn_2 (
 
   // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
   specify
-    if (~TE_B) (A => Z) = (0.32789, 0.28178);
+    if (~TE_B) (A => Z) = (0.32804, 0.28185);
     // Six delays in the order 01, 10, 0z, z1, 1z, z0; 0z and 1z come from the disable group,
     // whose cell_rise is a low output let go and cell_fall a high one.
-    (TE_B => Z) = (0.31989, 0.29033, 0.163876, 0.31989, 0.039608, 0.29033);
+    (TE_B => Z) = (0.31991, 0.29026, 0.163807, 0.31991, 0.03959, 0.29026);
   endspecify
 
 endmodule

@@ -10,7 +10,7 @@ module axrail_inv_1 (
 
   // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
   specify
-    (A => Y) = (0.3751, 0.33724);
+    (A => Y) = (0.37538, 0.3374);
   endspecify
 
 endmodule

@@ -12,10 +12,10 @@ module axrail_mux2_1 (
 
   // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
   specify
-    if (~S) (A0 => X) = (0.37309, 0.34225);
-    if (S) (A1 => X) = (0.34844, 0.33583);
-    if (A0 & ~A1) (S => X) = (0.41507, 0.39519);
-    if (~A0 & A1) (S => X) = (0.33397, 0.31902);
+    if (~S) (A0 => X) = (0.37321, 0.34226);
+    if (S) (A1 => X) = (0.3485, 0.33578);
+    if (A0 & ~A1) (S => X) = (0.41508, 0.39515);
+    if (~A0 & A1) (S => X) = (0.33395, 0.31899);
   endspecify
 
 endmodule

@@ -12,10 +12,10 @@ module axrail_mux2_2 (
 
   // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
   specify
-    if (~S) (A0 => X) = (0.30899, 0.30247);
-    if (S) (A1 => X) = (0.28733, 0.30038);
-    if (A0 & ~A1) (S => X) = (0.34913, 0.35503);
-    if (~A0 & A1) (S => X) = (0.26988, 0.28249);
+    if (~S) (A0 => X) = (0.30895, 0.30245);
+    if (S) (A1 => X) = (0.28727, 0.30033);
+    if (A0 & ~A1) (S => X) = (0.34904, 0.3549);
+    if (~A0 & A1) (S => X) = (0.26985, 0.28244);
   endspecify
 
 endmodule

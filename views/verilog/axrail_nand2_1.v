@@ -11,8 +11,8 @@ module axrail_nand2_1 (
 
   // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
   specify
-    if (B) (A => Y) = (0.37824, 0.41081);
-    if (A) (B => Y) = (0.38163, 0.40363);
+    if (B) (A => Y) = (0.37847, 0.41109);
+    if (A) (B => Y) = (0.38166, 0.40423);
   endspecify
 
 endmodule

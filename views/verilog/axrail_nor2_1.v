@@ -11,8 +11,8 @@ module axrail_nor2_1 (
 
   // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
   specify
-    if (~B) (A => Y) = (0.48876, 0.34024);
-    if (~A) (B => Y) = (0.4803, 0.34446);
+    if (~B) (A => Y) = (0.48944, 0.34026);
+    if (~A) (B => Y) = (0.48091, 0.34431);
   endspecify
 
 endmodule

@@ -14,10 +14,10 @@ module axrail_pdbuf_2 (
 
   // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
   specify
-    if (CLK) (D => S) = (0.25894, 0.27638);
-    if (D) (CLK => S) = (0.2592, 0.28864);
-    if (CLK) (DN => SN) = (0.25894, 0.27638);
-    if (DN) (CLK => SN) = (0.2592, 0.28864);
+    if (CLK) (D => S) = (0.25889, 0.27631);
+    if (D) (CLK => S) = (0.25919, 0.28855);
+    if (CLK) (DN => SN) = (0.25889, 0.27631);
+    if (DN) (CLK => SN) = (0.25919, 0.28855);
   endspecify
 
 endmodule

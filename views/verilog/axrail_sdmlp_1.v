@@ -17,10 +17,10 @@ module axrail_sdmlp_1 (
 
   // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
   specify
-    if (~Ip1 & ~SN) (S => Out) = (0.38139, 0.44133);
-    if (~Ip2 & ~S) (SN => Out) = (0.37768, 0.45838);
-    if (~Ip1N & ~SN) (S => Outbar) = (0.38139, 0.44133);
-    if (~Ip2N & ~S) (SN => Outbar) = (0.37768, 0.45838);
+    if (~Ip1 & ~SN) (S => Out) = (0.38137, 0.44142);
+    if (~Ip2 & ~S) (SN => Out) = (0.3779, 0.45846);
+    if (~Ip1N & ~SN) (S => Outbar) = (0.38137, 0.44142);
+    if (~Ip2N & ~S) (SN => Outbar) = (0.3779, 0.45846);
   endspecify
 
 endmodule

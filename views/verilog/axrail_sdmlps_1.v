@@ -17,10 +17,10 @@ module axrail_sdmlps_1 (
 
   // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
   specify
-    if (~Ip1 & ~SN) (S => Out) = (0.39159, 0.44528);
-    if (~Ip2 & ~S) (SN => Out) = (0.39125, 0.44479);
-    if (~Ip1N & ~SN) (S => Outbar) = (0.39159, 0.44528);
-    if (~Ip2N & ~S) (SN => Outbar) = (0.39125, 0.44479);
+    if (~Ip1 & ~SN) (S => Out) = (0.39155, 0.44549);
+    if (~Ip2 & ~S) (SN => Out) = (0.39148, 0.44488);
+    if (~Ip1N & ~SN) (S => Outbar) = (0.39155, 0.44549);
+    if (~Ip2N & ~S) (SN => Outbar) = (0.39148, 0.44488);
   endspecify
 
 endmodule

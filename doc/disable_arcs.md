@@ -9,16 +9,16 @@ In a disable group, cell_rise is the release from low (0 to Z) and cell_fall the
 
 | corner | cell | released from | ours at 64.8 fF (ps) | ours at 300 fF (ps) | kit (ps) | ratio | against the kit's other edge | within the bound |
 |---|---|---|---|---|---|---|---|---|
-| tt | sg13g2_einvn_2 | low | 169.7 | 149.2 | 126.7 | 1.34 | none | yes |
-| tt | sg13g2_einvn_2 | high | 87.3 | 50.1 | none | none | 0.69 | no |
-| tt | sg13g2_ebufn_2 | low | 143.6 | 128.2 | 109.7 | 1.31 | 4.50 | yes |
-| tt | sg13g2_ebufn_2 | high | 89.6 | 51.6 | 31.9 | 2.81 | 0.82 | no |
-| ss | sg13g2_einvn_2 | low | 222.2 | 189.8 | 178.8 | 1.24 | none | yes |
-| ss | sg13g2_einvn_2 | high | 88.4 | 41.9 | none | none | 0.49 | no |
-| ss | sg13g2_ebufn_2 | low | 188.6 | 166.0 | 156.2 | 1.21 | 4.70 | yes |
-| ss | sg13g2_ebufn_2 | high | 88.9 | 41.5 | 40.1 | 2.22 | 0.57 | no |
+| tt | sg13g2_einvn_2 | low | 169.5 | 149.3 | 126.7 | 1.34 | none | yes |
+| tt | sg13g2_einvn_2 | high | 87.2 | 50.3 | none | none | 0.69 | no |
+| tt | sg13g2_ebufn_2 | low | 142.6 | 128.4 | 109.7 | 1.30 | 4.47 | yes |
+| tt | sg13g2_ebufn_2 | high | 89.5 | 51.7 | 31.9 | 2.81 | 0.82 | no |
+| ss | sg13g2_einvn_2 | low | 221.7 | 189.6 | 178.8 | 1.24 | none | yes |
+| ss | sg13g2_einvn_2 | high | 88.3 | 41.8 | none | none | 0.49 | no |
+| ss | sg13g2_ebufn_2 | low | 188.1 | 166.6 | 156.2 | 1.20 | 4.69 | yes |
+| ss | sg13g2_ebufn_2 | high | 88.9 | 41.5 | 40.1 | 2.21 | 0.57 | no |
 
-Our figure depends on the load. From 64.8 fF to 300 fF it changes by -53 % to -11 %, because a larger load holds the output nearer its rail while the driver weakens, so the driver's current falls sooner. The figure holds no travel of the output on its load, so no load term is taken off, and the comparison is made at the grid point's load.
+Our figure depends on the load. From 64.8 fF to 300 fF it changes by -53 % to -10 %, because a larger load holds the output nearer its rail while the driver weakens, so the driver's current falls sooner. The figure holds no travel of the output on its load, so no load term is taken off, and the comparison is made at the grid point's load.
 
 In both kit cells the transistor gated by TE_B sits at the supply, behind the one driven by the data, so the node between them still drains through the output after the enable has turned it off. Our release from high counts that charge.
 
@@ -30,4 +30,4 @@ These arcs do not stand beside the kit's:
 - tt sg13g2_ebufn_2, released from high: ratio 2.81 outside 0.707 to 1.414
 - tt sg13g2_ebufn_2, released from high: against the kit's cell_rise the ratio 0.82 is also within the bound, so a swapped edge would pass
 - ss sg13g2_einvn_2, released from high: no cell_fall in the kit's three_state_disable group
-- ss sg13g2_ebufn_2, released from high: ratio 2.22 outside 0.707 to 1.414
+- ss sg13g2_ebufn_2, released from high: ratio 2.21 outside 0.707 to 1.414

@@ -16,8 +16,8 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to X |  | rise | 366.8 | 546.8 | 331.2 | 511.6 |
-| A to X |  | fall | 328.6 | 504.6 | 252.9 | 419.2 |
+| A to X |  | rise | 367.1 | 547.2 | 332.7 | 513.3 |
+| A to X |  | fall | 328.5 | 504.9 | 253.1 | 420.3 |
 
 ## Energy
 
@@ -26,7 +26,7 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
 | A to X |  | rise | 3.51 | 2.73 |
-| A to X |  | fall | 6.87 | 5.36 |
+| A to X |  | fall | 6.88 | 5.36 |
 
 ## Figures
 

@@ -17,11 +17,11 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to Z | !TE_B | rise | 555.5 | 842.1 | 547.1 | 848.7 |
-| A to Z | !TE_B | fall | 446.1 | 691.1 | 373.1 | 614.8 |
-| TE_B to Z, enable |  | rise from z | 508.9 | 738.7 | 547.2 | 848.8 |
-| TE_B to Z, enable |  | fall from z | 397.6 | 626.1 | 372.7 | 614.8 |
-| TE_B to Z |  | low to z | 110.5 | 148.7 | 110.5 | 148.7 |
+| A to Z | !TE_B | rise | 555.5 | 842.1 | 547.6 | 849.6 |
+| A to Z | !TE_B | fall | 446.0 | 691.1 | 373.3 | 615.8 |
+| TE_B to Z, enable |  | rise from z | 509.0 | 738.8 | 547.4 | 849.0 |
+| TE_B to Z, enable |  | fall from z | 397.5 | 626.0 | 373.3 | 615.2 |
+| TE_B to Z |  | low to z | 110.7 | 148.2 | 110.7 | 148.2 |
 | TE_B to Z |  | high to z | 24.8 | 22.3 | 24.8 | 22.3 |
 
 ## Energy
@@ -30,10 +30,10 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A to Z | !TE_B | rise | 6.61 | 5.20 |
+| A to Z | !TE_B | rise | 6.60 | 5.19 |
 | A to Z | !TE_B | fall | 9.74 | 7.70 |
-| TE_B to Z |  | rise | 8.30 | 6.51 |
-| TE_B to Z |  | fall | 8.48 | 6.70 |
+| TE_B to Z |  | rise | 8.29 | 6.51 |
+| TE_B to Z |  | fall | 8.46 | 6.70 |
 
 ## Figures
 

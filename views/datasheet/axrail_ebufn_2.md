@@ -17,11 +17,11 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to Z | !TE_B | rise | 398.2 | 581.5 | 284.3 | 440.3 |
-| A to Z | !TE_B | fall | 348.8 | 512.4 | 197.3 | 323.1 |
-| TE_B to Z, enable |  | rise from z | 320.8 | 442.1 | 299.5 | 440.5 |
-| TE_B to Z, enable |  | fall from z | 300.0 | 447.0 | 196.8 | 322.8 |
-| TE_B to Z |  | low to z | 165.4 | 202.1 | 165.4 | 202.1 |
+| A to Z | !TE_B | rise | 398.1 | 581.4 | 284.5 | 440.8 |
+| A to Z | !TE_B | fall | 348.8 | 512.3 | 197.4 | 323.4 |
+| TE_B to Z, enable |  | rise from z | 320.8 | 442.1 | 299.7 | 440.9 |
+| TE_B to Z, enable |  | fall from z | 299.9 | 446.9 | 196.9 | 323.2 |
+| TE_B to Z |  | low to z | 165.9 | 201.9 | 165.9 | 201.9 |
 | TE_B to Z |  | high to z | 44.5 | 41.4 | 44.5 | 41.4 |
 
 ## Energy
@@ -30,10 +30,10 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A to Z | !TE_B | rise | 11.75 | 9.28 |
-| A to Z | !TE_B | fall | 14.59 | 11.59 |
-| TE_B to Z |  | rise | 13.20 | 10.51 |
-| TE_B to Z |  | fall | 13.05 | 10.46 |
+| A to Z | !TE_B | rise | 11.77 | 9.29 |
+| A to Z | !TE_B | fall | 14.59 | 11.60 |
+| TE_B to Z |  | rise | 13.21 | 10.54 |
+| TE_B to Z |  | fall | 13.02 | 10.46 |
 
 ## Figures
 

@@ -17,11 +17,11 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to Z | !TE_B | rise | 327.9 | 466.3 | 291.9 | 439.9 |
-| A to Z | !TE_B | fall | 281.8 | 396.9 | 208.9 | 324.1 |
-| TE_B to Z, enable |  | rise from z | 319.9 | 440.3 | 300.5 | 441.0 |
-| TE_B to Z, enable |  | fall from z | 290.3 | 435.5 | 196.0 | 322.1 |
-| TE_B to Z |  | low to z | 163.9 | 209.2 | 163.9 | 209.2 |
+| A to Z | !TE_B | rise | 328.0 | 466.5 | 292.3 | 440.6 |
+| A to Z | !TE_B | fall | 281.8 | 397.1 | 209.1 | 324.7 |
+| TE_B to Z, enable |  | rise from z | 319.9 | 440.4 | 300.9 | 441.7 |
+| TE_B to Z, enable |  | fall from z | 290.3 | 435.4 | 196.1 | 322.5 |
+| TE_B to Z |  | low to z | 163.8 | 209.2 | 163.8 | 209.2 |
 | TE_B to Z |  | high to z | 39.6 | 35.2 | 39.6 | 35.2 |
 
 ## Energy
@@ -30,10 +30,10 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A to Z | !TE_B | rise | 11.28 | 8.92 |
+| A to Z | !TE_B | rise | 11.24 | 8.96 |
 | A to Z | !TE_B | fall | 3.05 | 2.64 |
-| TE_B to Z |  | rise | 11.82 | 9.37 |
-| TE_B to Z |  | fall | 11.29 | 9.05 |
+| TE_B to Z |  | rise | 11.80 | 9.39 |
+| TE_B to Z |  | fall | 11.28 | 9.05 |
 
 ## Figures
 

@@ -16,8 +16,8 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to Y |  | rise | 375.1 | 512.8 | 333.4 | 507.3 |
-| A to Y |  | fall | 337.2 | 468.0 | 256.1 | 412.6 |
+| A to Y |  | rise | 375.4 | 513.2 | 335.2 | 508.6 |
+| A to Y |  | fall | 337.4 | 468.3 | 257.3 | 413.7 |
 
 ## Energy
 
@@ -25,8 +25,8 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A to Y |  | rise | 3.40 | 2.71 |
-| A to Y |  | fall | -0.29 | -0.16 |
+| A to Y |  | rise | 3.41 | 2.72 |
+| A to Y |  | fall | -0.29 | -0.17 |
 
 ## Figures
 

@@ -18,14 +18,14 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A0 to X | !S | rise | 373.1 | 543.2 | 270.5 | 418.5 |
-| A0 to X | !S | fall | 342.2 | 517.2 | 205.4 | 338.1 |
-| A1 to X | S | rise | 348.4 | 511.5 | 269.9 | 416.7 |
-| A1 to X | S | fall | 335.8 | 500.2 | 205.8 | 338.2 |
-| S to X | A0&!A1 | rise | 415.1 | 622.3 | 270.1 | 418.3 |
-| S to X | A0&!A1 | fall | 395.2 | 602.8 | 204.3 | 338.1 |
-| S to X | !A0&A1 | rise | 334.0 | 497.8 | 269.6 | 416.5 |
-| S to X | !A0&A1 | fall | 319.0 | 478.9 | 206.2 | 338.3 |
+| A0 to X | !S | rise | 373.2 | 543.6 | 271.8 | 420.2 |
+| A0 to X | !S | fall | 342.3 | 517.3 | 205.5 | 338.8 |
+| A1 to X | S | rise | 348.5 | 511.8 | 270.7 | 418.3 |
+| A1 to X | S | fall | 335.8 | 500.3 | 206.1 | 339.1 |
+| S to X | A0&!A1 | rise | 415.1 | 622.5 | 271.2 | 420.1 |
+| S to X | A0&!A1 | fall | 395.1 | 602.8 | 204.7 | 338.9 |
+| S to X | !A0&A1 | rise | 334.0 | 498.2 | 270.5 | 417.8 |
+| S to X | !A0&A1 | fall | 319.0 | 478.9 | 206.6 | 339.1 |
 
 ## Energy
 
@@ -33,14 +33,14 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A0 to X | !S | rise | 6.36 | 5.19 |
+| A0 to X | !S | rise | 6.37 | 5.19 |
 | A0 to X | !S | fall | 12.52 | 9.93 |
 | A1 to X | S | rise | 4.47 | 3.47 |
-| A1 to X | S | fall | 11.33 | 8.83 |
-| S to X | A0&!A1 | rise | 15.37 | 12.45 |
+| A1 to X | S | fall | 11.34 | 8.84 |
+| S to X | A0&!A1 | rise | 15.36 | 12.44 |
 | S to X | A0&!A1 | fall | 13.21 | 10.53 |
 | S to X | !A0&A1 | rise | 6.24 | 4.94 |
-| S to X | !A0&A1 | fall | 15.98 | 12.34 |
+| S to X | !A0&A1 | fall | 16.00 | 12.35 |
 
 ## Figures
 

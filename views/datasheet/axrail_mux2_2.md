@@ -18,14 +18,14 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A0 to X | !S | rise | 309.0 | 435.5 | 144.7 | 222.7 |
-| A0 to X | !S | fall | 302.5 | 441.0 | 118.7 | 190.3 |
-| A1 to X | S | rise | 287.3 | 406.9 | 144.5 | 220.8 |
-| A1 to X | S | fall | 300.4 | 427.0 | 119.1 | 190.6 |
-| S to X | A0&!A1 | rise | 349.1 | 518.0 | 142.8 | 221.3 |
-| S to X | A0&!A1 | fall | 355.0 | 530.7 | 116.6 | 190.2 |
-| S to X | !A0&A1 | rise | 269.9 | 390.5 | 143.2 | 219.5 |
-| S to X | !A0&A1 | fall | 282.5 | 404.5 | 119.9 | 190.5 |
+| A0 to X | !S | rise | 308.9 | 435.5 | 145.4 | 222.9 |
+| A0 to X | !S | fall | 302.4 | 441.0 | 118.7 | 190.6 |
+| A1 to X | S | rise | 287.3 | 407.0 | 145.0 | 221.9 |
+| A1 to X | S | fall | 300.3 | 426.9 | 119.2 | 190.9 |
+| S to X | A0&!A1 | rise | 349.0 | 518.0 | 143.3 | 222.4 |
+| S to X | A0&!A1 | fall | 354.9 | 530.6 | 116.8 | 190.6 |
+| S to X | !A0&A1 | rise | 269.8 | 390.5 | 143.8 | 220.1 |
+| S to X | !A0&A1 | fall | 282.4 | 404.5 | 120.0 | 190.8 |
 
 ## Energy
 
@@ -33,14 +33,14 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A0 to X | !S | rise | 9.82 | 7.95 |
-| A0 to X | !S | fall | 16.11 | 12.80 |
-| A1 to X | S | rise | 7.59 | 5.98 |
-| A1 to X | S | fall | 15.10 | 11.87 |
-| S to X | A0&!A1 | rise | 19.33 | 15.60 |
-| S to X | A0&!A1 | fall | 17.40 | 13.88 |
-| S to X | !A0&A1 | rise | 9.46 | 7.52 |
-| S to X | !A0&A1 | fall | 19.67 | 15.33 |
+| A0 to X | !S | rise | 9.83 | 7.95 |
+| A0 to X | !S | fall | 16.14 | 12.80 |
+| A1 to X | S | rise | 7.61 | 6.00 |
+| A1 to X | S | fall | 15.12 | 11.88 |
+| S to X | A0&!A1 | rise | 19.35 | 15.57 |
+| S to X | A0&!A1 | fall | 17.40 | 13.89 |
+| S to X | !A0&A1 | rise | 9.44 | 7.53 |
+| S to X | !A0&A1 | fall | 19.68 | 15.32 |
 
 ## Figures
 

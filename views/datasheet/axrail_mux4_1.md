@@ -8,7 +8,7 @@ The cell computes `X = (S1&((S0&A3)|(!S0&A2)))|(!S1&((S0&A1)|(!S0&A0)))`.
 | A0 | input | 3.47 |
 | A1 | input | 2.17 |
 | A2 | input | 3.21 |
-| A3 | input | 2.19 |
+| A3 | input | 2.20 |
 | S0 | input | 12.09 |
 | S1 | input | 5.11 |
 | X | output | — |
@@ -21,30 +21,30 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A0 to X | !S0&!S1 | rise | 591.6 | 886.6 | 531.4 | 825.1 |
-| A0 to X | !S0&!S1 | fall | 428.7 | 652.3 | 288.7 | 471.9 |
-| A1 to X | S0&!S1 | rise | 570.6 | 860.4 | 531.1 | 824.5 |
-| A1 to X | S0&!S1 | fall | 426.0 | 638.6 | 288.8 | 471.9 |
-| A2 to X | !S0&S1 | rise | 607.5 | 914.1 | 550.9 | 854.9 |
-| A2 to X | !S0&S1 | fall | 426.4 | 654.3 | 284.8 | 466.6 |
-| A3 to X | S0&S1 | rise | 587.0 | 887.9 | 550.6 | 854.4 |
-| A3 to X | S0&S1 | fall | 425.2 | 642.1 | 284.9 | 466.6 |
-| S0 to X | A2&!A3&S1 | rise | 649.4 | 994.2 | 550.9 | 854.9 |
-| S0 to X | A2&!A3&S1 | fall | 474.6 | 734.6 | 284.7 | 466.6 |
-| S0 to X | A0&!A1&!S1 | rise | 624.8 | 956.2 | 531.4 | 825.1 |
-| S0 to X | A0&!A1&!S1 | fall | 467.9 | 721.4 | 288.4 | 471.9 |
-| S0 to X | !A2&A3&S1 | rise | 569.7 | 870.6 | 550.6 | 854.4 |
-| S0 to X | !A2&A3&S1 | fall | 405.7 | 617.7 | 285.2 | 466.6 |
-| S0 to X | !A0&A1&!S1 | rise | 556.7 | 848.0 | 531.1 | 824.5 |
-| S0 to X | !A0&A1&!S1 | fall | 412.5 | 621.6 | 289.3 | 472.0 |
-| S1 to X | A1&!A3&S0 | rise | 504.2 | 730.7 | 531.1 | 824.5 |
-| S1 to X | A1&!A3&S0 | fall | 334.0 | 467.7 | 297.0 | 465.0 |
-| S1 to X | A0&!A2&!S0 | rise | 504.2 | 730.7 | 531.1 | 824.5 |
-| S1 to X | A0&!A2&!S0 | fall | 334.0 | 467.7 | 296.9 | 465.0 |
-| S1 to X | !A1&A3&S0 | rise | 556.9 | 843.2 | 553.7 | 858.6 |
-| S1 to X | !A1&A3&S0 | fall | 383.9 | 581.4 | 287.5 | 470.8 |
-| S1 to X | !A0&A2&!S0 | rise | 556.9 | 843.2 | 553.7 | 858.6 |
-| S1 to X | !A0&A2&!S0 | fall | 383.9 | 581.4 | 287.5 | 470.8 |
+| A0 to X | !S0&!S1 | rise | 591.8 | 887.2 | 533.4 | 826.6 |
+| A0 to X | !S0&!S1 | fall | 428.7 | 652.4 | 289.0 | 472.6 |
+| A1 to X | S0&!S1 | rise | 571.0 | 861.1 | 532.8 | 827.6 |
+| A1 to X | S0&!S1 | fall | 425.9 | 638.5 | 289.1 | 472.3 |
+| A2 to X | !S0&S1 | rise | 607.5 | 914.1 | 551.8 | 855.9 |
+| A2 to X | !S0&S1 | fall | 426.4 | 654.3 | 285.0 | 467.2 |
+| A3 to X | S0&S1 | rise | 587.1 | 888.0 | 551.1 | 856.1 |
+| A3 to X | S0&S1 | fall | 425.1 | 642.1 | 285.2 | 467.2 |
+| S0 to X | A2&!A3&S1 | rise | 649.2 | 994.2 | 551.1 | 856.0 |
+| S0 to X | A2&!A3&S1 | fall | 474.4 | 734.5 | 284.9 | 466.9 |
+| S0 to X | A0&!A1&!S1 | rise | 625.0 | 956.9 | 532.2 | 826.5 |
+| S0 to X | A0&!A1&!S1 | fall | 467.8 | 721.4 | 288.7 | 472.3 |
+| S0 to X | !A2&A3&S1 | rise | 569.7 | 870.6 | 550.9 | 854.7 |
+| S0 to X | !A2&A3&S1 | fall | 405.6 | 617.7 | 285.5 | 467.0 |
+| S0 to X | !A0&A1&!S1 | rise | 556.9 | 849.1 | 532.9 | 827.6 |
+| S0 to X | !A0&A1&!S1 | fall | 412.5 | 621.6 | 289.7 | 472.6 |
+| S1 to X | A1&!A3&S0 | rise | 505.1 | 731.8 | 533.6 | 828.3 |
+| S1 to X | A1&!A3&S0 | fall | 334.0 | 467.6 | 297.3 | 465.6 |
+| S1 to X | A0&!A2&!S0 | rise | 505.1 | 731.8 | 533.6 | 828.2 |
+| S1 to X | A0&!A2&!S0 | fall | 333.9 | 467.6 | 297.2 | 465.4 |
+| S1 to X | !A1&A3&S0 | rise | 556.8 | 843.2 | 554.2 | 859.4 |
+| S1 to X | !A1&A3&S0 | fall | 383.9 | 581.3 | 287.9 | 471.4 |
+| S1 to X | !A0&A2&!S0 | rise | 556.8 | 843.2 | 554.3 | 859.4 |
+| S1 to X | !A0&A2&!S0 | fall | 383.9 | 581.4 | 287.7 | 471.2 |
 
 ## Energy
 
@@ -53,29 +53,29 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
 | A0 to X | !S0&!S1 | rise | 9.75 | 7.86 |
-| A0 to X | !S0&!S1 | fall | 16.79 | 13.48 |
-| A1 to X | S0&!S1 | rise | 8.32 | 6.55 |
+| A0 to X | !S0&!S1 | fall | 16.78 | 13.48 |
+| A1 to X | S0&!S1 | rise | 8.32 | 6.56 |
 | A1 to X | S0&!S1 | fall | 15.19 | 12.09 |
-| A2 to X | !S0&S1 | rise | 13.90 | 11.19 |
+| A2 to X | !S0&S1 | rise | 13.92 | 11.20 |
 | A2 to X | !S0&S1 | fall | 14.83 | 11.95 |
 | A3 to X | S0&S1 | rise | 12.11 | 9.57 |
-| A3 to X | S0&S1 | fall | 14.03 | 11.20 |
-| S0 to X | A2&!A3&S1 | rise | 36.70 | 29.06 |
-| S0 to X | A2&!A3&S1 | fall | 16.69 | 13.37 |
-| S0 to X | A0&!A1&!S1 | rise | 32.82 | 25.90 |
-| S0 to X | A0&!A1&!S1 | fall | 17.55 | 13.96 |
-| S0 to X | !A2&A3&S1 | rise | 15.00 | 11.70 |
-| S0 to X | !A2&A3&S1 | fall | 31.48 | 24.55 |
-| S0 to X | !A0&A1&!S1 | rise | 10.89 | 8.42 |
-| S0 to X | !A0&A1&!S1 | fall | 33.83 | 26.38 |
-| S1 to X | A1&!A3&S0 | rise | 11.85 | 9.29 |
-| S1 to X | A1&!A3&S0 | fall | 0.02 | 0.05 |
-| S1 to X | A0&!A2&!S0 | rise | 11.82 | 9.27 |
-| S1 to X | A0&!A2&!S0 | fall | 0.05 | 0.07 |
+| A3 to X | S0&S1 | fall | 14.04 | 11.20 |
+| S0 to X | A2&!A3&S1 | rise | 36.67 | 29.06 |
+| S0 to X | A2&!A3&S1 | fall | 16.68 | 13.36 |
+| S0 to X | A0&!A1&!S1 | rise | 32.83 | 25.89 |
+| S0 to X | A0&!A1&!S1 | fall | 17.59 | 13.96 |
+| S0 to X | !A2&A3&S1 | rise | 15.02 | 11.71 |
+| S0 to X | !A2&A3&S1 | fall | 31.50 | 24.56 |
+| S0 to X | !A0&A1&!S1 | rise | 10.91 | 8.43 |
+| S0 to X | !A0&A1&!S1 | fall | 33.88 | 26.39 |
+| S1 to X | A1&!A3&S0 | rise | 11.86 | 9.30 |
+| S1 to X | A1&!A3&S0 | fall | 0.02 | 0.06 |
+| S1 to X | A0&!A2&!S0 | rise | 11.83 | 9.27 |
+| S1 to X | A0&!A2&!S0 | fall | 0.05 | 0.08 |
 | S1 to X | !A1&A3&S0 | rise | 7.25 | 5.86 |
-| S1 to X | !A1&A3&S0 | fall | 12.60 | 9.83 |
+| S1 to X | !A1&A3&S0 | fall | 12.59 | 9.84 |
 | S1 to X | !A0&A2&!S0 | rise | 7.20 | 5.83 |
-| S1 to X | !A0&A2&!S0 | fall | 12.64 | 9.87 |
+| S1 to X | !A0&A2&!S0 | fall | 12.65 | 9.87 |
 
 ## Figures
 

@@ -17,10 +17,10 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to Y | B | rise | 378.2 | 517.8 | 335.8 | 511.9 |
-| A to Y | B | fall | 410.8 | 598.3 | 365.1 | 598.5 |
-| B to Y | A | rise | 381.6 | 522.7 | 339.7 | 517.8 |
-| B to Y | A | fall | 403.6 | 598.3 | 364.9 | 598.5 |
+| A to Y | B | rise | 378.5 | 518.9 | 337.4 | 514.0 |
+| A to Y | B | fall | 411.1 | 598.8 | 366.5 | 599.8 |
+| B to Y | A | rise | 381.7 | 522.7 | 340.5 | 518.9 |
+| B to Y | A | fall | 404.2 | 599.6 | 366.3 | 600.4 |
 
 ## Energy
 
@@ -28,9 +28,9 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| A to Y | B | rise | 4.42 | 3.54 |
-| A to Y | B | fall | -0.22 | -0.09 |
-| B to Y | A | rise | 5.48 | 4.35 |
+| A to Y | B | rise | 4.43 | 3.56 |
+| A to Y | B | fall | -0.22 | -0.08 |
+| B to Y | A | rise | 5.49 | 4.34 |
 | B to Y | A | fall | -0.16 | -0.04 |
 
 ## Figures

@@ -17,10 +17,10 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| A to Y | !B | rise | 488.8 | 705.8 | 504.2 | 782.0 |
-| A to Y | !B | fall | 340.2 | 473.1 | 258.4 | 417.4 |
-| B to Y | !A | rise | 480.3 | 706.7 | 504.5 | 782.1 |
-| B to Y | !A | fall | 344.5 | 480.1 | 261.7 | 423.6 |
+| A to Y | !B | rise | 489.4 | 706.4 | 505.0 | 784.2 |
+| A to Y | !B | fall | 340.3 | 473.7 | 260.0 | 418.7 |
+| B to Y | !A | rise | 480.9 | 707.8 | 505.6 | 785.1 |
+| B to Y | !A | fall | 344.3 | 479.9 | 262.4 | 424.0 |
 
 ## Energy
 
@@ -29,9 +29,9 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
 | A to Y | !B | rise | 4.59 | 3.65 |
-| A to Y | !B | fall | -0.11 | 0.01 |
-| B to Y | !A | rise | 6.12 | 4.84 |
-| B to Y | !A | fall | 0.07 | 0.21 |
+| A to Y | !B | fall | -0.11 | 0.02 |
+| B to Y | !A | rise | 6.11 | 4.84 |
+| B to Y | !A | fall | 0.09 | 0.23 |
 
 ## Figures
 

@@ -19,14 +19,14 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| D to S | CLK | rise | 258.9 | 371.4 | 143.0 | 219.1 |
-| D to S | CLK | fall | 276.4 | 387.4 | 113.9 | 182.5 |
-| CLK to S | D | rise | 259.2 | 376.1 | 142.6 | 218.8 |
-| CLK to S | D | fall | 288.6 | 402.0 | 113.9 | 183.1 |
-| DN to SN | CLK | rise | 258.9 | 371.4 | 143.0 | 219.1 |
-| DN to SN | CLK | fall | 276.4 | 387.4 | 113.9 | 182.5 |
-| CLK to SN | DN | rise | 259.2 | 376.1 | 142.6 | 218.8 |
-| CLK to SN | DN | fall | 288.6 | 402.0 | 113.9 | 183.1 |
+| D to S | CLK | rise | 258.9 | 371.5 | 143.0 | 220.0 |
+| D to S | CLK | fall | 276.3 | 387.4 | 114.0 | 182.8 |
+| CLK to S | D | rise | 259.2 | 376.2 | 143.1 | 219.6 |
+| CLK to S | D | fall | 288.5 | 401.9 | 113.9 | 183.5 |
+| DN to SN | CLK | rise | 258.9 | 371.5 | 143.0 | 220.0 |
+| DN to SN | CLK | fall | 276.3 | 387.4 | 114.0 | 182.8 |
+| CLK to SN | DN | rise | 259.2 | 376.2 | 143.1 | 219.6 |
+| CLK to SN | DN | fall | 288.5 | 401.9 | 113.9 | 183.5 |
 
 ## Energy
 
@@ -34,14 +34,14 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| D to S | CLK | rise | 7.54 | 5.94 |
-| D to S | CLK | fall | 11.59 | 9.12 |
-| CLK to S | D | rise | 15.50 | 12.32 |
-| CLK to S | D | fall | 25.73 | 20.03 |
-| DN to SN | CLK | rise | 7.54 | 5.94 |
-| DN to SN | CLK | fall | 11.59 | 9.12 |
-| CLK to SN | DN | rise | 15.50 | 12.32 |
-| CLK to SN | DN | fall | 25.73 | 20.03 |
+| D to S | CLK | rise | 7.53 | 5.94 |
+| D to S | CLK | fall | 11.60 | 9.11 |
+| CLK to S | D | rise | 15.50 | 12.29 |
+| CLK to S | D | fall | 25.75 | 20.03 |
+| DN to SN | CLK | rise | 7.53 | 5.94 |
+| DN to SN | CLK | fall | 11.60 | 9.11 |
+| CLK to SN | DN | rise | 15.50 | 12.29 |
+| CLK to SN | DN | fall | 25.75 | 20.03 |
 
 ## Figures
 

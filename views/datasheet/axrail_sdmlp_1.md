@@ -22,14 +22,14 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| S to Out | !Ip1&!SN | rise | 381.4 | 569.2 | 353.1 | 545.8 |
-| S to Out | !Ip1&!SN | fall | 441.3 | 679.1 | 309.9 | 516.9 |
-| SN to Out | !Ip2&!S | rise | 377.7 | 565.8 | 353.2 | 545.5 |
-| SN to Out | !Ip2&!S | fall | 458.4 | 692.0 | 309.9 | 516.9 |
-| S to Outbar | !Ip1N&!SN | rise | 381.4 | 569.2 | 353.1 | 545.8 |
-| S to Outbar | !Ip1N&!SN | fall | 441.3 | 679.1 | 309.9 | 516.9 |
-| SN to Outbar | !Ip2N&!S | rise | 377.7 | 565.8 | 353.2 | 545.5 |
-| SN to Outbar | !Ip2N&!S | fall | 458.4 | 692.0 | 309.9 | 516.9 |
+| S to Out | !Ip1&!SN | rise | 381.4 | 569.3 | 354.5 | 546.5 |
+| S to Out | !Ip1&!SN | fall | 441.4 | 679.6 | 310.6 | 518.1 |
+| SN to Out | !Ip2&!S | rise | 377.9 | 566.2 | 354.5 | 547.4 |
+| SN to Out | !Ip2&!S | fall | 458.5 | 692.2 | 310.6 | 518.1 |
+| S to Outbar | !Ip1N&!SN | rise | 381.4 | 569.3 | 354.5 | 546.5 |
+| S to Outbar | !Ip1N&!SN | fall | 441.4 | 679.6 | 310.6 | 518.1 |
+| SN to Outbar | !Ip2N&!S | rise | 377.9 | 566.2 | 354.5 | 547.4 |
+| SN to Outbar | !Ip2N&!S | fall | 458.5 | 692.2 | 310.6 | 518.1 |
 
 ## Energy
 
@@ -37,14 +37,14 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| S to Out | !Ip1&!SN | rise | 1.97 | 1.58 |
-| S to Out | !Ip1&!SN | fall | 9.00 | 7.14 |
+| S to Out | !Ip1&!SN | rise | 1.97 | 1.60 |
+| S to Out | !Ip1&!SN | fall | 9.00 | 7.15 |
 | SN to Out | !Ip2&!S | rise | 1.72 | 1.39 |
-| SN to Out | !Ip2&!S | fall | 8.76 | 6.89 |
-| S to Outbar | !Ip1N&!SN | rise | 1.97 | 1.58 |
-| S to Outbar | !Ip1N&!SN | fall | 9.00 | 7.14 |
+| SN to Out | !Ip2&!S | fall | 8.77 | 6.90 |
+| S to Outbar | !Ip1N&!SN | rise | 1.97 | 1.60 |
+| S to Outbar | !Ip1N&!SN | fall | 9.00 | 7.15 |
 | SN to Outbar | !Ip2N&!S | rise | 1.72 | 1.39 |
-| SN to Outbar | !Ip2N&!S | fall | 8.76 | 6.89 |
+| SN to Outbar | !Ip2N&!S | fall | 8.77 | 6.90 |
 
 ## Figures
 

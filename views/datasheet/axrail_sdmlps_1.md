@@ -22,14 +22,14 @@ Delays and output transitions are the Liberty's table values at an input transit
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
-| S to Out | !Ip1&!SN | rise | 391.6 | 583.7 | 354.3 | 547.6 |
-| S to Out | !Ip1&!SN | fall | 445.3 | 686.1 | 310.4 | 518.2 |
-| SN to Out | !Ip2&!S | rise | 391.2 | 583.2 | 354.3 | 547.6 |
-| SN to Out | !Ip2&!S | fall | 444.8 | 685.4 | 310.4 | 518.2 |
-| S to Outbar | !Ip1N&!SN | rise | 391.6 | 583.7 | 354.3 | 547.6 |
-| S to Outbar | !Ip1N&!SN | fall | 445.3 | 686.1 | 310.4 | 518.2 |
-| SN to Outbar | !Ip2N&!S | rise | 391.2 | 583.2 | 354.3 | 547.6 |
-| SN to Outbar | !Ip2N&!S | fall | 444.8 | 685.4 | 310.4 | 518.2 |
+| S to Out | !Ip1&!SN | rise | 391.6 | 584.2 | 354.9 | 550.0 |
+| S to Out | !Ip1&!SN | fall | 445.5 | 686.5 | 311.2 | 519.6 |
+| SN to Out | !Ip2&!S | rise | 391.5 | 583.8 | 355.8 | 548.5 |
+| SN to Out | !Ip2&!S | fall | 444.9 | 685.8 | 311.2 | 519.5 |
+| S to Outbar | !Ip1N&!SN | rise | 391.6 | 584.2 | 354.9 | 550.0 |
+| S to Outbar | !Ip1N&!SN | fall | 445.5 | 686.5 | 311.2 | 519.6 |
+| SN to Outbar | !Ip2N&!S | rise | 391.5 | 583.8 | 355.8 | 548.5 |
+| SN to Outbar | !Ip2N&!S | fall | 444.9 | 685.8 | 311.2 | 519.5 |
 
 ## Energy
 
@@ -37,14 +37,14 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
-| S to Out | !Ip1&!SN | rise | 1.57 | 1.31 |
-| S to Out | !Ip1&!SN | fall | 10.82 | 8.62 |
-| SN to Out | !Ip2&!S | rise | 2.21 | 1.83 |
-| SN to Out | !Ip2&!S | fall | 10.15 | 8.08 |
-| S to Outbar | !Ip1N&!SN | rise | 1.57 | 1.31 |
-| S to Outbar | !Ip1N&!SN | fall | 10.82 | 8.62 |
-| SN to Outbar | !Ip2N&!S | rise | 2.21 | 1.83 |
-| SN to Outbar | !Ip2N&!S | fall | 10.15 | 8.08 |
+| S to Out | !Ip1&!SN | rise | 1.57 | 1.33 |
+| S to Out | !Ip1&!SN | fall | 10.83 | 8.63 |
+| SN to Out | !Ip2&!S | rise | 2.22 | 1.84 |
+| SN to Out | !Ip2&!S | fall | 10.16 | 8.08 |
+| S to Outbar | !Ip1N&!SN | rise | 1.57 | 1.33 |
+| S to Outbar | !Ip1N&!SN | fall | 10.83 | 8.63 |
+| SN to Outbar | !Ip2N&!S | rise | 2.22 | 1.84 |
+| SN to Outbar | !Ip2N&!S | fall | 10.16 | 8.08 |
 
 ## Figures
 
