@@ -38,9 +38,12 @@ def read_times(text, where="stage log"):
 
 def read_budgets(text, where="budget table"):
     """Budget by stage, in the order of the table whose first two columns are HEADER."""
-    rows = [line for line in text.splitlines() if line.startswith("|")]
     budgets = None
-    for line in rows:
+    for line in text.splitlines():
+        if not line.startswith("|"):
+            if budgets is not None:
+                break
+            continue
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if budgets is None:
             if tuple(cells[:2]) == HEADER:

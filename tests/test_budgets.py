@@ -72,3 +72,8 @@ def test_the_report_and_a_missing_log(tmp_path, capsys):
     assert "| views | 119 | 120 |  |" in out
     assert budgets.main([str(tmp_path / "nokit.log"), str(TABLE)]) == 1
     assert "nokit.log" in capsys.readouterr().err
+
+
+def test_only_the_budget_table_is_read():
+    text = TABLE.read_text() + "\nMeasured:\n\n| stage | seconds |\n|---|---|\n| views | many |\n"
+    assert budgets.read_budgets(text) == {"views": 120, "characterisation tt": 400, "test": 900, "whole run": 2700}

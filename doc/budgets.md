@@ -1,26 +1,99 @@
 # Budgets
 
-CI prints the wall time of each stage. The first two columns are from `.ci/run` on clean clones of commits 69c4e99 (which drew axrail_sdmlps_1) and e61b8c2 (the routed tiled block), each with an empty HOME on all 8 cores of the machine. Other work ran beside both, a sweep of three to four workers beside most of 69c4e99's run. The last column is from an earlier commit, before axrail_mux4_1 and the rule-pitch placement, pinned to 2 cores with `taskset -c 0,1`. It was not repeated for the later commits.
+CI must end within 45 minutes on a machine of 2 cores. `.ci/run` writes each stage's wall time to `build/ci/stages.log` and at its end prints it beside the budget below (`axrail.budgets`). The comparison is a report and gates nothing, because stage times on a shared machine vary from run to run. A stage missing from the log or a time that cannot be read does fail the run, since then the report itself is broken.
 
-| stage | 69c4e99, 8 cores (s) | e61b8c2, 8 cores (s) | 2 cores, earlier commit (s) | what it runs |
-|---|---|---|---|---|
-| environment | 7 | 6 | 7 | the Python 3.12 environment, from uv's cache |
-| views | 152 | 135 | 8 | layout sources, CDL and LEF of every cell, a worker a cell, most of it axrail_mux4_1 in one worker |
-| layout | 22 | 25 | 20 | one process builds every GDS, most of it gdsfactory's import |
-| kit LVS | 98 | 60 | 51 | the kit's KLayout LVS on each logic cell between taps |
-| second extraction | 22 | 11 | 12 | klayout-pex on axrail_sdmlp_1 |
-| extraction | 4 | 2 | 3 | `signoff extract` of the logic cells |
-| characterisation tt | 275 | 215 | 304 | the logic cells, 7 × 7 grids |
-| characterisation ss | 247 | 248 | 344 | the same at ss |
-| models | 56 | 29 | 31 | Liberty, setup and hold of the SDMLp cells, balance figures |
-| block | 102 | 95 | 47 | OpenROAD-flow-scripts on the routed block, then its counts, margins, pair table and bench |
-| disable arcs | 3 | 3 | | the kit's tri-state cells through our disable runs |
-| tiler | 5 | 3 | | the proof case's counts, brute force, Verilog and benches (`make tiler`) |
-| test | 1367 | 1580 | 350 | pytest and `signoff run` with its fault replays; `make test` also repeats the block and the second extraction |
-| whole run | 2361 | 2413 | 1177 | |
+## Stage budgets
 
-The block stage took about 100 s against the plan's 10 minutes on 2 cores. The test stage holds the tiler's benches with each SDMLp cell and the routed block's bench, each about three minutes of ngspice a corner in `signoff run`.
+| stage | budget on 2 cores (s) | what it runs |
+|---|---|---|
+| tools | 15 | the machine's tools and the kit are present |
+| environment | 30 | the Python 3.12 environment, from uv's cache |
+| views | 120 | layout sources, CDL and LEF of every cell, one worker a core, the largest cells first |
+| layout | 60 | one process builds every GDS, most of it gdsfactory's import |
+| kit LVS | 90 | the kit's KLayout LVS on each logic cell between taps, one row a core |
+| second extraction | 30 | klayout-pex on axrail_sdmlp_1 |
+| extraction | 15 | `signoff extract` of the logic cells |
+| characterisation tt | 300 | the logic cells, 7 × 7 grids |
+| characterisation ss | 300 | the same at ss |
+| models | 60 | balance extraction, setup and hold of both SDMLp cells at once, Liberty, Verilog and datasheets |
+| block | 120 | OpenROAD-flow-scripts on the routed block, then its counts, margins, pair table and bench |
+| disable arcs beside the kit | 15 | the kit's tri-state cells through our disable runs |
+| tiler | 15 | the proof case's counts, brute force, Verilog and benches |
+| test | 1530 | pytest, then `signoff run` with its fault replays |
+| whole run | 2700 | |
 
-`make least-energy`, the sizing sweep of both SDMLp cells (54 candidates), is not part of CI. It took 6.5 minutes on 8 workers with nothing beside it, and 12.5 minutes on 4 workers beside a CI run.
+Characterisation costs about 10 s of CPU per timing group and corner (47 groups, 480 s of CPU a corner, measured on 4 workers). On 2 cores a cell added later therefore costs about 5 s of wall time per timing group in each characterisation stage, 10 s for both corners. signoff's `arcs` and `logic` checks grow with the cells as well. The next release's 66 groups would add about 11 minutes to characterisation alone, so the release that adds them must cut elsewhere or state its overrun.
 
-The plan budgeted 2 minutes for the layout of every cell, 10 minutes for the block on 2 cores and 45 minutes for the whole of CI on 2 cores. The views stage took 135 to 152 s on 8 cores, because routing axrail_mux4_1 takes most of that time in one worker, so the layout budget is missed. On 2 cores the views stage would take about 6 minutes and pytest, which draws the views and axrail_mux4_1 again, longer than on 8. The whole run on 2 cores was not measured for these commits, and at about 40 minutes on 8 cores it would not fit 45 minutes on 2.
+## The 2-core run before the cuts
+
+`.ci/run` on a clean clone of d12197f with an empty HOME, pinned with `taskset -c 0,1`. This session's other work ran on the other six cores of the machine throughout. The whole run took 6,040 s.
+
+| stage | d12197f, 2 cores (s) |
+|---|---|
+| tools | 7 |
+| environment | 17 |
+| views | 345 |
+| layout | 44 |
+| kit LVS | 119 |
+| second extraction | 21 |
+| extraction | 8 |
+| characterisation tt | 1137 |
+| characterisation ss | 1169 |
+| models | 75 |
+| block | 96 |
+| disable arcs beside the kit | 7 |
+| tiler | 5 |
+| test | 2990 |
+
+The test stage held pytest (1,180 s), the second extraction, the models, the block and the disable runs a second time (about 200 s), and `signoff run` (about 1,610 s). signoff runs its checks side by side, so their times overlap. Its report gave these wall times on 2 cores:
+
+| check | seconds |
+|---|---|
+| arcs | 1046 |
+| spec | 1021 |
+| logic | 990 |
+| faults | 567 |
+| abutment | 97 |
+| routed | 78 |
+| drc | 65 |
+| lvs, pex | 16 each |
+| rebuilt, liberty, lef, original, lock | under 10 each |
+
+The benches of `spec` took these wall times, read from their logs' times: `routed_proof` 348 (tt) and 382 (ss), `tiler_proof` 231 and 229, `tiler_proof_sdmlps` 243 and 248, `energy` 43 and 70, the three balance commands 2 to 66 each. The fault replays run on one core each: `tiler_first_wiring` 405 s (the tiler bench at both corners), `swap_s_ip1` 104 s (the logic check of all 17 cells), and `cut_outbar`, `lengthen_x` and `remove_x_contact` 42 to 53 s each, most of it the copy of the project and gdsfactory's import in the rebuild.
+
+pytest's slowest tests were those that drew cells again:
+
+| test | seconds |
+|---|---|
+| `test_lef.py` fixture, every cell drawn | 377 |
+| `test_views.py::test_builds_every_view_as_committed` | 258 |
+| `test_static.py::test_mux4_routes` | 185 |
+| `test_static.py::test_pins_cover_pin_columns_on_pin_tracks[axrail_einvn_2]` | 79 |
+| `test_static.py::test_placements_are_tried_narrowest_first`, both floor orders | 55 and 54 |
+| `test_kit_lvs.py`, three runs of the kit's LVS | 16, 15 and 8 |
+| `test_mirror.py::test_same_inputs_give_equal_layout_sources[axrail_sdmlp_1]` | 14 |
+
+## Cuts
+
+Every check, test, bench row, fault replay and corner that ran before still runs. What went is work done twice or done slowly.
+
+| cut | before | after | measured on |
+|---|---|---|---|
+| The router skips another net's shape that lies at least the space away along x or y before it computes the distance, which gives the same answer, and keeps each bar, pad, cut, move and toll once computed | axrail_mux4_1 drawn in 256 s | 44 s | one core, views byte-equal |
+| A placement floor is planned only once the next candidate could be its own, in the same order as before | axrail_einvn_2 drawn in 59 s | 24 s | one core, views byte-equal |
+| The views stage draws the largest cells first, one worker a core | views stage 345 s | 79 s | 2 cores, with the two cuts above |
+| Tests read the views, the drawn cells (`build/generated/drawn`), GDS, extracted netlists and runs that the stages built, through one session fixture; the searches are tested on small synthetic cells | pytest 1,180 s | 104 s | 2 cores |
+| `make test` runs no stage again: balance, the second extraction, models, derived views, the block and the disable runs leave stamps | about 200 s in the test stage | 0 | `make -n test` after the stages prints only pytest and signoff |
+| Characterisation: ngspice's truncation error sets the step in place of a 10 ps cap, runs altered in one session, a two-state arc screened at the grid's corners and middle, enable runs stopped after their edge, pin charge and leakage one deck a cell | 2,372 s of CPU at tt, 2,282 at ss | 480 and 477 | 4 workers |
+| The kit's LVS runs one row a core | 119 s | 59 s | 2 cores |
+| Setup and hold of both SDMLp cells run at once | about 58 s | about 30 s | 2 cores |
+| The fault `swap_s_ip1` judges the logic of the one cell it changes | 63 s of replay | about 3 s | the logic check of axrail_sdmlp_1 alone, unpatched, on 2 cores |
+
+The characterisation tables moved with the new step. Against the tables of the 10 ps cap, every delay and slew at a load above 1 fF lies within 1 % or 0.5 ps, largest 0.95 %. In the 1 fF column and the three-state release tables, 631 entries moved further, up to 12.6 % on a slew of 11 ps. Each of these was run again with a 0.5 ps step, and the new value lay nearer that run in 630 of them, because a 10 ps step is coarse for an edge of 10 to 50 ps. Energies moved by at most 0.056 fJ, which is 0.9 % of the smallest energy above 1 fJ. Liberty, Verilog, datasheets and the notes that read them were rerun.
+
+## What is left
+
+- signoff's own checks take about 26 minutes of the 2-core run, and their work follows from the library (arcs, logic) and the benches. A bench's time step sets its figures: `tiler_proof` at 10 ps in place of 5 ps halved its time and moved its mean energy by 0.9 %, so the benches keep their step.
+- `tiler_first_wiring` replays the tiler bench at both corners on one core, about 400 s.
+- axrail_mux4_1 costs about 20 s of CPU per group and corner against 6.5 s for the other cells, because it has 30 devices and runs three screened states an arc.
+- The three tests of `test_kit_lvs.py` that run the kit's LVS take about 35 s on 2 cores.
