@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and the faults found are listed below with their fixes, which the plan now carries. A second review of the plan, by reading only, raised the cases S1 to S4. The review of the first release raised F1 to F11, and the review of the changed plan R11 to R14. Drawing axrail_mux4_1 raised M1 to M4, the routed tiled block B1 and B2, and select symmetry Y1 and Y2. Where a covering test belongs to a part that is not built yet, the test is named by its row in ``signoff/pending``.
+The plan was reviewed before design work, and the faults found are listed below with their fixes, which the plan now carries. A second review of the plan, by reading only, raised the cases S1 to S4. The review of the first release raised F1 to F11, the review of the changed plan R11 to R14, and the review of the second release plan R15 to R19, of which R15, the CI budget, is covered here and the others come with the parts they concern. Drawing axrail_mux4_1 raised M1 to M4, the routed tiled block B1 and B2, and select symmetry Y1 and Y2. Where a covering test belongs to a part that is not built yet, the test is named by its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,11 @@ The plan was reviewed before design work, and the faults found are listed below 
      - In a schematic deck, pre-discharge devices and the inverter's NMOS at 0.15 um cut the tt cycle from 25.9 to 20.3 fJ and sped select rise to Out rise at ss from 103.6 to 84.9 ps, so a rule that bounds only that delay admits them, while select fall to Out fall at ss grew from 210.5 to 364.7 ps.
      - The sweep admits a candidate only if its select rise to Out rise, its pre-discharge from select fall to Out fall and the hold of node x, all at ss into the bench's load, are each no worse than the present sizes give (``axrail.sweep``).
      - ``tests/test_sweep.py``: each delay bound and the hold bound with a candidate 1 ps worse and 1 ps better, the least energy picked with the candidates in both orders, and a candidate whose run fails, which fails the sweep.
+   * - R15
+     - high
+     - Everything but characterisation took 32.5 minutes of CI on 8 cores (e61b8c2) and the plan gave characterisation 13 minutes on 2 cores, so the 45 minute budget on 2 cores failed before any cell was added, and the budget row named a 2-core measurement that had not been made. The 2-core run of d12197f took 6,040 s.
+     - Stage budgets on 2 cores that add up to 45 minutes, with the cost of a timing group for cells added later (``doc/budgets.md``). Repeated work cut: tests read what the stages built, ``make test`` runs no stage again, the router and the floor search do the same work faster, the kit's LVS and the setup runs use every core, the fault swap_s_ip1 judges its one cell, and characterisation costs about 10 s of CPU per group and corner instead of about 50. CI prints each stage beside its budget.
+     - The 2-core run of ``.ci/run`` on a clean clone pinned with ``taskset -c 0,1``, in ``doc/budgets.md`` with its commit, and the stage table that every ``.ci/run`` prints; ``tests/test_budgets.py`` for the table's reader.
    * - S1
      - high
      - The SDMLp cell inverts, but the plan's tiler reads Out as the true rail. A schematic deck of f = a ? b·c : d gave the wrong value in 8 of 16 input cases at tt (``make review``, ``tiler_polarity``), and no planned check compares the block with its function.

@@ -13,13 +13,13 @@ def rows(log):
 
 
 def test_every_stage_just_under_its_budget():
-    found = rows("under.log")
+    found = rows("under.txt")
     assert [stage for stage, _, _, _ in found] == ["views", "characterisation tt", "test", "whole run"]
     assert not any(over for _, _, _, over in found)
 
 
 def test_one_stage_just_over_is_marked():
-    found = {stage: (time, budget, over) for stage, time, budget, over in rows("over.log")}
+    found = {stage: (time, budget, over) for stage, time, budget, over in rows("over.txt")}
     assert found["characterisation tt"] == (401, 400, True)
     assert [stage for stage, (_, _, over) in found.items() if over] == ["characterisation tt"]
 
@@ -31,12 +31,12 @@ def test_a_time_equal_to_its_budget_is_not_over():
 
 def test_a_missing_stage_fails():
     with pytest.raises(budgets.BudgetError, match="no time for characterisation tt"):
-        rows("missing.log")
+        rows("missing.txt")
 
 
 def test_a_garbled_time_fails():
     with pytest.raises(budgets.BudgetError, match="line 2: '3x9' is not a whole number"):
-        rows("garbled.log")
+        rows("garbled.txt")
 
 
 def test_a_stage_without_a_budget_fails():
@@ -66,7 +66,7 @@ def test_a_note_without_the_table_fails():
 
 
 def test_the_report_and_a_missing_log(tmp_path, capsys):
-    assert budgets.main([str(CASES / "over.log"), str(TABLE)]) == 0
+    assert budgets.main([str(CASES / "over.txt"), str(TABLE)]) == 0
     out = capsys.readouterr().out.splitlines()
     assert "| characterisation tt | 401 | 400 | over |" in out
     assert "| views | 119 | 120 |  |" in out
