@@ -89,6 +89,8 @@ Every check, test, bench row, fault replay and corner that ran before still runs
 | Setup and hold of both SDMLp cells run at once | about 58 s | about 30 s | 2 cores |
 | The fault `swap_s_ip1` judges the logic of the one cell it changes | 63 s of replay | about 3 s | the logic check of axrail_sdmlp_1 alone, unpatched, on 2 cores |
 
+pytest collected 657 tests before the cuts and 775 after. Four tests of the searches moved from real cells to small synthetic ones, and each says so in a comment: `test_static.py::test_placements_are_tried_narrowest_first` (a NAND3, was axrail_einvn_2), `test_static.py::test_first_order_is_freed_by_negotiation` (a grid of four columns, was `test_mux4_first_order_is_freed_by_negotiation` on axrail_mux4_1) and `test_mirror.py::test_same_inputs_give_equal_layout_sources` (two synthetic dual-rail cells, was axrail_sdmlp_1 and axrail_pdbuf_2). The real cells are held by the views stage, whose output the tests and signoff's `rebuilt` check compare with the committed views byte for byte.
+
 The characterisation tables moved with the new step. Against the tables of the 10 ps cap, every delay and slew at a load above 1 fF lies within 1 % or 0.5 ps, largest 0.95 %. In the 1 fF column and the three-state release tables, 631 entries moved further, up to 12.6 % on a slew of 11 ps. Each of these was run again with a 0.5 ps step, and the new value lay nearer that run in 630 of them, because a 10 ps step is coarse for an edge of 10 to 50 ps. Energies moved by at most 0.056 fJ, which is 0.9 % of the smallest energy above 1 fJ. Liberty, Verilog, datasheets and the notes that read them were rerun.
 
 ## What is left
