@@ -88,16 +88,16 @@ The same margins are measured in ngspice by the bench before routing (`tiler_pro
 
 | edge | bound | STA tt | ngspice tt, routed | ngspice tt, before | STA ss | ngspice ss, routed | ngspice ss, before |
 |---|---|---|---|---|---|---|---|
-| u_n0 over u_n3 | rise | 145.6 | 140 | 135 | 235.8 | 225 | 220 |
-| u_n0 over u_n3 | fall | 135.4 | 140 | 130 | 219.6 | 225 | 205 |
-| u_n0 over u_n1 | rise | 362.5 | 365 | 345 | 588.7 | 585 | 565 |
-| u_n0 over u_n1 | fall | 141.3 | 150 | 140 | 229.3 | 240 | 225 |
-| u_n1 over u_n2 | rise | 153.7 | 145 | 140 | 248.9 | 235 | 225 |
-| u_n1 over u_n2 | fall | 132.2 | 140 | 125 | 215.2 | 230 | 205 |
-| u_n3 over u_n1 | rise | 154.7 | 145 | 135 | 250.4 | 230 | 225 |
-| u_n3 over u_n1 | fall | 128.0 | 140 | 130 | 208.3 | 220 | 210 |
+| u_n0 over u_n3 | rise | 145.3 | 140 | 135 | 235.8 | 225 | 220 |
+| u_n0 over u_n3 | fall | 135.7 | 140 | 130 | 219.9 | 225 | 205 |
+| u_n0 over u_n1 | rise | 361.8 | 365 | 345 | 588.0 | 585 | 565 |
+| u_n0 over u_n1 | fall | 141.6 | 150 | 140 | 229.6 | 240 | 225 |
+| u_n1 over u_n2 | rise | 153.5 | 145 | 140 | 248.5 | 235 | 225 |
+| u_n1 over u_n2 | fall | 132.4 | 140 | 125 | 215.4 | 230 | 205 |
+| u_n3 over u_n1 | rise | 154.5 | 145 | 135 | 250.2 | 230 | 225 |
+| u_n3 over u_n1 | fall | 128.2 | 140 | 130 | 208.6 | 220 | 210 |
 
-The STA columns are from `make block`. The routed columns are from `signoff sim signoff/axrail.toml routed_proof` at each corner, and the columns before routing from the bench `tiler_proof` of one `signoff run signoff/axrail.toml`, all on the cells that signoff extracts. STA and the routed simulation agree within 12 ps on every edge at tt and 21 ps at ss. The least margins are 145.6 ps (rise) and 128.0 ps (fall) at tt, and 235.8 and 208.3 ps at ss, so none is negative. The fall margin is about one SDMLp pre-discharge, because the parent's and the child's selects fall through equal paths. The rise margin is about one buffer, which is what the chain's 1.5 of an evaluation at the heavy Liberty point leaves once a routed SDMLp evaluates in about 60 ps at tt and 240 ps at ss.
+The STA columns are from `make block` and the ngspice columns from the benches `routed_proof` and `tiler_proof` of `signoff run signoff/axrail.toml`, both in the 2-core `.ci/run` of commit d213e27, on the Liberty of that commit and the cells that signoff extracts. STA and the routed simulation agree within 12 ps on every edge at tt and 21 ps at ss. The least margins are 145.3 ps (rise) and 128.2 ps (fall) at tt, and 235.8 and 208.6 ps at ss, so none is negative. The fall margin is about one SDMLp pre-discharge, because the parent's and the child's selects fall through equal paths. The rise margin is about one buffer, which is what the chain's 1.5 of an evaluation at the heavy Liberty point leaves once a routed SDMLp evaluates in about 60 ps at tt and 240 ps at ss.
 
 ## Simulation after routing
 
@@ -108,15 +108,15 @@ The STA columns are from `make block`. The routed columns are from `signoff sim 
 | outputs that miss the truth table | 0 | 0 | 0 | 0 |
 | pairs that did not rise exactly once in a cycle | 0 | 0 | 0 | 0 |
 | pairs whose rails both rose in a cycle | 0 | 0 | 0 | 0 |
-| mean energy per cycle (fJ) | 451.46 | 512.29 | 361.95 | 411.46 |
-| spread over the inputs (%) | 2.96 | 7.05 | 2.84 | 7.07 |
-| standard deviation over the mean (%) | 0.95 | 2.38 | 0.91 | 2.37 |
+| mean energy per cycle (fJ) | 451.48 | 512.30 | 361.96 | 411.46 |
+| spread over the inputs (%) | 2.98 | 7.06 | 2.86 | 7.07 |
+| standard deviation over the mean (%) | 0.96 | 2.38 | 0.92 | 2.37 |
 
-The columns before routing are from the bench `tiler_proof` of one `signoff run signoff/axrail.toml`, and the routed ones from `signoff sim signoff/axrail.toml routed_proof` at each corner, on the cells as now drawn. A run of `routed_proof` takes about 170 s.
+The columns before routing are from the bench `tiler_proof` and the routed ones from the bench `routed_proof`, both of `signoff run signoff/axrail.toml` in the 2-core `.ci/run` of commit d213e27. A run of `routed_proof` took 260 s at tt and 277 s at ss there, beside signoff's other work on the two cores.
 
 Routing adds 60.8 fJ a cycle at tt. As a hand check, the nets that switch every cycle (CLK, the eight chain nets and the four level clocks) hold 17.1 fF of wire in the SPEF, and one rail of each of the eight pairs switches, 10.4 fF on the average of the pairs. At 1.2 V that is 1.44 × 27.5 = 39.6 fJ. The inputs change 30 times in the 16 cycles, and each change charges one input rail of 6.0 fF on the average, another 16.2 fJ a cycle. The estimate of 55.8 fJ is 8 % under the simulated 60.8 fJ, partly because a wire that couples to another switching net draws more than its capacitance to ground.
 
-The spread over the inputs is mostly the inputs' own. Between 1 and 4 input rails rise at the start of a cycle, as the count steps through the 16 values, and a rail of 6.0 fF costs 8.7 fJ. With the tiled part fixed on one axis the input nets run further to it, so the spread grows from 2.96 % before routing to 7.05 %.
+The spread over the inputs is mostly the inputs' own. Between 1 and 4 input rails rise at the start of a cycle, as the count steps through the 16 values, and a rail of 6.0 fF costs 8.7 fJ. With the tiled part fixed on one axis the input nets run further to it, so the spread grows from 2.98 % before routing to 7.06 %.
 
 ## Rail balance after routing
 

@@ -32,8 +32,8 @@ Beside them, from the Liberty and the LEF (`doc/select_symmetry.md`):
 | figure | axrail_sdmlp_1 | axrail_sdmlps_1 | axrail_mux2_1 |
 |---|---|---|---|
 | area (um²) | 30.85 | 45.36 | 16.33 |
-| select rise to output rise at ss, at the tiler's point (ps) | 569.2 | 583.7 | |
-| pre-discharge at ss, at the tiler's point (ps) | 692.0 | 686.1 | |
+| select rise to output rise at ss, at the tiler's point (ps) | 569.3 | 584.2 | |
+| pre-discharge at ss, at the tiler's point (ps) | 692.2 | 686.5 | |
 | S and SN pin capacitance at tt (fF) | 5.47 and 5.84 | 6.51 and 6.46 | |
 
 Our target for the better cell's spread is 1 % (the stretch row `energy_sdmlps_spread`), and axrail_sdmlps_1 meets it at 0.41 % at tt and 0.44 % at ss. It costs 3.7 % more a cycle than axrail_sdmlp_1 at tt and 47 % more area.
@@ -46,14 +46,14 @@ The stack's part is in the circuit rather than the layout. In `benches/review/se
 
 ## Tiled block with each cell
 
-The tiler takes the dual-rail cell by name (`--cell`), and `make tiler` writes the proof block's bench with each: `benches/tiler_proof.sp` and `benches/tiler_proof_sdmlps.sp`, run by signoff as `tiler_proof` and `tiler_proof_sdmlps`. From the same `signoff run`:
+The tiler takes the dual-rail cell by name (`--cell`), and `make tiler` writes the proof block's bench with each: `benches/tiler_proof.sp` and `benches/tiler_proof_sdmlps.sp`, run by signoff as `tiler_proof` and `tiler_proof_sdmlps`. From the `signoff run` in the 2-core `.ci/run` of commit d213e27:
 
 | figure | axrail_sdmlp_1 tt | axrail_sdmlps_1 tt | axrail_sdmlp_1 ss | axrail_sdmlps_1 ss |
 |---|---|---|---|---|
 | outputs that miss the truth table, pairs that did not rise once, pairs whose rails both rose | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| mean energy per cycle (fJ) | 451.46 | 459.64 | 361.95 | 368.82 |
-| spread over the inputs (%) | 2.96 | 3.00 | 2.84 | 2.94 |
-| standard deviation over the mean (%) | 0.95 | 1.00 | 0.91 | 0.97 |
+| mean energy per cycle (fJ) | 451.48 | 459.67 | 361.96 | 368.84 |
+| spread over the inputs (%) | 2.98 | 3.00 | 2.86 | 2.94 |
+| standard deviation over the mean (%) | 0.96 | 1.00 | 0.92 | 0.98 |
 
 The block's spread does not follow the cell's. Between 1 and 4 of its input rails rise at the start of a cycle, and the level clocks and select buffers switch in every cycle, so the four cells are a small part of the block's energy and the inputs' own variation sets the spread (`doc/block.md`).
 

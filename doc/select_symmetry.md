@@ -47,12 +47,12 @@ So the comparer's result depends on the order and names of the layout's nets, an
 
 ## Timing
 
-From the Liberty of our own runs, at the point the tiler reads (329.4 ps input transition, 64.8 fF), the slowest arc of each kind:
+From the Liberty of our own runs (commit d213e27), at the point the tiler reads (329.4 ps input transition, 64.8 fF), the slowest arc of each kind:
 
 | arc | axrail_sdmlp_1 tt | axrail_sdmlps_1 tt | axrail_sdmlp_1 ss | axrail_sdmlps_1 ss |
 |---|---|---|---|---|
-| select rise to output rise (ps) | 381.4 | 391.6 | 569.2 | 583.7 |
-| select fall to output fall, the pre-discharge (ps) | 458.4 | 445.3 | 692.0 | 686.1 |
+| select rise to output rise (ps) | 381.4 | 391.6 | 569.3 | 584.2 |
+| select fall to output fall, the pre-discharge (ps) | 458.5 | 445.5 | 692.2 | 686.5 |
 
 | pin capacitance, tt (fF) | axrail_sdmlp_1 | axrail_sdmlps_1 |
 |---|---|---|

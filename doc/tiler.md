@@ -8,7 +8,7 @@ runs `python -m axrail.tiler tests/cases/tiler/proof.pla --all-orders --brute-fo
 
 ## Clocking
 
-Each variable level has its own axrail_pdbuf_2, whose select pair is the level's variable and its complement gated by the level's clock. That clock is CLK gated by an axrail_mux2_1 (A0 tied low, S on CLK) with a delayed copy of the clock of the level below, and the bottom level's with a delayed copy of CLK. So rises climb the diagram, and every fall comes from CLK through one gate. The delay is a chain of axrail_buf_1, as many as 1.5 times one SDMLp evaluation at ss needs. At the Liberty point the Verilog models use (329.4 ps transition, 64.8 fF), the slowest select-to-output rise at ss is 569.2 ps and a buffer's faster edge 504.6 ps, so each level has two buffers. Both figures are read at that one heavy load, while the buffers in the chain drive one buffer each, so the sizing is a first one. The bench after extraction below shows that it holds, and the routed block's margins in `doc/block.md` bound it with OpenSTA at tt and ss (least rise margin 145.6 ps at tt). Only a drive of 2 exists for the pre-discharge buffer, so no level's drive is chosen for its fan-out yet.
+Each variable level has its own axrail_pdbuf_2, whose select pair is the level's variable and its complement gated by the level's clock. That clock is CLK gated by an axrail_mux2_1 (A0 tied low, S on CLK) with a delayed copy of the clock of the level below, and the bottom level's with a delayed copy of CLK. So rises climb the diagram, and every fall comes from CLK through one gate. The delay is a chain of axrail_buf_1, as many as 1.5 times one SDMLp evaluation at ss needs. At the Liberty point the Verilog models use (329.4 ps transition, 64.8 fF), the slowest select-to-output rise at ss is 569.3 ps and a buffer's faster edge 504.9 ps in the Liberty of commit d213e27, so each level has two buffers. Both figures are read at that one heavy load, while the buffers in the chain drive one buffer each, so the sizing is a first one. The bench after extraction below shows that it holds, and the routed block's margins in `doc/block.md` bound it with OpenSTA at tt and ss (least rise margin 145.3 ps at tt). Only a drive of 2 exists for the pre-discharge buffer, so no level's drive is chosen for its fan-out yet.
 
 ## Outputs and bench
 
@@ -18,16 +18,16 @@ The deck (`benches/tiler_proof.sp`) is the bench `tiler_proof` of `signoff/axrai
 
 ## Results
 
-Made by one `signoff run signoff/axrail.toml` (its bench `tiler_proof`) at tt and at ss, on the netlists that signoff extracts from the cells as now drawn, with the deck that `make tiler` wrote. The margins are those of the table in `doc/block.md`, whose last columns come from this bench, and the same block tiled with axrail_sdmlps_1 is compared in `doc/energy.md`.
+Made by `signoff run signoff/axrail.toml` (its bench `tiler_proof`) in the 2-core `.ci/run` of commit d213e27, at tt and at ss, on the netlists that signoff extracts from the cells as now drawn, with the deck that `make tiler` wrote. The margins are those of the table in `doc/block.md`, whose last columns come from this bench, and the same block tiled with axrail_sdmlps_1 is compared in `doc/energy.md`.
 
 | figure | tt | ss |
 |---|---|---|
 | outputs that miss the truth table | 0 | 0 |
 | pairs that did not rise exactly once in a cycle | 0 | 0 |
 | pairs whose rails both rose in a cycle | 0 | 0 |
-| mean energy per cycle (fJ) | 451.46 | 361.95 |
-| spread over the inputs (%) | 2.96 | 2.84 |
-| standard deviation over the mean (%) | 0.95 | 0.91 |
+| mean energy per cycle (fJ) | 451.48 | 361.96 |
+| spread over the inputs (%) | 2.98 | 2.86 |
+| standard deviation over the mean (%) | 0.96 | 0.92 |
 
 The block holds four SDMLp cells, one tie, and for each of its four levels two buffers, a gate and a pre-discharge buffer. One SDMLp cell alone costs 34.23 fJ a cycle at tt in the energy bench (`doc/energy.md`), and four times that is about 137 fJ of the block's 451 fJ, though the cells' loads in the block differ from the bench's 5 fF. The rest goes to the level clocks, since every cycle each level's buffers, gate and select buffer switch up and down, but this bench does not measure the parts apart. The spread over the inputs comes mostly from the inputs themselves, since between 1 and 4 input rails rise at the start of a cycle as the count steps through the 16 values.
 
