@@ -86,7 +86,7 @@ The plan was reviewed before design work, and the faults found are listed below 
      - high
      - Everything but characterisation took 32.5 minutes of CI on 8 cores (e61b8c2) and the plan gave characterisation 13 minutes on 2 cores, so the 45 minute budget on 2 cores failed before any cell was added, and the budget row named a 2-core measurement that had not been made. The 2-core run of d12197f took 6,040 s.
      - Stage budgets on 2 cores that add up to 45 minutes, with the cost of a timing group for cells added later (``doc/budgets.md``). Repeated work cut: tests read what the stages built, ``make test`` runs no stage again, the router and the floor search do the same work faster, the kit's LVS and the setup runs use every core, the fault swap_s_ip1 judges its one cell, and characterisation costs about 10 s of CPU per group and corner instead of about 50. CI prints each stage beside its budget.
-     - The 2-core run of ``.ci/run`` on a clean clone pinned with ``taskset -c 0,1``, in ``doc/budgets.md`` with its commit, and the stage table that every ``.ci/run`` prints; ``tests/test_budgets.py`` for the table's reader.
+     - The 2-core run of ``.ci/run`` on a clean clone of d213e27 pinned with ``taskset -c 0,1``, green in 2,281 s (``doc/budgets.md``), and the stage table that every ``.ci/run`` prints; ``tests/test_budgets.py`` for the table's reader.
    * - S1
      - high
      - The SDMLp cell inverts, but the plan's tiler reads Out as the true rail. A schematic deck of f = a ? b·c : d gave the wrong value in 8 of 16 input cases at tt (``make review``, ``tiler_polarity``), and no planned check compares the block with its function.

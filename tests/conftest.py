@@ -1,13 +1,15 @@
 import os
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from axrail import KIT, geometry, rules
+from axrail import KIT, characterise, geometry, netlist, rules
 
 KIT_DECKS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / KIT / rules.DECK_FOLDER
-BUILD = Path(__file__).resolve().parent.parent / "build"
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
 SUFFIX = {"layout": "py", "cdl": "cdl", "lef": "lef"}
 
 
@@ -57,3 +59,21 @@ def kit_copy(tmp_path):
     target = tmp_path / "pdk" / KIT / rules.DECK_FOLDER
     shutil.copytree(KIT_DECKS, target, ignore=shutil.ignore_patterns("*.png", "*.md"))
     return tmp_path / "pdk"
+
+
+@pytest.fixture
+def stand_in_runs(tmp_path, monkeypatch):
+    """Characterises a cell with run_sides replaced and its pin charge and leakage stood in; the runs'
+    folders lie under tmp_path / runs."""
+    def characterise_with(name, sides, corner, grid):
+        monkeypatch.setattr(characterise, "run_sides", sides)
+        monkeypatch.setattr(characterise, "_capacitance", lambda circuit, corner, extracted, cases, *args:
+                            {pin: {"rise": 1.0, "fall": 1.0} for pin, _ in cases})
+        monkeypatch.setattr(characterise, "_leakage",
+                            lambda circuit, corner, extracted, states, folder: [1.0] * len(states))
+        extracted = tmp_path / f"{name}.spice"
+        extracted.write_text("* stand-in\n")
+        circuit = netlist.read_cell(ROOT / "cells", name)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            return characterise.characterise(circuit, corner, extracted, tmp_path / "runs", pool, grid)
+    return characterise_with

@@ -1,4 +1,3 @@
-from concurrent.futures import ThreadPoolExecutor
 from itertools import product
 
 import pytest
@@ -57,27 +56,17 @@ def test_mux4_arcs_are_those_of_the_kit():
     assert len(found) == 12
 
 
-def test_two_arcs_of_one_pin_run_in_folders_of_their_own(tmp_path, monkeypatch):
+def test_two_arcs_of_one_pin_run_in_folders_of_their_own(tmp_path, stand_in_runs):
     # S0 of axrail_mux4_1 has two positive arcs that differ only in their condition
     decks = []
+
     def sides(circuit, corner, extracted, arc, runs, slews, loads, folder):
         decks.append((folder.relative_to(tmp_path), arc.when, runs))
         # The screening runs at the middle point pick each arc's last side state
         return {run: {key: float(run[0]) for key in ("first_delay", "first_slew", "second_delay", "second_slew",
                                                      "first_energy", "second_energy")} for run in runs}
 
-    monkeypatch.setattr(characterise, "run_sides", sides)
-    monkeypatch.setattr(characterise, "_capacitance",
-                        lambda circuit, corner, extracted, cases, *args: {pin: {"rise": 1.0, "fall": 1.0}
-                                                                          for pin, _ in cases})
-    monkeypatch.setattr(characterise, "_leakage", lambda circuit, corner, extracted, states, folder: [1.0] * len(states))
-    extracted = tmp_path / "axrail_mux4_1.spice"
-    extracted.write_text("* stand-in\n")
-    circuit = netlist.read_cell(views.ROOT / "cells", "axrail_mux4_1")
-    corner = characterise.Corner("tt", "tt", 1.2, 25)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        result = characterise.characterise(circuit, corner, extracted, tmp_path / "runs", pool,
-                                           ([0.1, 0.2], [0.01]))
+    result = stand_in_runs("axrail_mux4_1", sides, characterise.Corner("tt", "tt", 1.2, 25), ([0.1, 0.2], [0.01]))
     assert len(result["arcs"]) == 12
     whens = {}
     for folder, when, _ in decks:

@@ -1,5 +1,3 @@
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -7,8 +5,6 @@ import pytest
 from axrail import characterise, netlist, views
 from axrail.characterise import SETTLED, CharacteriseError
 
-ROOT = Path(__file__).resolve().parent.parent
-EXTRACTED = ROOT / "build" / "extracted" / "axrail_inv_1.spice"
 CORNER = characterise.Corner("tt", "tt", 1.2, 25)
 KEYS = ("first_delay", "first_slew", "second_delay", "second_slew", "first_energy", "second_energy")
 GRID = ([0.1, 0.2, 0.4], [0.01, 0.05, 0.1])
@@ -259,32 +255,24 @@ def test_a_middle_point_that_was_not_screened_fails():
         characterise.chosen_sides(screened({(0, 0, 0): {}, (1, 0, 0): {}}), (1, 1))
 
 
-def run_mux2(tmp_path, monkeypatch, slower):
+def run_mux2(tmp_path, stand_in_runs, slower):
     """axrail_mux2_1 over a 3 by 3 grid, with side state 1 of each two-state arc slower by 1 ps in every
     figure except those that slower gives to state 0."""
     decks = []
+
     def sides(circuit, corner, extracted, arc, runs, slews, loads, folder):
         decks.append((folder.relative_to(tmp_path), runs))
+
         def value(run, key):
             slow = (run[0] == 1) != (((run[1], run[2]), key) in slower)
             return 0.1 + (1e-3 if slow else 0)
         return {run: {key: value(run, key) for key in KEYS} for run in runs}
 
-    monkeypatch.setattr(characterise, "run_sides", sides)
-    monkeypatch.setattr(characterise, "_capacitance",
-                        lambda circuit, corner, extracted, cases, *args: {pin: {"rise": 1.0, "fall": 1.0}
-                                                                          for pin, _ in cases})
-    monkeypatch.setattr(characterise, "_leakage", lambda circuit, corner, extracted, states, folder: [1.0] * len(states))
-    extracted = tmp_path / "axrail_mux2_1.spice"
-    extracted.write_text("* stand-in\n")
-    circuit = netlist.read_cell(views.ROOT / "cells", "axrail_mux2_1")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        result = characterise.characterise(circuit, CORNER, extracted, tmp_path / "runs", pool, GRID)
-    return result, decks
+    return stand_in_runs("axrail_mux2_1", sides, CORNER, GRID), decks
 
 
-def test_a_state_slowest_everywhere_runs_the_grid_alone(tmp_path, monkeypatch):
-    result, decks = run_mux2(tmp_path, monkeypatch, set())
+def test_a_state_slowest_everywhere_runs_the_grid_alone(tmp_path, stand_in_runs):
+    result, decks = run_mux2(tmp_path, stand_in_runs, set())
     grids = sorted(str(folder) for folder, runs in decks if folder.name != "screen")
     # A0 and A1 have two side states each, S one; the screened corners and middle do not run again
     assert grids == ["runs/arc_0/A0_X_combinational_positive_unate_1", "runs/arc_1/A1_X_combinational_positive_unate_1",
@@ -293,8 +281,8 @@ def test_a_state_slowest_everywhere_runs_the_grid_alone(tmp_path, monkeypatch):
     assert result["arcs"][0]["tables"]["fall_transition"] == [[pytest.approx(0.101)] * 3] * 3
 
 
-def test_a_state_slower_in_one_table_at_one_corner_runs_the_whole_grid(tmp_path, monkeypatch):
-    result, decks = run_mux2(tmp_path, monkeypatch, {((2, 0), "second_slew")})
+def test_a_state_slower_in_one_table_at_one_corner_runs_the_whole_grid(tmp_path, stand_in_runs):
+    result, decks = run_mux2(tmp_path, stand_in_runs, {((2, 0), "second_slew")})
     grids = sorted(str(folder) for folder, runs in decks if folder.name != "screen")
     assert "runs/arc_0/A0_X_combinational_positive_unate_0" in grids
     assert "runs/arc_0/A0_X_combinational_positive_unate_1" in grids
@@ -302,15 +290,14 @@ def test_a_state_slower_in_one_table_at_one_corner_runs_the_whole_grid(tmp_path,
 
 # NGSPICE
 
-def test_a_deck_of_two_runs_goes_through_ngspice(tmp_path):
-    if not EXTRACTED.is_file():
-        pytest.fail(f"{EXTRACTED}: missing, run make build/extracted/ready first")
+def test_a_deck_of_two_runs_goes_through_ngspice(tmp_path, built):
+    extracted = built.extracted("axrail_inv_1")
     circuit = netlist.read_cell(views.ROOT / "cells", "axrail_inv_1")
     inverter = characterise.derive_arcs(circuit)[0]
     slews, loads = [0.1, 0.3], [0.005, 0.1]
     runs = [(0, 0, 0), (0, 1, 1)]
     folder = tmp_path / "runs"
-    output = characterise.run_deck(folder, characterise.arc_deck(circuit, CORNER, EXTRACTED, inverter, inverter.sides,
+    output = characterise.run_deck(folder, characterise.arc_deck(circuit, CORNER, extracted, inverter, inverter.sides,
                                                                  runs, slews, loads))
     points = characterise.read_points(output, runs, folder, CORNER.vdd)
     light, heavy = (characterise.figures(points[run], CORNER, slews[run[1]], loads[run[2]], True) for run in runs)

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -7,33 +9,7 @@ from axrail.geometry import Box
 SITE = 0.48
 
 # Two synthetic dual-rail halves: inverters alone, and NANDs sharing an enable across the axis
-PAIR_CELLS = {
-    "pair_inv": """.subckt pair_inv A AN Y YN VDD VSS
-*.PININFO A:I AN:I Y:O YN:O VDD:B VSS:B
-* pair A AN
-* pair Y YN
-Xn1 Y A VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-Xp1 Y A VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-Xn2 YN AN VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-Xp2 YN AN VDD VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-.ends
-""",
-    "pair_nand": """.subckt pair_nand A AN E Y YN VDD VSS
-*.PININFO A:I AN:I E:I Y:O YN:O VDD:B VSS:B
-* pair A AN
-* pair m mbar
-* pair Y YN
-Xn1 Y A m VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-Xn2 m E VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-Xp1 Y A VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
-Xp2 Y E VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
-Xn3 YN AN mbar VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-Xn4 mbar E VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-Xp3 YN AN VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
-Xp4 YN E VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
-.ends
-""",
-}
+SYNTHETIC = Path(__file__).resolve().parent / "cases" / "synthetic"
 
 
 @pytest.fixture(scope="module", params=["axrail_sdmlp_1", "axrail_pdbuf_2"])
@@ -92,10 +68,9 @@ def test_width_is_an_odd_number_of_sites(cell):
 
 # Synthetic cells in place of axrail_sdmlp_1 and axrail_pdbuf_2; the views stage's output against the
 # committed views holds every real cell to the bytes of an earlier run
-@pytest.mark.parametrize("name", sorted(PAIR_CELLS))
-def test_same_inputs_give_equal_layout_sources(tmp_path, name):
-    (tmp_path / f"{name}.sp").write_text(PAIR_CELLS[name])
-    circuit = netlist.read_cell(tmp_path, name)
+@pytest.mark.parametrize("name", ["pair_inv", "pair_nand"])
+def test_same_inputs_give_equal_layout_sources(name):
+    circuit = netlist.read_cell(SYNTHETIC, name)
     first = mirror.synthesise(circuit, slice_template.build())
     assert [pin.name for pin in first.pins] == circuit.ports
     again = mirror.synthesise(circuit, slice_template.build())

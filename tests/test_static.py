@@ -1,19 +1,12 @@
+from pathlib import Path
+
 import pytest
 
 from axrail import netlist, route, slice as slice_template, static, views, writers
 from axrail.geometry import Box, um
 
-# Three gates in series on the n side, so each floor gives a wider cell
-NAND3 = """.subckt nand3 A B C Y VDD VSS
-*.PININFO A:I B:I C:I Y:O VDD:B VSS:B
-Xn1 Y A m1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-Xn2 m1 B m2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-Xn3 m2 C VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-Xp1 Y A VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
-Xp2 Y B VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
-Xp3 Y C VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1
-.ends
-"""
+# Small subcircuits for the search tests
+SYNTHETIC = Path(__file__).resolve().parent / "cases" / "synthetic"
 
 
 @pytest.fixture(scope="module")
@@ -51,11 +44,11 @@ def test_dense_cells_keep_the_kit_width(built):
         assert round(built.cell(name).width, 4) == 1.92, name
 
 
-# A synthetic NAND3 in place of axrail_einvn_2, whose exact order search took a minute a run
+# A synthetic NAND3 in place of axrail_einvn_2, whose exact order search took a minute a run. Its three
+# gates in series on the n side make each floor give a wider cell
 @pytest.mark.parametrize("floors", [(0.0, 0.72, 0.96), (0.96, 0.72, 0.0)])
-def test_placements_are_tried_narrowest_first(slice_, monkeypatch, tmp_path, floors):
-    (tmp_path / "nand3.sp").write_text(NAND3)
-    circuit = netlist.read_cell(tmp_path, "nand3")
+def test_placements_are_tried_narrowest_first(slice_, monkeypatch, floors):
+    circuit = netlist.read_cell(SYNTHETIC, "nand3")
     least = {floor: static.plan(circuit.devices, slice_, circuit.ports, floor).width for floor in floors}
     assert least == {0.0: 2.4, 0.72: 2.88, 0.96: 3.36}
     tried = []

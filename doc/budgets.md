@@ -24,6 +24,30 @@ CI must end within 45 minutes on a machine of 2 cores. `.ci/run` writes each sta
 
 Characterisation costs about 10 s of CPU per timing group and corner (47 groups, 480 s of CPU a corner, measured on 4 workers). On 2 cores a cell added later therefore costs about 5 s of wall time per timing group in each characterisation stage, 10 s for both corners. signoff's `arcs` and `logic` checks grow with the cells as well. The next release's 66 groups would add about 11 minutes to characterisation alone, so the release that adds them must cut elsewhere or state its overrun.
 
+## Runs after the cuts
+
+`.ci/run` on clean clones of commit d213e27 with an empty HOME: pinned with `taskset -c 0,1` and nothing else of ours running, and then on all 8 cores. The 2-core run ended green in 2,281 s, 38 minutes.
+
+| stage | d12197f, 2 cores (s) | d213e27, 2 cores (s) | d213e27, 8 cores (s) |
+|---|---|---|---|
+| tools | 7 | 0 | EIGHT_tools |
+| environment | 17 | 16 | EIGHT_environment |
+| views | 345 | 80 | EIGHT_views |
+| layout | 44 | 30 | EIGHT_layout |
+| kit LVS | 119 | 52 | EIGHT_kit LVS |
+| second extraction | 21 | 17 | EIGHT_second extraction |
+| extraction | 8 | 6 | EIGHT_extraction |
+| characterisation tt | 1137 | 246 | EIGHT_characterisation tt |
+| characterisation ss | 1169 | 236 | EIGHT_characterisation ss |
+| models | 75 | 42 | EIGHT_models |
+| block | 96 | 86 | EIGHT_block |
+| disable arcs beside the kit | 7 | 4 | EIGHT_disable arcs beside the kit |
+| tiler | 5 | 5 | EIGHT_tiler |
+| test | 2990 | 1461 | EIGHT_test |
+| whole run | 6040 | 2281 | EIGHT_whole run |
+
+In the 2-core run of d213e27 the test stage held pytest (775 tests, 95 s) and `signoff run` (about 1,350 s), which ended SIGNOFF OPEN with only the goal `area_ratio_mux4_1` open. signoff's report gave `arcs` 835 s, `logic` 825 s, `spec` 824 s, `faults` 526 s, `abutment` 91 s, `routed` 67 s and `drc` 24 s. The benches took `routed_proof` 260 and 277 s, `tiler_proof` 202 and 221 s, `tiler_proof_sdmlps` 195 and 202 s and `energy` 51 and 73 s at tt and ss. The fault replays took 38 to 44 s each, but `tiler_first_wiring` 371 s. The faults check starts when the other checks have ended, so the replay of the tiler bench made the last seven to nine minutes of both runs.
+
 ## The 2-core run before the cuts
 
 `.ci/run` on a clean clone of d12197f with an empty HOME, pinned with `taskset -c 0,1`. This session's other work ran on the other six cores of the machine throughout. The whole run took 6,040 s.
@@ -82,7 +106,7 @@ Every check, test, bench row, fault replay and corner that ran before still runs
 | The router skips another net's shape that lies at least the space away along x or y before it computes the distance, which gives the same answer, and keeps each bar, pad, cut, move and toll once computed | axrail_mux4_1 drawn in 256 s | 44 s | one core, views byte-equal |
 | A placement floor is planned only once the next candidate could be its own, in the same order as before | axrail_einvn_2 drawn in 59 s | 24 s | one core, views byte-equal |
 | The views stage draws the largest cells first, one worker a core | views stage 345 s | 79 s | 2 cores, with the two cuts above |
-| Tests read the views, the drawn cells (`build/generated/drawn`), GDS, extracted netlists and runs that the stages built, through one session fixture; the searches are tested on small synthetic cells | pytest 1,180 s | 104 s | 2 cores |
+| Tests read the views, the drawn cells (`build/generated/drawn`), GDS, extracted netlists and runs that the stages built, through one session fixture; the searches are tested on small synthetic cells | pytest 1,180 s | 95 s | the 2-core run of d213e27 |
 | `make test` runs no stage again: balance, the second extraction, models, derived views, the block and the disable runs leave stamps | about 200 s in the test stage | 0 | `make -n test` after the stages prints only pytest and signoff |
 | Characterisation: ngspice's truncation error sets the step in place of a 10 ps cap, runs altered in one session, a two-state arc screened at the grid's corners and middle, enable runs stopped after their edge, pin charge and leakage one deck a cell | 2,372 s of CPU at tt, 2,282 at ss | 480 and 477 | 4 workers |
 | The kit's LVS runs one row a core | 119 s | 59 s | 2 cores |
