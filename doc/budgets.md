@@ -26,48 +26,31 @@ Characterisation costs about 10 s of CPU per timing group and corner (47 groups,
 
 ## Runs after the cuts
 
-`.ci/run` on clean clones of commit d213e27 with an empty HOME: pinned with `taskset -c 0,1` and nothing else of ours running, and then on all 8 cores. The 2-core run ended green in 2,281 s, 38 minutes.
+`.ci/run` on clean clones of commit d213e27 with an empty HOME: pinned with `taskset -c 0,1` and nothing else of ours running, and then on all 8 cores, beside which only two short pytest runs of ours ran. The 2-core run ended green in 2,281 s (38 minutes) and the 8-core run in 1,378 s (23 minutes).
 
 | stage | d12197f, 2 cores (s) | d213e27, 2 cores (s) | d213e27, 8 cores (s) |
 |---|---|---|---|
-| tools | 7 | 0 | EIGHT_tools |
-| environment | 17 | 16 | EIGHT_environment |
-| views | 345 | 80 | EIGHT_views |
-| layout | 44 | 30 | EIGHT_layout |
-| kit LVS | 119 | 52 | EIGHT_kit LVS |
-| second extraction | 21 | 17 | EIGHT_second extraction |
-| extraction | 8 | 6 | EIGHT_extraction |
-| characterisation tt | 1137 | 246 | EIGHT_characterisation tt |
-| characterisation ss | 1169 | 236 | EIGHT_characterisation ss |
-| models | 75 | 42 | EIGHT_models |
-| block | 96 | 86 | EIGHT_block |
-| disable arcs beside the kit | 7 | 4 | EIGHT_disable arcs beside the kit |
-| tiler | 5 | 5 | EIGHT_tiler |
-| test | 2990 | 1461 | EIGHT_test |
-| whole run | 6040 | 2281 | EIGHT_whole run |
+| tools | 7 | 0 | 1 |
+| environment | 17 | 16 | 9 |
+| views | 345 | 80 | 51 |
+| layout | 44 | 30 | 39 |
+| kit LVS | 119 | 52 | 16 |
+| second extraction | 21 | 17 | 19 |
+| extraction | 8 | 6 | 3 |
+| characterisation tt | 1137 | 246 | 69 |
+| characterisation ss | 1169 | 236 | 60 |
+| models | 75 | 42 | 43 |
+| block | 96 | 86 | 82 |
+| disable arcs beside the kit | 7 | 4 | 4 |
+| tiler | 5 | 5 | 4 |
+| test | 2990 | 1461 | 978 |
+| whole run | 6040 | 2281 | 1378 |
 
-In the 2-core run of d213e27 the test stage held pytest (775 tests, 95 s) and `signoff run` (about 1,350 s), which ended SIGNOFF OPEN with only the goal `area_ratio_mux4_1` open. signoff's report gave `arcs` 835 s, `logic` 825 s, `spec` 824 s, `faults` 526 s, `abutment` 91 s, `routed` 67 s and `drc` 24 s. The benches took `routed_proof` 260 and 277 s, `tiler_proof` 202 and 221 s, `tiler_proof_sdmlps` 195 and 202 s and `energy` 51 and 73 s at tt and ss. The fault replays took 38 to 44 s each, but `tiler_first_wiring` 371 s. The faults check starts when the other checks have ended, so the replay of the tiler bench made the last seven to nine minutes of both runs.
+In the 2-core run of d213e27 the test stage held pytest (775 tests, 95 s) and `signoff run` (about 1,350 s), which ended SIGNOFF OPEN with only the goal `area_ratio_mux4_1` open. signoff's report gave `arcs` 835 s, `logic` 825 s, `spec` 824 s, `faults` 526 s, `abutment` 91 s, `routed` 67 s and `drc` 24 s. The benches took `routed_proof` 260 and 277 s, `tiler_proof` 202 and 221 s, `tiler_proof_sdmlps` 195 and 202 s and `energy` 51 and 73 s at tt and ss. The fault replays took 38 to 44 s each, but `tiler_first_wiring` 371 s. On 8 cores signoff took about 880 s, of which `spec` 404 s and `faults` 473 s. The faults check starts when the other checks have ended, so the replay of the tiler bench made the last seven to nine minutes of both runs.
 
 ## The 2-core run before the cuts
 
-`.ci/run` on a clean clone of d12197f with an empty HOME, pinned with `taskset -c 0,1`. This session's other work ran on the other six cores of the machine throughout. The whole run took 6,040 s.
-
-| stage | d12197f, 2 cores (s) |
-|---|---|
-| tools | 7 |
-| environment | 17 |
-| views | 345 |
-| layout | 44 |
-| kit LVS | 119 |
-| second extraction | 21 |
-| extraction | 8 |
-| characterisation tt | 1137 |
-| characterisation ss | 1169 |
-| models | 75 |
-| block | 96 |
-| disable arcs beside the kit | 7 |
-| tiler | 5 |
-| test | 2990 |
+`.ci/run` on a clean clone of d12197f with an empty HOME, pinned with `taskset -c 0,1`. This session's other work ran on the other six cores of the machine throughout. The whole run took 6,040 s, and its stages stand in the first column of the table above.
 
 The test stage held pytest (1,180 s), the second extraction, the models, the block and the disable runs a second time (about 200 s), and `signoff run` (about 1,610 s). signoff runs its checks side by side, so their times overlap. Its report gave these wall times on 2 cores:
 
@@ -105,21 +88,21 @@ Every check, test, bench row, fault replay and corner that ran before still runs
 |---|---|---|---|
 | The router skips another net's shape that lies at least the space away along x or y before it computes the distance, which gives the same answer, and keeps each bar, pad, cut, move and toll once computed | axrail_mux4_1 drawn in 256 s | 44 s | one core, views byte-equal |
 | A placement floor is planned only once the next candidate could be its own, in the same order as before | axrail_einvn_2 drawn in 59 s | 24 s | one core, views byte-equal |
-| The views stage draws the largest cells first, one worker a core | views stage 345 s | 79 s | 2 cores, with the two cuts above |
+| The views stage draws the largest cells first, one worker a core | views stage 345 s | 80 s | the 2-core runs, with the two cuts above |
 | Tests read the views, the drawn cells (`build/generated/drawn`), GDS, extracted netlists and runs that the stages built, through one session fixture; the searches are tested on small synthetic cells | pytest 1,180 s | 95 s | the 2-core run of d213e27 |
 | `make test` runs no stage again: balance, the second extraction, models, derived views, the block and the disable runs leave stamps | about 200 s in the test stage | 0 | `make -n test` after the stages prints only pytest and signoff |
 | Characterisation: ngspice's truncation error sets the step in place of a 10 ps cap, runs altered in one session, a two-state arc screened at the grid's corners and middle, enable runs stopped after their edge, pin charge and leakage one deck a cell | 2,372 s of CPU at tt, 2,282 at ss | 480 and 477 | 4 workers |
-| The kit's LVS runs one row a core | 119 s | 59 s | 2 cores |
-| Setup and hold of both SDMLp cells run at once | about 58 s | about 30 s | 2 cores |
+| The kit's LVS runs one row a core | 119 s | 52 s | the 2-core runs |
+| Setup and hold of both SDMLp cells run at once | models stage 75 s | 42 s | the 2-core runs |
 | The fault `swap_s_ip1` judges the logic of the one cell it changes | 63 s of replay | about 3 s | the logic check of axrail_sdmlp_1 alone, unpatched, on 2 cores |
 
-pytest collected 657 tests before the cuts and 775 after. Four tests of the searches moved from real cells to small synthetic ones, and each says so in a comment: `test_static.py::test_placements_are_tried_narrowest_first` (a NAND3, was axrail_einvn_2), `test_static.py::test_first_order_is_freed_by_negotiation` (a grid of four columns, was `test_mux4_first_order_is_freed_by_negotiation` on axrail_mux4_1) and `test_mirror.py::test_same_inputs_give_equal_layout_sources` (two synthetic dual-rail cells, was axrail_sdmlp_1 and axrail_pdbuf_2). The real cells are held by the views stage, whose output the tests and signoff's `rebuilt` check compare with the committed views byte for byte.
+pytest collected 657 tests before the cuts and 775 after. Three tests of the searches moved from real cells to small synthetic ones, and each says so in a comment: `test_static.py::test_placements_are_tried_narrowest_first` (a NAND3, was axrail_einvn_2), `test_static.py::test_first_order_is_freed_by_negotiation` (a grid of four columns, was `test_mux4_first_order_is_freed_by_negotiation` on axrail_mux4_1) and `test_mirror.py::test_same_inputs_give_equal_layout_sources` (two synthetic dual-rail cells, was axrail_sdmlp_1 and axrail_pdbuf_2). The real cells are held by the views stage, whose output the tests and signoff's `rebuilt` check compare with the committed views byte for byte.
 
-The characterisation tables moved with the new step. Against the tables of the 10 ps cap, every delay and slew at a load above 1 fF lies within 1 % or 0.5 ps, largest 0.95 %. In the 1 fF column and the three-state release tables, 631 entries moved further, up to 12.6 % on a slew of 11 ps. Each of these was run again with a 0.5 ps step, and the new value lay nearer that run in 630 of them, because a 10 ps step is coarse for an edge of 10 to 50 ps. Energies moved by at most 0.056 fJ, which is 0.9 % of the smallest energy above 1 fJ. Liberty, Verilog, datasheets and the notes that read them were rerun.
+The characterisation tables moved with the new step. Against the tables of the 10 ps cap, every delay and slew at a load above 1 fF lies within 1 % or 0.5 ps, largest 0.95 %. In the 1 fF column and the three-state release tables, 631 entries moved further, up to 12.6 % on a slew of 11 ps. Each of these was run again with a 0.5 ps step, and the new value lay nearer that run in 630 of them, because a 10 ps step is coarse for an edge of 10 to 50 ps. Energies moved by at most 0.056 fJ, and by at most 0.9 % where they are above 1 fJ. Liberty, Verilog, datasheets and the notes that read them were rerun.
 
 ## What is left
 
-- signoff's own checks take about 26 minutes of the 2-core run, and their work follows from the library (arcs, logic) and the benches. A bench's time step sets its figures: `tiler_proof` at 10 ps in place of 5 ps halved its time and moved its mean energy by 0.9 %, so the benches keep their step.
-- `tiler_first_wiring` replays the tiler bench at both corners on one core, about 400 s.
-- axrail_mux4_1 costs about 20 s of CPU per group and corner against 6.5 s for the other cells, because it has 30 devices and runs three screened states an arc.
+- signoff's own checks took about 23 minutes of the 2-core run of d213e27, and their work follows from the library (arcs, logic) and the benches. A bench's time step sets its figures: `tiler_proof` at 10 ps in place of 5 ps halved its time and moved its mean energy by 0.9 %, so the benches keep their step.
+- `tiler_first_wiring` replays the tiler bench at both corners on one core, 371 s in the 2-core run, after every other check.
+- axrail_mux4_1 costs about 20 s of CPU per group and corner against 6.5 s for the other cells, because it has 30 devices and screens every side state of its arcs at the grid's middle point.
 - The three tests of `test_kit_lvs.py` that run the kit's LVS take about 35 s on 2 cores.
