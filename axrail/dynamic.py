@@ -14,6 +14,7 @@ RIGHT = 0.9             # share of the supply that the rail which must rise reac
 SELECT_AT = 2.0         # ns, the select's 50 % point in the setup bench
 RESOLUTION = 0.001      # ns, the setup search stops here
 LONGEST_HOLD = 1e6      # ns, the hold bench's span
+STEP = 0.01             # ns, the setup bench's print step, which is also its largest step
 
 
 def ramp(name, start, middle, full, low, high):
@@ -40,7 +41,7 @@ def setup_deck(corner, extracted, setup, late_true, slew, load, cell=CELL):
     watched, driven = ("out", "outbar") if late_true else ("outbar", "out")
     stop = SELECT_AT + full + 3 + 20 * load
     lines += [".control", "set noaskquit", "set num_threads=1", "option reltol=1e-4",
-              f"tran {characterise.STEP}n {stop:.6f}n",
+              f"tran {STEP}n {stop:.6f}n",
               f"meas tran wrong max v({watched}) from={SELECT_AT - full:.6f}n to={stop:.6f}n",
               f"meas tran right find v({driven}) at={stop * 0.999:.6f}n",
               'echo "setup $&wrong $&right"', ".endc", ".end"]
