@@ -1,9 +1,9 @@
 import itertools
 import math
 
-from axrail import place, route, static, stub, wirecap
+from axrail import access, devices, place, planning, route, static, stub, wirecap, wiring
 from axrail.geometry import Box, CellLayout, Pin, um
-from axrail.static import SUPPLIES, SynthesisError
+from axrail.devices import SUPPLIES, SynthesisError
 from axrail.tap import rails
 
 
@@ -57,7 +57,7 @@ def synthesise(circuit, slice_, spare=3):
             yield (axis_steps(least, slice_) + extra, rank, extra), least
 
     failure = None
-    for (_, _, extra), least in static.narrowest_first(lambda floor: static.plan(half, slice_, half_ports, floor),
+    for (_, _, extra), least in planning.narrowest_first(lambda floor: planning.plan(half, slice_, half_ports, floor),
                                                        expand, lambda least: axis_steps(least, slice_)):
         try:
             return draw_mirrored(circuit, slice_, mapping, half, half_ports, least, extra)
@@ -87,7 +87,7 @@ def draw_mirrored(circuit, slice_, mapping, half, half_ports, least, extra):
     cell = CellLayout(circuit.name, width, slice_.height)
     rails(cell, slice_)
     left = CellLayout(circuit.name, width, slice_.height)
-    drawn = static.draw_devices(left, placement, slice_, static.pin_xs(slice_, axis_x))
+    drawn = devices.draw_devices(left, placement, slice_, devices.pin_xs(slice_, axis_x))
     axis = drawn.x.index(axis_x)
     beside = drawn.x.index(slice_.column_x(steps - 1))
 
@@ -96,12 +96,12 @@ def draw_mirrored(circuit, slice_, mapping, half, half_ports, least, extra):
     # beside the axis carry their pins, so no Metal2 comes near either.
     r = slice_.rules
     drawn.cell.pins = cell.pins
-    band = static.pin_band(slice_, axis_x, ())[2]
-    reserved = static.sides(slice_, 0.0, None) + [
+    band = access.pin_band(slice_, axis_x, ())[2]
+    reserved = wiring.sides(slice_, 0.0, None) + [
         (route.M1, frozenset(shared), Box(um(axis_x - r["M1.b"] / 2), -1.0, um(axis_x + r["M1.b"] / 2),
                                           um(slice_.height + 1))),
         (route.M2, frozenset(), Box(um(band.x0 - site), band.y0, band.x1, band.y1))]
-    grid = static.routing_grid(drawn, slice_, reserved)
+    grid = wiring.routing_grid(drawn, slice_, reserved)
     terminals = dict(drawn.terminals)
     for net in shared:
         terminals[net] = terminals.get(net, []) + [{(axis, track, route.M1) for track in grid.m1_tracks}]
@@ -110,11 +110,11 @@ def draw_mirrored(circuit, slice_, mapping, half, half_ports, least, extra):
     ports = [port for port in half_ports if port not in SUPPLIES and port not in shared]
     # No toll on the pin columns and no pin reached from one side only: the toll moved SN's trunk in
     # axrail_sdmlp_1 and took S against SN from 9.0 % to 14.0 % apart
-    router, pins = static.route_nets(grid, slice_, ports, drawn, toll=0.0, one_side=False)
+    router, pins = wiring.route_nets(grid, slice_, ports, drawn, toll=0.0, one_side=False)
 
     # DRAW
-    static.draw_routes(left, grid, router)
-    static.add_fixed(left, [item for item in drawn.fixed if item[1] not in SUPPLIES])
+    wiring.draw_routes(left, grid, router)
+    devices.add_fixed(left, [item for item in drawn.fixed if item[1] not in SUPPLIES])
     for layer, boxes in left.shapes.items():
         for box in boxes:
             net = left.nets.get((layer, box))
@@ -123,18 +123,18 @@ def draw_mirrored(circuit, slice_, mapping, half, half_ports, least, extra):
     for layer, net, box in drawn.fixed:
         if net in SUPPLIES:
             for piece in (box, mirrored(box, axis_x)):
-                cell.add(static.LAYER[layer], piece, net)
+                cell.add(devices.LAYER[layer], piece, net)
                 next(pin for pin in cell.pins if pin.name == net).boxes.append(piece)
 
     # PINS
     for net, column in pins.items():
-        boxes = static.pin_boxes(drawn, grid, router, net, column)
+        boxes = access.pin_boxes(drawn, grid, router, net, column)
         cell.add_pin(Pin(net, circuit.directions[net], "SIGNAL", "Metal1drawing", boxes))
         image = mapping[net]
         cell.add_pin(Pin(image, circuit.directions[image], "SIGNAL", "Metal1drawing",
                          [mirrored(box, axis_x) for box in boxes]))
     for index, net in enumerate(shared):
-        boxes = static.pin_boxes(drawn, grid, router, net, beside)
+        boxes = access.pin_boxes(drawn, grid, router, net, beside)
         if not boxes:
             raise SynthesisError(f"{net}: no Metal1 beside the axis for its pin")
         if index == 1:
@@ -152,10 +152,10 @@ def draw_mirrored(circuit, slice_, mapping, half, half_ports, least, extra):
                 chosen, _ = stub.level(stub.cell_shapes(cell), first, second, tables, room, axis_x)
                 for piece in chosen:
                     for _, net, box in piece.drawn(axis_x):
-                        cell.add(static.LAYER[piece.start[2]], box, net)
+                        cell.add(devices.LAYER[piece.start[2]], box, net)
         except stub.StubError as error:
             raise SynthesisError(f"{circuit.name}: {error}") from None
-    static.finish(cell, slice_)
+    devices.finish(cell, slice_)
     cell.pins.sort(key=lambda pin: circuit.ports.index(pin.name))
     return cell
 
@@ -165,7 +165,7 @@ def keeps_landings(router, grid, slice_, columns):
     tracks = [track for track in slice_.pin_tracks if track in grid.m1_tracks]
 
     def reachable(net, column):
-        return any(static.landing(router, grid, slice_, net, column, track) for track in tracks)
+        return any(access.landing(router, grid, slice_, net, column, track) for track in tracks)
 
     held = {net: column for net, column in columns.items() if reachable(net, column)}
 

@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from axrail import characterise, dynamic, netlist, rules, slice as slice_template, static, views
+from axrail import characterise, devices, dynamic, netlist, rules, slice as slice_template, views
 from axrail.characterise import ROOT, CharacteriseError
 
 CELLS = ("axrail_sdmlp_1", "axrail_sdmlps_1")
@@ -217,7 +217,7 @@ def candidate(cell, sizes, folder):
 def guarded(cell, sizes, folder):
     try:
         return candidate(cell, sizes, folder), None
-    except (SweepError, CharacteriseError, netlist.NetlistError, static.SynthesisError, rules.RuleError,
+    except (SweepError, CharacteriseError, netlist.NetlistError, devices.SynthesisError, rules.RuleError,
             ValueError, OSError) as error:
         return None, f"{cell} {sizes.name}: {error}"
 

@@ -4,7 +4,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from axrail import geometry, mirror, netlist, rules, slice as slice_template, slice_doc, static, tap, writers
+from axrail import devices, geometry, mirror, netlist, rules, slice as slice_template, slice_doc, static, tap, writers
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -118,7 +118,7 @@ def build_cell(name, netlists):
     """One cell's views in a worker of its own, or the error that stopped it."""
     try:
         return cell_views(name, slice_template.build(), netlists), None
-    except (netlist.NetlistError, static.SynthesisError, ValueError) as error:
+    except (netlist.NetlistError, devices.SynthesisError, ValueError) as error:
         return None, str(error)
 
 

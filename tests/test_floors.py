@@ -1,19 +1,19 @@
 import pytest
 
-from axrail import static
+from axrail import devices, planning
 
 # Least width of each floor's plan, by floor
 WIDTHS = {0.0: 4, 0.72: 5, 0.96: 8}
 
 
 def run(monkeypatch, floors, widths=WIDTHS, spare=2, take=None):
-    monkeypatch.setattr(static, "FLOORS", floors)
+    monkeypatch.setattr(planning, "FLOORS", floors)
     planned = []
 
     def plan_floor(floor):
         planned.append(floor)
         if widths[floor] is None:
-            raise static.SynthesisError(f"floor {floor} does not place")
+            raise devices.SynthesisError(f"floor {floor} does not place")
         return widths[floor]
 
     def expand(rank, least):
@@ -21,7 +21,7 @@ def run(monkeypatch, floors, widths=WIDTHS, spare=2, take=None):
             yield (least + extra, rank, extra), floors[rank]
 
     found = []
-    for key, floor in static.narrowest_first(plan_floor, expand, lambda least: least):
+    for key, floor in planning.narrowest_first(plan_floor, expand, lambda least: least):
         found.append(key)
         if take is not None and len(found) == take:
             break
@@ -66,5 +66,5 @@ def test_a_floor_that_does_not_place_stops_only_when_reached(monkeypatch):
     widths = {0.0: 4, 0.72: None, 0.96: 8}
     found, planned = run(monkeypatch, (0.0, 0.72, 0.96), widths, take=1)
     assert found == [(4, 0, 0)] and planned == [0.0]
-    with pytest.raises(static.SynthesisError, match="floor 0.72 does not place"):
+    with pytest.raises(devices.SynthesisError, match="floor 0.72 does not place"):
         run(monkeypatch, (0.0, 0.72, 0.96), widths)

@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from axrail import mirror, netlist, slice as slice_template, static, views, writers
+from axrail import devices, mirror, netlist, planning, slice as slice_template, views, writers
 from axrail.geometry import Box
 
 SITE = 0.48
@@ -54,7 +54,7 @@ def test_shared_pins_sit_beside_the_axis(cell):
     layout, circuit = cell
     axis = layout.width / 2
     paired = {net for pair in circuit.pairs for net in pair}
-    shared = [port for port in circuit.ports if port not in paired and port not in static.SUPPLIES]
+    shared = [port for port in circuit.ports if port not in paired and port not in devices.SUPPLIES]
     pins = {pin.name: pin.boxes for pin in layout.pins}
     for net, x in zip(shared, (axis - SITE, axis + SITE)):
         assert any(box.x0 < x < box.x1 for box in pins[net]), net
@@ -92,11 +92,11 @@ def test_mirrored_placements_are_tried_narrowest_first(monkeypatch, floors):
 
     def refuse(circuit, slice_, mapping, half, half_ports, least, extra):
         tried.append(mirror.axis_steps(least, slice_) + extra)
-        raise static.SynthesisError(f"refused at {tried[-1]} columns")
+        raise devices.SynthesisError(f"refused at {tried[-1]} columns")
 
-    monkeypatch.setattr(static, "FLOORS", floors)
+    monkeypatch.setattr(planning, "FLOORS", floors)
     monkeypatch.setattr(mirror, "draw_mirrored", refuse)
-    with pytest.raises(static.SynthesisError, match="refused at 5 columns$"):
+    with pytest.raises(devices.SynthesisError, match="refused at 5 columns$"):
         mirror.synthesise(netlist.read_cell(views.ROOT / "cells", "axrail_pdbuf_2"), slice_)
     assert len(tried) == 12 and tried == sorted(tried) and tried[0] == 5
 

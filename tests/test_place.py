@@ -3,7 +3,7 @@ import dataclasses
 import klayout.db as db
 import pytest
 
-from axrail import fold, order, place, slice as slice_template, static
+from axrail import devices, fold, order, place, slice as slice_template
 from axrail.geometry import CellLayout
 
 DBU = 1000
@@ -20,7 +20,7 @@ def nmos(name, gate, left, right, width=0.74):
 
 
 def placed(slice_, columns, ports):
-    return place.place(columns, slice_, ports, static.METAL_PAD)
+    return place.place(columns, slice_, ports, devices.METAL_PAD)
 
 
 def pitches(placement):
@@ -39,7 +39,7 @@ def violations(slice_, placement):
     """Poly to poly under Gat.b, and diffusion contacts to poly under Cnt.f, in the drawn devices."""
     r = slice_.rules
     cell = CellLayout("case", placement.width, slice_.height)
-    static.draw_devices(cell, placement, slice_, static.pin_xs(slice_, placement.width))
+    devices.draw_devices(cell, placement, slice_, devices.pin_xs(slice_, placement.width))
     poly = region(cell.shapes["GatPolydrawing"])
     contacts = region(cell.shapes["Contdrawing"]) & region(cell.shapes["Activdrawing"])
     return (poly.space_check(round(r["Gat.b"] * DBU)).count()

@@ -1,6 +1,6 @@
 import pytest
 
-from axrail import route, slice as slice_template, static
+from axrail import access, route, slice as slice_template, wiring
 from axrail.geometry import Box
 
 
@@ -21,7 +21,7 @@ def grid(xs, tracks=(0.84, 1.26, 1.68), fixed=(), reserved=()):
 # A contact column 0.09 um from the pin column at 1.68: another net's Via1 there has its Metal2
 # pad at 1.615 to 1.925 um, over the block's wire on the pin column (1.58 to 1.78 um).
 def test_via_beside_a_pin_column_is_refused(slice_):
-    band = static.pin_band(slice_, 1.68, {"P"})
+    band = access.pin_band(slice_, 1.68, {"P"})
     layout = grid([1.2, 1.68, 1.77, 2.16], reserved=[band])
     router = route.Router(layout)
     assert not router.via_ok(2, 1, "Q")
@@ -32,13 +32,13 @@ def test_via_beside_a_pin_column_is_refused(slice_):
 
 def test_band_is_the_block_wire_and_its_space(slice_):
     # M2.b + M2.a / 2 = 0.21 + 0.10 = 0.31 um each side of the column
-    _, nets, band = static.pin_band(slice_, 1.68, {"P"})
+    _, nets, band = access.pin_band(slice_, 1.68, {"P"})
     assert (round(band.x0, 4), round(band.x1, 4)) == (1.37, 1.99)
     assert nets == {"P"}
 
 
 def test_metal2_across_a_reserved_column_is_refused(slice_):
-    layout = grid([1.2, 1.68, 2.16], reserved=[static.pin_band(slice_, 1.68, {"P"})])
+    layout = grid([1.2, 1.68, 2.16], reserved=[access.pin_band(slice_, 1.68, {"P"})])
     router = route.Router(layout)
     assert not router.edge_ok((0, 1, route.M2), (1, 1, route.M2), "Q")
     assert router.edge_ok((0, 1, route.M2), (1, 1, route.M2), "P")
@@ -70,7 +70,7 @@ def test_cuts_of_one_net_keep_their_space():
 
 
 def test_side_bands_keep_half_a_space(slice_):
-    layout = grid([0.24, 0.255, 0.72], reserved=static.sides(slice_, 0.0, 1.44))
+    layout = grid([0.24, 0.255, 0.72], reserved=wiring.sides(slice_, 0.0, 1.44))
     router = route.Router(layout)
     # A Via1's Metal2 pad at 0.24 um starts at 0.085 um, inside M2.b / 2 = 0.105 um
     assert not router.via_ok(0, 1, "A")
@@ -100,7 +100,7 @@ def test_negotiation_keeps_a_nets_own_cuts_apart():
 
 # TOLLS AND BANDS TOWARD ONE SIDE
 def test_a_toll_charges_metal2_over_a_pin_column_only(slice_):
-    band = static.pin_band(slice_, 1.68, ())[2]
+    band = access.pin_band(slice_, 1.68, ())[2]
     layout = grid([1.2, 1.68, 2.16, 2.64])
     layout.tolls = [(route.M2, band, 2.0)]
     router = route.Router(layout)
@@ -113,19 +113,19 @@ def test_a_toll_charges_metal2_over_a_pin_column_only(slice_):
 
 def test_side_tracks_split_the_pin_tracks(slice_):
     tracks = [2, 3, 4, 5, 6, 7]
-    assert static.side_tracks(slice_, tracks, static.FULL) == tracks
-    assert static.side_tracks(slice_, tracks, static.DOWN) == [2, 3, 4]
-    assert static.side_tracks(slice_, tracks, static.UP) == [5, 6, 7]
+    assert access.side_tracks(slice_, tracks, access.FULL) == tracks
+    assert access.side_tracks(slice_, tracks, access.DOWN) == [2, 3, 4]
+    assert access.side_tracks(slice_, tracks, access.UP) == [5, 6, 7]
     # An odd count gives the middle track to both sides
-    assert static.side_tracks(slice_, [2, 3, 4], static.DOWN) == [2, 3]
-    assert static.side_tracks(slice_, [2, 3, 4], static.UP) == [3, 4]
+    assert access.side_tracks(slice_, [2, 3, 4], access.DOWN) == [2, 3]
+    assert access.side_tracks(slice_, [2, 3, 4], access.UP) == [3, 4]
 
 
 def test_block_wire_toward_one_side_runs_from_the_landing(slice_):
     # V1.a / 2 + V1.c1 = 0.095 + 0.05 = 0.145 um past the landing's centre
-    full = static.block_wire(slice_, 1.68)
-    down = static.block_wire(slice_, 1.68, static.DOWN, 1.26)
-    up = static.block_wire(slice_, 1.68, static.UP, 1.26)
+    full = access.block_wire(slice_, 1.68)
+    down = access.block_wire(slice_, 1.68, access.DOWN, 1.26)
+    up = access.block_wire(slice_, 1.68, access.UP, 1.26)
     assert (full.y0, full.y1) == (0.0, slice_.height)
     assert (down.y0, round(down.y1, 4)) == (0.0, 1.405)
     assert (round(up.y0, 4), up.y1) == (1.115, slice_.height)
@@ -135,9 +135,9 @@ def test_block_wire_toward_one_side_runs_from_the_landing(slice_):
 def test_reserved_band_toward_one_side_leaves_the_other_open(slice_):
     layout = grid([1.2, 1.68, 2.16], tracks=[slice_.track_y(track) for track in range(10)])
     tracks = [2, 3, 4, 5, 6, 7]
-    _, nets, down = static.reserved_band(slice_, layout, tracks, 1, static.DOWN, "P")
-    _, _, up = static.reserved_band(slice_, layout, tracks, 1, static.UP, "P")
-    _, _, full = static.reserved_band(slice_, layout, tracks, 1, static.FULL, "P")
+    _, nets, down = access.reserved_band(slice_, layout, tracks, 1, access.DOWN, "P")
+    _, _, up = access.reserved_band(slice_, layout, tracks, 1, access.UP, "P")
+    _, _, full = access.reserved_band(slice_, layout, tracks, 1, access.FULL, "P")
     assert nets == {"P"}
     # Down: to track 4 at 1.68 um plus 0.145 um of Via1 Metal2 and M2.b = 0.21 um
     assert round(down.y1, 4) == 2.035 and down.y0 == full.y0

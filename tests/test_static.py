@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from axrail import netlist, route, slice as slice_template, static, views, writers
+from axrail import devices, netlist, planning, route, slice as slice_template, static, views, wiring, writers
 from axrail.geometry import Box, um
 
 # Small subcircuits for the search tests
@@ -49,17 +49,17 @@ def test_dense_cells_keep_the_kit_width(built):
 @pytest.mark.parametrize("floors", [(0.0, 0.72, 0.96), (0.96, 0.72, 0.0)])
 def test_placements_are_tried_narrowest_first(slice_, monkeypatch, floors):
     circuit = netlist.read_cell(SYNTHETIC, "nand3")
-    least = {floor: static.plan(circuit.devices, slice_, circuit.ports, floor).width for floor in floors}
+    least = {floor: planning.plan(circuit.devices, slice_, circuit.ports, floor).width for floor in floors}
     assert least == {0.0: 2.4, 0.72: 2.88, 0.96: 3.36}
     tried = []
 
     def refuse(circuit, slice_, placement):
         tried.append(placement.width)
-        raise static.SynthesisError(f"refused at {placement.width}")
+        raise devices.SynthesisError(f"refused at {placement.width}")
 
-    monkeypatch.setattr(static, "FLOORS", floors)
+    monkeypatch.setattr(planning, "FLOORS", floors)
     monkeypatch.setattr(static, "draw_cell", refuse)
-    with pytest.raises(static.SynthesisError, match="refused at 2.4$"):
+    with pytest.raises(devices.SynthesisError, match="refused at 2.4$"):
         static.synthesise(circuit, slice_)
     assert len(tried) == 18 and tried == sorted(tried) and tried[0] == 2.4
 
@@ -106,13 +106,13 @@ def exits():
         track 1   B  .  A  .
         track 0   A  .  .  B
     """
-    half = static.WIRE[route.M1] / 2
+    half = devices.WIRE[route.M1] / 2
     x, y = [0.24, 0.72, 1.2, 1.68], [0.0, 0.42, 0.84]
     places = {"A": [(0, 0), (2, 1)], "B": [(0, 1), (3, 0)], "F": [(0, 2)]}
     fixed = [(route.M1, net, Box(um(x[column] - half), um(y[track] - half), um(x[column] + half),
                                  um(y[track] + half)))
              for net, found in places.items() for column, track in found]
-    grid = route.Grid(columns=4, tracks=3, x=x, y=y, wire=static.WIRE, via_end=static.VIA_END,
+    grid = route.Grid(columns=4, tracks=3, x=x, y=y, wire=devices.WIRE, via_end=devices.VIA_END,
                       space={route.M1: 0.18, route.M2: 0.21}, via=0.19, via_space=0.22, m1_tracks={0, 1, 2},
                       m2_tracks=set(), fixed=fixed)
     terminals = {net: [{(column, track, route.M1)} for column, track in places[net]] for net in ("A", "B")}
@@ -139,7 +139,7 @@ def test_every_order_blocked_hands_over_to_negotiation(slice_):
         for net in reversed(nets):
             router.route(net, terminals[net])
 
-    router, failure = static.route_all(grid, nets, terminals, slice_.rules)
+    router, failure = wiring.route_all(grid, nets, terminals, slice_.rules)
     assert failure is None and router.clashes() == []
     assert {track for start, end in router.edges["B"] for _, track, _ in (start, end)} == {0, 1, 2}
 
