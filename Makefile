@@ -7,7 +7,7 @@ UV ?= uv
 JOBS ?= $(shell nproc)
 export UV_CACHE_DIR ?= $(CURDIR)/build/uv-cache
 
-SOURCES := $(wildcard axrail/*.py) axrail/slice.toml $(wildcard cells/*.sp)
+SOURCES := $(wildcard axrail/*.py axrail/*/*.py) axrail/layout/slice.toml $(wildcard cells/*.sp)
 LAYOUTS := $(wildcard views/layout/*.py)
 # Cells with devices; a row of taps or fill has nothing for the kit's LVS to compare
 LOGIC_CELLS := $(filter-out axrail_tap axrail_fill_%,$(notdir $(basename $(LAYOUTS))))
@@ -36,7 +36,7 @@ env: $(VENV)/ready
 # so signoff's rebuilt check compares the committed copies with fresh ones.
 $(GENERATED)/ready: $(VENV)/ready $(SOURCES)
 	rm -rf $(GENERATED)/views/layout $(GENERATED)/views/cdl $(GENERATED)/views/lef $(GENERATED)/doc $(GENERATED)/drawn
-	$(PY) -m axrail.views $(GENERATED) --jobs $(JOBS)
+	$(PY) -m axrail.layout.views $(GENERATED) --jobs $(JOBS)
 	touch $@
 
 generated: $(GENERATED)/ready
@@ -48,7 +48,7 @@ views: $(GENERATED)/ready
 # LAYOUT
 build/gds/ready: $(VENV)/ready $(LAYOUTS)
 	rm -rf build/gds
-	$(PY) -m axrail.gds build/gds $(LAYOUTS)
+	$(PY) -m axrail.layout.gds build/gds $(LAYOUTS)
 	touch $@
 
 gds: build/gds/ready
@@ -60,7 +60,7 @@ build: generated gds
 # signoff/pending with its reason, and the run fails if it ever matches.
 KIT_LVS_MISSES := axrail_sdmlps_1
 build/kit_lvs/ready: build/gds/ready $(wildcard views/cdl/*.cdl)
-	$(PY) -m axrail.kit_lvs --gds build/gds --cdl views/cdl --out build/kit_lvs \
+	$(PY) -m axrail.studies.kit_lvs --gds build/gds --cdl views/cdl --out build/kit_lvs \
 	    --workers $(JOBS) $(KIT_LVS_MISSES:%=--listed-miss %) $(LOGIC_CELLS)
 	touch $@
 
@@ -77,7 +77,7 @@ build/balance/ready: build/gds/ready
 	        signoff extract signoff/axrail.toml $$cell -D gds=$$gds --to build/balance/$$side \
 	            --out build/balance/$$side/log > /dev/null || exit 1; \
 	    done; \
-	    $(PY) -m axrail.balance $$cell --netlist build/balance/drawn/$$cell.spice \
+	    $(PY) -m axrail.studies.balance $$cell --netlist build/balance/drawn/$$cell.spice \
 	        --mirrored build/balance/mirrored/$$cell.spice --table || exit 1; \
 	done
 	touch $@
@@ -100,7 +100,7 @@ $(KPEX_RUN)/ready: $(KPEX_VENV)/ready build/gds/ready
 	$(KPEX_VENV)/bin/kpex extract --pdk ihp_sg13g2 --2.5D --threads 1 --gds build/gds/axrail_sdmlp_1.gds \
 	    --schematic views/cdl/axrail_sdmlp_1.cdl --cell axrail_sdmlp_1 --out-dir $(KPEX_RUN)/kpex \
 	    > $(KPEX_RUN)/kpex.log 2>&1 || { tail -20 $(KPEX_RUN)/kpex.log; exit 1; }
-	$(PY) -m axrail.pex_compare axrail_sdmlp_1 --magic $(KPEX_RUN)/magic/axrail_sdmlp_1.spice \
+	$(PY) -m axrail.studies.pex_compare axrail_sdmlp_1 --magic $(KPEX_RUN)/magic/axrail_sdmlp_1.spice \
 	    --other $(KPEX_RUN)/kpex/axrail_sdmlp_1__axrail_sdmlp_1/axrail_sdmlp_1_k25d_pex_netlist.spice \
 	    --gds build/gds/axrail_sdmlp_1.gds
 	touch $@
@@ -115,10 +115,10 @@ build/extracted/ready: build/gds/ready
 	touch $@
 
 # What characterisation reads besides the netlists
-CHAR_SOURCES := $(addprefix axrail/,__init__.py characterise.py logic.py netlist.py) signoff/axrail.toml \
+CHAR_SOURCES := $(addprefix axrail/,__init__.py models/characterise.py models/logic.py layout/netlist.py) signoff/axrail.toml \
     signoff/axrail.limits.toml $(wildcard cells/*.sp)
 build/char/%/ready: build/extracted/ready $(CHAR_SOURCES)
-	$(PY) -m axrail.characterise $(LOGIC_CELLS) --corner $* --workers $(JOBS)
+	$(PY) -m axrail.models.characterise $(LOGIC_CELLS) --corner $* --workers $(JOBS)
 	touch $@
 
 char: build/char/tt/ready build/char/ss/ready
@@ -128,19 +128,19 @@ $(GENERATED)/models.ready: build/char/tt/ready build/char/ss/ready build/balance
 	rm -rf $(GENERATED)/views/lib $(GENERATED)/views/figures
 	# Both cells at once, each waited for, so either one failing stops the stage
 	pids=; for cell in axrail_sdmlp_1 axrail_sdmlps_1; do \
-	    $(PY) -m axrail.dynamic --cell $$cell --figures $(GENERATED)/views/figures \
+	    $(PY) -m axrail.models.dynamic --cell $$cell --figures $(GENERATED)/views/figures \
 	        --balance build/balance/drawn/$$cell.spice build/balance/mirrored/$$cell.spice & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || exit 1; done
-	$(PY) -m axrail.liberty $(GENERATED)/views/lib $(LOGIC_CELLS)
+	$(PY) -m axrail.models.liberty $(GENERATED)/views/lib $(LOGIC_CELLS)
 	touch $@
 
 models: $(GENERATED)/models.ready
 
 $(GENERATED)/derived.ready: $(VENV)/ready $(SOURCES) $(wildcard views/lib/*/*.lib views/lef/*.lef views/figures/*)
 	rm -rf $(GENERATED)/views/verilog $(GENERATED)/views/datasheet
-	$(PY) -m axrail.verilog $(GENERATED)/views/verilog $(LOGIC_CELLS)
-	$(PY) -m axrail.datasheet $(GENERATED)/views/datasheet $(LOGIC_CELLS)
+	$(PY) -m axrail.models.verilog $(GENERATED)/views/verilog $(LOGIC_CELLS)
+	$(PY) -m axrail.models.datasheet $(GENERATED)/views/datasheet $(LOGIC_CELLS)
 	touch $@
 
 derived: $(GENERATED)/derived.ready
@@ -193,11 +193,11 @@ $(BLOCK_RUN)/ready: build/gds/ready $(wildcard block/* block/platform/* views/le
 	    || { tail -30 $(BLOCK_RUN)/flow.log; exit 1; }; \
 	echo "block flow: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores, log in $(BLOCK_RUN)/flow.log"
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RUN)/
-	$(PY) -m axrail.block_counts block/axrail_block.v $(BLOCK_RUN)/6_final.odb
-	$(PY) -m axrail.margins --netlist $(BLOCK_RESULTS)/6_final.v --spef $(BLOCK_RESULTS)/6_final.spef \
+	$(PY) -m axrail.block.block_counts block/axrail_block.v $(BLOCK_RUN)/6_final.odb
+	$(PY) -m axrail.block.margins --netlist $(BLOCK_RESULTS)/6_final.v --spef $(BLOCK_RESULTS)/6_final.spef \
 	    --sdc $(BLOCK_RESULTS)/6_final.sdc
-	$(PY) -m axrail.pairs $(BLOCK_RESULTS)/6_final.spef
-	$(PY) -m axrail.routed_deck --verilog $(BLOCK_RESULTS)/6_final.v --spef $(BLOCK_RESULTS)/6_final.spef \
+	$(PY) -m axrail.block.pairs $(BLOCK_RESULTS)/6_final.spef
+	$(PY) -m axrail.block.routed_deck --verilog $(BLOCK_RESULTS)/6_final.v --spef $(BLOCK_RESULTS)/6_final.spef \
 	    --out $(BLOCK_RUN)/routed_proof.sp
 	touch $@
 
@@ -207,23 +207,23 @@ block: $(BLOCK_RUN)/ready
 # KIT NEIGHBOURS
 # Our cells and the kit's, extracted by signoff and characterised alike at one grid point
 neighbours: build/gds/ready
-	$(PY) -m axrail.neighbours --workers $(JOBS)
+	$(PY) -m axrail.studies.neighbours --workers $(JOBS)
 
 # TILER
 # The proof case's block: its Verilog and placement hint, its bench with each SDMLp cell, and the routed
 # block's Verilog and rows, all under build/. signoff's rebuilt check compares all but the first two with
 # the committed copies.
 tiler: $(VENV)/ready
-	$(PY) -m axrail.tiler tests/cases/tiler/proof.pla --all-orders --brute-force \
+	$(PY) -m axrail.tiler.tiler tests/cases/tiler/proof.pla --all-orders --brute-force \
 	    --verilog build/tiler/proof.v --bench build/tiler/tiler_proof.sp --block build/tiler/axrail_block.v
-	$(PY) -m axrail.tiler tests/cases/tiler/proof.pla --all-orders --cell axrail_sdmlps_1 \
+	$(PY) -m axrail.tiler.tiler tests/cases/tiler/proof.pla --all-orders --cell axrail_sdmlps_1 \
 	    --bench build/tiler/tiler_proof_sdmlps.sp
 
 # THREE-STATE DISABLE ARCS
 # The kit's tri-state cells through our own disable runs, beside the disable tables of the kit's Liberty
 # tests/test_disable_arcs.py judges its results
-build/disable_arcs/ready: $(VENV)/ready $(wildcard axrail/*.py)
-	$(PY) -m axrail.disable_arcs --workers $(JOBS)
+build/disable_arcs/ready: $(VENV)/ready $(wildcard axrail/*.py axrail/*/*.py)
+	$(PY) -m axrail.studies.disable_arcs --workers $(JOBS)
 	touch $@
 
 disable-arcs: build/disable_arcs/ready
@@ -234,4 +234,4 @@ disable-arcs: build/disable_arcs/ready
 SWEEP_COUNT := 54
 least-energy: $(VENV)/ready
 	rm -rf build/sweep
-	$(PY) -m axrail.sweep --count $(SWEEP_COUNT) --workers $(JOBS) --report doc/least_energy.md
+	$(PY) -m axrail.studies.sweep --count $(SWEEP_COUNT) --workers $(JOBS) --report doc/least_energy.md

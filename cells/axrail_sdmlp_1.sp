@@ -13,7 +13,7 @@
 
 * TRUE HALF
 * Pass and pre-discharge devices at 0.50 um, the output inverter at 0.84 um P to 0.50 um N. make least-energy
-* (axrail.sweep, 27 candidates of pass 0.30 to 0.50 um, stack 0.30 to 0.50 um and inverter N 0.30 to 0.50 um)
+* (axrail.studies.sweep, 27 candidates of pass 0.30 to 0.50 um, stack 0.30 to 0.50 um and inverter N 0.30 to 0.50 um)
 * kept these: every smaller candidate evaluates or pre-discharges slower at ss (doc/least_energy.md).
 Xm1 x S Ip1 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1
 Xm2 x SN Ip2 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1

@@ -16,7 +16,7 @@
 * Two pre-discharge stacks in opposite order, S over SN through p and SN over S through q, so an
 * S evaluation and an SN evaluation charge the same internal nodes. Each stack device is 0.30 um,
 * the narrowest finger that holds a contact, against the 0.50 um pair of axrail_sdmlp_1. make least-energy
-* (axrail.sweep, 27 candidates of pass 0.30 to 0.50 um, stack 0.30 to 0.50 um and inverter N 0.30 to 0.50 um)
+* (axrail.studies.sweep, 27 candidates of pass 0.30 to 0.50 um, stack 0.30 to 0.50 um and inverter N 0.30 to 0.50 um)
 * kept these sizes: every cheaper candidate evaluates slower at ss (doc/least_energy.md).
 Xm1 x S Ip1 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1
 Xm2 x SN Ip2 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1

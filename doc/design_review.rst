@@ -31,7 +31,7 @@ The plan was reviewed before design work, and the faults found are listed below 
      - high
      - ORFS runs ``remove_buffers`` in timing-driven global placement and removed a three-buffer chain in front of a mux select (RSZ-0026).
      - Dont-touch on the delay chains, the pre-discharge buffers and the one-of-each instances; cell counts compared after routing; level delays timed at ss.
-     - The count comparison of ``make block`` (``axrail.block_counts``, every instance of the routed block against its Verilog), and the rise margins of ``axrail.margins`` at tt and ss on the routed SPEF, which fail ``make block`` when one is negative (``doc/block.md``, ``tests/test_margins.py``).
+     - The count comparison of ``make block`` (``axrail.block.block_counts``, every instance of the routed block against its Verilog), and the rise margins of ``axrail.block.margins`` at tt and ss on the routed SPEF, which fail ``make block`` when one is negative (``doc/block.md``, ``tests/test_margins.py``).
    * - R5
      - high
      - The rule reader asked the JSON for M2 rules, which it keeps under ``Mn_*``, and the running decks print values from variables.
@@ -55,7 +55,7 @@ The plan was reviewed before design work, and the faults found are listed below 
    * - R9
      - medium
      - Importing gdsfactory with ihp-gdsfactory takes about 26 s a process, so one script per cell costs minutes.
-     - One driver process (``axrail.gds``) imports once and builds every cell.
+     - One driver process (``axrail.layout.gds``) imports once and builds every cell.
      - The ``layout`` stage time that ``.ci/run`` prints.
    * - R10
      - medium
@@ -65,7 +65,7 @@ The plan was reviewed before design work, and the faults found are listed below 
    * - R11
      - high
      - A gate contact's poly pad is 0.30 um wide on a 0.13 um line. At the 0.31 um series pitch a centred pad is 0.095 um from the next line against Gat.b 0.18 um, and two staggered pad rows would need 0.92 um between the diffusions where the slice has 0.62 um.
-     - Pads are drawn off-centre, flush with their line on the uncontacted side, all on one row, and the pitch grows where a pad faces a line (0.48 um) or a pad (0.65 um), read from the rule table (``axrail/place.py``).
+     - Pads are drawn off-centre, flush with their line on the uncontacted side, all on one row, and the pitch grows where a pad faces a line (0.48 um) or a pad (0.65 um), read from the rule table (``axrail/layout/place.py``).
      - ``tests/test_place.py``: the series pitch, the shared-contact pitch, a pad beside a line and two pads facing, each against a hand calculation and each 5 nm under refused by a KLayout Gat.b or Cnt.f check of the drawn shapes; signoff ``drc`` on every rebuilt cell.
    * - R12
      - medium
@@ -80,7 +80,7 @@ The plan was reviewed before design work, and the faults found are listed below 
    * - R14
      - medium
      - In a schematic deck, pre-discharge devices and the inverter's NMOS at 0.15 um cut the tt cycle from 25.9 to 20.3 fJ and sped select rise to Out rise at ss from 103.6 to 84.9 ps, so a rule that bounds only that delay admits them, while select fall to Out fall at ss grew from 210.5 to 364.7 ps.
-     - The sweep admits a candidate only if its select rise to Out rise, its pre-discharge from select fall to Out fall and the hold of node x, all at ss into the bench's load, are each no worse than the present sizes give (``axrail.sweep``).
+     - The sweep admits a candidate only if its select rise to Out rise, its pre-discharge from select fall to Out fall and the hold of node x, all at ss into the bench's load, are each no worse than the present sizes give (``axrail.studies.sweep``).
      - ``tests/test_sweep.py``: each delay bound and the hold bound with a candidate 1 ps worse and 1 ps better, the least energy picked with the candidates in both orders, and a candidate whose run fails, which fails the sweep.
    * - R15
      - high
@@ -96,12 +96,12 @@ The plan was reviewed before design work, and the faults found are listed below 
      - high
      - Upper-level selects fall through one more gate than the bottom level's. In a schematic deck a parent select 60 ps late gave a second rail rise in 8 of 16 cycles at tt (``make review``, ``select_fall_order``), and only the rising cascade was to be timed.
      - The same gating cell on every level, the bottom one included; after routing, timing at tt and ss shows each parent's select low before any child rail falls. Written in ``doc/tiler.md``.
-     - The fall margins of ``axrail.margins`` at tt and ss on the routed SPEF, compared edge by edge with the same margins measured by the routed block's bench (``doc/block.md``); ``tests/test_margins.py`` holds a select falling 1 ps after and 1 ps before a child rail, in both orders of listing.
+     - The fall margins of ``axrail.block.margins`` at tt and ss on the routed SPEF, compared edge by edge with the same margins measured by the routed block's bench (``doc/block.md``); ``tests/test_margins.py`` holds a select falling 1 ps after and 1 ps before a child rail, in both orders of listing.
    * - S3
      - medium
      - Energy per cycle did not say whether input and select drivers count. At tt the select pins took 5.0 fJ a cycle beside 12.3 fJ from the cell's VDD (``make review``, ``select_energy``), so a VDD-only bench favours SDMLp and misleads the sizing sweep.
      - Energy is that from the cell's VDD plus that delivered into every input and select pin over a whole cycle, for both styles and in the sweep. Written in ``doc/energy.md``.
-     - The bench ``energy`` (``doc/energy.md``), run by signoff at tt and ss, counts the drivers' energy into every input and select pin, and ``make least-energy`` (``axrail.sweep``) counts the same for every candidate; ``tests/test_sweep.py`` checks that the sweep drives each candidate with the bench's own sources.
+     - The bench ``energy`` (``doc/energy.md``), run by signoff at tt and ss, counts the drivers' energy into every input and select pin, and ``make least-energy`` (``axrail.studies.sweep``) counts the same for every candidate; ``tests/test_sweep.py`` checks that the sweep drives each candidate with the bench's own sources.
    * - S4
      - medium
      - The plan made bare literal nodes into wires, against the rule that every non-terminal node is one SDMLp cell, and a wired pair held for two cycles has no rail rise in the second. Found by reading; no simulation serves before the tiler exists.
@@ -120,7 +120,7 @@ The plan was reviewed before design work, and the faults found are listed below 
    * - F3
      - high
      - ABC read each one-cell Liberty file as a library of its own and refused it, so synthesis of ordinary RTL failed on the library.
-     - ``views/lib/axrail_tt.lib`` and ``views/lib/axrail_ss.lib`` hold every logic cell, written by ``axrail.liberty`` from the same runs and held by ``[[rebuilt]]``. The dual-rail cells axrail_sdmlp_1 and axrail_pdbuf_2 are ``dont_use`` there. The block flow reads the tt file.
+     - ``views/lib/axrail_tt.lib`` and ``views/lib/axrail_ss.lib`` hold every logic cell, written by ``axrail.models.liberty`` from the same runs and held by ``[[rebuilt]]``. The dual-rail cells axrail_sdmlp_1 and axrail_pdbuf_2 are ``dont_use`` there. The block flow reads the tt file.
      - ``tests/test_synth.py``: the library holds every cell file's group, only the paired cells are ``dont_use``, and the writer refuses cells of other grids or no cells; signoff's ``rebuilt`` check; ``make block``.
    * - F4
      - high
@@ -130,22 +130,22 @@ The plan was reviewed before design work, and the faults found are listed below 
    * - F5
      - medium
      - LEF pin and obstruction rectangles were written unmerged (axrail_mux2_1's pin S had seven overlapping Metal1 rectangles).
-     - Each layer's shapes are merged per pin and per obstruction and cut into rectangles that do not overlap (``axrail.geometry.rectangles``).
+     - Each layer's shapes are merged per pin and per obstruction and cut into rectangles that do not overlap (``axrail.layout.geometry.rectangles``).
      - ``tests/test_lef.py``: every written pin and obstruction layer of every cell covers exactly the union of the drawn shapes with no overlap; signoff's ``lef`` check.
    * - F6
      - medium
      - LEF carried no antenna figures, so the block's antenna check proved nothing.
-     - ``ANTENNAGATEAREA`` for every input and ``ANTENNADIFFAREA`` for every output, and for an input that reaches diffusion, traced from the drawn shapes (``axrail.antenna``).
+     - ``ANTENNAGATEAREA`` for every input and ``ANTENNADIFFAREA`` for every output, and for an input that reaches diffusion, traced from the drawn shapes (``axrail.layout.antenna``).
      - ``tests/test_lef.py``: axrail_inv_1 against a hand calculation (A 0.195 um2, Y 0.825 um2), every pin's gate area against W times L of the netlist; the block's antenna checks (0 violations).
    * - F7
      - medium
      - The three-state disable arcs were timed by our own definition (a 10 kOhm pull and 10 % of the supply), which nothing had checked. Run on the kit's sg13g2_ebufn_2 it disagreed in sign with the kit's release from high, and our own disable cell_fall tables went down to -1.56 ns (axrail_ebufn_1 at ss), because the output under the pull moved before the enable's midpoint.
-     - A disable delay now runs from the enable's midpoint until the current the cell drives into the pull has fallen to 10 % of its held value, and the characteriser stops on a release before the midpoint. ``axrail.neighbours`` reads a three-state output's kit table at the load plus the pin's capacitance.
+     - A disable delay now runs from the enable's midpoint until the current the cell drives into the pull has fallen to 10 % of its held value, and the characteriser stops on a release before the midpoint. ``axrail.studies.neighbours`` reads a three-state output's kit table at the load plus the pin's capacitance.
      - ``make disable-arcs`` runs the definition on sg13g2_einvn_2 and sg13g2_ebufn_2, and ``tests/test_disable_arcs.py`` holds each ratio to the kit's Liberty within 1.414 either way and each swapped edge outside it. Release from low holds at tt and ss (1.21 to 1.34). Release from high misses and is listed (``plan:liberty:disable_arcs``).
    * - F8
      - medium
-     - klayout-pex gave 0.64 of Magic's capacitance on Out and Outbar, untraced, and ``axrail.pex_compare`` allowed 0.55 to 1.25.
-     - Traced by a hand calculation from the kit's Magic coefficients (``axrail.wirecap``) and two-line runs of both tools: klayout-pex 0.6.12 applies half of the sidewall coefficient that Magic 8.3.629 applies whole. ``axrail.pex_compare`` adds half of the hand sidewall back to klayout-pex's figure and holds it to 0.95 to 1.10 of Magic's, which stays right when the layout moves the sidewall share (1.03 on the 9.12 um and the 8.16 um layouts).
+     - klayout-pex gave 0.64 of Magic's capacitance on Out and Outbar, untraced, and ``axrail.studies.pex_compare`` allowed 0.55 to 1.25.
+     - Traced by a hand calculation from the kit's Magic coefficients (``axrail.layout.wirecap``) and two-line runs of both tools: klayout-pex 0.6.12 applies half of the sidewall coefficient that Magic 8.3.629 applies whole. ``axrail.studies.pex_compare`` adds half of the hand sidewall back to klayout-pex's figure and holds it to 0.95 to 1.10 of Magic's, which stays right when the layout moves the sidewall share (1.03 on the 9.12 um and the 8.16 um layouts).
      - ``tests/test_pex_compare.py`` (a case just inside and just past each limit, a factor of 2 in either tool, a tool that applies the whole sidewall, a swapped net) and ``tests/test_wirecap.py``; ``make pex-compare`` in CI; ``doc/balance.md``.
    * - F9
      - medium
@@ -155,7 +155,7 @@ The plan was reviewed before design work, and the faults found are listed below 
    * - F10
      - medium
      - The kit's KLayout LVS row took the rails' labels from the tap, so it could not see a VDD or VSS label of the logic cell moved onto another net.
-     - ``axrail.kit_lvs`` keeps every label and requires each VDD or VSS label of the logic cell to touch the metal joined to the tap's rail of the same name.
+     - ``axrail.studies.kit_lvs`` keeps every label and requires each VDD or VSS label of the logic cell to touch the metal joined to the tap's rail of the same name.
      - ``tests/test_kit_lvs.py``: VDD or VSS moved onto Z, onto an unnamed internal net, onto the other rail, off all metal and 1 nm below the rail, each of which fails.
    * - F11
      - low
@@ -186,7 +186,7 @@ The plan was reviewed before design work, and the faults found are listed below 
      - medium
      - In the routed block the rails of a pair run to mirrored pins of their reader, at distances that the placer sets. With the cells left to the placer the worst pair, n3_out against n3_outbar, differed by 79 % of its mean in routed wire capacitance, against our target of 5 %.
      - In part. ``block/platform/tiled_place.tcl`` fixes the tiled part's cells and select buffers on one axis before placement, from the rows the tiler writes, which brings the worst pair to 34 % (f against f_n). ``doc/block.md`` names what would close the rest: a free track beside each rail, routing each pair as a pair with our own router, and trimming the lighter rail from the SPEF.
-     - ``make block`` prints every pair through ``axrail.pairs`` (``tests/test_pairs.py``); ``tests/test_tap_policy.py`` runs the placement on hand-made rows; the miss stands in ``signoff/pending`` (``plan:block:pair_balance``).
+     - ``make block`` prints every pair through ``axrail.block.pairs`` (``tests/test_pairs.py``); ``tests/test_tap_policy.py`` runs the placement on hand-made rows; the miss stands in ``signoff/pending`` (``plan:block:pair_balance``).
    * - B2
      - high
      - OpenSTA timed a level clock's rise through a lower level's gate from its S pin, a path that cannot switch because that gate's A1 is still low when CLK rises, and ``-rise_to`` on an internal pin found no path at all without an error.
@@ -195,7 +195,7 @@ The plan was reviewed before design work, and the faults found are listed below 
    * - Y1
      - high
      - S and SN of axrail_sdmlp_1 ran on trunks with different surroundings, 9.0 % apart in extracted capacitance against the 2 % bound, and those of axrail_sdmlps_1 13.96 % apart.
-     - The mirror flow adds mirrored stubs to the lighter of every self-symmetric pair, sized by an estimate that follows Magic's model (``axrail/stub.py``): 0.52 % and 0.53 % after extraction. axrail_sdmlps_1 balances only from 12.00 um.
+     - The mirror flow adds mirrored stubs to the lighter of every self-symmetric pair, sized by an estimate that follows Magic's model (``axrail/layout/stub.py``): 0.52 % and 0.53 % after extraction. axrail_sdmlps_1 balances only from 12.00 um.
      - signoff rows ``balance_sdmlp_select`` and ``balance_sdmlps_select``, drawn and mirrored; ``tests/test_stub.py`` (S lighter, SN lighter, room 5 nm short of the tolerance).
    * - Y2
      - medium

@@ -5,7 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from axrail import KIT, characterise, geometry, netlist, rules
+from axrail import KIT
+from axrail.layout import geometry, netlist, rules
+from axrail.models import characterise
 
 KIT_DECKS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / KIT / rules.DECK_FOLDER
 ROOT = Path(__file__).resolve().parent.parent

@@ -2,7 +2,8 @@ from itertools import product
 
 import pytest
 
-from axrail import characterise, netlist, views
+from axrail.layout import netlist, views
+from axrail.models import characterise
 
 NAMES = ["A0", "A1", "S1"]
 

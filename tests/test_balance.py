@@ -1,6 +1,6 @@
 import pytest
 
-from axrail import balance
+from axrail.studies import balance
 
 CELL = "axrail_sdmlp_1"
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from axrail import block_counts
+from axrail.block import block_counts
 
 CASES = Path(__file__).parent / "cases" / "block"
 NETLIST = CASES / "netlist.v"

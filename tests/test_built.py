@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from axrail import geometry
+from axrail.layout import geometry
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -2,8 +2,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from axrail import characterise, netlist, views
-from axrail.characterise import SETTLED, CharacteriseError
+from axrail.layout import netlist, views
+from axrail.models import characterise
+from axrail.models.characterise import SETTLED, CharacteriseError
 
 CORNER = characterise.Corner("tt", "tt", 1.2, 25)
 KEYS = ("first_delay", "first_slew", "second_delay", "second_slew", "first_energy", "second_energy")

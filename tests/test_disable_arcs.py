@@ -3,10 +3,11 @@ from types import SimpleNamespace
 
 import pytest
 
-from axrail import characterise, disable_arcs
-from axrail.characterise import CharacteriseError
-from axrail.disable_arcs import EDGES, HIGH, LOW, DisableError
-from axrail.neighbours import PAIRS
+from axrail.models import characterise
+from axrail.models.characterise import CharacteriseError
+from axrail.studies import disable_arcs
+from axrail.studies.disable_arcs import EDGES, HIGH, LOW, DisableError
+from axrail.studies.neighbours import PAIRS
 
 CASES = Path(__file__).parent / "cases" / "disable_arcs"
 LIBERTY = CASES / "small.lib"
@@ -188,7 +189,7 @@ def rows_of(ours, kit):
 def test_results_are_written_and_read_back(tmp_path):
     path = tmp_path / "results.json"
     disable_arcs.write_results(path, [("tt", "sg13g2_ebufn_2", rows_of(AGREEING, KIT))], 0.3294, [0.0648, 0.3])
-    assert "axrail.disable_arcs" in path.read_text().splitlines()[0]
+    assert "axrail.studies.disable_arcs" in path.read_text().splitlines()[0]
     data = disable_arcs.read_results(path)
     row = disable_arcs.result_row(data, "tt", "sg13g2_ebufn_2", "fall")
     assert row["ratio"] == pytest.approx(0.8)
@@ -220,7 +221,7 @@ def test_an_arc_missing_from_the_results_fails(tmp_path):
 def test_note_names_its_generator_and_lists_each_failure():
     rows = rows_of({"rise": 143.6, "fall": 89.6}, KIT)
     lines = disable_arcs.note([("tt", "sg13g2_ebufn_2", rows)], 0.3294, [0.0648, 0.3])
-    assert "axrail.disable_arcs" in lines[0] and "make disable-arcs" in lines[0]
+    assert "axrail.studies.disable_arcs" in lines[0] and "make disable-arcs" in lines[0]
     assert "- tt sg13g2_ebufn_2, released from high: ratio 2.81 outside 0.707 to 1.414" in lines
 
 

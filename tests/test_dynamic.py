@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from axrail import characterise, dynamic
+from axrail.models import characterise, dynamic
 
 STEP = 0.01     # ns either side of the setup that the search found
 

@@ -1,6 +1,6 @@
 import pytest
 
-from axrail import devices, planning
+from axrail.layout import devices, planning
 
 # Least width of each floor's plan, by floor
 WIDTHS = {0.0: 4, 0.72: 5, 0.96: 8}

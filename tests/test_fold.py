@@ -1,6 +1,6 @@
 import pytest
 
-from axrail import fold, netlist, slice as slice_template
+from axrail.layout import fold, netlist, slice as slice_template
 
 
 @pytest.fixture(scope="module")

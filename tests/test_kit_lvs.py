@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db
 import pytest
 
-from axrail import kit_lvs
+from axrail.studies import kit_lvs
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "kit_lvs"

@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from axrail import antenna, netlist, views, writers
-from axrail.geometry import Box, CellLayout, Pin, rectangles, region
+from axrail.layout import antenna, netlist, views, writers
+from axrail.layout.geometry import Box, CellLayout, Pin, rectangles, region
 
 RECT = re.compile(r"^\s+RECT (\S+) (\S+) (\S+) (\S+) ;$")
 

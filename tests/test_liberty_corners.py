@@ -1,6 +1,6 @@
 import shutil
 
-from axrail import characterise, liberty
+from axrail.models import characterise, liberty
 
 CELL = "axrail_inv_1"
 

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from axrail import margins, tiler
+from axrail.block import margins
+from axrail.tiler import tiler
 
 CASES = Path(__file__).parent / "cases" / "margins"
 ROUTED = "block/results/ihp-sg13g2/axrail_block/base"

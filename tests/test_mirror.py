@@ -3,8 +3,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from axrail import devices, mirror, netlist, planning, slice as slice_template, views, writers
-from axrail.geometry import Box
+from axrail.layout import devices, mirror, netlist, planning, slice as slice_template, views, writers
+from axrail.layout.geometry import Box
 
 SITE = 0.48
 

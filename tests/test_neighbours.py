@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from axrail import neighbours
+from axrail.studies import neighbours
 
 
 def test_interpolation_between_and_at_points():

@@ -1,6 +1,6 @@
 import pytest
 
-from axrail import netlist
+from axrail.layout import netlist
 
 INVERTER = """* test inverter
 .subckt inv Y A VDD VSS

@@ -1,4 +1,4 @@
-from axrail import fold, order
+from axrail.layout import fold, order
 
 
 def finger(name, kind, gate, source, drain):

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from axrail import pairs, pla, spef
+from axrail.block import pairs, spef
+from axrail.tiler import pla
 
 CASES = Path(__file__).resolve().parent / "cases"
 TWO_BUFFERS = CASES / "spef" / "two_buffers.spef.txt"

@@ -1,6 +1,6 @@
 import pytest
 
-from axrail import pex_compare
+from axrail.studies import pex_compare
 
 CELL = "axrail_sdmlp_1"
 NO_SIDEWALL = {"Out": 0.0, "Outbar": 0.0}

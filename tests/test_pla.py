@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from axrail import pla
+from axrail.tiler import pla
 
 CASES = Path(__file__).resolve().parent / "cases" / "tiler"
 PROOF = (CASES / "proof.pla").read_text()

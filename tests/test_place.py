@@ -3,8 +3,8 @@ import dataclasses
 import klayout.db as db
 import pytest
 
-from axrail import devices, fold, order, place, slice as slice_template
-from axrail.geometry import CellLayout
+from axrail.layout import devices, fold, order, place, slice as slice_template
+from axrail.layout.geometry import CellLayout
 
 DBU = 1000
 

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from axrail import route
-from axrail.geometry import Box, um
+from axrail.layout import route
+from axrail.layout.geometry import Box, um
 
 CASES = Path(__file__).parent / "cases" / "route"
 WIRE = {route.M1: 0.21, route.M2: 0.20}

@@ -1,7 +1,7 @@
 import pytest
 
-from axrail import route
-from axrail.geometry import Box
+from axrail.layout import route
+from axrail.layout.geometry import Box
 
 SPACE = 0.18
 

@@ -1,7 +1,7 @@
 import pytest
 
-from axrail import access, route, slice as slice_template, wiring
-from axrail.geometry import Box
+from axrail.layout import access, route, slice as slice_template, wiring
+from axrail.layout.geometry import Box
 
 
 @pytest.fixture(scope="module")

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from axrail import pla, routed_deck, spef
+from axrail.block import routed_deck, spef
+from axrail.tiler import pla
 
 CASES = Path(__file__).resolve().parent / "cases" / "routed"
 VERILOG = CASES / "one.v"

@@ -2,7 +2,8 @@ import json
 
 import pytest
 
-from axrail import KIT, rules
+from axrail import KIT
+from axrail.layout import rules
 
 
 def rule_json(pdk_root):

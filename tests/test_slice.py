@@ -2,7 +2,7 @@ import copy
 
 import pytest
 
-from axrail import slice as slice_template
+from axrail.layout import slice as slice_template
 
 
 @pytest.fixture(scope="module")

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from axrail import spef
+from axrail.block import spef
 
 CASES = Path(__file__).resolve().parent / "cases" / "spef"
 TWO_BUFFERS = CASES / "two_buffers.spef.txt"

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from axrail import devices, netlist, planning, route, slice as slice_template, static, views, wiring, writers
-from axrail.geometry import Box, um
+from axrail.layout import devices, netlist, planning, route, slice as slice_template, static, views, wiring, writers
+from axrail.layout.geometry import Box, um
 
 # Small subcircuits for the search tests
 SYNTHETIC = Path(__file__).resolve().parent / "cases" / "synthetic"

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from axrail import netlist, route, stub, views, wirecap
-from axrail.geometry import Box, um
+from axrail.layout import netlist, route, stub, views, wirecap
+from axrail.layout.geometry import Box, um
 
 CASES = Path(__file__).parent / "cases" / "stub"
 WIRE = {route.M1: 0.21, route.M2: 0.20}

@@ -2,8 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from axrail import netlist, sweep
-from axrail.characterise import ROOT, CharacteriseError
+from axrail import ROOT
+from axrail.layout import netlist
+from axrail.models.characterise import CharacteriseError
+from axrail.studies import sweep
 
 PRESENT = sweep.Sizes(0.50, 0.50, (0.84, 0.50))
 OTHER = sweep.Sizes(0.30, 0.30, (0.50, 0.30))

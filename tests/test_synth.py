@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from axrail import liberty, netlist
+from axrail.layout import netlist
+from axrail.models import liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "synth"

@@ -1,6 +1,6 @@
 import pytest
 
-from axrail import slice as slice_template, tap
+from axrail.layout import slice as slice_template, tap
 
 
 @pytest.fixture(scope="module")

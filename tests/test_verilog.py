@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from axrail import verilog
+from axrail.models import verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "verilog"
@@ -19,7 +19,7 @@ def write(out, *cells, lib=LIB, netlists=ROOT / "cells"):
 
 
 def liberty_delays(path):
-    """(condition, related, pin) -> (cell_rise, cell_fall) at the fixed point, read apart from axrail.verilog."""
+    """(condition, related, pin) -> (cell_rise, cell_fall) at the fixed point, read apart from axrail.models.verilog."""
     text = path.read_text()
     i, j = verilog.POINT
     delays = {}

@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from axrail import wirecap
+from axrail.layout import wirecap
 
 CASES = Path(__file__).parent / "cases" / "pex_compare"
 CELL = "lines"

@@ -1,6 +1,6 @@
 # Axrail
 
-Axrail draws standard cells for IHP SG13G2 in Python. Each cell starts from a hand-written SPICE subcircuit in `cells/`, the rule values of the kit's own DRC deck and one fixed slice template (`axrail/slice.toml`). Its first constraint is the rail pair: in a dual-rail cell such as the SDMLp precharged mux, Out and Outbar are mirror images with extracted loads within 2 %, so the energy per cycle does not depend on the data. Static cells go through the same flow without the mirror.
+Axrail draws standard cells for IHP SG13G2 in Python. Each cell starts from a hand-written SPICE subcircuit in `cells/`, the rule values of the kit's own DRC deck and one fixed slice template (`axrail/layout/slice.toml`). Its first constraint is the rail pair: in a dual-rail cell such as the SDMLp precharged mux, Out and Outbar are mirror images with extracted loads within 2 %, so the energy per cycle does not depend on the data. Static cells go through the same flow without the mirror.
 
 Every cell sits on the site `axrail_slice` (0.48 x 3.78 um, nine Metal2 tracks). Logic cells are tapless, and `axrail_tap` ties the NWell and the substrate at least every 36 um and at each row end. The slice's edges, finger widths and gate pitches are derived from the kit's rules in [doc/slice.md](doc/slice.md).
 
@@ -9,19 +9,19 @@ Every cell sits on the site `axrail_slice` (0.48 x 3.78 um, nine Metal2 tracks).
 | view | path | made by |
 |---|---|---|
 | SPICE, written by hand | `cells/NAME.sp` | |
-| gdsfactory layout source | `views/layout/NAME.py` | `axrail.views` |
-| CDL | `views/cdl/NAME.cdl` | `axrail.views` |
-| LEF abstract with merged pin and obstruction shapes and antenna areas, and the site | `views/lef/NAME.lef`, `views/lef/axrail_slice.lef` | `axrail.views` |
-| GDS (never committed) | `build/gds/NAME.gds` | `axrail.gds`, one process for every cell |
+| gdsfactory layout source | `views/layout/NAME.py` | `axrail.layout.views` |
+| CDL | `views/cdl/NAME.cdl` | `axrail.layout.views` |
+| LEF abstract with merged pin and obstruction shapes and antenna areas, and the site | `views/lef/NAME.lef`, `views/lef/axrail_slice.lef` | `axrail.layout.views` |
+| GDS (never committed) | `build/gds/NAME.gds` | `axrail.layout.gds`, one process for every cell |
 
 Views are generated into `build/generated/` and copied into the tree by `make`. The same stage writes each drawn cell as JSON under `build/generated/drawn/`, which the tests read instead of drawing the cell again.
 
 | view | path | made by |
 |---|---|---|
-| Liberty, tt and ss, a file a cell | `views/lib/CORNER/NAME.lib` | `axrail.characterise` (our own ngspice runs on the netlist that `signoff extract` writes) and `axrail.liberty` |
-| Liberty, tt and ss, the whole library | `views/lib/axrail_CORNER.lib` | `axrail.liberty`, from the same runs |
-| Verilog with specify | `views/verilog/NAME.v` | `axrail.verilog`, from the tt Liberty |
-| datasheet | `views/datasheet/NAME.md` | `axrail.datasheet`, from the Liberty, the LEF and `views/figures/` |
+| Liberty, tt and ss, a file a cell | `views/lib/CORNER/NAME.lib` | `axrail.models.characterise` (our own ngspice runs on the netlist that `signoff extract` writes) and `axrail.models.liberty` |
+| Liberty, tt and ss, the whole library | `views/lib/axrail_CORNER.lib` | `axrail.models.liberty`, from the same runs |
+| Verilog with specify | `views/verilog/NAME.v` | `axrail.models.verilog`, from the tt Liberty |
+| datasheet | `views/datasheet/NAME.md` | `axrail.models.datasheet`, from the Liberty, the LEF and `views/figures/` |
 
 ## Cells
 
@@ -47,28 +47,42 @@ The drawn cells pass signoff's drc, abutment, lvs, pex, lef and original checks,
 
 Synthesis and place-and-route tools read the whole library at a corner, `views/lib/axrail_tt.lib` or `views/lib/axrail_ss.lib`. In it the dual-rail cells axrail_sdmlp_1, axrail_sdmlps_1 and axrail_pdbuf_2 are `dont_use`, because they only work under their precharge protocol, so a mapper never picks them for ordinary logic. They are instantiated by hand or by the tiler. `tests/test_synth.py` maps a small function (`tests/cases/synth/vote.v`) onto the tt library with yosys and ABC and simulates the mapped netlist on the cells' Verilog over every input.
 
+## The package
+
+`axrail` is grouped by the data flow, a subpackage a stage:
+
+| package | modules | role |
+|---|---|---|
+| `axrail.layout` | rules, slice, slice_doc, netlist, fold, order, place, planning, devices, route, access, wiring, static, mirror, stub, wirecap, tap, geometry, antenna, writers, views, gds | reads a subcircuit and the kit's rules, draws the cell and writes its layout source, CDL and LEF |
+| `axrail.models` | logic, characterise, dynamic, liberty, verilog, datasheet | runs ngspice on the extracted cells and writes Liberty, Verilog and datasheets |
+| `axrail.studies` | balance, pex_compare, kit_lvs, neighbours, disable_arcs, sweep | rail balance, the second extraction, the kit's LVS, the kit's neighbours and the sizing sweep |
+| `axrail.tiler` | pla, tiler | a dual-rail block from a PLA file |
+| `axrail.block` | spef, block_counts, margins, pairs, routed_deck | reads the routed block back: its counts, margins, pair balance and bench |
+
+`axrail.budgets` sets CI's stage times beside [doc/budgets.md](doc/budgets.md).
+
 ## The synthesiser
 
-A static cell is drawn in one pass from its subcircuit (`axrail/static.py`):
+A static cell is drawn in one pass from its subcircuit (`axrail/layout/static.py`):
 
-1. Each device wider than the slice's largest finger is folded into the fewest equal fingers that fit (`axrail/fold.py`).
-2. The fingers are ordered into columns, NMOS and PMOS gates of one net sharing a column, with the fewest diffusion breaks, then the narrowest placement and then the shortest nets (`axrail/order.py`). Up to 10 columns the search is exact, and above that a greedy search runs from each start. A subcircuit may fix the columns' order with a `*.ORDER` line of NMOS/PMOS device pairs, as axrail_mux4_1 does, and each column is then turned for the fewest breaks.
-3. Gates are placed at the rule pitches (`axrail/place.py`): Gat.a + Gat.b apart on shared uncontacted diffusion, Gat.a + 2 Cnt.f + Cnt.a apart across a contact, and wider where a gate's poly pad faces a neighbour (0.48 um) or two pads face each other (0.65 um). Each pad is drawn flush with its line on the side of uncontacted diffusion, and all pads lie on one track between the diffusions. Contacts sit at the rail side of each diffusion, so the middle tracks stay free for Metal1. Where a cell does not route at its least width, wider placements are tried, the narrowest first: one site wider at three offsets, and the gates at least 0.72 um and 0.96 um apart. A dual-rail cell takes up to three more sites each side of its axis at each of these placements. It is drawn only once its self-symmetric pairs (S and SN) balance after stubs, which took axrail_sdmlps_1 from 7.20 to 12.00 um ([doc/balance.md](doc/balance.md)).
-4. A maze router (`axrail/route.py`) joins each net on a grid whose columns are the pin columns and the x of every contact, and whose rows are the Metal2 tracks, with Metal1 and Metal2 both ways and Via1 pads along x. Every move is checked against the other nets' metal with the kit's spacing rules. Nets are routed in a fixed order, and a net that finds no path is moved to the front. Where every order blocks a net, negotiated rip-up and reroute takes over for at most 30 passes, with other nets' metal as an obstacle whose cost grows with each pass in which two nets are too close. Gaps under the space rule between pieces of one net are filled, and Metal1 pieces under M1.d are lengthened. Each port gets a pin on a pin column where the block can land a Via1 on its Metal1 and no other net's Metal2 lies within M2.b of the block's vertical Metal2 wire. Metal2 over any pin column costs more, so the router keeps columns free where it can. Where no column stays free across the whole row, the port keeps a column free from its landing to one edge, and the block's wire leaves the pin toward that edge. The dual-rail cells are routed without the toll and with every pin column free across the row.
+1. Each device wider than the slice's largest finger is folded into the fewest equal fingers that fit (`axrail/layout/fold.py`).
+2. The fingers are ordered into columns, NMOS and PMOS gates of one net sharing a column, with the fewest diffusion breaks, then the narrowest placement and then the shortest nets (`axrail/layout/order.py`). Up to 10 columns the search is exact, and above that a greedy search runs from each start. A subcircuit may fix the columns' order with a `*.ORDER` line of NMOS/PMOS device pairs, as axrail_mux4_1 does, and each column is then turned for the fewest breaks.
+3. Gates are placed at the rule pitches (`axrail/layout/place.py`): Gat.a + Gat.b apart on shared uncontacted diffusion, Gat.a + 2 Cnt.f + Cnt.a apart across a contact, and wider where a gate's poly pad faces a neighbour (0.48 um) or two pads face each other (0.65 um). Each pad is drawn flush with its line on the side of uncontacted diffusion, and all pads lie on one track between the diffusions. Contacts sit at the rail side of each diffusion, so the middle tracks stay free for Metal1 (`axrail/layout/devices.py` draws them). Where a cell does not route at its least width, wider placements are tried, the narrowest first (`axrail/layout/planning.py`): one site wider at three offsets, and the gates at least 0.72 um and 0.96 um apart. A dual-rail cell takes up to three more sites each side of its axis at each of these placements. It is drawn only once its self-symmetric pairs (S and SN) balance after stubs, which took axrail_sdmlps_1 from 7.20 to 12.00 um ([doc/balance.md](doc/balance.md)).
+4. A maze router (`axrail/layout/route.py`) joins each net on a grid whose columns are the pin columns and the x of every contact, and whose rows are the Metal2 tracks, with Metal1 and Metal2 both ways and Via1 pads along x. Every move is checked against the other nets' metal with the kit's spacing rules. Nets are routed in a fixed order, and a net that finds no path is moved to the front (`axrail/layout/wiring.py`). Where every order blocks a net, negotiated rip-up and reroute takes over for at most 30 passes, with other nets' metal as an obstacle whose cost grows with each pass in which two nets are too close. Gaps under the space rule between pieces of one net are filled, and Metal1 pieces under M1.d are lengthened. Each port gets a pin on a pin column (`axrail/layout/access.py`) where the block can land a Via1 on its Metal1 and no other net's Metal2 lies within M2.b of the block's vertical Metal2 wire. Metal2 over any pin column costs more, so the router keeps columns free where it can. Where no column stays free across the whole row, the port keeps a column free from its landing to one edge, and the block's wire leaves the pin toward that edge. The dual-rail cells are routed without the toll and with every pin column free across the row.
 
-A dual-rail cell (`axrail/mirror.py`) is drawn as one half, routed with its shared select nets crossing the middle pin column on Metal1, and reflected about that column, so each rail pair is a mirror image. [doc/balance.md](doc/balance.md) gives each pair's extracted capacitance (`make balance`) and the comparison with klayout-pex (`make pex-compare`).
+A dual-rail cell (`axrail/layout/mirror.py`) is drawn as one half, routed with its shared select nets crossing the middle pin column on Metal1, and reflected about that column, so each rail pair is a mirror image. [doc/balance.md](doc/balance.md) gives each pair's extracted capacitance (`make balance`) and the comparison with klayout-pex (`make pex-compare`).
 
 ## Characterisation
 
-`axrail.characterise` derives each cell's arcs from its function. An input's arc to an output holds in the states of the other inputs where toggling it toggles the output, and each group of those states that one product of literals covers becomes an arc with that product as its `when`, as the kit's sg13g2_mux4_1 has two arcs a sense from each select. Every arc is run over the kit's 7 x 7 grid of transition and load. An arc's table is the slowest over its side states, point by point. An arc with two side states runs both at the grid's four corners and its middle first, and the whole grid on the state with the larger sum of both edges' delays at the middle. The other state also runs the whole grid if it is slower at one of those five points in one of the four tables by more than 0.1 % or 0.1 ps. An arc with more than two side states (the data and select arcs of axrail_mux4_1) is first run on every side state at the grid's middle point, and the whole grid is run on the state with the largest sum of both edges' delays there. No state runs a grid point twice. Each run starts from its own operating point, and ngspice's truncation error sets its step, so the edges get short steps and the settled tails long ones.
+`axrail.models.characterise` derives each cell's arcs from its function. An input's arc to an output holds in the states of the other inputs where toggling it toggles the output, and each group of those states that one product of literals covers becomes an arc with that product as its `when`, as the kit's sg13g2_mux4_1 has two arcs a sense from each select. Every arc is run over the kit's 7 x 7 grid of transition and load. An arc's table is the slowest over its side states, point by point. An arc with two side states runs both at the grid's four corners and its middle first, and the whole grid on the state with the larger sum of both edges' delays at the middle. The other state also runs the whole grid if it is slower at one of those five points in one of the four tables by more than 0.1 % or 0.1 ps. An arc with more than two side states (the data and select arcs of axrail_mux4_1) is first run on every side state at the grid's middle point, and the whole grid is run on the state with the largest sum of both edges' delays there. No state runs a grid point twice. Each run starts from its own operating point, and ngspice's truncation error sets its step, so the edges get short steps and the settled tails long ones.
 
 ## The tiler
 
-`python -m axrail.tiler FILE.pla [--order a,b,c,d | --all-orders] [--brute-force] [--verilog OUT.v] [--bench OUT.sp] [--block OUT.v] [--cell axrail_sdmlp_1 | axrail_sdmlps_1]` builds a dual-rail block from a Berkeley PLA file: one dual-rail cell (axrail_sdmlp_1 unless `--cell` names the other) for each node of the function's ROBDD (CUDD through `dd`), a select buffer and a clock gate for each variable level, and a tie for the terminals. It prints each order's cell count, checks it against a brute force with `--brute-force`, and writes the block's structural Verilog, a placement hint and an ngspice deck for the first order of least count. With `--block` it writes the routed block's Verilog, the same block with one instance of each other row cell, and beside it `tiled_rows.tcl`, the rows in which the flow fixes the tiled part's cells. `make tiler` does this for the proof case under `build/tiler`, and signoff runs its decks as the benches `tiler_proof` and, with axrail_sdmlps_1, `tiler_proof_sdmlps` ([doc/tiler.md](doc/tiler.md)).
+`python -m axrail.tiler.tiler FILE.pla [--order a,b,c,d | --all-orders] [--brute-force] [--verilog OUT.v] [--bench OUT.sp] [--block OUT.v] [--cell axrail_sdmlp_1 | axrail_sdmlps_1]` builds a dual-rail block from a Berkeley PLA file: one dual-rail cell (axrail_sdmlp_1 unless `--cell` names the other) for each node of the function's ROBDD (CUDD through `dd`), a select buffer and a clock gate for each variable level, and a tie for the terminals. It prints each order's cell count, checks it against a brute force with `--brute-force`, and writes the block's structural Verilog, a placement hint and an ngspice deck for the first order of least count. With `--block` it writes the routed block's Verilog, the same block with one instance of each other row cell, and beside it `tiled_rows.tcl`, the rows in which the flow fixes the tiled part's cells. `make tiler` does this for the proof case under `build/tiler`, and signoff runs its decks as the benches `tiler_proof` and, with axrail_sdmlps_1, `tiler_proof_sdmlps` ([doc/tiler.md](doc/tiler.md)).
 
 ## The routed block
 
-`make block` places and routes `block/axrail_block.v`, the tiler's proof block with one instance of each other row cell, with OpenROAD-flow-scripts on a copy of the kit's platform that takes our site, tracks and tap policy ([doc/block.md](doc/block.md)). Before placement, the rows under each power stripe are filled with fixed fill cells, because the stripe's Via1 stacks onto the rails leave no room for Metal2 on the tracks beside them, and the tiled part's cells and select buffers are fixed on one axis, a level a row, so each pair reaches mirrored pins of its reader. After routing, `make block` compares the cell counts with the Verilog, times the tiled part's rise and fall margins at tt and ss with OpenSTA on the routed SPEF (`axrail.margins`, failing on a negative one), prints each rail pair's routed wire capacitance (`axrail.pairs`), and writes the routed block's bench (`axrail.routed_deck`), which signoff simulates as `routed_proof`. signoff's `routed` check runs the kit's DRC and LVS on its GDS.
+`make block` places and routes `block/axrail_block.v`, the tiler's proof block with one instance of each other row cell, with OpenROAD-flow-scripts on a copy of the kit's platform that takes our site, tracks and tap policy ([doc/block.md](doc/block.md)). Before placement, the rows under each power stripe are filled with fixed fill cells, because the stripe's Via1 stacks onto the rails leave no room for Metal2 on the tracks beside them, and the tiled part's cells and select buffers are fixed on one axis, a level a row, so each pair reaches mirrored pins of its reader. After routing, `make block` compares the cell counts with the Verilog, times the tiled part's rise and fall margins at tt and ss with OpenSTA on the routed SPEF (`axrail.block.margins`, failing on a negative one), prints each rail pair's routed wire capacitance (`axrail.block.pairs`), and writes the routed block's bench (`axrail.block.routed_deck`), which signoff simulates as `routed_proof`. signoff's `routed` check runs the kit's DRC and LVS on its GDS.
 
 ## Setup
 

@@ -34,7 +34,7 @@ The mirrored extraction gave the same figures as the drawn one, so no orientatio
 
 S and SN of an SDMLp cell reach gates in both halves, so each is its own reflection and cannot be balanced by mirroring. Their trunks cross the cell on different tracks with different surroundings, and before the stubs S and SN of axrail_sdmlp_1 were 9.02 % apart (2.859 against 3.130 fF), those of axrail_sdmlps_1 13.96 %.
 
-After the half is routed and reflected, the mirror flow balances every declared pair whose two nets are their own reflections (`axrail/stub.py`). It estimates the wiring capacitance of both nets from the drawn shapes with the nominal coefficients of the kit's Magic extraction tech, following Magic's model: area and perimeter to substrate, overlap and fringe between planes with Magic's shielding of the fringe, and sidewall coupling with its offset on Magic's 0.01 um grid. It then grows a straight Metal1 or Metal2 bar from a grid node of the lighter net, drawn with its reflection so the mirror still holds, where the router's spacing checks clear both and every pin keeps its landing. The bar is cut back in 0.005 um steps until the estimate balances. The estimate must end within 0.5 % with at most four bars a pair, or the drawing fails and the next wider candidate is tried.
+After the half is routed and reflected, the mirror flow balances every declared pair whose two nets are their own reflections (`axrail/layout/stub.py`). It estimates the wiring capacitance of both nets from the drawn shapes with the nominal coefficients of the kit's Magic extraction tech, following Magic's model: area and perimeter to substrate, overlap and fringe between planes with Magic's shielding of the fringe, and sidewall coupling with its offset on Magic's 0.01 um grid. It then grows a straight Metal1 or Metal2 bar from a grid node of the lighter net, drawn with its reflection so the mirror still holds, where the router's spacing checks clear both and every pin keeps its landing. The bar is cut back in 0.005 um steps until the estimate balances. The estimate must end within 0.5 % with at most four bars a pair, or the drawing fails and the next wider candidate is tried.
 
 On the layout before the stub the estimate gave S less SN as -0.287 fF against Magic's -0.270 fF, and every other net within 2 % of Magic. axrail_sdmlp_1 took one bar on S (Metal1, 1.05 um, and its reflection) at its old width. axrail_sdmlps_1 balances only from 12.00 um. At 7.20 um, where it is drawn without the rule, two bars left 7.22 % by the estimate, at 9.12 um three left 3.26 %, and the other candidates below 12.00 um did not route. `tests/test_stub.py` holds a case with S lighter and one with SN lighter, each balanced, a case whose room runs out 5 nm short of the tolerance, and garbled and missing tech files.
 
@@ -42,7 +42,7 @@ The pins of S and SN beside the axis still lie on different tracks (y 2.52 um fo
 
 ## Second extraction
 
-The trace below was made on the 9.12 um layout of axrail_sdmlp_1 that was drawn before the placement at the rule pitches (commit c5e626b). `make pex-compare` extracts axrail_sdmlp_1 with klayout-pex 0.6.12 (2.5D engine, `--pdk ihp_sg13g2`) beside the netlist that `signoff extract` writes with Magic 8.3.629, the version on this machine, and `axrail.pex_compare` compares the total capacitance on Out and Outbar.
+The trace below was made on the 9.12 um layout of axrail_sdmlp_1 that was drawn before the placement at the rule pitches (commit c5e626b). `make pex-compare` extracts axrail_sdmlp_1 with klayout-pex 0.6.12 (2.5D engine, `--pdk ihp_sg13g2`) beside the netlist that `signoff extract` writes with Magic 8.3.629, the version on this machine, and `axrail.studies.pex_compare` compares the total capacitance on Out and Outbar.
 
 | net | Magic (fF) | klayout-pex (fF) | ratio |
 |---|---|---|---|
@@ -53,7 +53,7 @@ The two tools agree on the balance and differ on the total. klayout-pex's ihp_sg
 
 ### Hand calculation
 
-Out's wiring capacitance was worked out from the nominal coefficients of the kit's Magic extraction tech by `python -m axrail.wirecap axrail_sdmlp_1 --gds build/gds/axrail_sdmlp_1.gds --net Out`. It sends all of Out's Metal1 and Metal2 area and perimeter to the substrate, and adds the sidewall coupling, the coefficient times the facing length over the separation plus the offset, along each stretch of Out's edges to the nearest metal of another net on the same layer within the tech's 8 um halo. Contacts and vias carry no coefficient in either tech. The net x has no label, and `axrail.wirecap` names it by its lower left corner, (1.045, 0.500).
+Out's wiring capacitance was worked out from the nominal coefficients of the kit's Magic extraction tech by `python -m axrail.layout.wirecap axrail_sdmlp_1 --gds build/gds/axrail_sdmlp_1.gds --net Out`. It sends all of Out's Metal1 and Metal2 area and perimeter to the substrate, and adds the sidewall coupling, the coefficient times the facing length over the separation plus the offset, along each stretch of Out's edges to the nearest metal of another net on the same layer within the tech's 8 um halo. Contacts and vias carry no coefficient in either tech. The net x has no label, and `axrail.layout.wirecap` names it by its lower left corner, (1.045, 0.500).
 
 | layer | area (um²) | perimeter (um) | per area (aF/um²) | per edge (aF/um) | to substrate (fF) |
 |---|---|---|---|---|---|
@@ -108,7 +108,7 @@ Magic is therefore nearer the hand calculation, 0.80 of its 1.0892 fF against 0.
 
 ### The present layout
 
-On the 8.16 um layout drawn at the rule pitches, `make pex-compare` gave the figures below. `axrail.pex_compare` works out the hand sidewall with `axrail.wirecap` on the same GDS.
+On the 8.16 um layout drawn at the rule pitches, `make pex-compare` gave the figures below. `axrail.studies.pex_compare` works out the hand sidewall with `axrail.layout.wirecap` on the same GDS.
 
 | net | Magic (fF) | klayout-pex (fF) | ratio | hand sidewall (fF) | klayout-pex plus half the hand sidewall, over Magic |
 |---|---|---|---|---|---|
@@ -119,4 +119,4 @@ The plain ratio moved from 0.637 to 0.686 because sidewall coupling makes up a s
 
 ### Window
 
-A fixed band on the plain ratio holds only for one layout, since the ratio follows the sidewall share. `axrail.pex_compare` therefore adds half of the hand sidewall back to klayout-pex's figure and fails when that, over Magic's, leaves 0.95 to 1.10, or when the two nets' ratios differ by more than 5 %, which a swapped net does. The band takes the residue that the trace left (Magic's rounded offset, up to 4.4 %, and its substrate part, up to 3 % under klayout-pex's), and 1.03 lies inside it on both layouts. A factor of 2 in either tool fails it, and so does a release of klayout-pex that applies the whole sidewall coefficient (about 1.38 on the present layout).
+A fixed band on the plain ratio holds only for one layout, since the ratio follows the sidewall share. `axrail.studies.pex_compare` therefore adds half of the hand sidewall back to klayout-pex's figure and fails when that, over Magic's, leaves 0.95 to 1.10, or when the two nets' ratios differ by more than 5 %, which a swapped net does. The band takes the residue that the trace left (Magic's rounded offset, up to 4.4 %, and its substrate part, up to 3 % under klayout-pex's), and 1.03 lies inside it on both layouts. A factor of 2 in either tool fails it, and so does a release of klayout-pex that applies the whole sidewall coefficient (about 1.38 on the present layout).

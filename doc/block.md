@@ -1,6 +1,6 @@
 # Routed block
 
-The block `axrail_block` is the tiler's proof block with one instance of each row cell that the tiler does not use. `make tiler` writes its Verilog (`python -m axrail.tiler tests/cases/tiler/proof.pla --all-orders --block ...`), and `block/axrail_block.v` is the committed copy, which signoff's `rebuilt` check holds to a fresh one. The tiled part computes f = a·b + (c ⊕ d) in the order a, b, c, d with four axrail_sdmlp_1 cells, one axrail_tie, and for each of the four levels two axrail_buf_1 in the delay chain, an axrail_mux2_1 gate and an axrail_pdbuf_2 select buffer (doc/tiler.md). The other nine cells sit on ports of their own, so the tiled part's energy can be measured alone.
+The block `axrail_block` is the tiler's proof block with one instance of each row cell that the tiler does not use. `make tiler` writes its Verilog (`python -m axrail.tiler.tiler tests/cases/tiler/proof.pla --all-orders --block ...`), and `block/axrail_block.v` is the committed copy, which signoff's `rebuilt` check holds to a fresh one. The tiled part computes f = a·b + (c ⊕ d) in the order a, b, c, d with four axrail_sdmlp_1 cells, one axrail_tie, and for each of the four levels two axrail_buf_1 in the delay chain, an axrail_mux2_1 gate and an axrail_pdbuf_2 select buffer (doc/tiler.md). The other nine cells sit on ports of their own, so the tiled part's energy can be measured alone.
 
 | port | direction | function |
 |---|---|---|
@@ -37,10 +37,10 @@ After the flow, `make block` runs four steps of our own on its results (`build/b
 
 | step | reads | prints or writes |
 |---|---|---|
-| `python -m axrail.block_counts` | the Verilog and `6_final.odb` | each cell's count in both, failing on any difference but the taps, fill and ties the flow adds |
-| `python -m axrail.margins` | `6_final.v`, `6_final.sdc`, `6_final.spef`, our tt and ss Liberty | every rise and fall margin below, failing on a negative one |
-| `python -m axrail.pairs` | `6_final.spef` | the pair table below |
-| `python -m axrail.routed_deck` | `6_final.v`, `6_final.spef` | `build/block/routed_proof.sp`, the bench `routed_proof` of `signoff/axrail.toml` |
+| `python -m axrail.block.block_counts` | the Verilog and `6_final.odb` | each cell's count in both, failing on any difference but the taps, fill and ties the flow adds |
+| `python -m axrail.block.margins` | `6_final.v`, `6_final.sdc`, `6_final.spef`, our tt and ss Liberty | every rise and fall margin below, failing on a negative one |
+| `python -m axrail.block.pairs` | `6_final.spef` | the pair table below |
+| `python -m axrail.block.routed_deck` | `6_final.v`, `6_final.spef` | `build/block/routed_proof.sp`, the bench `routed_proof` of `signoff/axrail.toml` |
 
 ## Results
 
@@ -77,7 +77,7 @@ The block has 30 instances without the taps and fill and 2678 with them. We hold
 
 ## Timing margins
 
-Two bounds hold the tiled part together, and `python -m axrail.margins` times both for every edge of the diagram (a parent cell and a child cell whose rails it reads) with OpenSTA, on our Liberty at tt and at ss and on the routed wires of `6_final.spef`.
+Two bounds hold the tiled part together, and `python -m axrail.block.margins` times both for every edge of the diagram (a parent cell and a child cell whose rails it reads) with OpenSTA, on our Liberty at tt and at ss and on the routed wires of `6_final.spef`.
 
 - **Rise.** The child's rails must have settled before the parent's select rises. The margin is the earliest rise of the parent's S or SN after CLK rises, less the latest rise of the child's Out or Outbar. Both paths run from CLK through the delay chains, so they are held to pin A1 of every level's gate from the bottom up. A path through a gate's S pin is false on this edge, because the gate's A1 is still low when CLK rises.
 - **Fall.** The parent's select must fall before any rail of its children falls. The margin is the earliest fall of the child's Out or Outbar after CLK falls, less the latest fall of the parent's S or SN. Both paths run from CLK through the S pin of their level's gate.
@@ -101,7 +101,7 @@ The STA columns are from `make block` and the ngspice columns from the benches `
 
 ## Simulation after routing
 
-`python -m axrail.routed_deck` writes the tiler's bench with the routed block in place of the cells: every logic instance of `6_final.v`, and each net's resistors and capacitors from `6_final.spef`, coupling capacitors between the two nets' nodes. Each net's driving pin keeps the net's name, so the bench's sources and probes land on it. The one-of-each cells take a supply of their own and their inputs are held low, so the energy from VDD, CLK and the inputs is the tiled part's alone. signoff runs the deck as the bench `routed_proof` at tt and ss on the cells it extracts, with the same rows as `tiler_proof`.
+`python -m axrail.block.routed_deck` writes the tiler's bench with the routed block in place of the cells: every logic instance of `6_final.v`, and each net's resistors and capacitors from `6_final.spef`, coupling capacitors between the two nets' nodes. Each net's driving pin keeps the net's name, so the bench's sources and probes land on it. The one-of-each cells take a supply of their own and their inputs are held low, so the energy from VDD, CLK and the inputs is the tiled part's alone. signoff runs the deck as the bench `routed_proof` at tt and ss on the cells it extracts, with the same rows as `tiler_proof`.
 
 | figure | tt, before routing | tt, routed | ss, before routing | ss, routed |
 |---|---|---|---|---|
@@ -120,7 +120,7 @@ The spread over the inputs is mostly the inputs' own. Between 1 and 4 input rail
 
 ## Rail balance after routing
 
-`python -m axrail.pairs` reads the routed wire capacitance of each net of every rail pair and select pair from `6_final.spef`, ground and coupling together, and gives their difference as a share of the pair's mean. Our target for the worst pair is 5 %.
+`python -m axrail.block.pairs` reads the routed wire capacitance of each net of every rail pair and select pair from `6_final.spef`, ground and coupling together, and gives their difference as a share of the pair's mean. Our target for the worst pair is 5 %.
 
 | driver | rail | wire (fF) | rail | wire (fF) | difference (fF) | of the mean (%) |
 |---|---|---|---|---|---|---|

@@ -59,11 +59,11 @@ The block's spread does not follow the cell's. Between 1 and 4 of its input rail
 
 ## Least energy
 
-`make least-energy` runs `python -m axrail.sweep --count 54` over a fixed grid of 27 candidates for each SDMLp cell: the pass devices at 0.30, 0.40 and 0.50 um, every pre-discharge device at the same three widths, and the output inverter at 0.50/0.30, 0.67/0.40 and 0.84/0.50 um (P/N). 0.30 um is the narrowest finger that holds a contact. Each candidate's SPICE is written from the cell's, drawn by the synthesiser with its select stubs, extracted by `signoff extract` against its own CDL, and run in a folder of its own under `build/sweep`:
+`make least-energy` runs `python -m axrail.studies.sweep --count 54` over a fixed grid of 27 candidates for each SDMLp cell: the pass devices at 0.30, 0.40 and 0.50 um, every pre-discharge device at the same three widths, and the output inverter at 0.50/0.30, 0.67/0.40 and 0.84/0.50 um (P/N). 0.30 um is the narrowest finger that holds a contact. Each candidate's SPICE is written from the cell's, drawn by the synthesiser with its select stubs, extracted by `signoff extract` against its own CDL, and run in a folder of its own under `build/sweep`:
 
 - the energy bench's half for the SDMLp cell at tt, every Table I case into 5 fF, with the energy counted as above;
 - at ss into the same 5 fF, the delay from a select's rise to Out's rise and from its fall to Out's fall (the pre-discharge), the slower of S and SN, at the kit grid's fourth input transition;
-- at ss, the hold bench of `axrail.dynamic`, which watches Out while x holds the precharge alone for 1 ms.
+- at ss, the hold bench of `axrail.models.dynamic`, which watches Out while x holds the precharge alone for 1 ms.
 
 A candidate is admitted only if each of the three is no worse than the present sizes give, so the sweep trades no speed for energy (design review R14). A candidate whose run fails fails the sweep. `doc/least_energy.md` is the sweep's report, written by the run that made the figures below (54 candidates, 8 workers, 6.5 minutes on this machine).
 

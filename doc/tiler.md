@@ -1,10 +1,10 @@
 # The ROBDD tiler
 
-The tiler reads a function from a Berkeley PLA file (`axrail/pla.py`, types f and fr, with no don't-care) and builds its ROBDD with CUDD through the `dd` package, over one variable order or every order (`axrail/tiler.py`). Outputs share one diagram. Every non-terminal node becomes one dual-rail cell, axrail_sdmlp_1 or with `--cell axrail_sdmlps_1` the select-symmetric cell, a bare literal included, and a node and its complement are one cell, since CUDD keeps them as one node with complemented edges. Terminals are the outputs of one axrail_tie.
+The tiler reads a function from a Berkeley PLA file (`axrail/tiler/pla.py`, types f and fr, with no don't-care) and builds its ROBDD with CUDD through the `dd` package, over one variable order or every order (`axrail/tiler/tiler.py`). Outputs share one diagram. Every non-terminal node becomes one dual-rail cell, axrail_sdmlp_1 or with `--cell axrail_sdmlps_1` the select-symmetric cell, a bare literal included, and a node and its complement are one cell, since CUDD keeps them as one node with complemented edges. Terminals are the outputs of one axrail_tie.
 
     make tiler
 
-runs `python -m axrail.tiler tests/cases/tiler/proof.pla --all-orders --brute-force --verilog build/tiler/proof.v --bench build/tiler/tiler_proof.sp --block build/tiler/axrail_block.v`. The bench, the routed block's Verilog and its rows for placement are committed as `benches/tiler_proof.sp`, `block/axrail_block.v` and `block/tiled_rows.tcl`, and signoff's `rebuilt` check compares each with the fresh copy. It prints each order's cell count, checks each against a brute force that builds the order's diagram in a fresh manager and takes CUDD's own shared node count, and builds the first order of least count. The proof case, f = a·b + (c ⊕ d), takes 4 cells in the order a, b, c, d and 7 in d, b, c, a, and its diagram has complemented edges and a literal node (the node of d, which reads the ties).
+runs `python -m axrail.tiler.tiler tests/cases/tiler/proof.pla --all-orders --brute-force --verilog build/tiler/proof.v --bench build/tiler/tiler_proof.sp --block build/tiler/axrail_block.v`. The bench, the routed block's Verilog and its rows for placement are committed as `benches/tiler_proof.sp`, `block/axrail_block.v` and `block/tiled_rows.tcl`, and signoff's `rebuilt` check compares each with the fresh copy. It prints each order's cell count, checks each against a brute force that builds the order's diagram in a fresh manager and takes CUDD's own shared node count, and builds the first order of least count. The proof case, f = a·b + (c ⊕ d), takes 4 cells in the order a, b, c, d and 7 in d, b, c, a, and its diagram has complemented edges and a literal node (the node of d, which reads the ties).
 
 ## Clocking
 

@@ -1,6 +1,6 @@
 # Kit LVS reports
 
-These are reports of our own runs of the kit's KLayout LVS through `python -m axrail.kit_lvs`, kept for the tests of its result reader. Each folder holds the two files the reader opens: the `.lvsdb` report as written, and the layout log cut to its first line and its comparison lines. Every row is built from our own cells, and no kit cell or netlist is stored here.
+These are reports of our own runs of the kit's KLayout LVS through `python -m axrail.studies.kit_lvs`, kept for the tests of its result reader. Each folder holds the two files the reader opens: the `.lvsdb` report as written, and the layout log cut to its first line and its comparison lines. Every row is built from our own cells, and no kit cell or netlist is stored here.
 
 | folder | row | schematic of the middle cell | outcome |
 |---|---|---|---|
@@ -17,12 +17,12 @@ A logic cell is needed in the middle, because a row of taps has no devices. Such
 
 Each cell folder comes from one run with a GDS folder holding copies of `build/gds/axrail_tap.gds` and `build/gds/axrail_einvn_2.gds`, and a CDL folder holding `views/cdl/axrail_tap.cdl` and the middle cell's schematic under the name `axrail_einvn_2.cdl`:
 
-    build/venv/bin/python -m axrail.kit_lvs --gds GDS --cdl CDL --out OUT axrail_einvn_2 axrail_tap
+    build/venv/bin/python -m axrail.studies.kit_lvs --gds GDS --cdl CDL --out OUT axrail_einvn_2 axrail_tap
 
 The report is `OUT/axrail_einvn_2/axrail_einvn_2_row.lvsdb`, and the log was cut with
 
     sed -n '1p;/Starting SG13G2 LVS Alignment/,$p' OUT/axrail_einvn_2/axrail_einvn_2_row.log
 
-`empty_row` holds the files of `OUT/axrail_tap/` from an earlier run of `axrail.kit_lvs` on the same tap cell, cut the same way. The tap rows of the runs above give the same outcome.
+`empty_row` holds the files of `OUT/axrail_tap/` from an earlier run of `axrail.studies.kit_lvs` on the same tap cell, cut the same way. The tap rows of the runs above give the same outcome.
 
 The project ignores `*.log`, so the `.gitignore` here takes the logs back in.
