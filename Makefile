@@ -180,12 +180,24 @@ BLOCK_RESULTS := $(BLOCK_RUN)/results/ihp-sg13g2/axrail_block/base
 BLOCK_CELLS := $(shell sed -n 's/^ROW_CELLS := //p' block/platform/config.mk)
 KIT_PLATFORM_FILES := pdn.tcl setRC.tcl fastroute.tcl sg13g2.lyt sg13g2.map
 
+# Platform copy into the folder given as the argument, emptied first
+define copy_platform
+rm -rf $(1) && mkdir -p $(1)/lef
+cp $(addprefix $(FLOW_HOME)/platforms/ihp-sg13g2/,$(KIT_PLATFORM_FILES)) block/platform/* $(1)/
+cp $(FLOW_HOME)/platforms/ihp-sg13g2/IHP_rcx_patterns.rules $(1)/rcx_patterns.rules
+cp $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(1)/lef/
+cp views/lef/axrail_slice.lef $(BLOCK_CELLS:%=views/lef/%.lef) $(1)/lef/
+endef
+
+# The same copy for a flow run outside the block, such as tests/test_flow_synth.py
+.PHONY: platform
+platform:
+	$(if $(PLATFORM_COPY),,$(error name the copy's folder with PLATFORM_COPY=))
+	$(call copy_platform,$(PLATFORM_COPY))
+
 $(BLOCK_RUN)/ready: build/gds/ready $(wildcard block/* block/platform/* views/lef/*.lef views/lib/*.lib)
-	rm -rf $(BLOCK_RUN) && mkdir -p $(BLOCK_PLATFORM)/lef
-	cp $(addprefix $(FLOW_HOME)/platforms/ihp-sg13g2/,$(KIT_PLATFORM_FILES)) block/platform/* $(BLOCK_PLATFORM)/
-	cp $(FLOW_HOME)/platforms/ihp-sg13g2/IHP_rcx_patterns.rules $(BLOCK_PLATFORM)/rcx_patterns.rules
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef $(BLOCK_PLATFORM)/lef/
-	cp views/lef/axrail_slice.lef $(BLOCK_CELLS:%=views/lef/%.lef) $(BLOCK_PLATFORM)/lef/
+	rm -rf $(BLOCK_RUN)
+	$(call copy_platform,$(BLOCK_PLATFORM))
 	@start=$$(date +%s); \
 	TMPDIR=/tmp timeout 600 $(MAKE) --no-print-directory -C $(BLOCK_RUN) -f $(FLOW_HOME)/Makefile \
 	    DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_RUN) \
