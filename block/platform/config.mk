@@ -20,10 +20,12 @@ export TIEHI_CELL_AND_PORT = axrail_tie HI
 export TIELO_CELL_AND_PORT = axrail_tie LO
 
 # SYNTHESIS
-# The library has no buffer, so yosys must insert none. ABC has nothing to map in a structural
-# block, and the driver named here only fills its constraint file.
+# The block keeps exactly the cells of its netlist, so yosys inserts no buffer on its ports
 export SYNTH_INSBUF = 0
-export ABC_DRIVER_CELL = axrail_mux2_1
+export MIN_BUF_CELL_AND_PORTS = axrail_buf_1 A X
+# ABC's buffering stops on an assertion when its input driver has more than one input, so the
+# driver must be a buffer even though the block itself gives ABC nothing to map
+export ABC_DRIVER_CELL = axrail_buf_1
 export ABC_LOAD_IN_FF = 6.0
 
 # FLOORPLAN
