@@ -24,6 +24,7 @@ Every level's clock is CLK gated by an axrail_mux2_1 with a delayed copy of the 
 
 `make block` runs OpenROAD-flow-scripts in the run folder `build/block`, which it deletes first. It copies from the platform `$FLOW_HOME/platforms/ihp-sg13g2` only what the run reads (`pdn.tcl`, `setRC.tcl`, `fastroute.tcl`, `sg13g2.lyt`, `sg13g2.map` and the RCX rules), takes the tech LEF from the kit (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`), and adds our own `config.mk`, `make_tracks.tcl`, `tapcell.tcl`, `tap_policy.tcl` and `stripe_keepout.tcl` from `block/platform`. The copy loads our LEF, the whole tt library `views/lib/axrail_tt.lib` and our GDS only, marks `sg13g2_*` don't-use, and names axrail_fill_1 and axrail_fill_2 as fill and axrail_tie HI and LO as tie cells.
 
+- Synthesis reads the block's structural Verilog, in which ABC finds no logic to map, and `SYNTH_INSBUF = 0` keeps yosys from buffering the ports. The copy still names axrail_buf_1 (pins A and X) as ABC's input driver, because ABC's buffering stops on an assertion in `sclBufSize.c` (`p->pPiDrive->n_inputs == 1`) when the driver has more than one input. With axrail_mux2_1 there, the multiplier below stopped in ABC.
 - The die is 141.12 × 143.64 um and the core 100.8 × 98.28 um (26 rows of 210 `axrail_slice` sites) at (20.16, 22.68). The core corner sits on a whole site and a whole row, so every pin column meets a vertical track and every pin row a horizontal one.
 - Metal1, Metal3 and Metal5 have tracks at 0.42 um from y = 0, and Metal2 and Metal4 at 0.48 um from x = 0.24. Each layer's tracks in the other direction follow the same two grids.
 - `tapcell` places axrail_tap at both ends of every row and inside the rows at a pitch of 35.52 um or less, staggered between rows. `tapcell.tcl` then calls `check_tap_policy` from `tap_policy.tcl`, which stops the run if the block has no rows, a row lacks an end tap or two taps of a row lie more than 36 um apart, centre to centre. `tests/test_tap_policy.py` runs that check in OpenROAD on hand-placed rows, each bad case just past its limit.
@@ -32,6 +33,13 @@ Every level's clock is CLK gated by an axrail_mux2_1 with a delayed copy of the 
 - `tapcell.tcl` then calls `place_tiled` from `tiled_place.tcl`, which fixes the tiled part's cells on one vertical axis before placement, a row for each level's cells and the row below each for the level's axrail_pdbuf_2, from row 24 down (`block/tiled_rows.tcl`, which the tiler writes beside the Verilog, and `TILED_TOP_ROW` in `block/config.mk`). Each row is centred on the axis on a whole site, and the axis is the first from the core's middle outwards where no tap or keep-out fill stands in any of those rows. Here that is x = 74.40 um, rows 17 to 24. Global placement puts the delay chains, gates, tie and one-of-each cells round them. `tests/test_tap_policy.py` runs it on hand-made rows with a tap in the way, and with an instance, rows or room missing.
 - `block/dont_touch.tcl`, the floorplan's PRE hook, connects the supplies and then sets every instance dont_touch, so no repair, dead-logic removal or `remove_buffers` can resize or delete one. The supplies come first because `global_connect` skips a dont_touch instance (ODB-0383).
 - Detailed routing has `OR_SEED=1` and at most 20 iterations, and the whole run has a 600 s time-out. Before the tiled placement, the block gave the same counts, margins and pair table in every run, here and in the CI runs of commit 69c4e99.
+
+`make platform PLATFORM_COPY=DIR` makes the same copy in another folder. `tests/test_flow_synth.py` uses it to guard the copy's synthesis settings on ordinary logic. It runs the flow's own `synth` target in `build/flow_synth` on an 8 x 8 array multiplier of our own (`tests/cases/flow_synth`), and fails if the step stops, if the netlist holds fewer than 500 cells or a cell that is not a usable cell of the tt library, or if Icarus finds a wrong product among the 65,536 operand pairs. The step on the multiplier, on 2 cores, with the platform of commit 863890d and of commit c831430, gave these results.
+
+| ABC driver | synthesis step | cells | wall time |
+|---|---|---|---|
+| axrail_mux2_1 | stopped in ABC on the assertion | none | 5.3 s |
+| axrail_buf_1 | mapped | 1,514 (667 axrail_nand2_1, 595 axrail_nor2_1, 120 axrail_inv_1, 67 axrail_buf_1, 65 axrail_mux2_1) | 7.1 s |
 
 After the flow, `make block` runs four steps of our own on its results (`build/block/results/ihp-sg13g2/axrail_block/base`), and any of them stops the target when it fails.
 
