@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from axrail import block_counts
+from axrail.block import block_counts
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "flow_synth"
