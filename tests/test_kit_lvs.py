@@ -1,4 +1,5 @@
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db
@@ -305,3 +306,90 @@ def test_the_symmetric_cell_matches_once_its_stack_nodes_are_named(built, swappe
             net.name = name.replace("P", "Q") if swapped and name.startswith("P") else \
                 name.replace("Q", "P") if swapped else name
     assert klayout.db.NetlistComparer().compare(layout, schematic) is matches
+
+
+# LABELS ON THE STACK NODES
+# The stack nodes are PMOS diffusion between two gates with no contact, and the kit's deck attaches
+# text to metal and NWell only. These rows give each node a contact and a Metal1 square for its label.
+# The squares stand 25 nm from x's strap at the q nodes, so these rows are for the comparer only and
+# would fail DRC.
+ACTIV, GATE_POLY, CONTACT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+STACK_ORDER = ("P", "Q", "QBAR", "PBAR")  # the nodes from left to right
+LABEL_ROWS = {
+    "labels only": (False, STACK_ORDER),
+    "contacts and labels": (True, STACK_ORDER),
+    "contacts and swapped labels": (True, ("Q", "P", "PBAR", "QBAR")),
+}
+
+
+def stack_nodes(layout, top):
+    """Centres of the PMOS diffusion that lies between two gates and holds no contact."""
+    def region(layer):
+        index = layout.find_layer(*layer)
+        if index is None:
+            pytest.fail(f"the cell draws nothing on {layer[0]}/{layer[1]}")
+        return klayout.db.Region(top.begin_shapes_rec(index))
+
+    islands = (region(ACTIV) & region(NWELL)) - region(GATE_POLY)
+    free = islands.not_interacting(region(CONTACT))
+    return sorted((polygon.bbox().center() for polygon in free.each()), key=lambda point: point.x)
+
+
+def labelled_row(built, folder, contacted, names):
+    """Run the kit's LVS on the symmetric cell's row with a label on each stack node."""
+    name = "axrail_sdmlps_1"
+    gds = folder / "gds"
+    gds.mkdir(parents=True)
+    for member in (kit_lvs.TAP, name):
+        shutil.copy(built.gds(member), gds)
+    layout = klayout.db.Layout()
+    layout.read(str(gds / f"{name}.gds"))
+    top = layout.top_cell()
+    nodes = stack_nodes(layout, top)
+    assert len(nodes) == len(names)
+
+    half = round(0.08 / layout.dbu)  # Cnt.a / 2
+    for point, text in zip(nodes, names):
+        square = klayout.db.Box(point.x - half, point.y - half, point.x + half, point.y + half)
+        if contacted:
+            top.shapes(layout.layer(*CONTACT)).insert(square)
+            top.shapes(layout.layer(*kit_lvs.STACK[0])).insert(square)
+        top.shapes(layout.layer(*kit_lvs.METAL1_TEXT)).insert(klayout.db.Text(text, klayout.db.Trans(point)))
+    layout.write(str(gds / f"{name}.gds"))
+
+    topcell = f"{name}_row"
+    row = kit_lvs.build_row(gds, name, folder / f"{topcell}.gds")
+    netlist = kit_lvs.write_row_netlist(ROOT / "views" / "cdl", name, folder / f"{topcell}.cdl")
+    kit_lvs.run_kit(kit_lvs.kit_command(row, netlist, folder, topcell), folder, kit_lvs.TIMEOUT)
+    extracted = klayout.db.Netlist()
+    extracted.read(str(folder / f"{topcell}_extracted.cir"), klayout.db.NetlistSpiceReader())
+    return kit_lvs.read_result(folder), stack_names(next(extracted.each_circuit()))
+
+
+@pytest.fixture(scope="module")
+def labelled_rows(built, tmp_path_factory):
+    # The three rows run at once, two at a time
+    root = tmp_path_factory.mktemp("labelled")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {case: pool.submit(labelled_row, built, root / case.replace(" ", "_"), *setting)
+                for case, setting in LABEL_ROWS.items()}
+        return {case: run.result() for case, run in runs.items()}
+
+
+def test_labels_without_metal_change_nothing(built, labelled_rows):
+    result, names = labelled_rows["labels only"]
+    assert result == kit_lvs.read_result(built.path(SYMMETRIC))
+    assert not result[0]
+    assert not set(names) & set(STACK_ORDER)
+
+
+def test_labelled_stack_nodes_match(labelled_rows):
+    result, names = labelled_rows["contacts and labels"]
+    assert result == (True, "netlists match")
+    assert names == {name: name for name in STACK_ORDER}
+
+
+def test_swapped_stack_labels_mismatch(labelled_rows):
+    result, names = labelled_rows["contacts and swapped labels"]
+    assert not result[0]
+    assert names == dict(zip(LABEL_ROWS["contacts and swapped labels"][1], STACK_ORDER))
