@@ -43,7 +43,7 @@ Views are generated into `build/generated/` and copied into the tree by `make`. 
 | axrail_tie | constant outputs HI and LO | 1.44 | drawn |
 | axrail_fill_1, axrail_fill_2 | row fill | 0.48, 0.96 | drawn |
 
-The drawn cells pass signoff's drc, abutment, lvs, pex, lef and original checks, and each logic cell but axrail_sdmlps_1 also passes the kit's own KLayout LVS between two taps (`make kit-lvs`). The tap has no device for that run to compare, so signoff's lvs alone checks it. The kit's run pairs two internal nets of axrail_sdmlps_1 wrongly and reports a mismatch, so the cell is a listed miss there ([doc/select_symmetry.md](doc/select_symmetry.md)). Every drawn logic cell has its Liberty at tt and ss, its Verilog and its datasheet. Every cell of the first release is drawn. [doc/area.md](doc/area.md) compares the areas with the kit's cells.
+The drawn cells pass signoff's drc, abutment, lvs, pex, lef and original checks, and each logic cell but axrail_sdmlps_1 also passes the kit's own KLayout LVS between two taps (`make kit-lvs`). The tap has no device for that run to compare, so signoff's lvs alone checks it. The kit's run pairs two internal nets of axrail_sdmlps_1 wrongly and reports a mismatch, so the cell is a listed miss there. With a contact and a label on each of its four stack nodes the kit's run matches, but those nodes are diffusion with no metal, and a legal contact there needs the cell drawn again ([doc/select_symmetry.md](doc/select_symmetry.md)). Every drawn logic cell has its Liberty at tt and ss, its Verilog and its datasheet. Every cell of the first release is drawn. [doc/area.md](doc/area.md) compares the areas with the kit's cells.
 
 Synthesis and place-and-route tools read the whole library at a corner, `views/lib/axrail_tt.lib` or `views/lib/axrail_ss.lib`. In it the dual-rail cells axrail_sdmlp_1, axrail_sdmlps_1 and axrail_pdbuf_2 are `dont_use`, because they only work under their precharge protocol, so a mapper never picks them for ordinary logic. They are instantiated by hand or by the tiler. `tests/test_synth.py` maps a small function (`tests/cases/synth/vote.v`) onto the tt library with yosys and ABC and simulates the mapped netlist on the cells' Verilog over every input.
 

@@ -33,7 +33,7 @@ signoff's drc, lvs (16 devices and 10 ports matching), abutment, pex, lef and or
 
 ### The kit's LVS
 
-The kit's KLayout LVS, run by `make kit-lvs` on the cell between two taps, reports a mismatch. The extracted netlist is right. In each half the layout holds VDD, S, p, SN, x and VDD, SN, q, S, x, as the schematic does. KLayout's netlist comparer pairs the layout's qbar with the schematic's pbar (and pbar with qbar) as an ambiguous match, and then finds the four stack devices of that half mismatched.
+The kit's KLayout LVS, run by `make kit-lvs` on the cell between two taps, reports a mismatch. The extracted netlist is right. In each half the layout holds VDD, S, p, SN, x and VDD, SN, q, S, x, as the schematic does. KLayout's netlist comparer pairs the layout's qbar with the schematic's pbar (and pbar with qbar) as an ambiguous match. It then reports the four stack devices of that half mismatched and the four stack nets matched with a warning.
 
 `tests/test_kit_lvs.py` shows this with KLayout's `NetlistComparer` on the files that `make kit-lvs` writes (`build/kit_lvs/axrail_sdmlps_1`):
 
@@ -41,9 +41,19 @@ The kit's KLayout LVS, run by `make kit-lvs` on the cell between two taps, repor
 - With the four stack nodes of the extracted row named p, q, pbar and qbar by their devices (p or q by the select on the VDD side, bar by the inverter its stack feeds), it matches.
 - Named the other way round (p as q and q as p), it mismatches again.
 
-In one more probe, not kept as a test, the schematic against itself with its internal nets renamed and its devices shuffled matched in each of 200 orders.
+In one more probe, not kept as a test, the schematic against itself with its internal nets renamed and its devices shuffled matched in each of 200 orders. A second probe, also not kept, gave the layout's four stack nodes arbitrary names (N1 to N4, A to D). They matched in one order and mismatched in the reverse order, so the comparer's choice depends on the names of the layout's nets, even names that the schematic does not hold.
 
-So the comparer's result depends on the order and names of the layout's nets, and its ambiguity resolution goes wrong on two stacks that differ only in the order of their gates. The kit's deck is not ours to change, and the stack nodes are shared diffusion with no metal for a label. `make kit-lvs` therefore runs the cell as a listed miss (`KIT_LVS_MISSES` in the Makefile): it prints the mismatch, does not fail the stage, and fails if the cell ever matches. The row `plan:kit_lvs:axrail_sdmlps_1` in `signoff/pending` holds it, and signoff's own lvs check stands in.
+Text labels on the four stack nodes are the usual remedy, and we tried them. Each node is PMOS diffusion between two gates with no contact, and the kit's deck attaches text to metal and NWell only, so there is no metal for a label to name. The same test file runs the kit's LVS on three altered rows (pytest on commit 888c792):
+
+| row | kit LVS |
+|---|---|
+| a Metal1 label over each stack node | the mismatch of the unaltered row, unchanged |
+| a contact, a Metal1 square and a label on each stack node | match |
+| the same with p and q swapped in each half | mismatch |
+
+The labels therefore work once the nodes carry metal. The contact squares of these rows are for the comparer only. At q and qbar the x and xbar straps run 25 nm from them, against M1.b of 0.18 um, so a legal contact there needs the cell drawn again. That adds a contact's capacitance to each stack node and needs new extraction, balance and characterisation. The drawn cell keeps its layout and carries no internal labels.
+
+The kit's deck is not ours to change. `make kit-lvs` therefore runs the cell as a listed miss (`KIT_LVS_MISSES` in the Makefile), which prints the mismatch, does not fail the stage, and fails if the cell ever matches. The row `plan:kit_lvs:axrail_sdmlps_1` in `signoff/pending` holds it, and signoff's own lvs check stands in.
 
 ## Timing
 
