@@ -2,6 +2,7 @@ import argparse
 import importlib.util
 import itertools
 import json
+import math
 import os
 import re
 import subprocess
@@ -164,10 +165,17 @@ def delay_deck(corner, extracted, cell, select, slew):
 
 
 def read_pair(output, label, where):
-    match = re.search(rf"^{label} (\S+) (\S+)$", output, re.M)
-    if not match:
-        raise CharacteriseError(f"{where}: no {label} line")
-    return characterise.number(match.group(1), where), characterise.number(match.group(2), where)
+    lines = [line for line in output.splitlines() if line.split()[:1] == [label]]
+    if len(lines) != 1:
+        raise CharacteriseError(f"{where}: {len(lines)} {label} lines, expected one")
+    # A failed meas leaves its variable unset, and echo then prints the line with that figure missing
+    fields = lines[0].split()
+    if len(fields) != 3:
+        raise CharacteriseError(f"{where}: cannot read {lines[0]!r} (a measurement failed)")
+    values = tuple(characterise.number(field, where) for field in fields[1:])
+    if not all(math.isfinite(value) for value in values):
+        raise CharacteriseError(f"{where}: {lines[0]!r} is not finite")
+    return values
 
 
 # ONE CANDIDATE

@@ -1,8 +1,10 @@
+import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from axrail import netlist, sweep
+from axrail import characterise, dynamic, netlist, sweep, views
 from axrail.characterise import ROOT, CharacteriseError
 
 PRESENT = sweep.Sizes(0.50, 0.50, (0.84, 0.50))
@@ -45,6 +47,15 @@ def test_the_least_admitted_energy_in_either_order(reverse):
         candidates.reverse()
     assert sweep.least(candidates, figures(PRESENT, energy=34.0, rise=200.0)).sizes == \
         sweep.Sizes(0.40, 0.40, (0.50, 0.30))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_tie_in_energy_goes_to_the_first_name(reverse):
+    # THIRD's name sorts after OTHER's, and THIRD comes first in the forward order
+    candidates = [REFERENCE, figures(THIRD, energy=30.0), figures(OTHER, energy=30.0)]
+    if reverse:
+        candidates.reverse()
+    assert sweep.least(candidates, REFERENCE).sizes == OTHER
 
 
 def test_nothing_admitted_fails():
@@ -123,3 +134,62 @@ def test_slopes_take_the_chosen_cells_neighbours():
     chosen = next(item for item in results if item.cell == "axrail_sdmlp_1" and item.sizes == PRESENT)
     found = sweep.slopes(results, chosen)
     assert found == pytest.approx({"pass": 1.0, "stack": 2.0, "inverter": 3.0})
+
+
+# STAND-IN CANDIDATE
+def stand_in_candidate(tmp_path, monkeypatch, delays):
+    """candidate with the drawing, extraction and ngspice stood in; each delay run prints the line given."""
+    def run(command, where):
+        extracted = Path(where) / "extracted"
+        extracted.mkdir(parents=True, exist_ok=True)
+        (extracted / "axrail_sdmlp_1.spice").write_text("* stand-in\n")
+
+    def run_deck(folder, text):
+        return "energy 30.0 1.0\n" if folder.name == "energy" else delays[folder.name] + "\n"
+
+    monkeypatch.setattr(sweep, "run", run)
+    monkeypatch.setattr(sweep.slice_template, "build", lambda: SimpleNamespace())
+    monkeypatch.setattr(views, "cell_views", lambda cell, slice_, cells: {f"views/lef/{cell}.lef": "SIZE 8.16 BY 3.78 ;"})
+    monkeypatch.setattr(views, "write", lambda folder, files: None)
+    monkeypatch.setattr(characterise, "run_deck", run_deck)
+    monkeypatch.setattr(characterise, "kit_grid", lambda: ([0.1] * 7, [0.01] * 7))
+    monkeypatch.setattr(dynamic, "hold_time", lambda corner, extracted, load, folder, cell: (500.0, None, None))
+
+
+# SLOWER SELECT
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_slower_select_in_each_edge(tmp_path, monkeypatch, reverse):
+    # One select is slower to rise and the other slower to fall, so each edge takes its own
+    runs = ["delay 1e-10 3e-10", "delay 2e-10 2.5e-10"]
+    if reverse:
+        runs.reverse()
+    stand_in_candidate(tmp_path, monkeypatch, dict(zip(("delay_S", "delay_SN"), runs)))
+    found = sweep.candidate("axrail_sdmlp_1", PRESENT, tmp_path / "run")
+    assert (found.rise_ps, found.fall_ps) == pytest.approx((200.0, 300.0))
+    assert (found.energy_fj, found.hold_ns, found.width_um) == (30.0, 500.0, 8.16)
+
+
+# NGSPICE OUTPUT
+def test_a_pair_of_figures():
+    assert sweep.read_pair("energy 31.5 2.25\ndelay 1e-10 2e-10\n", "delay", "here") == (1e-10, 2e-10)
+
+
+@pytest.mark.parametrize("output, message", [
+    ("", "0 delay lines, expected one"),
+    ("Error: no such vector v(out)\n", "0 delay lines, expected one"),
+    ("delay  2E-10\n", "cannot read 'delay  2E-10' (a measurement failed)"),
+    ("delay 1E-10\n", "cannot read 'delay 1E-10'"),
+    ("delay 1E-10 2E-10 3E-10\n", "cannot read"),
+    ("delay 1E-10 rise\n", "'rise' is not a number"),
+    ("delay 1E-10 nan\n", "is not finite"),
+    ("delay 1E-10 2E-10\ndelay 1E-10 2E-10\n", "2 delay lines, expected one"),
+])
+def test_a_missing_or_garbled_output_fails(output, message):
+    with pytest.raises(CharacteriseError, match=re.escape(message)):
+        sweep.read_pair(output, "delay", "here")
+
+
+def test_a_run_that_printed_no_figure_fails_its_candidate(tmp_path, monkeypatch):
+    stand_in_candidate(tmp_path, monkeypatch, {"delay_S": "", "delay_SN": "delay 1e-10 2e-10"})
+    found, error = sweep.guarded("axrail_sdmlp_1", PRESENT, tmp_path / "run")
+    assert found is None and "delay_S: 0 delay lines" in error
