@@ -170,7 +170,7 @@ def least_order(function):
 
 def chain_length(library=ROOT / "views" / "lib" / "ss", dual=DUAL_CELLS[0]):
     """Buffers in each level's clock delay: MARGIN times the slowest evaluation of the dual-rail cell at
-    ss (a select's rise to an output's rise), over the slowest edge of one axrail_buf_1, both read
+    ss (a select's rise to an output's rise), over the faster edge of one axrail_buf_1, both read
     from the ss Liberty at the point the Verilog models use."""
     sdmlp = verilog.read_liberty(Path(library) / f"{dual}.lib", dual)
     evaluations = [verilog.table_value(timing, "cell_rise", sdmlp) for timing in sdmlp.timings
