@@ -188,6 +188,12 @@ def test_each_point_takes_the_largest_over_the_states_that_ran_it(first, second)
     assert tables["first_delay"] == [[2.0, 0.5]]
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_slowest_table_point_by_point(reverse):
+    tables = [[[1.0, 4.0], [2.0, 0.5]], [[3.0, 2.0], [1.0, 0.7]]]
+    assert characterise.slowest(tables[::-1] if reverse else tables) == [[3.0, 4.0], [2.0, 0.7]]
+
+
 def test_a_point_that_no_state_ran_fails():
     with pytest.raises(CharacteriseError, match="no side state ran grid point 0 1"):
         characterise.grid_tables({(0, 0, 0): {"first_delay": 1.0}}, [0.1], [0.01, 0.02], "here")
@@ -244,6 +250,13 @@ def test_the_state_furthest_past_comes_next_and_a_third_only_if_past_both(order)
     assert characterise.chosen_sides(screened(values), (0, 0)) == [0, 1, 2]
 
 
+def test_states_equally_far_past_go_to_the_lower_index():
+    # States 1 and 2 are alike and past state 0 in first_slew; once 1 is chosen, 2 is past nothing
+    values = {(0, 0, 0): {"first_delay": 1.0, "first_slew": 1.0}}
+    values.update({(index, 0, 0): {"first_delay": 0.5, "first_slew": 1.5} for index in (1, 2)})
+    assert characterise.chosen_sides(screened(values), (0, 0)) == [0, 1]
+
+
 def test_a_state_without_its_screening_run_fails():
     values = screened({(0, 0, 0): {}, (0, 1, 1): {}, (1, 0, 0): {}})
     with pytest.raises(CharacteriseError, match="side state 1 has no screening run at grid point 1 1"):
@@ -286,6 +299,65 @@ def test_a_state_slower_in_one_table_at_one_corner_runs_the_whole_grid(tmp_path,
     grids = sorted(str(folder) for folder, runs in decks if folder.name != "screen")
     assert "runs/arc_0/A0_X_combinational_positive_unate_0" in grids
     assert "runs/arc_0/A0_X_combinational_positive_unate_1" in grids
+
+
+# THREE-STATE ARCS
+# Y = !(A & B), floating while E is low; side states 0 and 1 drive Y high, state 2 drives it low
+THREE_STATE = SimpleNamespace(name="cell", ports=["A", "B", "E", "Y", "VDD", "VSS"],
+                              directions={"A": "INPUT", "B": "INPUT", "E": "INPUT", "Y": "OUTPUT"},
+                              functions={"Y": "!(A&B)"}, three_state={"Y": "!E"})
+HIGH_SIDES = ({"A": 0, "B": 0}, {"A": 1, "B": 0})
+LOW_SIDE = {"A": 1, "B": 1}
+
+
+def stand_in_decks(monkeypatch, arc, lines):
+    """run_deck replaced: each side state's run prints the lines that lines gives for it."""
+    def run_deck(folder, text):
+        return "\n".join(lines(arc.sides[int(folder.name.rsplit("_", 1)[1])])) + "\n"
+    monkeypatch.setattr(characterise, "run_deck", run_deck)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_an_enable_arc_takes_the_slowest_state_and_the_most_energy(tmp_path, monkeypatch, reverse):
+    # The first high state is the slower and the second spends more, so each figure has its own state
+    sides = list(HIGH_SIDES[::-1] if reverse else HIGH_SIDES) + [LOW_SIDE]
+    arc = characterise.Arc("Y", "E", "positive_unate", "three_state_enable", "", sides)
+    # delay (s), slew (s), energy of the edge (J) by state
+    figures = {(0, 0): (3e-10, 4e-11, 2e-14), (1, 0): (2e-10, 5e-11, 3e-14), (1, 1): (1e-10, 2e-11, 1e-14)}
+
+    def lines(side):
+        delay, slew, energy = figures[(side["A"], side["B"])]
+        index = arc.sides.index(side)
+        values = [1e-9, 1e-9, 1e-9 + delay, 1e-9 + delay, 1e-9, 1e-9 + slew, 1e-9, 1e-9 + slew,
+                  energy, 0, 0, 1e-9, 4e-10]
+        return [f"point {index} 0 0 " + " ".join(f"{value:g}" for value in values), f"settled {index} 0 0 1.2 0"]
+
+    stand_in_decks(monkeypatch, arc, lines)
+    found = characterise.characterise_arc(THREE_STATE, CORNER, "cell.spice", arc, [0.1], [0.01], tmp_path)
+    assert found.tables["cell_rise"] == [[pytest.approx(0.3)]]
+    assert found.tables["rise_transition"] == [[pytest.approx(0.05)]]
+    assert found.tables["cell_fall"] == [[pytest.approx(0.1)]]
+    # The load's charge comes off a rising edge's energy: 0.01 pF at 1.2 V is 0.0144 pJ
+    assert found.energy == {"rise": pytest.approx(0.03 - 0.0144), "fall": pytest.approx(0.01)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_disable_arc_takes_the_slowest_release_at_each_point(tmp_path, monkeypatch, reverse):
+    sides = list(HIGH_SIDES[::-1] if reverse else HIGH_SIDES) + [LOW_SIDE]
+    arc = characterise.Arc("Y", "E", "negative_unate", "three_state_disable", "", sides)
+    # Release (s) at the two loads by state: each high state is the slower at one load
+    releases = {(0, 0): (3e-10, 4e-10), (1, 0): (2e-10, 6e-10), (1, 1): (1e-10, 1e-10)}
+
+    def lines(side):
+        return [f"released 0 {load} 1e-4 1e-9 {1e-9 + release:g}"
+                for load, release in enumerate(releases[(side["A"], side["B"])])]
+
+    stand_in_decks(monkeypatch, arc, lines)
+    found = characterise.characterise_arc(THREE_STATE, CORNER, "cell.spice", arc, [0.1], [0.01, 0.1], tmp_path)
+    # A state driven high is released toward the low rail, so its release is a fall
+    assert found.tables["cell_fall"] == [[pytest.approx(0.3), pytest.approx(0.6)]]
+    assert found.tables["fall_transition"] == found.tables["cell_fall"]
+    assert found.tables["cell_rise"] == [[pytest.approx(0.1), pytest.approx(0.1)]]
 
 
 # NGSPICE

@@ -2,7 +2,9 @@ import re
 import shutil
 from pathlib import Path
 
-from axrail import datasheet, verilog
+import pytest
+
+from axrail import datasheet, netlist, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 LIB = ROOT / "views" / "lib"
@@ -60,3 +62,19 @@ def test_missing_corner_leaves_no_page(tmp_path, capsys):
     assert write(out, "axrail_mux2_1", lib=lib) == 1
     assert "ss/axrail_mux2_1.lib: missing" in capsys.readouterr().err
     assert list(out.iterdir()) == []
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_and_most_leakage_in_either_order(reverse):
+    # The least and the most state are neither first nor last in either order
+    leakage = [("!A0", 20.0), ("A0&!A1", 5.0), ("A0&A1", 80.0), ("!S", 40.0)]
+    if reverse:
+        leakage.reverse()
+    circuit = netlist.read_cell(ROOT / "cells", "axrail_mux2_1")
+    corners = {}
+    for corner in ("tt", "ss"):
+        corners[corner] = verilog.read_liberty(LIB / corner / "axrail_mux2_1.lib", "axrail_mux2_1")
+        corners[corner].leakage = leakage
+    page = datasheet.render(circuit, corners, (4.32, 3.78), "stand-in leakage").splitlines()
+    assert "| leakage, least | 5.0 | 5.0 | pW |" in page
+    assert "| leakage, most | 80.0 | 80.0 | pW |" in page

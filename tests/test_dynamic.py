@@ -63,3 +63,13 @@ def test_hold_agrees_with_the_operating_point(tt, tmp_path):
 def test_missing_measurement_fails(tmp_path):
     with pytest.raises(characterise.CharacteriseError, match="no setup measurement"):
         dynamic.works("nothing here", 1.2, tmp_path)
+
+
+@pytest.mark.parametrize("late_true, late_complement", [(0.3, 0.5), (0.5, 0.3)])
+def test_setup_is_the_later_of_the_two_rails(monkeypatch, tmp_path, late_true, late_complement):
+    # Each rail works from its own setup on; the cell needs the larger of the two
+    least = {True: late_true, False: late_complement}
+    monkeypatch.setattr(dynamic, "setup_works",
+                        lambda corner, extracted, setup, late, slew, load, folder, cell: setup >= least[late])
+    found = dynamic.setup_time(None, None, 0.3, 0.05, tmp_path)
+    assert 0.5 <= found <= 0.5 + dynamic.RESOLUTION

@@ -1,4 +1,7 @@
 import shutil
+from types import SimpleNamespace
+
+import pytest
 
 from axrail import characterise, liberty
 
@@ -23,3 +26,14 @@ def test_a_corner_missing_fails_and_writes_no_library(tmp_path, built, capsys):
     assert liberty.main([str(tmp_path / "out"), CELL, "--char", str(tmp_path / "char")]) == 1
     assert f"no characterisation at {second.name}" in capsys.readouterr().err
     assert not list((tmp_path / "out").glob("axrail_*.lib"))
+
+
+@pytest.mark.parametrize("rise, fall", [(0.004, 0.002), (0.002, 0.004)])
+def test_a_pin_capacitance_is_its_larger_edge(rise, fall):
+    circuit = SimpleNamespace(name="cell", ports=["A", "Y", "VDD", "VSS"], functions={"Y": "!A"}, three_state={},
+                              directions={"A": "INPUT", "Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"})
+    data = {"leakage": [("", 1.0)], "capacitance": {"A": {"rise": rise, "fall": fall}},
+            "index_1": [0.1, 0.5], "index_2": [0.01, 0.05], "arcs": []}
+    lines = liberty.cell_group(circuit, data, 1.0)
+    assert "      capacitance : 0.004;" in lines
+    assert "      max_capacitance : 0.05;" in lines

@@ -32,6 +32,23 @@ def test_summary_takes_the_slowest_combinational_arc():
     assert figures["energy_fj"] == pytest.approx(15)
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_summary_takes_the_slowest_point_and_the_larger_capacitance_in_either_order(reverse):
+    # The slowest point is neither the first of its table nor of its arc's first table
+    arcs = [{"kind": "combinational", "tables": {"cell_rise": [[0.2, 0.5]], "cell_fall": [[0.3, 0.1]]},
+             "energy": {"rise": 0.01}},
+            {"kind": "combinational", "tables": {"cell_rise": [[0.4, 0.1]], "cell_fall": [[0.2, 0.2]]},
+             "energy": {"fall": 0.03}}]
+    capacitance = {"rise": 0.004, "fall": 0.001}
+    if reverse:
+        arcs.reverse()
+        capacitance = {"fall": 0.001, "rise": 0.004}
+    figures = neighbours.summary({"cell": "c", "capacitance": {"A": capacitance}, "leakage": [["", 10.0]],
+                                  "arcs": arcs})
+    assert figures["delay_ps"] == pytest.approx(500)
+    assert figures["input_ff"] == pytest.approx(4)
+
+
 def test_summary_without_an_arc_fails():
     with pytest.raises(neighbours.NeighbourError, match="missing"):
         neighbours.summary({"cell": "c", "capacitance": {"A": {"rise": 1, "fall": 1}}, "leakage": [["", 1]],

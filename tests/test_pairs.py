@@ -55,3 +55,10 @@ def test_a_pair_without_wire_fails(tmp_path):
     path.write_text(text.replace("1 in 0.0001", "1 in 0").replace("2 *4:A 0.0002", "2 *4:A 0"))
     with pytest.raises(pairs.PairsError, match="in and in have no wire capacitance"):
         pairs.measure(spef.read(path), [("u0", "in", "in")])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_worst_pair_in_either_order(reverse):
+    # +10 % and -40 %, so the worst is the larger share by size whichever comes first
+    measured = [pairs.Pair("u_a", "a", "a_n", 1.05, 0.95), pairs.Pair("u_b", "b", "b_n", 0.8, 1.2)]
+    assert pairs.worst(measured[::-1] if reverse else measured) == pytest.approx(40)

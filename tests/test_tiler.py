@@ -3,6 +3,7 @@ import math
 import shutil
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -255,6 +256,34 @@ def test_a_missing_liberty_stops(tmp_path):
         tiler.chain_length(tmp_path)
 
 
+def stand_in_liberty(monkeypatch, evaluations, edges):
+    """read_liberty replaced: the SDMLp cell with an arc of each (related, pin, cell_rise) given, and
+    axrail_buf_1 with the cell_rise and cell_fall given, each table that value throughout."""
+    def timing(pin, related, tables):
+        tables = {name: verilog.Table([0] * 7, [0] * 7, [[value] * 7] * 7) for name, value in tables.items()}
+        return verilog.Timing(pin, related, "combinational", "", tables, f"pin {pin} timing from {related}")
+
+    def read_liberty(path, name):
+        if name == "axrail_buf_1":
+            timings = [timing("X", "A", dict(zip(("cell_rise", "cell_fall"), edges)))]
+        else:
+            timings = [timing(pin, related, {"cell_rise": value}) for related, pin, value in evaluations]
+        return SimpleNamespace(path=Path(path), timings=timings)
+
+    monkeypatch.setattr(verilog, "read_liberty", read_liberty)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_level_delay_takes_the_slowest_evaluation_over_the_faster_buffer_edge(monkeypatch, reverse):
+    # An Ip1 arc slower than either select's is not an evaluation and is left out
+    evaluations = [("S", "Out", 0.30), ("SN", "Outbar", 0.40), ("Ip1", "Out", 0.90)]
+    edges = (0.10, 0.08)
+    stand_in_liberty(monkeypatch, evaluations[1::-1] + evaluations[2:] if reverse else evaluations,
+                     edges[::-1] if reverse else edges)
+    # 1.5 times 0.40 ns over 0.08 ns is 7.5, so 8 buffers
+    assert tiler.chain_length() == (8, 0.40, 0.08)
+
+
 # RAIL RISES
 def count_rises(tmp_path, waves, pairs, windows):
     lines = ["* rail rises", "Vdd vdd 0 1.2"]
@@ -422,6 +451,15 @@ def test_proof_edges_by_hand(proof):
 
 def test_least_order_is_the_first_smallest(proof):
     assert tiler.least_order(proof) == list("abcd")
+
+
+@pytest.mark.parametrize("counts, least", [((4, 5), "bacd"), ((5, 4), "cdab"), ((4, 4), "bacd")])
+def test_least_order_takes_the_smaller_count_in_either_order_and_the_first_on_a_tie(proof, monkeypatch,
+                                                                                     counts, least):
+    # bacd comes before cdab among the permutations, and every other order counts more
+    given = {"bacd": counts[0], "cdab": counts[1]}
+    monkeypatch.setattr(tiler, "cell_count", lambda function, order: given.get("".join(order), 9))
+    assert tiler.least_order(proof) == list(least)
 
 
 # MARGINS IN THE BENCH
