@@ -12,7 +12,7 @@ LAYOUTS := $(wildcard views/layout/*.py)
 # Cells with devices; a row of taps or fill has nothing for the kit's LVS to compare
 LOGIC_CELLS := $(filter-out axrail_tap axrail_fill_%,$(notdir $(basename $(LAYOUTS))))
 
-.PHONY: all env generated views gds build kit-lvs balance pex-compare char models derived test signoff clean review neighbours disable-arcs tiler least-energy
+.PHONY: all env generated views gds build kit-lvs balance pex-compare char models derived test signoff clean review neighbours disable-arcs disable-arcs-doc tiler least-energy
 
 all:
 	$(MAKE) --no-print-directory generated
@@ -221,12 +221,16 @@ tiler: $(VENV)/ready
 
 # THREE-STATE DISABLE ARCS
 # The kit's tri-state cells through our own disable runs, beside the disable tables of the kit's Liberty
-# tests/test_disable_arcs.py judges its results
+# tests/test_disable_arcs.py judges its results. The note is written under build/ and copied into doc/
+# only by `make disable-arcs-doc`, so signoff's rebuilt check compares the committed copy with a fresh one.
 build/disable_arcs/ready: $(VENV)/ready $(wildcard axrail/*.py)
-	$(PY) -m axrail.disable_arcs --workers $(JOBS)
+	$(PY) -m axrail.disable_arcs --workers $(JOBS) --doc build/disable_arcs/disable_arcs.md
 	touch $@
 
 disable-arcs: build/disable_arcs/ready
+
+disable-arcs-doc: build/disable_arcs/ready
+	cp build/disable_arcs/disable_arcs.md doc/
 
 # LEAST ENERGY
 # 27 candidates for each SDMLp cell: three widths of the pass devices, of the pre-discharge devices

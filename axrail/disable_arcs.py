@@ -279,7 +279,7 @@ def note(results, slew, loads):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m axrail.disable_arcs")
     parser.add_argument("--out", type=Path, default=Path("build/disable_arcs"))
-    parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "disable_arcs.md")
+    parser.add_argument("--doc", type=Path, help="the note (default: disable_arcs.md in the --out folder)")
     parser.add_argument("--workers", type=int, default=1)
     args = parser.parse_args(argv)
 
@@ -314,10 +314,11 @@ def main(argv=None):
 
     write_results(folder / "results.json", results, slew, loads)
     lines = note(results, slew, loads)
-    args.doc.write_text("\n".join(lines) + "\n")
+    doc = args.doc or folder / "disable_arcs.md"
+    doc.write_text("\n".join(lines) + "\n")
     print("\n".join(line for line in lines if line.startswith("|")))
     print(f"axrail.disable_arcs: {folder / 'results.json'}")
-    print(f"axrail.disable_arcs: {args.doc}")
+    print(f"axrail.disable_arcs: {doc}")
     return 0
 
 
