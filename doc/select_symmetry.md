@@ -61,4 +61,4 @@ From the Liberty of our own runs (commit d213e27), at the point the tiler reads 
 | Ip1, Ip1N | 0.70 | 0.58 |
 | Ip2, Ip2N | 1.11 | 0.51 |
 
-The pre-discharge at ss is 5.9 ps faster than the reference's, as the plan asks. An evaluation is 14.5 ps slower at ss. The select pins of the reference differ by 6.9 % in pin capacitance, because S drives the top of the stack and SN the bottom, while the symmetric cell's differ by 0.8 %.
+The pre-discharge at ss is 5.9 ps faster than the reference's, as the plan asks. An evaluation is 14.5 ps slower at ss. The select pins of the reference differ in pin capacitance by 6.6 % of their mean at tt (5.468 and 5.843 fF in the Liberty of commit d213e27), because S drives the top of the stack and SN the bottom, while the symmetric cell's differ by 0.8 %.
