@@ -164,3 +164,18 @@ def test_main_fails_on_a_garbled_tech(tmp_path):
     path = two_lines(tmp_path, 0.5)
     assert wirecap.main([CELL, "--gds", str(path), "--net", "Out", "--tech", str(CASES / "garbled.tech")]) == 1
     assert wirecap.main([CELL, "--gds", str(path), "--net", "Out", "--tech", str(CASES / "extract.tech")]) == 0
+
+
+@pytest.mark.parametrize("side", ["above", "below"])
+@pytest.mark.parametrize("far_first", [False, True])
+def test_the_nearer_of_two_neighbours_above_or_below(tmp_path, side, far_first):
+    # Mirrored about the net's middle, and the far neighbour drawn first, to vary the order of the layer's edges
+    def line(low, high):
+        low, high = (low, high) if side == "above" else (0.2 - high, 0.2 - low)
+        return ("metal1", (0, low, 10, high)), (low + high) / 2
+
+    (near, near_y), (far, far_y) = line(0.7, 0.9), line(1.9, 2.1)
+    labels = [("metal1", "Out", (1, 0.1)), ("metal1", "A", (1, near_y)), ("metal1", "B", (1, far_y))]
+    path = gds(tmp_path, [("metal1", (0, 0, 10, 0.2))] + ([far, near] if far_first else [near, far]), labels)
+    ground, coupling = wirecap.wiring(path, CELL, "Out", *case_coefficients())
+    assert coupling == [("metal1", "A", pytest.approx(10.0), pytest.approx(30 * 10 / (0.5 - 0.05) / 1000))]
