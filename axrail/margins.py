@@ -27,12 +27,14 @@ class MarginError(Exception):
 
 @dataclass(frozen=True)
 class Query:
-    """One arrival that a margin needs: the earliest (min) or latest (max) edge at one pin after
-    the same edge of CLK, on the path through the gate pins listed, in order."""
+    """One arrival that a margin needs: the earliest (min) or latest (max) edge at one reader's pin
+    after the same edge of CLK, on the path through the gate pins listed, in order, and then
+    through the driver's pin straight to the reader's."""
     kind: str
     delay: str
     pin: str
     through: tuple
+    driver: str
 
     @property
     def key(self):
@@ -46,7 +48,8 @@ class Margin:
     parent: tiler.Cell
     child: tiler.Cell
     select: float                   # ps, the parent's S or SN
-    rail: float                     # ps, the child's Out or Outbar
+    rail: float                     # ps, the child's Out or Outbar at the parent's pin
+    reader: str = ""                # the parent's pin that gives rail
 
     @property
     def margin(self):
@@ -67,15 +70,21 @@ def through(kind, var, levels):
     return (f"u_gate_{var}/S",)
 
 
+def reader_pins(parent, child):
+    """Each of the parent's pins on the child's rails, with the child's pin that drives it."""
+    return [(pin, rail) for pins in tiler.readers(parent, child) for pin, rail in zip(pins, ("Out", "Outbar"))]
+
+
 def queries(pairs, levels):
-    """Every arrival the margins need, the rises first."""
+    """Every arrival the margins need, the rises first, each at the parent's pin."""
     found = {}
     for kind, select, rail in (("rise", "min", "max"), ("fall", "max", "min")):
         for parent, child in pairs:
-            for cell, delay, pins in ((parent, select, ("S", "SN")), (child, rail, ("Out", "Outbar"))):
-                for pin in pins:
-                    query = Query(kind, delay, f"u_{cell.name}/{pin}", through(kind, cell.var, levels))
-                    found.setdefault(query.key, query)
+            wanted = [(select, pin, parent.var, f"u_sel_{parent.var}/{pin}") for pin in ("S", "SN")]
+            wanted += [(rail, pin, child.var, f"u_{child.name}/{driver}") for pin, driver in reader_pins(parent, child)]
+            for delay, pin, var, driver in wanted:
+                query = Query(kind, delay, f"u_{parent.name}/{pin}", through(kind, var, levels), driver)
+                found.setdefault(query.key, query)
     return list(found.values())
 
 
@@ -217,6 +226,9 @@ def arrival(query, found, levels, path):
     ends = [index for index, row in enumerate(rows) if row[2] == query.pin]
     if len(ends) != 1 or rows[ends[0]][1] != edge:
         raise MarginError(f"{path}: query {query.key}: the path does not take a {query.kind} at {query.pin}")
+    if rows[ends[0] - 1][2] != query.driver:
+        raise MarginError(f"{path}: query {query.key}: the path reaches {query.pin} from "
+                          f"{rows[ends[0] - 1][2]}, not {query.driver}")
     gates = [(row[2], row[1]) for row in rows[:ends[0]] if row[2] in gate_pins(levels)]
     if gates != [(pin, edge) for pin in query.through]:
         taken = ", ".join(f"{pin} {mark}" for pin, mark in gates) or "none"
@@ -246,15 +258,20 @@ def read_report(path, corner, found, levels):
 
 # MARGINS
 def margins(corner, pairs, arrivals):
-    """The rise and fall margin of every edge, parent's select against child's rail."""
+    """The rise and fall margin of every edge, the parent's select against the child's rails, both
+    at the parent's pins. A rail read on several pins counts at the latest rise and the earliest fall,
+    whichever leaves the least margin."""
     rows = []
     for parent, child in pairs:
+        pins = [pin for pin, _ in reader_pins(parent, child)]
         selects = [arrivals[f"rise min u_{parent.name}/{pin}"] for pin in ("S", "SN")]
-        rails = [arrivals[f"rise max u_{child.name}/{pin}"] for pin in ("Out", "Outbar")]
-        rows.append(Margin(corner, "rise", parent, child, min(selects), max(rails)))
+        rails = {pin: arrivals[f"rise max u_{parent.name}/{pin}"] for pin in pins}
+        reader = max(rails, key=rails.get)
+        rows.append(Margin(corner, "rise", parent, child, min(selects), rails[reader], f"u_{parent.name}/{reader}"))
         selects = [arrivals[f"fall max u_{parent.name}/{pin}"] for pin in ("S", "SN")]
-        rails = [arrivals[f"fall min u_{child.name}/{pin}"] for pin in ("Out", "Outbar")]
-        rows.append(Margin(corner, "fall", parent, child, max(selects), min(rails)))
+        rails = {pin: arrivals[f"fall min u_{parent.name}/{pin}"] for pin in pins}
+        reader = min(rails, key=rails.get)
+        rows.append(Margin(corner, "fall", parent, child, max(selects), rails[reader], f"u_{parent.name}/{reader}"))
     return rows
 
 
@@ -273,10 +290,12 @@ def judge(corner, report, pairs, levels):
 
 def printout(rows):
     """Print every margin and the least of each corner and kind; 1 when any is negative."""
-    print(f"{'corner':<7}{'edge':<6}{'parent':<11}{'child':<11}{'select ps':>10}{'rail ps':>10}{'margin ps':>11}")
+    print(f"{'corner':<7}{'edge':<6}{'parent':<11}{'child':<11}{'rail at':<12}{'select ps':>10}{'rail ps':>10}"
+          f"{'margin ps':>11}")
     for row in rows:
         print(f"{row.corner:<7}{row.kind:<6}{f'u_{row.parent.name} ({row.parent.var})':<11}"
-              f"{f'u_{row.child.name} ({row.child.var})':<11}{row.select:>10.1f}{row.rail:>10.1f}{row.margin:>11.1f}")
+              f"{f'u_{row.child.name} ({row.child.var})':<11}{row.reader:<12}{row.select:>10.1f}{row.rail:>10.1f}"
+              f"{row.margin:>11.1f}")
     print()
     for (corner, kind), row in least(rows).items():
         print(f"least {kind} margin at {corner}: {row.margin:.1f} ps, u_{row.parent.name} over u_{row.child.name}")
@@ -344,8 +363,8 @@ def main(argv=None):
     print(f"netlist: {args.netlist}")
     print(f"constraints: {args.sdc} (the block's own SDC)")
     print(f"parasitics: {args.spef} (one SPEF for both corners)")
-    print("Arrivals are in ps after the edge of CLK. The rise margin is select less rail,")
-    print("the fall margin rail less select.\n")
+    print("Arrivals are in ps after the edge of CLK, at the parent's pins. The rise margin is select")
+    print("less rail, the fall margin rail less select.\n")
     rows = []
     try:
         pairs, levels = structure(args.function)

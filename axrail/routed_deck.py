@@ -214,6 +214,14 @@ def body(module, parasitics, own_supply, held, cells_folder=ROOT / "cells"):
     return lines
 
 
+def reader_node(parasitics, cell, pin):
+    """The deck node of a tiled cell's input pin, for the margins to probe at the reader."""
+    node = f"u_{cell.name}{parasitics.delimiter}{pin}"
+    if parasitics.owner(node) != cell.pins[pin]:
+        raise RoutedError(f"{parasitics.path}: {node} is not on net {cell.pins[pin]}")
+    return node_names(parasitics, cell.pins[pin])[node]
+
+
 # DECK
 def routed_deck(function, module, parasitics, cells_folder=ROOT / "cells", library=ROOT / "views" / "lib" / "ss"):
     order = tiler.least_order(function)
@@ -240,7 +248,8 @@ def routed_deck(function, module, parasitics, cells_folder=ROOT / "cells", libra
              f"on Vdd, the one-of-each cells on {OWN_SUPPLY} with {', '.join(held) or 'no input'} held low, "
              f"so the energy from Vdd is the tiled part's alone")
     return tiler.bench_deck(function, order, built, outputs, chain, step, cells_folder, body=lines, title=title,
-                             generator="axrail.routed_deck")
+                             generator="axrail.routed_deck",
+                             probe=lambda cell, pin: reader_node(parasitics, cell, pin))
 
 
 def main(argv=None):

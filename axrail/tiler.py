@@ -161,6 +161,24 @@ def edges(built):
     return found
 
 
+def readers(parent, child):
+    """The parent's pins on the child's rails, a (pin on Out, pin on Outbar) pair for each of Ip1 and
+    Ip2 that reads the child."""
+    rails = (child.pins["Out"], child.pins["Outbar"])
+    found = []
+    for true_pin, false_pin in (("Ip1N", "Ip1"), ("Ip2N", "Ip2")):
+        nets = (parent.pins.get(true_pin), parent.pins.get(false_pin))
+        if nets == rails:
+            found.append((true_pin, false_pin))
+        elif nets == rails[::-1]:
+            found.append((false_pin, true_pin))
+        elif set(nets) & set(rails):
+            raise TilerError(f"u_{parent.name} reads one rail of u_{child.name} on {true_pin} and {false_pin}")
+    if not found:
+        raise TilerError(f"u_{parent.name} has no pin on {rails[0]} or {rails[1]} of u_{child.name}")
+    return found
+
+
 def least_order(function):
     """The first order of least cell count, over every order in the order itertools gives them."""
     counts = [(cell_count(function, list(order)), list(order)) for order in itertools.permutations(function.inputs)]
@@ -316,27 +334,35 @@ def rise_lines(pairs, windows):
     return lines
 
 
-def margin_lines(built, rise_windows, fall_windows):
+def net_node(cell, pin):
+    return cell.pins[pin].lower()
+
+
+def margin_lines(built, rise_windows, fall_windows, probe=net_node):
     """ngspice control lines that print, for every (parent, child) edge, the least over the cycles
-    of the time from the child's rail rise to the parent's select rise (rise_margin_*) and from
-    the parent's select fall to the child's rail fall (fall_margin_*), in ps. Each crossing is
-    where the pair's summed level passes half the supply, and margin_unclear counts the windows
-    in which a pair crossed other than once."""
+    and the parent's readings of the child of the time from the child's rail rise to the parent's
+    select rise (rise_margin_*) and from the parent's select fall to the child's rail fall
+    (fall_margin_*), in ps. Both pairs are probed at the parent's pins, on the node that
+    probe(cell, pin) names. Each crossing is where the pair's summed level passes half the supply,
+    and margin_unclear counts the windows in which a pair crossed other than once."""
     found = edges(built)
-    groups = {}
+    index, readings = {}, []
     for parent, child in found:
-        groups.setdefault(("select", parent.var), (parent.pins["S"], parent.pins["SN"]))
-        groups.setdefault(("rails", child.name), (child.pins["Out"], child.pins["Outbar"]))
-    index = {key: number for number, key in enumerate(groups)}
+        select = index.setdefault((probe(parent, "S"), probe(parent, "SN")), len(index))
+        rails = []
+        for pins in readers(parent, child):
+            number = index.setdefault(tuple(probe(parent, pin) for pin in pins), len(index))
+            if number not in rails:
+                rails.append(number)
+        readings.append((select, rails))
     lines = ["let margin_unclear = 0", "let middle = (time[0,steps-2] + time[1,steps-1]) / 2"]
-    for key, (first, second) in groups.items():
-        number = index[key]
-        lines += [f"let above = (v({first.lower()}) + v({second.lower()})) gt 0.5 * vdd_value",
+    for (first, second), number in index.items():
+        lines += [f"let above = (v({first}) + v({second})) gt 0.5 * vdd_value",
                   "let step = above[1,steps-1] - above[0,steps-2]",
                   f"let cross_up{number} = (step + abs(step)) / 2", f"let cross_down{number} = (abs(step) - step) / 2"]
-    for number in range(len(found)):
-        lines += [f"let rise_margin{number} = vector({len(rise_windows)})",
-                  f"let fall_margin{number} = vector({len(fall_windows)})"]
+    for number, (_, rails) in enumerate(readings):
+        lines += [f"let rise_margin{number} = vector({len(rise_windows) * len(rails)})",
+                  f"let fall_margin{number} = vector({len(fall_windows) * len(rails)})"]
     for kind, windows, crossing in (("rise", rise_windows, "cross_up"), ("fall", fall_windows, "cross_down")):
         for cycle, (start, end) in enumerate(windows):
             lines.append(f"let window = (later ge {start:.3f}e-9) * (later lt {end:.3f}e-9)")
@@ -345,10 +371,11 @@ def margin_lines(built, rise_windows, fall_windows):
                           "let margin_unclear = margin_unclear + (count ne 1)",
                           f"let at{number} = mean(middle * {crossing}{number} * window) * length(window) "
                           "/ (count + (count eq 0))"]
-            for number, (parent, child) in enumerate(found):
-                select, rails = index[("select", parent.var)], index[("rails", child.name)]
-                late, early = (select, rails) if kind == "rise" else (rails, select)
-                lines.append(f"let {kind}_margin{number}[{cycle}] = (at{late} - at{early}) * 1e12")
+            for number, (select, rails) in enumerate(readings):
+                for place, reading in enumerate(rails):
+                    late, early = (select, reading) if kind == "rise" else (reading, select)
+                    lines.append(f"let {kind}_margin{number}[{cycle * len(rails) + place}] = "
+                                 f"(at{late} - at{early}) * 1e12")
     for number, (parent, child) in enumerate(found):
         for kind in ("rise", "fall"):
             lines += [f"let least = vecmin({kind}_margin{number})",
@@ -358,11 +385,12 @@ def margin_lines(built, rise_windows, fall_windows):
 
 
 def bench_deck(function, order, built, outputs, chain, step, cells_folder=ROOT / "cells", body=None, title=None,
-               generator="axrail.tiler", dual=DUAL_CELLS[0]):
+               generator="axrail.tiler", dual=DUAL_CELLS[0], probe=net_node):
     """An ngspice deck of the block over every input, a whole pre-discharge and evaluation cycle
     each after a first cycle that repeats the last input. It prints the outputs that miss the
     truth table, the rail rises other than one a pair and cycle, and the energy of each cycle.
-    body replaces the instance lines (a routed netlist with its wires), and must use the same nets."""
+    body replaces the instance lines (a routed netlist with its wires), and must use the same nets,
+    and probe names the node of a reader's pin for the margins."""
     found = instances(order, built, chain, dual)
     ports = {name: netlist.read_cell(cells_folder, name).ports for name in {cell for _, cell, _ in found}}
     used = levels(order, built)
@@ -417,7 +445,7 @@ def bench_deck(function, order, built, outputs, chain, step, cells_folder=ROOT /
     lines += rise_lines(pairs, windows)
     rise_windows = [(index * period + LOW, index * period + LOW + high) for index in range(1, len(cycles))]
     fall_windows = [(index * period + LOW + high, (index + 1) * period + LOW / 2) for index in range(1, len(cycles))]
-    lines += margin_lines(built, rise_windows, fall_windows)
+    lines += margin_lines(built, rise_windows, fall_windows, probe)
     for index, cycle in enumerate(cycles[1:], 1):
         start, end = index * period, (index + 1) * period
         sample = start + LOW + high - 0.1

@@ -39,14 +39,33 @@ def test_a_pair_net_missing_from_the_spef_fails(capsys):
     with pytest.raises(spef.SpefError, match="no net nokit"):
         pairs.measure(spef.read(TWO_BUFFERS), [("u1", "mid", "nokit")])
     assert pairs.main([str(TWO_BUFFERS), "--function", str(ONE_FUNCTION)]) == 1
-    assert "no net f" in capsys.readouterr().err
+    output = capsys.readouterr()
+    assert "no net f" in output.err
+    assert "pairs_worst_pct" not in output.out
 
 
 def test_a_garbled_spef_fails(tmp_path, capsys):
     path = tmp_path / "garbled.spef"
     path.write_text(ONE.read_text().replace("1 *20:S *12:1 12.5", "1 *20:S *12:1 twelve"))
     assert pairs.main([str(path), "--function", str(ONE_FUNCTION)]) == 1
-    assert "'twelve' is not a number" in capsys.readouterr().err
+    output = capsys.readouterr()
+    assert "'twelve' is not a number" in output.err
+    assert "pairs_worst_pct" not in output.out
+
+
+def test_a_missing_spef_fails(tmp_path, capsys):
+    assert pairs.main([str(tmp_path / "nokit.spef"), "--function", str(ONE_FUNCTION)]) == 1
+    output = capsys.readouterr()
+    assert "nokit.spef: no such file" in output.err
+    assert "pairs_worst_pct" not in output.out
+
+
+def test_a_truncated_spef_fails(tmp_path, capsys):
+    text = ONE.read_text()
+    path = tmp_path / "truncated.spef"
+    path.write_text(text[:text.index("*D_NET")])
+    assert pairs.main([str(path), "--function", str(ONE_FUNCTION)]) == 1
+    assert "pairs_worst_pct" not in capsys.readouterr().out
 
 
 def test_a_pair_without_wire_fails(tmp_path):

@@ -1,12 +1,15 @@
+import re
 from pathlib import Path
 
 import pytest
 
-from axrail import pla, routed_deck, spef
+from axrail import pla, routed_deck, spef, tiler
 
 CASES = Path(__file__).resolve().parent / "cases" / "routed"
 VERILOG = CASES / "one.v"
 SPEF = CASES / "one.spef.txt"
+PROOF = Path(__file__).resolve().parent / "cases" / "tiler" / "proof.pla"
+ROUTED = "block/results/ihp-sg13g2/axrail_block/base"
 
 
 def deck(verilog=VERILOG, parasitics=SPEF):
@@ -88,6 +91,34 @@ def test_taps_are_left_out():
     lines = deck()
     assert not [line for line in lines if "TAP" in line.upper()]
     assert len(elements(lines, "X")) == 7
+
+
+# MARGIN PROBES
+def test_a_reader_pin_takes_its_own_node():
+    cell = tiler.Cell("n0", "a", {"S": "s_a", "SN": "sn_a"})
+    parasitics = spef.read(SPEF)
+    assert routed_deck.reader_node(parasitics, cell, "S") == "s_a__u_n0_s"
+    assert routed_deck.reader_node(parasitics, cell, "SN") == "sn_a__u_n0_sn"
+
+
+def test_a_reader_pin_on_another_net_fails():
+    cell = tiler.Cell("n0", "a", {"S": "sn_a"})
+    with pytest.raises(routed_deck.RoutedError, match="u_n0:S is not on net sn_a"):
+        routed_deck.reader_node(spef.read(SPEF), cell, "S")
+
+
+def test_the_routed_margins_probe_every_reader(built):
+    text = routed_deck.routed_deck(pla.read(PROOF), routed_deck.read_verilog(built.path(f"{ROUTED}/6_final.v")),
+                                   spef.read(built.path(f"{ROUTED}/6_final.spef")))
+    probed = [tuple(re.findall(r"v\((\w+)\)", line)) for line in text.splitlines()
+              if line.startswith("let above = (v(")]
+    # Each parent's select at its own pins, then its readings: u_n0 of u_n3 and u_n1, u_n1 of u_n2 on
+    # Ip1 and on Ip2, and u_n3 of u_n1
+    assert probed == [
+        ("s_a__u_n0_s", "sn_a__u_n0_sn"), ("n3_out__u_n0_ip1n", "n3_outbar__u_n0_ip1"),
+        ("n1_out__u_n0_ip2", "n1_outbar__u_n0_ip2n"), ("s_c__u_n1_s", "sn_c__u_n1_sn"),
+        ("n2_out__u_n1_ip1n", "n2_outbar__u_n1_ip1"), ("n2_out__u_n1_ip2", "n2_outbar__u_n1_ip2n"),
+        ("s_b__u_n3_s", "sn_b__u_n3_sn"), ("n1_out__u_n3_ip2", "n1_outbar__u_n3_ip2n")]
 
 
 def test_a_verilog_net_missing_from_the_spef_fails(tmp_path):

@@ -442,13 +442,13 @@ def ramp(times):
     return " ".join(items)
 
 
-def margins(tmp_path, waves, rise_windows, fall_windows):
+def margins(tmp_path, waves, rise_windows, fall_windows, built=(PARENT, CHILD), probe=tiler.net_node):
     lines = ["* margins", "Vdd vdd 0 1.2"]
     lines += [f"V{name} {name} 0 PWL({wave})" for name, wave in waves.items()]
     lines += [f"R{name} {name} 0 1k" for name in waves]
     lines += [".control", "set noaskquit", "tran 0.1p 6n", "let vdd_value = 1.2", "let steps = length(time)",
               "let later = time[1,steps-1]"]
-    lines += tiler.margin_lines([PARENT, CHILD], rise_windows, fall_windows)
+    lines += tiler.margin_lines(list(built), rise_windows, fall_windows, probe)
     lines += [".endc", ".end"]
     (tmp_path / "margins.sp").write_text("\n".join(lines) + "\n")
     if shutil.which("ngspice") is None:
@@ -491,6 +491,42 @@ def test_the_least_margin_over_cycles_in_either_order(tmp_path, first, second, e
 def test_a_window_with_no_crossing_is_unclear(tmp_path):
     found = margins(tmp_path, waves(4.05), [(0.5, 3.0)], [(3.5, 4.5), (4.6, 5.0)])
     assert found["margin_unclear"] == 2
+
+
+# A parent that reads the child on Ip1 and Ip2, each pin probed on a node of its own as in the routed
+# deck. Out reaches Ip1N and Ip2 at different times, and the worse reader sets each margin.
+BOTH = tiler.Cell("p", "a", dict(PARENT.pins, Ip2="c_out", Ip2N="c_outbar"))
+
+
+def reader_node(cell, pin):
+    return f"{cell.pins[pin]}__{cell.name}_{pin}".lower()
+
+
+@pytest.mark.parametrize("first, second", [((1.0, 4.03), (1.1, 4.01)), ((1.1, 4.01), (1.0, 4.03)),
+                                           ((1.0, 4.01), (1.1, 4.03))])
+def test_the_worse_of_two_readers_sets_the_margin(tmp_path, first, second):
+    found = {"s_a__p_s": ramp([2.0, 4.0]), "sn_a__p_sn": "0 0", "c_out__p_ip1n": ramp(first),
+             "c_outbar__p_ip1": "0 0", "c_out__p_ip2": ramp(second), "c_outbar__p_ip2n": "0 0"}
+    found = margins(tmp_path, found, [(0.5, 3.0)], [(3.5, 4.5)], (BOTH, CHILD), reader_node)
+    assert found["rise_margin_p_c_ps"] == pytest.approx(900, abs=0.2)
+    assert found["fall_margin_p_c_ps"] == pytest.approx(10, abs=0.2)
+    assert found["margin_unclear"] == 0
+
+
+def test_the_select_is_probed_at_the_parent():
+    lines = tiler.margin_lines([BOTH, CHILD], [(0.5, 3.0)], [(3.5, 4.5)], reader_node)
+    probed = [line for line in lines if line.startswith("let above")]
+    assert probed == [f"let above = (v({first}) + v({second})) gt 0.5 * vdd_value" for first, second in
+                      (("s_a__p_s", "sn_a__p_sn"), ("c_out__p_ip1n", "c_outbar__p_ip1"),
+                       ("c_out__p_ip2", "c_outbar__p_ip2n"))]
+
+
+def test_a_child_rail_without_a_reader_stops():
+    unread = tiler.Cell("p", "a", dict(PARENT.pins, Ip1N="tie_hi"))
+    with pytest.raises(tiler.TilerError, match="p reads one rail of u_c on Ip1N and Ip1"):
+        tiler.margin_lines([unread, CHILD], [(0.5, 3.0)], [(3.5, 4.5)])
+    with pytest.raises(tiler.TilerError, match="u_p has no pin on c_out or c_outbar of u_c"):
+        tiler.readers(tiler.Cell("p", "a", dict(PARENT.pins, Ip1="tie_lo", Ip1N="tie_hi")), CHILD)
 
 
 ONE_OF_EACH_BENCH = """`timescale 1ns / 1ps
