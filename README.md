@@ -68,7 +68,7 @@ A dual-rail cell (`axrail/mirror.py`) is drawn as one half, routed with its shar
 
 ## The routed block
 
-`make block` places and routes `block/axrail_block.v`, the tiler's proof block with one instance of each other row cell, with OpenROAD-flow-scripts on a copy of the kit's platform that takes our site, tracks and tap policy ([doc/block.md](doc/block.md)). Before placement, the rows under each power stripe are filled with fixed fill cells, because the stripe's Via1 stacks onto the rails leave no room for Metal2 on the tracks beside them, and the tiled part's cells and select buffers are fixed on one axis, a level a row, so each pair reaches mirrored pins of its reader. After routing, `make block` compares the cell counts with the Verilog, times the tiled part's rise and fall margins at tt and ss with OpenSTA on the routed SPEF (`axrail.margins`, failing on a negative one), prints each rail pair's routed wire capacitance (`axrail.pairs`), and writes the routed block's bench (`axrail.routed_deck`), which signoff simulates as `routed_proof`. signoff's `routed` check runs the kit's DRC and LVS on its GDS.
+`make block` places and routes `block/axrail_block.v`, the tiler's proof block with one instance of each other row cell, with OpenROAD-flow-scripts on a copy of the kit's platform that takes our site, tracks and tap policy ([doc/block.md](doc/block.md)). Before placement, the rows under each power stripe are filled with fixed fill cells, because the stripe's Via1 stacks onto the rails leave no room for Metal2 on the tracks beside them, and the tiled part's cells and select buffers are fixed on one axis, a level a row, so each pair reaches mirrored pins of its reader. After routing, `make block` compares the cell counts with the Verilog, times the tiled part's rise and fall margins at each parent's input pins at tt and ss with OpenSTA on the routed SPEF (`axrail.margins`, failing on a negative one), prints each rail pair's routed wire capacitance (`axrail.pairs`, which signoff runs again after `routed_proof` and holds to 2 %), and writes the routed block's bench (`axrail.routed_deck`), which signoff simulates as `routed_proof`. signoff's `routed` check runs the kit's DRC and LVS on its GDS.
 
 ## Setup
 

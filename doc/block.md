@@ -39,7 +39,7 @@ After the flow, `make block` runs four steps of our own on its results (`build/b
 |---|---|---|
 | `python -m axrail.block_counts` | the Verilog and `6_final.odb` | each cell's count in both, failing on any difference but the taps, fill and ties the flow adds |
 | `python -m axrail.margins` | `6_final.v`, `6_final.sdc`, `6_final.spef`, our tt and ss Liberty | every rise and fall margin below, failing on a negative one |
-| `python -m axrail.pairs` | `6_final.spef` | the pair table below |
+| `python -m axrail.pairs` | `6_final.spef` | the pair table below and the worst pair's share |
 | `python -m axrail.routed_deck` | `6_final.v`, `6_final.spef` | `build/block/routed_proof.sp`, the bench `routed_proof` of `signoff/axrail.toml` |
 
 ## Results
@@ -79,25 +79,27 @@ The block has 30 instances without the taps and fill and 2678 with them. We hold
 
 Two bounds hold the tiled part together, and `python -m axrail.margins` times both for every edge of the diagram (a parent cell and a child cell whose rails it reads) with OpenSTA, on our Liberty at tt and at ss and on the routed wires of `6_final.spef`.
 
-- **Rise.** The child's rails must have settled before the parent's select rises. The margin is the earliest rise of the parent's S or SN after CLK rises, less the latest rise of the child's Out or Outbar. Both paths run from CLK through the delay chains, so they are held to pin A1 of every level's gate from the bottom up. A path through a gate's S pin is false on this edge, because the gate's A1 is still low when CLK rises.
-- **Fall.** The parent's select must fall before any rail of its children falls. The margin is the earliest fall of the child's Out or Outbar after CLK falls, less the latest fall of the parent's S or SN. Both paths run from CLK through the S pin of their level's gate.
+Both arrivals of a margin are taken at the parent's own input pins, so the routed wire from each driver to its reader is included. The child's rails arrive on Ip1 and Ip1N, or on Ip2 and Ip2N, or on all four where both of the parent's edges lead to the child (u_n1 reads u_n2 on all four, because one of its edges to it is complemented for c ⊕ d).
 
-The select buffers' data arcs are disabled for both, since the data settles in the pre-discharge, and so is each gate's arc that cannot move its output on the edge being timed. Every path that STA reports is checked for its start edge, end edge and gate pins, and a missing or unreadable report fails. A negative margin stops `make block`. The flow writes one SPEF, from the platform's typical RCX rules, and it is used at both corners.
+- **Rise.** The child's rails must have settled before the parent's select rises. The margin is the earliest rise of the parent's S or SN after CLK rises, less the latest rise of the child's rails over the parent's pins that read them. Both paths run from CLK through the delay chains, so they are held to pin A1 of every level's gate from the bottom up. A path through a gate's S pin is false on this edge, because the gate's A1 is still low when CLK rises.
+- **Fall.** The parent's select must fall before any rail of its children falls. The margin is the earliest fall of the child's rails over the parent's pins that read them, less the latest fall of the parent's S or SN after CLK falls. Both paths run from CLK through the S pin of their level's gate.
 
-The same margins are measured in ngspice by the bench before routing (`tiler_proof`) and after it (`routed_proof`), from the times at which each pair's summed level passes half the supply, least over the 16 cycles. Those times have a resolution of 5 ps. In ps:
+The select buffers' data arcs are disabled for both, since the data settles in the pre-discharge, and so is each gate's arc that cannot move its output on the edge being timed. Every path that STA reports is checked for its start edge, end edge, gate pins and the driver's pin just before the reader's, and a missing or unreadable report fails, as does a child whose rails the parent does not read as a pair. A negative margin stops `make block`. The flow writes one SPEF, from the platform's typical RCX rules, and it is used at both corners.
+
+The same margins are measured in ngspice by the bench before routing (`tiler_proof`) and after it (`routed_proof`), from the times at which each pair's summed level passes half the supply, least over the 16 cycles and over the parent's readings of the child. In the routed deck both pairs are probed on the SPEF nodes of the parent's pins, and before routing those nodes are the nets themselves. Those times have a resolution of 5 ps. In ps:
 
 | edge | bound | STA tt | ngspice tt, routed | ngspice tt, before | STA ss | ngspice ss, routed | ngspice ss, before |
 |---|---|---|---|---|---|---|---|
-| u_n0 over u_n3 | rise | 145.3 | 140 | 135 | 235.8 | 225 | 220 |
-| u_n0 over u_n3 | fall | 135.7 | 140 | 130 | 219.9 | 225 | 205 |
+| u_n0 over u_n3 | rise | 145.2 | 140 | 135 | 235.7 | 225 | 220 |
+| u_n0 over u_n3 | fall | 135.8 | 140 | 130 | 220.0 | 225 | 205 |
 | u_n0 over u_n1 | rise | 361.8 | 365 | 345 | 588.0 | 585 | 565 |
 | u_n0 over u_n1 | fall | 141.6 | 150 | 140 | 229.6 | 240 | 225 |
-| u_n1 over u_n2 | rise | 153.5 | 145 | 140 | 248.5 | 235 | 225 |
-| u_n1 over u_n2 | fall | 132.4 | 140 | 125 | 215.4 | 230 | 205 |
+| u_n1 over u_n2 | rise | 153.4 | 145 | 140 | 248.4 | 235 | 225 |
+| u_n1 over u_n2 | fall | 132.5 | 140 | 125 | 215.5 | 230 | 205 |
 | u_n3 over u_n1 | rise | 154.5 | 145 | 135 | 250.2 | 230 | 225 |
 | u_n3 over u_n1 | fall | 128.2 | 140 | 130 | 208.6 | 220 | 210 |
 
-The STA columns are from `make block` and the ngspice columns from the benches `routed_proof` and `tiler_proof` of `signoff run signoff/axrail.toml`, both in the 2-core `.ci/run` of commit d213e27, on the Liberty of that commit and the cells that signoff extracts. STA and the routed simulation agree within 12 ps on every edge at tt and 21 ps at ss. The least margins are 145.3 ps (rise) and 128.2 ps (fall) at tt, and 235.8 and 208.6 ps at ss, so none is negative. The fall margin is about one SDMLp pre-discharge, because the parent's and the child's selects fall through equal paths. The rise margin is about one buffer, which is what the chain's 1.5 of an evaluation at the heavy Liberty point leaves once a routed SDMLp evaluates in about 60 ps at tt and 240 ps at ss.
+The STA columns are from `make block` on commit f0bed20 and the ngspice columns from the benches `routed_proof` and `tiler_proof` of `signoff run signoff/axrail.toml --only spec` on the same commit, both on 2 cores, with the committed Liberty and the cells that signoff extracts. STA and the routed simulation agree within 12 ps on every edge at tt and 21 ps at ss. The least margins are 145.2 ps (rise) and 128.2 ps (fall) at tt, and 235.7 and 208.6 ps at ss, so none is negative. Against the margins at the drivers' pins in the run of commit d213e27, the STA margins moved by 0.1 ps at most and the simulated ones not at all at the bench's 5 ps resolution. `tests/test_margins.py` holds a fresh tt run to the STA tt column within 0.2 ps. The fall margin is about one SDMLp pre-discharge, because the parent's and the child's selects fall through equal paths. The rise margin is about one buffer, which is what the chain's 1.5 of an evaluation at the heavy Liberty point leaves once a routed SDMLp evaluates in about 60 ps at tt and 240 ps at ss.
 
 ## Simulation after routing
 
@@ -112,7 +114,7 @@ The STA columns are from `make block` and the ngspice columns from the benches `
 | spread over the inputs (%) | 2.98 | 7.06 | 2.86 | 7.07 |
 | standard deviation over the mean (%) | 0.96 | 2.38 | 0.92 | 2.37 |
 
-The columns before routing are from the bench `tiler_proof` and the routed ones from the bench `routed_proof`, both of `signoff run signoff/axrail.toml` in the 2-core `.ci/run` of commit d213e27. A run of `routed_proof` took 260 s at tt and 277 s at ss there, beside signoff's other work on the two cores.
+The columns before routing are from the bench `tiler_proof` and the routed ones from the bench `routed_proof`, both of `signoff run signoff/axrail.toml --only spec` on 2 cores on commit f0bed20. There `routed_proof` took 395 s at tt and 376 s at ss, the two corners side by side.
 
 Routing adds 60.8 fJ a cycle at tt. As a hand check, the nets that switch every cycle (CLK, the eight chain nets and the four level clocks) hold 17.1 fF of wire in the SPEF, and one rail of each of the eight pairs switches, 10.4 fF on the average of the pairs. At 1.2 V that is 1.44 × 27.5 = 39.6 fJ. The inputs change 30 times in the 16 cycles, and each change charges one input rail of 6.0 fF on the average, another 16.2 fJ a cycle. The estimate of 55.8 fJ is 8 % under the simulated 60.8 fJ, partly because a wire that couples to another switching net draws more than its capacitance to ground.
 
@@ -120,7 +122,7 @@ The spread over the inputs is mostly the inputs' own. Between 1 and 4 input rail
 
 ## Rail balance after routing
 
-`python -m axrail.pairs` reads the routed wire capacitance of each net of every rail pair and select pair from `6_final.spef`, ground and coupling together, and gives their difference as a share of the pair's mean. Our target for the worst pair is 5 %.
+`python -m axrail.pairs` reads the routed wire capacitance of each net of every rail pair and select pair from `6_final.spef`, ground and coupling together, and gives their difference as a share of the pair's mean. It runs after `make block` and again as the post script of the bench `routed_proof`, where the row `routed_pair_balance` of `signoff/axrail.toml` holds the worst pair to 2 %, the bound of Out against Outbar inside the cells. A missing or unreadable SPEF prints no figure and fails the row.
 
 | driver | rail | wire (fF) | rail | wire (fF) | difference (fF) | of the mean (%) |
 |---|---|---|---|---|---|---|
@@ -133,7 +135,7 @@ The spread over the inputs is mostly the inputs' own. Between 1 and 4 input rail
 | u_sel_b | s_b | 0.440 | sn_b | 0.411 | +0.029 | +6.9 |
 | u_sel_a | s_a | 0.616 | sn_a | 0.549 | +0.067 | +11.5 |
 
-From `make block`. The worst pair differs by 34 % and only n2's rails meet 5 %, so the routed block misses the target and the pairs stay open (`plan:block:pair_balance`). As a hand check of the reader, f is routed as 27.36 um of Metal2 in `6_final.def`, straight up from u_n0 to its port. The tech LEF's area and edge capacitance give a 0.2 um Metal2 wire 0.093 fF/um, so 2.54 fF, against the SPEF's 2.78 fF to ground.
+From `make block` on commit f0bed20, and the row `routed_pair_balance` read the same 33.94 % at tt and ss in the signoff run above. No pair meets 2 %, n2's rails coming nearest at 2.5 %, so the row is open in `signoff/pending`. As a hand check of the reader, f is routed as 27.36 um of Metal2 in `6_final.def`, straight up from u_n0 to its port. The tech LEF's area and edge capacitance give a 0.2 um Metal2 wire 0.093 fF/um, so 2.54 fF, against the SPEF's 2.78 fF to ground.
 
 The tiled placement took the worst pair from 79 % to 34 %. Before it, the placer put u_n3 in u_n0's own row, abutting it on the left, so n3_outbar ran 3.4 um to u_n0's Ip1 while n3_out crossed the whole of u_n0 to Ip1N, 13.0 um, and the select pairs reached their readers from wherever the placer put each axrail_pdbuf_2, up to 30 % apart. With each child under its parent and each select buffer under its level's cell, the select pairs are within 13 %. The rails are not yet mirror images. In axrail_sdmlp_1, Out lands 3.06 um from the left edge and Outbar 5.05 um, while a reader's Ip1 and Ip2 lie in the left half and Ip1N and Ip2N in the right half, so a child's two rails cross each other to reach its parent, and the detailed router routes the crossing nets apart (n3_out 1.59 fF against n3_outbar 1.18 fF). f_n runs beside the input net a_n on its way to its port and couples 0.99 fF to it, while f couples to no other net. Three more changes would close it:
 
@@ -152,4 +154,4 @@ Port pairs such as f and f_n need their pins placed side by side, in the same or
 - Before the keep-out, signoff's `routed` check found one M2.b violation at (33.66, 60.25), where a stripe's Via1 stack met the Metal2 of axrail_einvn_2 on the track beside its rail. Keeping our cells' Metal2 off those two tracks instead made axrail_einvn_2 5.76 um wide and axrail_mux4_1 12.96 um, and took 16 minutes to draw the library.
 - Fixing only the tiled part's cells on the axis, with the select buffers left to the placer, brought the worst rail pair to 14 %, but the placer then put axrail_pdbuf_2 of level c far from its cell and s_c against sn_c came to 60 %. The select buffers now sit on the axis too.
 - In OpenSTA 3.1.0, `report_checks -rise_to` on an internal pin such as `u_n0/S` finds no path and gives no error, so the margins take `-rise_through` on the pin and read its arrival from the path. A rise path held only to the parent's own gate took a lower gate's S pin, which is why every gate below is named.
-- signoff takes a command bench's figures only once the command has read one cell's extracted netlist, so the worst pair from the block's SPEF cannot be a signoff stretch row. `make block` prints it instead, and `tests/test_pairs.py` tests the reader (`plan:block:pair_balance_row`).
+- The worst routed pair was kept out of signoff at first, because a command bench must read one cell's extracted netlist and the block's SPEF is not one. A deck bench's post script has no such condition (signoff's help on spec, under Scripts), so `axrail.pairs` now runs after `routed_proof` and the row `routed_pair_balance` judges its figure.

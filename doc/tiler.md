@@ -8,7 +8,7 @@ runs `python -m axrail.tiler tests/cases/tiler/proof.pla --all-orders --brute-fo
 
 ## Clocking
 
-Each variable level has its own axrail_pdbuf_2, whose select pair is the level's variable and its complement gated by the level's clock. That clock is CLK gated by an axrail_mux2_1 (A0 tied low, S on CLK) with a delayed copy of the clock of the level below, and the bottom level's with a delayed copy of CLK. So rises climb the diagram, and every fall comes from CLK through one gate. The delay is a chain of axrail_buf_1, as many as 1.5 times one SDMLp evaluation at ss needs. At the Liberty point the Verilog models use (329.4 ps transition, 64.8 fF), the slowest select-to-output rise at ss is 569.3 ps and a buffer's faster edge 504.9 ps in the Liberty of commit d213e27, so each level has two buffers. Both figures are read at that one heavy load, while the buffers in the chain drive one buffer each, so the sizing is a first one. The bench after extraction below shows that it holds, and the routed block's margins in `doc/block.md` bound it with OpenSTA at tt and ss (least rise margin 145.3 ps at tt). Only a drive of 2 exists for the pre-discharge buffer, so no level's drive is chosen for its fan-out yet.
+Each variable level has its own axrail_pdbuf_2, whose select pair is the level's variable and its complement gated by the level's clock. That clock is CLK gated by an axrail_mux2_1 (A0 tied low, S on CLK) with a delayed copy of the clock of the level below, and the bottom level's with a delayed copy of CLK. So rises climb the diagram, and every fall comes from CLK through one gate. The delay is a chain of axrail_buf_1, as many as 1.5 times one SDMLp evaluation at ss needs. At the Liberty point the Verilog models use (329.4 ps transition, 64.8 fF), the slowest select-to-output rise at ss is 569.3 ps and a buffer's faster edge 504.9 ps in the Liberty of commit d213e27, so each level has two buffers. Both figures are read at that one heavy load, while the buffers in the chain drive one buffer each, so the sizing is a first one. The bench after extraction below shows that it holds, and the routed block's margins in `doc/block.md` bound it with OpenSTA at tt and ss (least rise margin 145.2 ps at tt). Only a drive of 2 exists for the pre-discharge buffer, so no level's drive is chosen for its fan-out yet.
 
 ## Outputs and bench
 
@@ -50,7 +50,7 @@ The tiled block is simulated against the function's truth table at tt and ss, ov
 
 ## Fall order
 
-Every level's select must be low before any rail of its children falls. In `benches/review/select_fall_order.sp`, a parent select that fell 60 ps after its child's let the parent's second rail rise in 8 of 16 cycles, and 40 ps or less gave none. The same gating cell therefore drives every level, the bottom one included, so all selects fall through equal paths. After routing, the block is timed at tt and ss to show that each parent's select falls before every child rail that it reads. The least such margin is 128.0 ps at tt and 208.3 ps at ss (`doc/block.md`).
+Every level's select must be low before any rail of its children falls. In `benches/review/select_fall_order.sp`, a parent select that fell 60 ps after its child's let the parent's second rail rise in 8 of 16 cycles, and 40 ps or less gave none. The same gating cell therefore drives every level, the bottom one included, so all selects fall through equal paths. After routing, the block is timed at tt and ss to show that each parent's select falls before every child rail that it reads. The least such margin is 128.2 ps at tt and 208.6 ps at ss, at the parent's pins (`doc/block.md`).
 
 ## Every node is a cell
 
