@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and the faults found are listed below with their fixes, which the plan now carries. A second review of the plan, by reading only, raised the cases S1 to S4. The review of the first release raised F1 to F11, the review of the changed plan R11 to R14, and the review of the second release plan R15 to R19, of which R15, the CI budget, is covered here and the others come with the parts they concern. Drawing axrail_mux4_1 raised M1 to M4, the routed tiled block B1 and B2, and select symmetry Y1 and Y2. Where a covering test belongs to a part that is not built yet, the test is named by its row in ``signoff/pending``.
+The plan was reviewed before design work, and the faults found are listed below with their fixes, which the plan now carries. A second review of the plan, by reading only, raised the cases S1 to S4. The review of the first release raised F1 to F11, the review of the changed plan R11 to R14, and the review of the second release plan R15 to R19, of which R15, the CI budget, is covered here and the others come with the parts they concern. Drawing axrail_mux4_1 raised M1 to M4, the routed tiled block B1 and B2, and select symmetry Y1 and Y2. The review of the first release's landed work raised L1 to L10. Where a covering test belongs to a part that is not built yet, the test is named by its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +186,7 @@ The plan was reviewed before design work, and the faults found are listed below 
      - medium
      - In the routed block the rails of a pair run to mirrored pins of their reader, at distances that the placer sets. With the cells left to the placer the worst pair, n3_out against n3_outbar, differed by 79 % of its mean in routed wire capacitance, against our target of 5 %.
      - In part. ``block/platform/tiled_place.tcl`` fixes the tiled part's cells and select buffers on one axis before placement, from the rows the tiler writes, which brings the worst pair to 34 % (f against f_n). ``doc/block.md`` names what would close the rest: a free track beside each rail, routing each pair as a pair with our own router, and trimming the lighter rail from the SPEF.
-     - ``make block`` prints every pair through ``axrail.block.pairs`` (``tests/test_pairs.py``); ``tests/test_tap_policy.py`` runs the placement on hand-made rows; the miss stands in ``signoff/pending`` (``plan:block:pair_balance``).
+     - ``make block`` prints every pair through ``axrail.block.pairs`` (``tests/test_pairs.py``); ``tests/test_tap_policy.py`` runs the placement on hand-made rows; the signoff row ``routed_pair_balance`` judges the worst pair, and its miss stands in ``signoff/pending`` (``axrail:spec:routed_pair_balance``).
    * - B2
      - high
      - OpenSTA timed a level clock's rise through a lower level's gate from its S pin, a path that cannot switch because that gate's A1 is still low when CLK rises, and ``-rise_to`` on an internal pin found no path at all without an error.
@@ -201,4 +201,54 @@ The plan was reviewed before design work, and the faults found are listed below 
      - medium
      - The kit's KLayout LVS reports axrail_sdmlps_1 mismatched: its comparer pairs the layout's qbar with the schematic's pbar, two nets that differ only in the order of their stack's gates, and cannot recover.
      - None in the cell, whose stack nodes are shared diffusion with no metal for a label. ``make kit-lvs`` runs it as a listed miss that fails if it ever matches, and signoff's lvs stands in.
-     - ``tests/test_kit_lvs.py`` (the netlists match once the four nodes are named and mismatch when the names are swapped, and a listed miss that matches fails); ``plan:kit_lvs:axrail_sdmlps_1``.
+     - ``tests/test_kit_lvs.py`` (the netlists match once the four nodes are named and mismatch when the names are swapped, a listed miss that matches fails, and the labelled rows of L2); ``plan:kit_lvs:axrail_sdmlps_1``.
+   * - L1
+     - medium
+     - ``plan:block:pair_balance_row`` said, as a 'tool:' row, that signoff could not judge the worst routed pair, because a command bench must read one cell's extracted netlist. A deck bench's post script has no such condition, and a row on ``routed_proof.pairs_worst_pct`` validates and prints the miss.
+     - The bench ``routed_proof`` runs ``axrail.block.pairs`` on the block's SPEF as its post script, and the row ``routed_pair_balance`` holds the worst pair to 2 %, the cells' own bound. It is open at 33.94 % under its own key, into which ``plan:block:pair_balance`` is folded, and the false row is gone.
+     - ``signoff run`` (the row read 33.94 % at tt and ss with ``--only spec`` on commit f0bed20); ``tests/test_pairs.py`` (a missing, a garbled and a truncated SPEF and a missing net each exit 1 and print no figure); ``axrail:spec:routed_pair_balance``.
+   * - L2
+     - medium
+     - The kit's LVS miss of axrail_sdmlps_1 stood in ``signoff/pending`` as a 'tool:' row, which is for signoff alone, though the kit's KLayout LVS is a run of ours. Labels on the four stack nodes, the usual remedy, had not been tried.
+     - Labels were tried. Each stack node is PMOS diffusion between two gates with no contact, and the kit's deck attaches text to metal and NWell only, so labels over the diffusion change nothing. With a contact, a Metal1 square and a label on each node the kit's run matches, but a legal contact at q and qbar needs the cell drawn again (its Metal1 would lie 25 nm from the x strap against M1.b). The row is a listed miss without the prefix and says what was tried.
+     - ``tests/test_kit_lvs.py`` runs the kit's LVS on three altered rows (labels alone: the same mismatch; contacts and labels: match; p and q swapped: mismatch); ``make kit-lvs`` fails if the cell ever matches; ``plan:kit_lvs:axrail_sdmlps_1``.
+   * - L3
+     - medium
+     - ``axrail.block.pairs.worst`` returning the first pair's share instead of the worst still passed ``tests/test_pairs.py``, and the same mutation went unseen in ``tiler.least_order``, the tie rule of ``sweep.least``, the greater of S and SN in ``sweep.candidate``, the screening's tie past the first side state and the level drive's chain length.
+     - A test with unequal values in both orders, and a tie where the code has a tie rule, for every pick of a worst, least or greatest in the checks and measurements. No pick was wrong. Each test was shown to bite by applying the take-the-first mutation to a scratch copy (44 mutations caught).
+     - ``tests/test_pairs.py::test_the_worst_pair_in_either_order``, ``tests/test_sweep.py`` (tie, slower select), ``tests/test_characterise_cost.py`` (screening tie, slowest point by point, enable and disable arcs), ``tests/test_tiler.py`` (least order, chain length), ``tests/test_dynamic.py``, ``tests/test_neighbours.py``, ``tests/test_liberty_corners.py``, ``tests/test_datasheet.py``, ``tests/test_wirecap.py``.
+   * - L4
+     - medium
+     - ``test_routed_block_at_tt`` accepted any margins. ``sweep.read_pair`` searched with a pattern, so a line from which ngspice had dropped a failed measure, or a ``nan``, was read. ``doc/disable_arcs.md`` was rewritten by ``make disable-arcs`` straight into ``doc/`` and held by no ``[[rebuilt]]`` entry.
+     - The routed test needs a zero exit, a least margin of at least zero, the edges of the table in ``doc/block.md`` and each margin within 0.2 ps of its STA tt column. ``read_pair`` takes exactly one line of two finite figures. The disable-arcs note is written under ``build/disable_arcs`` and copied by ``make disable-arcs-doc``, and a ``[[rebuilt]]`` entry compares the two.
+     - ``tests/test_margins.py::test_routed_block_at_tt`` (one table value moved by 0.3 ps fails it); ``tests/test_sweep.py::test_a_missing_or_garbled_output_fails`` (8 cases) and ``test_a_run_that_printed_no_figure_fails_its_candidate``; signoff ``rebuilt`` on ``doc/disable_arcs.md``.
+   * - L5
+     - medium
+     - The rise and fall margins read each rail at its driver's Out pin, in STA and in the routed deck, so the wire from the driver to its reader was left out, and the routed deck probed the select at the select buffer's output.
+     - Both take each rail at the parent's own input pins. The rise margin takes the latest arrival over the parent's pins that read the rail and the fall margin the earliest, so the reader that gives the smaller margin counts in each. A parent that reads one rail of a child, or neither, fails. The margins moved by 0.1 ps at most (145.2 and 128.2 ps at tt on commit f0bed20).
+     - ``tests/test_margins.py`` (two readers with unequal arrivals in both orders, a wrong driver before a reader, a rail with one reader or none); ``tests/test_tiler.py`` (ngspice runs of two readers in three orders); ``tests/test_routed_deck.py`` (reader nodes, a pin on the wrong net, all eight pairs of the built deck probed at readers); the table in ``doc/block.md``.
+   * - L6
+     - high
+     - The platform copy named ``axrail_mux2_1`` as ABC's input driver. The flow's own synthesis step on our 8 x 8 multiplier (``tests/cases/flow_synth``) stopped in ABC: ``sclBufSize.c``, ``Bus_ManReadInOutLoads``, assertion ``p->pPiDrive->n_inputs == 1`` failed. The block never showed it because ABC has nothing to map there.
+     - ``ABC_DRIVER_CELL = axrail_buf_1`` with ``MIN_BUF_CELL_AND_PORTS = axrail_buf_1 A X``. The platform copy is one Makefile recipe that ``make block`` and ``make platform PLATFORM_COPY=DIR`` share.
+     - ``tests/test_flow_synth.py`` runs the flow's ``synth`` target on a platform copy over the multiplier: at least 500 cells (1,514 on commit 196ad01), only usable cells of the tt library, and every product right over all 65,536 operand pairs. With the old driver set back in the working tree both flow tests failed, quoting the assertion.
+   * - L7
+     - low
+     - ``doc/energy.md``, ``doc/tiler.md``, ``doc/block.md`` and ``doc/least_energy.md`` named their runs by command only, so a reader could not tell which layout and models made a figure.
+     - Each figure names the commit of the run that made it. The sweep's report names its commit in its first line, marked where ``axrail/`` or ``cells/`` differed from it.
+     - ``tests/test_sweep_commit.py`` (a commit named, a changed cell marked, a change elsewhere not marked, no repository fails); the notes themselves.
+   * - L8
+     - low
+     - The docstring of ``tiler.chain_length`` said the buffer's slowest edge while the code and ``doc/tiler.md`` take the faster. ``doc/select_symmetry.md`` gave the select pins' difference as 6.9 % over S where the project gives differences over the mean (6.6 %).
+     - Both mended. The select difference is read from the tt Liberty of commit d213e27 (5.468 and 5.843 fF).
+     - ``tests/test_tiler.py::test_level_delay_takes_the_slowest_evaluation_over_the_faster_buffer_edge``; the note.
+   * - L9
+     - medium
+     - ``axrail/`` held 37 flat modules, so the flow did not show in the folders, and a walk of ``mirror.synthesise`` entered ``static.py`` seven times, because it held device drawing, the routing grid, pin placement and the route orchestration.
+     - Subpackages by the data flow: ``axrail.layout``, ``axrail.models``, ``axrail.studies``, ``axrail.tiler`` and ``axrail.block``, with one ``ROOT``. ``static.py`` is split into ``planning`` (floors and the narrowest-first order), ``devices`` (diffusion, contacts, gates and straps), ``access`` (pin columns and landings), ``wiring`` (grid, routing order, pads and notches) and ``static`` (the static cell). A walk of ``mirror.synthesise`` now enters ``static.py`` only on the branch for a cell without pairs, and each of the other steps' modules at its own step of the mirror flow.
+     - Every view regenerated from the moved package equals the committed one but for the generator line that names the moved module; pytest; every command line of the Makefile, ``signoff/axrail.toml`` and the fault patches runs in ``.ci/run``.
+   * - L10
+     - medium
+     - ``plan:next_release`` named the whole next release in one row, while the plan lists its cells one by one and the kit's four other corners, so no row could be removed as a cell landed.
+     - A row in ``signoff/pending`` for each cell and corner of the second release and for each of its plan faults not built yet (R18, R19; R16 and R17 stand in the rows of the cells and the level drive that they concern). Each is removed by the issue that builds it.
+     - ``signoff/pending`` (``plan:cell:*``, ``plan:corner:*``, ``plan:fault:*``).
