@@ -1,3 +1,5 @@
+import pytest
+
 from axrail.layout import fold, order
 
 
@@ -97,3 +99,50 @@ def test_a_given_column_of_two_gates_stops():
         assert "share a gate" in str(error)
     else:
         raise AssertionError("a column of two gates was accepted")
+
+
+# PAIRINGS
+def two_outputs(pmos_first):
+    """Two A columns on outputs Y and Z, and a B column that continues Z. Only the pairing that puts
+    the two Z fingers in one column lets B share on both sides."""
+    pmos = [finger("Xp1", "pmos", "A", "VDD", "Y"), finger("Xp2", "pmos", "A", "k", "Z")]
+    if not pmos_first:
+        pmos.reverse()
+    return [finger("Xn1", "nmos", "A", "VSS", "Y"), finger("Xn2", "nmos", "A", "m", "Z"), *pmos,
+            finger("Xnb", "nmos", "B", "Z", "q"), finger("Xpb", "pmos", "B", "Z", "q")]
+
+
+def pairs(sequence):
+    return {(column.nmos.finger.device, column.pmos.finger.device) for column in sequence}
+
+
+@pytest.mark.parametrize("pmos_first", [True, False])
+def test_the_pairing_with_fewest_breaks_wins_in_either_order(pmos_first):
+    fingers = two_outputs(pmos_first)
+    costs = [order.best_order(columns)[0] for columns in order.pairings(fingers)]
+    assert costs == ([1, 2] if pmos_first else [2, 1])
+
+    sequence = order.order(fingers)
+    assert sum(column.gap_before for column in sequence) == 1
+    assert pairs(sequence) == {("Xn1", "Xp1"), ("Xn2", "Xp2"), ("Xnb", "Xpb")}
+
+
+@pytest.mark.parametrize("pmos_first", [True, False])
+def test_pairings_tied_on_breaks_go_to_the_least_measure(pmos_first):
+    pmos = [finger("Xp1", "pmos", "A", "VDD", "Y"), finger("Xp2", "pmos", "A", "VDD", "Y")]
+    if not pmos_first:
+        pmos.reverse()
+    fingers = [finger("Xn1", "nmos", "A", "VSS", "Y"), finger("Xn2", "nmos", "A", "VSS", "Y"), *pmos]
+
+    sequence = order.order(fingers, measure=lambda option: 0 if ("Xn1", "Xp2") in pairs(option) else 1)
+    assert pairs(sequence) == {("Xn1", "Xp2"), ("Xn2", "Xp1")}
+
+
+# GIVEN ORDER
+@pytest.mark.parametrize("ends", [("Y", "x"), ("x", "Y")])
+def test_a_given_order_takes_the_fewest_breaks_whichever_turn_comes_first(ends):
+    # Written x to Y, the second column's first turn breaks the diffusion and is found first
+    fingers = [finger("Xna", "nmos", "A", "VSS", "Y"), finger("Xnb", "nmos", "B", *ends)]
+    sequence = order.hinted(fingers, [("Xna",), ("Xnb",)])
+    assert not any(column.gap_before for column in sequence)
+    assert chains(sequence)[0] == "VSS|A|Y Y|B|x"
