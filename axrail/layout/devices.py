@@ -51,7 +51,10 @@ def gate_track(slice_, placement):
                and slice_.track_y(track) + clearance <= p_bottom + 1e-9]
     if not fitting:
         raise SynthesisError("no track between the diffusions can hold a gate contact (Cnt.e)")
-    return min(fitting, key=lambda track: (abs(slice_.track_y(track) - slice_.nwell_edge), track))
+
+    # The distance is rounded so that two tracks either side of the edge tie and the lower is taken.
+    # Unrounded, the float difference can favour the upper one
+    return min(fitting, key=lambda track: (round(abs(slice_.track_y(track) - slice_.nwell_edge), 6), track))
 
 
 def access_tracks(slice_):
