@@ -110,11 +110,12 @@ def route_nets(grid, slice_, ports, drawn, toll=PIN_TOLL, one_side=True):
         near = drawn.pin_options[port]
         sides = (FULL,) if port not in reserved else (DOWN, UP)
 
+        # Rounded so that a terminal midway between two columns ties and reserves the lower one
         def cost(choice):
             column, side = choice
             band = reserved_band(slice_, grid, pin_tracks, column, side, port)[2]
             return (not reachable(port, column, (None,)), len(blockers(router, slice_, port, grid.x[column], band)),
-                    min(abs(grid.x[column] - x) for x in near), column, side)
+                    round(min(abs(grid.x[column] - x) for x in near), 6), column, side)
 
         reserved[port] = min(((column, side) for column in options for side in sides), key=cost)
         last = port
