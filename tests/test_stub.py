@@ -165,6 +165,36 @@ def test_accept_has_the_last_word():
     assert offered and all(piece.start[2] == route.M2 for piece in refused.stubs("S"))
 
 
+def trimmed(target):
+    """The longest stub of S cut back against a lead of 10 a grid step less target; the grid steps
+    the cut reaches past its start node."""
+    grid, router, axis_x, _ = load("s_lighter")
+    room = stub.Room(grid, router, axis_x, 0.005)
+    piece = max(room.stubs("S"), key=lambda item: item.area)
+    assert piece.end[0] < piece.start[0]
+    near = grid.node(piece.start).x0
+
+    def steps(candidate):
+        return round((near - candidate.box.x0) / 0.005)
+
+    def weigh(candidate):
+        return 10 * steps(candidate) - target, {"steps": steps(candidate)}
+
+    cut, trial = room.trim(piece, weigh, weigh(piece))
+    assert trial == {"steps": steps(cut)}
+    return steps(cut)
+
+
+# The lead passes zero between 149 and 150 steps, nearer the one or the other
+@pytest.mark.parametrize("target, steps", [(1497, 150), (1493, 149)])
+def test_a_cut_ends_where_the_lead_is_nearest_zero(target, steps):
+    assert trimmed(target) == steps
+
+
+def test_a_cut_midway_between_two_steps_takes_the_shorter():
+    assert trimmed(1495) == 149
+
+
 # ESTIMATE
 def test_two_lines_by_hand():
     length, width, gap = 10.0, 0.21, 0.5
