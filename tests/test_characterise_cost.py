@@ -120,6 +120,28 @@ def test_a_missing_or_garbled_point_fails(output, message):
         characterise.read_points(output, [(0, 0, 0), (1, 0, 0)], "here", 1.2)
 
 
+@pytest.mark.parametrize("vdd", [1.2, None])
+@pytest.mark.parametrize("output, message", [
+    (point((0, 0, 0)) + "\n" + point((1, 0, 0)).split("\n")[0], "no settled line for runs \\[\\(1, 0, 0\\)\\]"),
+    (point((0, 0, 0)) + "\n" + point((1, 0, 0)).replace("settled 1 0 0", "settled 1 0"), "cannot read"),
+    (point((0, 0, 0)) + "\n" + point((1, 0, 0)).replace("settled 1 0 0", "settled 1 x 0"), "cannot read"),
+    (point((0, 0, 0)) + "\n" + point((1, 0, 0)).replace("1e-20", "nan"), "'nan' is not finite"),
+    (point((0, 0, 0)) + "\n" + point((1, 0, 0)).replace("1e-20", "inf"), "'inf' is not finite"),
+    (point((0, 0, 0)) + "\n" + point((1, 0, 0)).replace("1e-20", "-inf"), "'-inf' is not finite"),
+    (point((0, 0, 0), high=float("nan")), "'nan' is not finite"),
+])
+def test_a_run_without_its_settled_line_or_with_a_figure_not_finite_fails(output, message, vdd):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.read_points(output, [(0, 0, 0), (1, 0, 0)], "here", vdd)
+
+
+@pytest.mark.parametrize("text", ["nan", "-nan", "inf", "-inf", "Infinity"])
+def test_a_figure_that_is_not_finite_fails(text):
+    with pytest.raises(CharacteriseError, match="is not finite"):
+        characterise.number(text, "here")
+    assert characterise.number("-2.5e-12", "here") == -2.5e-12
+
+
 @pytest.mark.parametrize("high, last, edges, good", [
     ((1 - SETTLED) * 1.2 * 1.001, 0.0, 2, True),
     ((1 - SETTLED) * 1.2 * 0.999, 0.0, 2, False),

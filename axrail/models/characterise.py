@@ -1,6 +1,7 @@
 import argparse
 import json
 from itertools import combinations
+import math
 import os
 import re
 import shutil
@@ -454,23 +455,29 @@ def run_deck(folder, text):
 
 def number(text, where):
     try:
-        return float(text)
+        value = float(text)
     except ValueError:
         raise CharacteriseError(f"{where}: {text!r} is not a number (a measurement failed)") from None
+    if not math.isfinite(value):
+        raise CharacteriseError(f"{where}: {text!r} is not finite")
+    return value
 
 
 def read_points(output, runs, where, vdd=None, edges=2):
-    """Each run's 13 figures by (side index, slew index, load index)."""
+    """Each run's 13 figures by (side index, slew index, load index). Every run must have its settled
+    line, whose levels are checked where vdd is given."""
     points = {}
+    settled = set()
     for line in output.splitlines():
         fields = line.split()
-        if line.startswith("settled ") and vdd is not None:
-            if len(fields) != 6:
+        if line.startswith("settled "):
+            if len(fields) != 6 or not all(value.isdigit() for value in fields[1:4]):
                 raise CharacteriseError(f"{where}: cannot read {line!r}")
             high, last = (number(value, where) for value in fields[4:6])
-            if high < (1 - SETTLED) * vdd or (edges == 2 and last > SETTLED * vdd):
+            if vdd is not None and (high < (1 - SETTLED) * vdd or (edges == 2 and last > SETTLED * vdd)):
                 raise CharacteriseError(f"{where}: at grid point {fields[2]} {fields[3]} the output had not "
                                         f"settled before the next edge ({high:.3f} V, {last:.3f} V)")
+            settled.add(tuple(int(value) for value in fields[1:4]))
             continue
         if line.startswith("point "):
             if len(fields) != 17 or not all(value.isdigit() for value in fields[1:4]):
@@ -480,6 +487,9 @@ def read_points(output, runs, where, vdd=None, edges=2):
     missing = [run for run in runs if run not in points]
     if missing:
         raise CharacteriseError(f"{where}: no result for runs {missing[:3]} (side, slew, load)")
+    unsettled = [run for run in runs if run not in settled]
+    if unsettled:
+        raise CharacteriseError(f"{where}: no settled line for runs {unsettled[:3]} (side, slew, load)")
     return points
 
 
