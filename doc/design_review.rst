@@ -215,8 +215,8 @@ The plan was reviewed before design work, and the faults found are listed below 
    * - L3
      - medium
      - ``axrail.block.pairs.worst`` returning the first pair's share instead of the worst still passed ``tests/test_pairs.py``, and the same mutation went unseen in ``tiler.least_order``, the tie rule of ``sweep.least``, the greater of S and SN in ``sweep.candidate``, the screening's tie past the first side state and the level drive's chain length.
-     - A test with unequal values in both orders, and a tie where the code has a tie rule, for every pick of a worst, least or greatest in the checks and measurements. No pick was wrong. Each test was shown to bite by applying the take-the-first mutation to a scratch copy (44 mutations caught).
-     - ``tests/test_pairs.py::test_the_worst_pair_in_either_order``, ``tests/test_sweep.py`` (tie, slower select), ``tests/test_characterise_cost.py`` (screening tie, slowest point by point, enable and disable arcs), ``tests/test_tiler.py`` (least order, chain length), ``tests/test_dynamic.py``, ``tests/test_neighbours.py``, ``tests/test_liberty_corners.py``, ``tests/test_datasheet.py``, ``tests/test_wirecap.py``.
+     - A test with unequal values in both orders, and a tie where the code has a tie rule, for every pick of a worst, least or greatest in the checks and measurements, and for the layout's own picks (the order search's fewest breaks, the gate track, the pin columns' ranking and cost, the stub's cut). Each test was shown to bite by applying the take-the-first mutation to a scratch copy. No check or measurement picked wrongly. Two layout tie rules did: float rounding gave the upper of two tracks equally near the NWell edge and the upper of two pin columns equally near a terminal, and both distances are now rounded. No committed view changed, since no drawn cell meets either tie. The readers behind the picks refuse what they read wrongly before: ``characterise.number`` fails on a figure that is not finite, and ``read_points`` needs each run's settled line.
+     - ``tests/test_pairs.py::test_the_worst_pair_in_either_order``, ``tests/test_sweep.py`` (tie, slower select), ``tests/test_characterise_cost.py`` (screening tie, slowest point by point, enable and disable arcs), ``tests/test_tiler.py`` (least order, chain length), ``tests/test_dynamic.py``, ``tests/test_neighbours.py``, ``tests/test_liberty_corners.py``, ``tests/test_datasheet.py``, ``tests/test_wirecap.py``; ``tests/test_order.py``, ``tests/test_devices.py``, ``tests/test_wiring.py``, ``tests/test_stub.py``; the readers' cases in ``tests/test_characterise_cost.py``.
    * - L4
      - medium
      - ``test_routed_block_at_tt`` accepted any margins. ``sweep.read_pair`` searched with a pattern, so a line from which ngspice had dropped a failed measure, or a ``nan``, was read. ``doc/disable_arcs.md`` was rewritten by ``make disable-arcs`` straight into ``doc/`` and held by no ``[[rebuilt]]`` entry.
