@@ -18,7 +18,7 @@ The SDMLp cell's Out is the complement of its selected input, so each data input
 
 ## Results
 
-Made by one `signoff run signoff/axrail.toml` (its bench `energy`) on the cells as now drawn: axrail_sdmlp_1 8.16 um wide with its select stub, axrail_sdmlps_1 12.00 um and axrail_mux2_1 4.32 um. The cases were read from the run's logs.
+Made by `signoff run signoff/axrail.toml --only spec` on commit f0bed20 (its bench `energy`), with axrail_sdmlp_1 8.16 um wide with its select stub, axrail_sdmlps_1 12.00 um and axrail_mux2_1 4.32 um. The cases were read from the run's logs.
 
 | figure | SDMLp tt | SDMLp ss | SDMLp symmetric tt | SDMLp symmetric ss | static mux2 tt | static mux2 ss |
 |---|---|---|---|---|---|---|
@@ -27,7 +27,7 @@ Made by one `signoff run signoff/axrail.toml` (its bench `energy`) on the cells 
 | standard deviation over the mean (%) | 1.47 | 1.73 | 0.21 | 0.23 | 36.39 | 36.62 |
 | S cases less SN cases (fJ) | 0.82 | 0.83 | -0.15 | -0.13 | | |
 
-Beside them, from the Liberty and the LEF (`doc/select_symmetry.md`):
+Beside them, from the Liberty of commit d213e27 and the LEF (`doc/select_symmetry.md`):
 
 | figure | axrail_sdmlp_1 | axrail_sdmlps_1 | axrail_mux2_1 |
 |---|---|---|---|
@@ -65,9 +65,9 @@ The block's spread does not follow the cell's. Between 1 and 4 of its input rail
 - at ss into the same 5 fF, the delay from a select's rise to Out's rise and from its fall to Out's fall (the pre-discharge), the slower of S and SN, at the kit grid's fourth input transition;
 - at ss, the hold bench of `axrail.models.dynamic`, which watches Out while x holds the precharge alone for 1 ms.
 
-A candidate is admitted only if each of the three is no worse than the present sizes give, so the sweep trades no speed for energy (design review R14). A candidate whose run fails fails the sweep. `doc/least_energy.md` is the sweep's report, written by the run that made the figures below (54 candidates, 8 workers, 6.5 minutes on this machine).
+A candidate is admitted only if each of the three is no worse than the present sizes give, so the sweep trades no speed for energy (design review R14). A candidate whose run fails fails the sweep. `doc/least_energy.md` is the sweep's report, and the figures below are from its run by `make least-energy JOBS=4` on commit a9be457 (54 candidates, 4 workers, 16 minutes). That run gave the same report, figure for figure, as the sweep's first run on commit 4343fbc, which took 6.5 minutes with 8 workers.
 
-For both cells the present sizes are the least-energy admitted point of the grid, and they stay in `cells/`. The sweep's energy at the present sizes equals the energy bench's mean from `signoff run` to the last digit (34.23 and 35.48 fJ), since both run the same cases on the same extraction.
+For both cells the present sizes are the least-energy admitted point of the grid, and they stay in `cells/`. The sweep's energy at the present sizes equals the energy bench's mean in the signoff run of commit f0bed20 above to the last digit (34.23 and 35.48 fJ), since both run the same cases on the same extraction.
 
 | cell | candidate | energy tt (fJ) | rise ss (ps) | pre-discharge ss (ps) | spread tt (%) |
 |---|---|---|---|---|---|
