@@ -52,11 +52,11 @@ After the flow, `make block` runs four steps of our own on its results (`build/b
 
 ## Results
 
-Made by `make block` on the cells as now committed, on 8 cores.
+Made by `make block` and signoff's `routed` check in the `.ci/run` of commit 293a1fc on 6 cores (`taskset -c 2-7`, an empty HOME, a clean clone).
 
 | figure | value |
 |---|---|
-| flow wall time | 49 s |
+| flow wall time | 73 s |
 | detailed-route violations | 25 after the first iteration, 1 after the second, 0 after the third (`logs/.../5_2_route.log`) |
 | antenna violations after routing | 0 nets, 0 pins |
 | signoff's `routed` check | KLayout DRC clean, LVS 268 devices matching, every row cell used as drawn |

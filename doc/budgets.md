@@ -48,6 +48,30 @@ Characterisation costs about 10 s of CPU per timing group and corner (47 groups,
 
 In the 2-core run of d213e27 the test stage held pytest (775 tests, 95 s) and `signoff run` (about 1,350 s), which ended SIGNOFF OPEN with only the goal `area_ratio_mux4_1` open. signoff's report gave `arcs` 835 s, `logic` 825 s, `spec` 824 s, `faults` 526 s, `abutment` 91 s, `routed` 67 s and `drc` 24 s. The benches took `routed_proof` 260 and 277 s, `tiler_proof` 202 and 221 s, `tiler_proof_sdmlps` 195 and 202 s and `energy` 51 and 73 s at tt and ss. The fault replays took 38 to 44 s each, but `tiler_first_wiring` 371 s. On 8 cores signoff took about 880 s, of which `spec` 404 s and `faults` 473 s. The faults check starts when the other checks have ended, so the replay of the tiler bench made the last seven to nine minutes of both runs.
 
+## Runs of the review repairs
+
+The review repairs added CI work: a test that runs the flow's synthesis step on an 8 x 8 multiplier (13 s of pytest on 2 cores), three labelled rows through the kit's LVS (about 13 s), the routed pair row's post script, and 115 more tests. `.ci/run` on two clean clones of commit 293a1fc with an empty HOME, started together: one pinned with `taskset -c 0,1`, the other with `taskset -c 2-7`. The 2-core run ended green in 2,171 s (36 minutes) and the 6-core run in 1,413 s (24 minutes). Both ended SIGNOFF OPEN with only `routed_pair_balance` and the goal `area_ratio_mux4_1` open, each in `signoff/pending`.
+
+| stage | 293a1fc, 2 cores (s) | 293a1fc, 6 cores (s) |
+|---|---|---|
+| tools | 0 | 0 |
+| environment | 14 | 9 |
+| views | 77 | 50 |
+| layout | 39 | 35 |
+| kit LVS | 54 | 22 |
+| second extraction | 17 | 17 |
+| extraction | 6 | 3 |
+| characterisation tt | 230 | 89 |
+| characterisation ss | 225 | 77 |
+| models | 42 | 42 |
+| block | 96 | 85 |
+| disable arcs beside the kit | 4 | 4 |
+| tiler | 6 | 6 |
+| test | 1361 | 974 |
+| whole run | 2171 | 1413 |
+
+In the 2-core run pytest took 118 s for 890 tests and `signoff run` about 1,240 s: `arcs` 786 s, `logic` 776 s and `spec` 764 s side by side, then `faults` 452 s. The 2-core run is 110 s shorter than that of d213e27 though it does more, and the two runs shared the machine's disk and memory, so we take its stage times as a measure of this commit and not of the cuts.
+
 ## The 2-core run before the cuts
 
 `.ci/run` on a clean clone of d12197f with an empty HOME, pinned with `taskset -c 0,1`. This session's other work ran on the other six cores of the machine throughout. The whole run took 6,040 s, and its stages stand in the first column of the table above.
