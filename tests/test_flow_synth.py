@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from axrail.block import block_counts
+from axrail.models import verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "flow_synth"
@@ -18,11 +19,9 @@ NETLIST = RUN / "results" / "ihp-sg13g2" / "multiplier" / "base" / "1_2_yosys.v"
 LEAST_CELLS = 500
 
 
-def usable_cells(text):
-    cells = {}
-    for name, body in re.findall(r"^  cell \((\w+)\) \{(.*?)^  \}", text, re.M | re.S):
-        cells[name] = not re.search(r"^    dont_use : true;", body, re.M)
-    return {name for name, usable in cells.items() if usable}
+def usable_cells(path):
+    return {cell.name for library in verilog.parse(path).groups if library.kind == "library"
+            for cell in library.groups if cell.kind == "cell" and cell.attributes.get("dont_use") != "true"}
 
 
 def mapping_faults(counts, usable, least=LEAST_CELLS):
@@ -80,7 +79,7 @@ def test_flow_synthesis_maps_the_multiplier(flow_run):
         counts = block_counts.netlist_counts(NETLIST)
     except block_counts.CountError as error:
         pytest.fail(str(error))
-    usable = usable_cells(LIBRARY.read_text())
+    usable = usable_cells(LIBRARY)
     assert usable, f"{LIBRARY} has no usable cell"
     assert mapping_faults(counts, usable) == [], dict(counts)
 
@@ -113,7 +112,8 @@ def test_cell_outside_the_usable_library_fails(cell):
     assert mapping_faults(counts, USABLE) == [f"cells outside the usable library: {cell}"]
 
 
-def test_dont_use_cells_are_not_usable():
-    text = ("  cell (case_plain) {\n    area : 1;\n  }\n"
-            "  cell (case_pair) {\n    dont_use : true;\n    area : 1;\n  }\n")
-    assert usable_cells(text) == {"case_plain"}
+def test_dont_use_cells_are_not_usable(tmp_path):
+    library = tmp_path / "case.lib"
+    library.write_text("library (case) {\n  cell (case_plain) {\n    area : 1;\n  }\n"
+                       "  cell (case_pair) {\n    dont_use : true;\n    area : 1;\n  }\n}\n")
+    assert usable_cells(library) == {"case_plain"}

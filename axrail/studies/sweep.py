@@ -2,7 +2,6 @@ import argparse
 import importlib.util
 import itertools
 import json
-import math
 import os
 import re
 import subprocess
@@ -174,10 +173,7 @@ def read_pair(output, label, where):
     fields = lines[0].split()
     if len(fields) != 3:
         raise CharacteriseError(f"{where}: cannot read {lines[0]!r} (a measurement failed)")
-    values = tuple(characterise.number(field, where) for field in fields[1:])
-    if not all(math.isfinite(value) for value in values):
-        raise CharacteriseError(f"{where}: {lines[0]!r} is not finite")
-    return values
+    return tuple(characterise.number(field, where) for field in fields[1:])
 
 
 # ONE CANDIDATE
