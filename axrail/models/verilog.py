@@ -160,7 +160,8 @@ def attribute(group, name, path, item):
     return group.attributes[name]
 
 
-def read_table(group, path, item):
+def read_table(group, path, item, point=POINT):
+    """A table and its index; point, where given, must lie on its grid."""
     index_1 = numbers(attribute(group, "index_1", path, item), path, f"{item} index_1")
     index_2 = numbers(attribute(group, "index_2", path, item), path, f"{item} index_2")
     rows = [numbers([text], path, f"{item} values") for text in attribute(group, "values", path, item)]
@@ -169,8 +170,8 @@ def read_table(group, path, item):
     for number, row in enumerate(rows):
         if len(row) != len(index_2):
             raise LibertyError(f"{path}: {item} row {number} has {len(row)} values for {len(index_2)} index_2 points")
-    if POINT[0] >= len(index_1) or POINT[1] >= len(index_2):
-        raise LibertyError(f"{path}: {item} has no grid point {POINT}")
+    if point and (point[0] >= len(index_1) or point[1] >= len(index_2)):
+        raise LibertyError(f"{path}: {item} has no grid point {point}")
     return Table(index_1, index_2, rows)
 
 

@@ -76,6 +76,8 @@ A dual-rail cell (`axrail/layout/mirror.py`) is drawn as one half, routed with i
 
 `axrail.models.characterise` derives each cell's arcs from its function. An input's arc to an output holds in the states of the other inputs where toggling it toggles the output, and each group of those states that one product of literals covers becomes an arc with that product as its `when`, as the kit's sg13g2_mux4_1 has two arcs a sense from each select. Every arc is run over the kit's 7 x 7 grid of transition and load. An arc's table is the slowest over its side states, point by point. An arc with two side states runs both at the grid's four corners and its middle first, and the whole grid on the state with the larger sum of both edges' delays at the middle. The other state also runs the whole grid if it is slower at one of those five points in one of the four tables by more than 0.1 % or 0.1 ps. An arc with more than two side states (the data and select arcs of axrail_mux4_1) is first run on every side state at the grid's middle point, and the whole grid is run on the state with the largest sum of both edges' delays there. No state runs a grid point twice. Each run starts from its own operating point, and ngspice's truncation error sets its step, so the edges get short steps and the settled tails long ones.
 
+`axrail.models.between` runs each combinational arc again at loads between the index points: 3, 5 and 10 fF, and the geometric middle of each interval that holds none of them, at the first, middle and last input transition of the grid. Each edge starts from the cell's operating point. The tables are read as OpenSTA reads them, linear between index points and with the output pin's own capacitance added to the load, and `tests/test_between.py` compares that reading with OpenSTA's at one point. An arc with more than two side states runs on the state that is slowest at the grid's middle point, whose table the characteriser writes. signoff runs the bench for each logic cell at tt and ss, and the rows `between_loads_CELL` hold every case to 5 % or 2 ps.
+
 ## The tiler
 
 `python -m axrail.tiler.tiler FILE.pla [--order a,b,c,d | --all-orders] [--brute-force] [--verilog OUT.v] [--bench OUT.sp] [--block OUT.v] [--cell axrail_sdmlp_1 | axrail_sdmlps_1]` builds a dual-rail block from a Berkeley PLA file: one dual-rail cell (axrail_sdmlp_1 unless `--cell` names the other) for each node of the function's ROBDD (CUDD through `dd`), a select buffer and a clock gate for each variable level, and a tie for the terminals. It prints each order's cell count, checks it against a brute force with `--brute-force`, and writes the block's structural Verilog, a placement hint and an ngspice deck for the first order of least count. With `--block` it writes the routed block's Verilog, the same block with one instance of each other row cell, and beside it `tiled_rows.tcl`, the rows in which the flow fixes the tiled part's cells. `make tiler` does this for the proof case under `build/tiler`, and signoff runs its decks as the benches `tiler_proof` and, with axrail_sdmlps_1, `tiler_proof_sdmlps` ([doc/tiler.md](doc/tiler.md)).
