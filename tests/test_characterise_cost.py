@@ -3,7 +3,7 @@ from types import SimpleNamespace
 import pytest
 
 from axrail.layout import netlist, views
-from axrail.models import characterise
+from axrail.models import characterise, verilog
 from axrail.models.characterise import SETTLED, CharacteriseError
 
 CORNER = characterise.Corner("tt", "tt", 1.2, 25)
@@ -229,6 +229,25 @@ def test_two_states_screen_at_the_corners_and_the_middle_and_more_at_the_middle_
     assert characterise.screen_points(slews, loads, 2) == [(0, 0), (0, 6), (6, 0), (6, 6), (3, 3)]
     assert characterise.screen_points(slews, loads, 3) == [(3, 3)]
     assert characterise.screen_points([0.1], [0.01], 2) == [(0, 0)]
+
+
+def test_the_library_grid_screens_at_the_kit_grids_middle_point():
+    slews, loads = characterise.library_grid()
+    assert (slews[3], loads[5]) == (0.3294, 0.0648)
+    assert characterise.reading_point(slews, loads) == (3, 5) == verilog.POINT
+    assert characterise.screen_points(slews, loads, 2) == [(0, 0), (0, 7), (6, 0), (6, 7), (3, 5)]
+    assert characterise.screen_points(slews, loads, 3) == [(3, 5)]
+
+
+def test_a_grid_without_the_middle_load_reads_at_its_middle():
+    assert characterise.reading_point([0.1, 0.2, 0.4], [0.01, 0.05, 0.1]) == (1, 1)
+    assert characterise.reading_point([0.1, 0.2], [0.01, 0.0648, 0.1, 0.2]) == (1, 1)
+
+
+def test_the_load_index_rises_by_at_most_two_and_a_half():
+    loads = characterise.LOADS
+    assert loads[0] == 0.001 and loads[-1] == 0.3
+    assert all(1.5 < high / low <= 2.5 for low, high in zip(loads, loads[1:]))
 
 
 @pytest.mark.parametrize("reverse", [False, True])

@@ -235,13 +235,13 @@ def positions_of(index, text=None):
 
 def run_states(circuit, corner, header, extracted, arc, runs, grid, loads, folder):
     """Every side state over the runs where an arc has up to SCREENED of them. Past that, every state
-    at the grid's middle point first, and the runs on the slowest there alone, the state whose table
-    the characteriser writes."""
+    at the grid's middle point first (characterise.reading_point), and the runs on the slowest there
+    alone, the state whose table the characteriser writes."""
     index_1, index_2 = grid
     if len(arc.sides) <= characterise.SCREENED:
         every = [(index, *run) for index in range(len(arc.sides)) for run in runs]
         return run_arc(circuit, corner, header, extracted, arc, every, index_1, loads, folder / "runs")
-    middle = (len(index_1) // 2, len(index_2) // 2)
+    middle = characterise.reading_point(index_1, index_2)
     screen = [(index, *middle, rising) for index in range(len(arc.sides)) for rising in (True, False)]
     found, _ = run_arc(circuit, corner, header, extracted, arc, screen, index_1, index_2, folder / "screen")
     chosen = slowest_side(found, len(arc.sides), middle)

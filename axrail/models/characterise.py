@@ -20,6 +20,13 @@ LIMITS = ROOT / "signoff" / "axrail.limits.toml"
 CONFIG = ROOT / "signoff" / "axrail.toml"
 KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 GRID_TEMPLATE = "TIMING_DELAY_7x7ds1"
+# Load index of our tables in pF, with the kit's transition index. The kit's loads put 1 and 23.4 fF
+# side by side, and OpenSTA read a small cell up to 17 % fast between them, where its delay loses half
+# its slope. These points lie a factor 2.3 apart up to the kit's middle load and 2.15 above it.
+LOADS = [0.001, 0.0023, 0.0053, 0.0122, 0.0282, 0.0648, 0.1394, 0.3]
+# The middle transition and this load, the kit grid's middle point, stand for the grid's middle: side
+# states are screened and internal energy is taken there
+READ_LOAD = 0.0648
 
 # THRESHOLDS
 DELAY = 0.5
@@ -35,9 +42,9 @@ CHARGED = 0.05          # ns, largest step for pin charge, whose integrals also 
 OPTIONS = ".options trtol=0.1 chgtol=1e-16 abstol=1e-13"
 QUIET = 0.5             # ns before the first edge, where leakage is taken
 SETTLED = 0.02          # share of the supply from its rail that the output must reach before the next edge
-SCREENED = 2            # arcs with more side states are screened at the grid's middle point on their delays
+SCREENED = 2            # arcs with more side states are screened at the middle point on their delays
 # An arc with up to SCREENED side states runs another state over the whole grid where it is slower than
-# every state chosen so far, at a corner or the middle of the grid in one of its four tables, by more
+# every state chosen so far, at a corner or the middle point of the grid in one of its four tables, by more
 # than this share or this many ns
 MARGIN = (1e-3, 1e-4)
 TABLES = ("first_delay", "first_slew", "second_delay", "second_slew")
@@ -104,6 +111,17 @@ def kit_grid(pdk_root=None):
         raise CharacteriseError(f"{path}: {GRID_TEMPLATE} has no two indexes")
     slews, loads = ([float(value) for value in index.split(",")] for index in indexes)
     return slews, loads
+
+
+def library_grid(pdk_root=None):
+    """The kit's transition index and our own load index."""
+    slews, _ = kit_grid(pdk_root)
+    return slews, list(LOADS)
+
+
+def reading_point(slews, loads):
+    """Position of the middle transition and READ_LOAD, or of the middle load in a grid without it."""
+    return len(slews) // 2, loads.index(READ_LOAD) if READ_LOAD in loads else len(loads) // 2
 
 
 # ARCS
@@ -536,7 +554,7 @@ def grid_tables(found, slews, loads, where):
 def screen_points(slews, loads, count):
     """Grid points that every one of count side states runs first: the four corners and the middle, or
     the middle alone past SCREENED states."""
-    middle = (len(slews) // 2, len(loads) // 2)
+    middle = reading_point(slews, loads)
     if count > SCREENED:
         return [middle]
     last_i, last_j = len(slews) - 1, len(loads) - 1
@@ -597,8 +615,8 @@ def combine_sides(arc, found, slews, loads, where):
         f"cell_{second}": tables["second_delay"],
         f"{second}_transition": tables["second_slew"],
     }
-    mid_i, mid_j = len(slews) // 2, len(loads) // 2
-    arc.energy = {first: tables["first_energy"][mid_i][mid_j], second: tables["second_energy"][mid_i][mid_j]}
+    i, j = reading_point(slews, loads)
+    arc.energy = {first: tables["first_energy"][i][j], second: tables["second_energy"][i][j]}
     return arc
 
 
@@ -616,12 +634,12 @@ def characterise_enable(circuit, corner, extracted, arc, slews, loads, folder):
                  for run, values in points.items()}
         results["rise" if rising_out else "fall"].append(grid_tables(found, slews, loads, where))
     arc.tables, arc.energy = {}, {}
-    mid_i, mid_j = len(slews) // 2, len(loads) // 2
+    i, j = reading_point(slews, loads)
     for edge, found in results.items():
         if found:
             arc.tables[f"cell_{edge}"] = slowest([r["first_delay"] for r in found])
             arc.tables[f"{edge}_transition"] = slowest([r["first_slew"] for r in found])
-            arc.energy[edge] = max(r["first_energy"][mid_i][mid_j] for r in found)
+            arc.energy[edge] = max(r["first_energy"][i][j] for r in found)
     return arc
 
 
@@ -639,10 +657,10 @@ def legal_states(circuit, legal):
 
 
 def characterise(circuit, corner, extracted, folder, pool, grid=None):
-    """Every arc, pin capacitance and leakage state; grid is (slews, loads) where not the kit's."""
+    """Every arc, pin capacitance and leakage state; grid is (slews, loads) where not the library's."""
     if not Path(extracted).is_file():
         raise CharacteriseError(f"{extracted}: missing, run signoff extract first")
-    slews, loads = grid or kit_grid()
+    slews, loads = grid or library_grid()
     legal = cell_settings(circuit.name)
     arcs = derive_arcs(circuit, legal)
     allowed = legal_states(circuit, legal)
@@ -654,7 +672,7 @@ def characterise(circuit, corner, extracted, folder, pool, grid=None):
     # and the whole grid only on the chosen states; the screened runs stand in the tables, so no point
     # runs twice. Past SCREENED states only the chosen state counts. Each arc runs in a folder of its own,
     # since two arcs of one pin can differ only in their condition.
-    centre = (len(slews) // 2, len(loads) // 2)
+    centre = reading_point(slews, loads)
     screens = {}
     for number, arc in enumerate(arcs):
         if arc.kind == "combinational" and len(arc.sides) > 1:

@@ -8,7 +8,6 @@ from axrail import ROOT
 from axrail.layout import netlist
 from axrail.models import characterise
 
-TEMPLATE = "delay_template_7x7"
 
 
 class LibertyError(Exception):
@@ -51,6 +50,10 @@ def cell_area(name, lef_folder):
     return float(match.group(1)) * float(match.group(2))
 
 
+def template(data):
+    return f"delay_template_{len(data['index_1'])}x{len(data['index_2'])}"
+
+
 def header(library, corner, data, lines):
     thresholds = data["thresholds"]
     lines += [f"library ({library}) {{",
@@ -85,7 +88,7 @@ def header(library, corner, data, lines):
               "  default_fanout_load : 1;",
               "  default_leakage_power_density : 0;",
               "  default_cell_leakage_power : 0;",
-              f"  lu_table_template ({TEMPLATE}) {{",
+              f"  lu_table_template ({template(data)}) {{",
               "    variable_1 : input_net_transition;",
               "    variable_2 : total_output_net_capacitance;",
               f"    index_1 ({row(data['index_1'])});",
@@ -130,7 +133,7 @@ def cell_group(circuit, data, area, dont_use=False):
                     lines += [f'        when : "{arc["when"]}";', f'        sdf_cond : "{arc["when"]}";']
                 for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     if name in arc["tables"]:
-                        lines += table(name, TEMPLATE, data["index_1"], data["index_2"], arc["tables"][name], 8)
+                        lines += table(name, template(data), data["index_1"], data["index_2"], arc["tables"][name], 8)
                 lines.append("      }")
             for arc in arcs:
                 if not arc["energy"]:

@@ -15,9 +15,9 @@ DIRECTIONS = {"INPUT": "input", "OUTPUT": "output", "INOUT": "inout"}
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 # Every figure taken from a table is read at this grid point, counted from 0 in index_1 (input
-# transition) and index_2 (load). It is the middle of the 7 x 7 grid, where the characteriser also
-# takes its internal energy.
-POINT = (3, 3)
+# transition) and index_2 (load): 329.4 ps and 64.8 fF, where the characteriser also takes its internal
+# energy (characterise.reading_point)
+POINT = (3, 5)
 
 
 class LibertyError(Exception):
