@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and the faults found are listed below with their fixes, which the plan now carries. A second review of the plan, by reading only, raised the cases S1 to S4. The review of the first release raised F1 to F11, the review of the changed plan R11 to R14, and the review of the second release plan R15 to R19, of which R15, the CI budget, is covered here and the others come with the parts they concern. Drawing axrail_mux4_1 raised M1 to M4, the routed tiled block B1 and B2, and select symmetry Y1 and Y2. The review of the first release's landed work raised L1 to L10. Where a covering test belongs to a part that is not built yet, the test is named by its row in ``signoff/pending``.
+The plan was reviewed before design work, and the faults found are listed below with their fixes, which the plan now carries. A second review of the plan, by reading only, raised the cases S1 to S4. The review of the first release raised F1 to F11, the review of the changed plan R11 to R14, and the review of the second release plan R15 to R19, of which R15, the CI budget, is covered here and the others come with the parts they concern. Drawing axrail_mux4_1 raised M1 to M4, the routed tiled block B1 and B2, and select symmetry Y1 and Y2. The review of the first release's landed work raised L1 to L10, and the characteriser's tables C1. Where a covering test belongs to a part that is not built yet, the test is named by its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +252,8 @@ The plan was reviewed before design work, and the faults found are listed below 
      - ``plan:next_release`` named the whole next release in one row, while the plan lists its cells one by one and the kit's four other corners, so no row could be removed as a cell landed.
      - A row in ``signoff/pending`` for each cell and corner of the second release and for each of its plan faults not built yet (R18, R19; R16 and R17 stand in the rows of the cells and the level drive that they concern). Each is removed by the issue that builds it.
      - ``signoff/pending`` (``plan:cell:*``, ``plan:corner:*``, ``plan:fault:*``).
+   * - C1
+     - high
+     - Between the kit's loads 1 and 23.4 fF, OpenSTA gave axrail_inv_1's rise 96.9 ps; transistors, 116.2 ps (329.4 ps, 5 fF, tt).
+     - Our own index: loads 1 to 300 fF, ratio about 2.2; transition 42.4 ps added.
+     - Signoff rows ``between_loads_CELL``.

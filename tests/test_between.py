@@ -209,7 +209,7 @@ def test_a_case_takes_the_slowest_side_state_in_either_order(first, second):
     group = between.read_groups(CASES / "small.lib", "small_einv")[0]
     found = found_runs(first, second)
     rising_out = {run: not run[3] for run in found}
-    rows = between.cases(group, arc([{"B": 1}, {"B": 0}]), found, rising_out, [0.1, 0.3], [0], [0.003])
+    rows = between.cases(group, arc([{"B": 1}, {"B": 0}]), found, rising_out, [0.1, 0.3], [0.003], [(0, 0)])
     by_table = {row["table"]: row for row in rows}
     assert by_table["cell_rise"]["transistors_ps"] == pytest.approx(30.0)
     assert by_table["fall_transition"]["transistors_ps"] == pytest.approx(22.0)
@@ -223,7 +223,7 @@ def test_a_case_without_its_edge_fails():
     found = found_runs((0.030, 0.020), (0.025, 0.022))
     rising_out = {run: True for run in found}
     with pytest.raises(BetweenError, match="no run gives cell_fall"):
-        between.cases(group, arc(), found, rising_out, [0.1, 0.3], [0], [0.003])
+        between.cases(group, arc(), found, rising_out, [0.1, 0.3], [0.003], [(0, 0)])
 
 
 @pytest.mark.parametrize("delays, chosen", [((0.05, 0.04, 0.03), 0), ((0.03, 0.04, 0.05), 2),
@@ -238,6 +238,16 @@ def test_a_side_state_without_its_screening_run_fails():
     found = {(0, 3, 3, True): {"delay": 0.05, "slew": 0.0}}
     with pytest.raises(BetweenError, match="side state 0 has no screening run"):
         between.slowest_side(found, 1, (3, 3))
+
+
+def test_points_run_between_loads_and_between_transitions():
+    index_1, index_2 = [0.02, 0.08, 0.32], [0.001, 0.004, 0.0648, 0.2]
+    transitions, loads, points = between.bench_points(index_1, index_2, [0, 2])
+    assert transitions == pytest.approx([0.02, 0.08, 0.32, 0.04, 0.16])
+    assert loads == pytest.approx([0.003, 0.005, 0.010, 0.0648 ** 0.5 * 0.2 ** 0.5, 0.001, 0.0648])
+    # Four loads at each of two grid transitions, then each middle transition at the first and middle load
+    assert points == [(0, 0), (0, 1), (0, 2), (0, 3), (2, 0), (2, 1), (2, 2), (2, 3),
+                      (3, 4), (3, 5), (4, 4), (4, 5)]
 
 
 def test_positions_are_the_ends_and_the_middle_unless_given():
@@ -264,7 +274,7 @@ def test_the_bench_agrees_with_the_characteriser_at_a_grid_point(built, tmp_path
     runs = [(0, position, 0, True), (0, position, 0, False)]
     found, rising_out = between.run_arc(circuit, CORNER, header, built.extracted("axrail_inv_1").resolve(), own,
                                         runs, index_1, [0.0648], tmp_path / "run")
-    rows = between.cases(group, own, found, rising_out, index_1, [position], [0.0648])
+    rows = between.cases(group, own, found, rising_out, index_1, [0.0648], [(position, 0)])
     for row in rows:
         assert abs(row["error_pct"]) < 1.0, row
 
@@ -281,3 +291,19 @@ def test_the_command_fails_on_a_missing_input(tmp_path, capsys):
     result = subprocess.run([str(ROOT / "build" / "venv" / "bin" / "python"), "-m", "axrail.models.between",
                              "axrail_inv_1"], cwd=ROOT, capture_output=True, text=True, env=environment)
     assert result.returncode == 1 and "no --corner" in result.stderr
+
+
+def test_a_liberty_with_its_edges_swapped_fails_the_bench(built, tmp_path):
+    """The tt Liberty of axrail_inv_1 with cell_rise and cell_fall swapped, a deliberate fault in a copy,
+    run through the whole bench."""
+    pdk = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / KIT
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {pdk}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n.temp 25\n.param vdd=1.2\n")
+    text = built.path("generated/views/lib/tt/axrail_inv_1.lib").read_text()
+    swapped = tmp_path / "axrail_inv_1.lib"
+    swapped.write_text(text.replace("cell_rise (", "held_rise (").replace("cell_fall (", "cell_rise (")
+                       .replace("held_rise (", "cell_fall ("))
+    rows = between.bench("axrail_inv_1", CORNER, header, built.extracted("axrail_inv_1").resolve(), swapped,
+                         tmp_path / "runs")
+    delays = [row for row in rows if row["table"].startswith("cell_")]
+    assert sum(row["miss"] for row in delays) > len(delays) / 2

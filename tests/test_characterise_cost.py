@@ -233,21 +233,24 @@ def test_two_states_screen_at_the_corners_and_the_middle_and_more_at_the_middle_
 
 def test_the_library_grid_screens_at_the_kit_grids_middle_point():
     slews, loads = characterise.library_grid()
-    assert (slews[3], loads[5]) == (0.3294, 0.0648)
-    assert characterise.reading_point(slews, loads) == (3, 5) == verilog.POINT
-    assert characterise.screen_points(slews, loads, 2) == [(0, 0), (0, 7), (6, 0), (6, 7), (3, 5)]
-    assert characterise.screen_points(slews, loads, 3) == [(3, 5)]
+    assert (slews[4], loads[5]) == (0.3294, 0.0648)
+    assert characterise.reading_point(slews, loads) == (4, 5) == verilog.POINT
+    assert characterise.screen_points(slews, loads, 2) == [(0, 0), (0, 7), (7, 0), (7, 7), (4, 5)]
+    assert characterise.screen_points(slews, loads, 3) == [(4, 5)]
 
 
-def test_a_grid_without_the_middle_load_reads_at_its_middle():
+def test_a_grid_without_the_middle_point_reads_at_its_middle():
     assert characterise.reading_point([0.1, 0.2, 0.4], [0.01, 0.05, 0.1]) == (1, 1)
-    assert characterise.reading_point([0.1, 0.2], [0.01, 0.0648, 0.1, 0.2]) == (1, 1)
+    assert characterise.reading_point([0.1, 0.2, 0.3294], [0.01, 0.05, 0.1, 0.2, 0.4]) == (2, 2)
+    assert characterise.reading_point([0.1, 0.3294], [0.0648]) == (1, 0)
 
 
-def test_the_load_index_rises_by_at_most_two_and_a_half():
-    loads = characterise.LOADS
-    assert loads[0] == 0.001 and loads[-1] == 0.3
-    assert all(1.5 < high / low <= 2.5 for low, high in zip(loads, loads[1:]))
+def test_the_index_holds_the_kits_and_rises_by_at_most_two_and_a_half():
+    slews, loads = characterise.library_grid()
+    kit_slews, kit_loads = characterise.kit_grid()
+    assert set(kit_slews) <= set(slews) and (loads[0], loads[-1]) == (kit_loads[0], kit_loads[-1])
+    for index in (slews, loads):
+        assert all(1.5 < high / low <= 2.5 for low, high in zip(index, index[1:]))
 
 
 @pytest.mark.parametrize("reverse", [False, True])

@@ -174,24 +174,23 @@ def miss(table, simulated):
     return abs(table - simulated) > max(TOLERANCE[0] * abs(simulated), TOLERANCE[1])
 
 
-def cases(group, arc, found, rising_out, transitions, positions, loads):
-    """Each table at each transition position and load: the slowest side state against the table."""
+def cases(group, arc, found, rising_out, transitions, loads, points):
+    """Each table at each point (transition index, load index): the slowest side state against the table."""
     rows = []
     for kind, (edge, figure) in EDGES.items():
         table = group.tables[kind]
-        for i in positions:
-            for j, load in enumerate(loads):
-                here = [values[figure] for run, values in found.items()
-                        if run[1:3] == (i, j) and rising_out[run] == (edge == "rise")]
-                if not here:
-                    raise BetweenError(f"{group.related} to {group.pin}: no run gives {kind} at transition "
-                                       f"{transitions[i]} ns and load {load} pF")
-                simulated = max(here)
-                read = read_at(table, transitions[i], load + group.offset[edge])
-                rows.append({"pin": group.pin, "related": group.related, "when": group.when, "table": kind,
-                             "transition_ps": transitions[i] * 1e3, "load_ff": load * 1e3,
-                             "liberty_ps": read * 1e3, "transistors_ps": simulated * 1e3,
-                             "error_pct": (read - simulated) / simulated * 100, "miss": miss(read, simulated)})
+        for i, j in points:
+            here = [values[figure] for run, values in found.items()
+                    if run[1:3] == (i, j) and rising_out[run] == (edge == "rise")]
+            if not here:
+                raise BetweenError(f"{group.related} to {group.pin}: no run gives {kind} at transition "
+                                   f"{transitions[i]} ns and load {loads[j]} pF")
+            simulated = max(here)
+            read = read_at(table, transitions[i], loads[j] + group.offset[edge])
+            rows.append({"pin": group.pin, "related": group.related, "when": group.when, "table": kind,
+                         "transition_ps": transitions[i] * 1e3, "load_ff": loads[j] * 1e3,
+                         "liberty_ps": read * 1e3, "transistors_ps": simulated * 1e3,
+                         "error_pct": (read - simulated) / simulated * 100, "miss": miss(read, simulated)})
     return rows
 
 
@@ -233,19 +232,33 @@ def positions_of(index, text=None):
     return positions
 
 
-def run_states(circuit, corner, header, extracted, arc, runs, grid, loads, folder):
+def bench_points(index_1, index_2, positions):
+    """Transitions and loads, and the points (transition position, load position) to run among them:
+    the loads between the load index points at the given positions of index_1, and the geometric middle
+    of each interval of index_1 at the first load point and at the middle one."""
+    middles = [(low * high) ** 0.5 for low, high in zip(index_1, index_1[1:])]
+    between_loads = bench_loads(index_2)
+    _, middle = characterise.reading_point(index_1, index_2)
+    transitions = list(index_1) + middles
+    loads = between_loads + [index_2[0], index_2[middle]]
+    points = [(i, j) for i in positions for j in range(len(between_loads))]
+    points += [(len(index_1) + k, len(between_loads) + m) for k in range(len(middles)) for m in range(2)]
+    return transitions, loads, points
+
+
+def run_states(circuit, corner, header, extracted, arc, runs, grid, transitions, loads, folder):
     """Every side state over the runs where an arc has up to SCREENED of them. Past that, every state
     at the grid's middle point first (characterise.reading_point), and the runs on the slowest there
     alone, the state whose table the characteriser writes."""
     index_1, index_2 = grid
     if len(arc.sides) <= characterise.SCREENED:
         every = [(index, *run) for index in range(len(arc.sides)) for run in runs]
-        return run_arc(circuit, corner, header, extracted, arc, every, index_1, loads, folder / "runs")
+        return run_arc(circuit, corner, header, extracted, arc, every, transitions, loads, folder / "runs")
     middle = characterise.reading_point(index_1, index_2)
     screen = [(index, *middle, rising) for index in range(len(arc.sides)) for rising in (True, False)]
     found, _ = run_arc(circuit, corner, header, extracted, arc, screen, index_1, index_2, folder / "screen")
     chosen = slowest_side(found, len(arc.sides), middle)
-    return run_arc(circuit, corner, header, extracted, arc, [(chosen, *run) for run in runs], index_1, loads,
+    return run_arc(circuit, corner, header, extracted, arc, [(chosen, *run) for run in runs], transitions, loads,
                    folder / "runs")
 
 
@@ -261,18 +274,17 @@ def bench(name, corner, header, extracted, library, folder, positions=None, work
         for table in group.tables.values():
             if (table.index_1, table.index_2) != (index_1, index_2):
                 raise BetweenError(f"{library}: the tables of {name} differ in their index")
-    positions = positions_of(index_1, positions)
-    loads = bench_loads(index_2)
-    runs = [(i, j, rising) for i in positions for j in range(len(loads)) for rising in (True, False)]
+    transitions, loads, points = bench_points(index_1, index_2, positions_of(index_1, positions))
+    runs = [(i, j, rising) for i, j in points for rising in (True, False)]
 
     rows = []
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [(arc, group, pool.submit(run_states, circuit, corner, header, extracted, arc, runs, (index_1, index_2),
-                                         loads, folder / f"arc_{order}"))
+                                         transitions, loads, folder / f"arc_{order}"))
                 for order, (arc, group) in enumerate(pairs)]
         for arc, group, job in jobs:
             found, rising_out = job.result()
-            rows += cases(group, arc, found, rising_out, index_1, positions, loads)
+            rows += cases(group, arc, found, rising_out, transitions, loads, points)
     return rows
 
 

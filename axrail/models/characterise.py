@@ -20,13 +20,15 @@ LIMITS = ROOT / "signoff" / "axrail.limits.toml"
 CONFIG = ROOT / "signoff" / "axrail.toml"
 KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 GRID_TEMPLATE = "TIMING_DELAY_7x7ds1"
-# Load index of our tables in pF, with the kit's transition index. The kit's loads put 1 and 23.4 fF
-# side by side, and OpenSTA read a small cell up to 17 % fast between them, where its delay loses half
-# its slope. These points lie a factor 2.3 apart up to the kit's middle load and 2.15 above it.
+# Index of our tables, input transition in ns and load in pF. The kit's loads put 1 and 23.4 fF side by
+# side and its transitions 18.6 and 96.6 ps, too far apart for the straight line that OpenSTA reads
+# between two points to follow a small cell. Loads lie a factor 2.3 apart up to the kit's 64.8 fF and
+# 2.15 above it, and 42.4 ps splits the kit's first transition interval.
+TRANSITIONS = [0.0186, 0.0424, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
 LOADS = [0.001, 0.0023, 0.0053, 0.0122, 0.0282, 0.0648, 0.1394, 0.3]
-# The middle transition and this load, the kit grid's middle point, stand for the grid's middle: side
-# states are screened and internal energy is taken there
-READ_LOAD = 0.0648
+# The kit grid's middle point stands for the grid's middle: side states are screened and internal energy
+# is taken there, and the Verilog and datasheets read the tables there
+READ = (0.3294, 0.0648)
 
 # THRESHOLDS
 DELAY = 0.5
@@ -113,15 +115,13 @@ def kit_grid(pdk_root=None):
     return slews, loads
 
 
-def library_grid(pdk_root=None):
-    """The kit's transition index and our own load index."""
-    slews, _ = kit_grid(pdk_root)
-    return slews, list(LOADS)
+def library_grid():
+    return list(TRANSITIONS), list(LOADS)
 
 
 def reading_point(slews, loads):
-    """Position of the middle transition and READ_LOAD, or of the middle load in a grid without it."""
-    return len(slews) // 2, loads.index(READ_LOAD) if READ_LOAD in loads else len(loads) // 2
+    """Position of READ in the grid, each axis at its middle where the grid does not hold READ's value."""
+    return tuple(index.index(value) if value in index else len(index) // 2 for index, value in zip((slews, loads), READ))
 
 
 # ARCS

@@ -17,7 +17,7 @@ TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 # Every figure taken from a table is read at this grid point, counted from 0 in index_1 (input
 # transition) and index_2 (load): 329.4 ps and 64.8 fF, where the characteriser also takes its internal
 # energy (characterise.reading_point)
-POINT = (3, 5)
+POINT = (4, 5)
 
 
 class LibertyError(Exception):

@@ -8,7 +8,7 @@ runs `python -m axrail.tiler.tiler tests/cases/tiler/proof.pla --all-orders --br
 
 ## Clocking
 
-Each variable level has its own axrail_pdbuf_2, whose select pair is the level's variable and its complement gated by the level's clock. That clock is CLK gated by an axrail_mux2_1 (A0 tied low, S on CLK) with a delayed copy of the clock of the level below, and the bottom level's with a delayed copy of CLK. So rises climb the diagram, and every fall comes from CLK through one gate. The delay is a chain of axrail_buf_1, as many as 1.5 times one SDMLp evaluation at ss needs. At the Liberty point the Verilog models use (329.4 ps transition, 64.8 fF), the slowest select-to-output rise at ss is 569.3 ps and a buffer's faster edge 504.9 ps in the Liberty of commit d213e27, so each level has two buffers. Both figures are read at that one heavy load, while the buffers in the chain drive one buffer each, so the sizing is a first one. The bench after extraction below shows that it holds, and the routed block's margins in `doc/block.md` bound it with OpenSTA at tt and ss (least rise margin 145.2 ps at tt). Only a drive of 2 exists for the pre-discharge buffer, so no level's drive is chosen for its fan-out yet.
+Each variable level has its own axrail_pdbuf_2, whose select pair is the level's variable and its complement gated by the level's clock. That clock is CLK gated by an axrail_mux2_1 (A0 tied low, S on CLK) with a delayed copy of the clock of the level below, and the bottom level's with a delayed copy of CLK. So rises climb the diagram, and every fall comes from CLK through one gate. The delay is a chain of axrail_buf_1, as many as 1.5 times one SDMLp evaluation at ss needs. At the Liberty point the Verilog models use (329.4 ps transition, 64.8 fF), the slowest select-to-output rise at ss is 569.3 ps and a buffer's faster edge 504.9 ps in the Liberty of commit d213e27, so each level has two buffers. Both figures are read at that one heavy load, while the buffers in the chain drive one buffer each, so the sizing is a first one. The bench after extraction below shows that it holds, and the routed block's margins in `doc/block.md` bound it with OpenSTA at tt and ss (least rise margin 148.7 ps at tt). Only a drive of 2 exists for the pre-discharge buffer, so no level's drive is chosen for its fan-out yet.
 
 ## Outputs and bench
 
