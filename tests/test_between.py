@@ -14,6 +14,11 @@ from axrail.models.between import BetweenError
 from axrail.models.characterise import CharacteriseError
 from axrail.models.verilog import Table
 
+
+def regroup(group, **changes):
+    """A copy of a timing group with some fields changed."""
+    return between.Group(**{**vars(group), **changes})
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "between"
 CORNER = characterise.Corner("tt", "tt", 1.2, 25)
@@ -225,6 +230,76 @@ def test_a_case_without_its_edge_fails():
     with pytest.raises(BetweenError, match="no run gives cell_fall"):
         between.cases(group, arc(), found, rising_out, [0.1, 0.3], [0.003], [(0, 0)])
 
+
+
+@pytest.mark.parametrize("first, second", [((0.030, 0.020), (0.025, 0.022)), ((0.025, 0.022), (0.030, 0.020))])
+def test_the_first_point_takes_each_table_s_first_value_and_the_slowest_state(first, second):
+    group = between.read_groups(CASES / "small.lib", "small_einv")[0]
+    found = found_runs(first, second)
+    rising_out = {run: not run[3] for run in found}
+    rows = between.first_point_cases(group, found, rising_out, [0.1, 0.3], [0.001], (0, 0))
+    by_table = {row["table"]: row for row in rows}
+    assert [row["case"] for row in rows] == ["first_point"] * 4
+    # The table's own first value, not a reading at the load plus the pin's capacitance
+    assert by_table["cell_rise"]["liberty_ps"] == pytest.approx(10.0)
+    assert by_table["fall_transition"]["liberty_ps"] == pytest.approx(13.0)
+    assert by_table["cell_rise"]["transistors_ps"] == pytest.approx(30.0)
+    assert by_table["rise_transition"]["transistors_ps"] == pytest.approx(22.0)
+    assert all(row["miss"] for row in rows)
+
+
+def test_a_first_point_at_another_transition_fails():
+    group = between.read_groups(CASES / "small.lib", "small_einv")[0]
+    found = found_runs((0.030, 0.020), (0.025, 0.022))
+    rising_out = {run: not run[3] for run in found}
+    with pytest.raises(BetweenError, match="starts at transition 0.1 ns, not 0.3 ns"):
+        between.first_point_cases(group, found, rising_out, [0.3, 0.1], [0.001], (0, 0))
+
+
+def test_index_loads_are_the_index_less_the_pin_s_own_capacitance():
+    group = between.read_groups(CASES / "small.lib", "small_einv")[0]
+    # Rise tables less 4 fF and fall tables less 3.5 fF: 3.75 fF less on the mean; 1 fF gives no load
+    assert between.index_loads(group) == pytest.approx([0.00725, 0.02725])
+    assert between.index_loads(regroup(group, offset={"rise": 0.0, "fall": 0.0})) == []
+
+
+def test_an_index_point_just_above_the_pin_s_capacitance_is_run_and_one_at_it_is_not():
+    group = between.read_groups(CASES / "small.lib", "small_einv")[0]
+    offset = {"rise": 0.00375, "fall": 0.00375}
+    for load, kept in ((0.0037501, [0.0000001]), (0.00375, [])):
+        index = [load, 0.011, 0.031]
+        tables = {kind: Table(table.index_1, index, table.values) for kind, table in group.tables.items()}
+        assert between.index_loads(regroup(group, tables=tables, offset=offset))[:len(kept)] == pytest.approx(kept)
+        assert len(between.index_loads(regroup(group, tables=tables, offset=offset))) == 2 + len(kept)
+
+
+def test_index_loads_of_tables_of_unequal_length_fail():
+    group = between.read_groups(CASES / "small.lib", "small_einv")[0]
+    tables = dict(group.tables)
+    tables["cell_fall"] = Table(tables["cell_fall"].index_1, [0.011, 0.031], [[0.1, 0.2], [0.3, 0.4]])
+    with pytest.raises(BetweenError, match="differ in length"):
+        between.index_loads(regroup(group, tables=tables))
+
+
+def figure_row(case, error, missed=False):
+    return {"case": case, "error_pct": error, "miss": missed}
+
+
+@pytest.mark.parametrize("errors", [(-7.0, 3.0), (3.0, -7.0)])
+def test_figures_count_each_kind_of_case_and_the_worst_in_either_order(errors):
+    rows = [figure_row("between", errors[0], errors[0] == -7.0), figure_row("between", errors[1], errors[1] == -7.0),
+            figure_row("first_point", 6.0, True), figure_row("index", 1.0), figure_row("index", 9.0, True)]
+    assert between.figures(rows) == ["misses = 1", "cases = 2", "worst_pct = -7.000", "first_point_misses = 1",
+                                     "index_misses = 1", "index_cases = 2"]
+    # A cell without a three-state output prints no index figures
+    assert between.figures(rows[:3])[-1] == "first_point_misses = 1"
+
+
+@pytest.mark.parametrize("kept", [("first_point", "index"), ("between", "index"), ()])
+def test_figures_without_between_or_first_point_cases_fail(kept):
+    rows = [figure_row(case, 1.0) for case in kept]
+    with pytest.raises(BetweenError, match="gave no case"):
+        between.figures(rows)
 
 @pytest.mark.parametrize("delays, chosen", [((0.05, 0.04, 0.03), 0), ((0.03, 0.04, 0.05), 2),
                                             ((0.04, 0.05, 0.05), 1)])

@@ -13,7 +13,7 @@ from axrail.models.characterise import (DELAY, LONGEST, OPTIONS, QUIET, SETTLED,
 from axrail.models.logic import Expression, ExpressionError
 from axrail.models.verilog import LibertyError, attribute, numbers, parse, read_table
 
-# Loads in pF that every cell is run at; the first interval of the kit's index, 1 to 23.4 fF, holds them
+# Loads in pF outside the cell that every cell is run at, where they lie between two index points
 FIXED = (0.003, 0.005, 0.010)
 TOLERANCE = (0.05, 0.002)       # share of the transistors' figure, or ns, whichever is larger
 EDGES = {"cell_rise": ("rise", "delay"), "rise_transition": ("rise", "slew"),
@@ -174,24 +174,64 @@ def miss(table, simulated):
     return abs(table - simulated) > max(TOLERANCE[0] * abs(simulated), TOLERANCE[1])
 
 
-def cases(group, arc, found, rising_out, transitions, loads, points):
-    """Each table at each point (transition index, load index): the slowest side state against the table."""
+def slowest_run(found, rising_out, kind, i, j, transitions, loads, group):
+    """The slowest side state's figure for one table at one run point (transition index, load index)."""
+    edge, figure = EDGES[kind]
+    here = [values[figure] for run, values in found.items()
+            if run[1:3] == (i, j) and rising_out[run] == (edge == "rise")]
+    if not here:
+        raise BetweenError(f"{group.related} to {group.pin}: no run gives {kind} at transition "
+                           f"{transitions[i]} ns and load {loads[j]} pF")
+    return max(here)
+
+
+def case_row(case, group, kind, transition, load, read, simulated):
+    return {"case": case, "pin": group.pin, "related": group.related, "when": group.when, "table": kind,
+            "transition_ps": transition * 1e3, "load_ff": load * 1e3, "liberty_ps": read * 1e3,
+            "transistors_ps": simulated * 1e3, "error_pct": (read - simulated) / simulated * 100,
+            "miss": miss(read, simulated)}
+
+
+def cases(group, arc, found, rising_out, transitions, loads, points, case="between"):
+    """Each table at each point (transition index, load index): the slowest side state against the table
+    read as OpenSTA reads it, at the load outside the cell plus the output pin's own capacitance."""
     rows = []
-    for kind, (edge, figure) in EDGES.items():
+    for kind, (edge, _) in EDGES.items():
         table = group.tables[kind]
         for i, j in points:
-            here = [values[figure] for run, values in found.items()
-                    if run[1:3] == (i, j) and rising_out[run] == (edge == "rise")]
-            if not here:
-                raise BetweenError(f"{group.related} to {group.pin}: no run gives {kind} at transition "
-                                   f"{transitions[i]} ns and load {loads[j]} pF")
-            simulated = max(here)
+            simulated = slowest_run(found, rising_out, kind, i, j, transitions, loads, group)
             read = read_at(table, transitions[i], loads[j] + group.offset[edge])
-            rows.append({"pin": group.pin, "related": group.related, "when": group.when, "table": kind,
-                         "transition_ps": transitions[i] * 1e3, "load_ff": loads[j] * 1e3,
-                         "liberty_ps": read * 1e3, "transistors_ps": simulated * 1e3,
-                         "error_pct": (read - simulated) / simulated * 100, "miss": miss(read, simulated)})
+            rows.append(case_row(case, group, kind, transitions[i], loads[j], read, simulated))
     return rows
+
+
+def first_point_cases(group, found, rising_out, transitions, loads, point):
+    """Each table's first value, at its first transition and the characteriser's first load outside the
+    cell, against the slowest side state run there from a settled cell."""
+    i, j = point
+    rows = []
+    for kind in EDGES:
+        table = group.tables[kind]
+        if transitions[i] != table.index_1[0]:
+            raise BetweenError(f"{group.related} to {group.pin}: {kind} starts at transition {table.index_1[0]} ns, "
+                               f"not {transitions[i]} ns")
+        simulated = slowest_run(found, rising_out, kind, i, j, transitions, loads, group)
+        rows.append(case_row("first_point", group, kind, transitions[i], loads[j], table.values[0][0], simulated))
+    return rows
+
+
+def index_loads(group):
+    """Loads outside the cell at which OpenSTA reads a three-state output's tables at their index points:
+    each index point less the pin's own capacitance, the mean over the four tables' edges, where that
+    is above zero. A pin without its own capacitance in the Liberty has none."""
+    if not any(group.offset.values()):
+        return []
+    tables = [(group.tables[kind].index_2, group.offset[edge]) for kind, (edge, _) in EDGES.items()]
+    count = len(tables[0][0])
+    if any(len(index) != count for index, _ in tables):
+        raise BetweenError(f"{group.related} to {group.pin}: the tables' load indexes differ in length")
+    loads = [sum(index[k] - offset for index, offset in tables) / len(tables) for k in range(count)]
+    return [load for load in loads if load > 0]
 
 
 def match(arcs, groups, path):
@@ -235,7 +275,8 @@ def positions_of(index, text=None):
 def bench_points(index_1, index_2, positions):
     """Transitions and loads, and the points (transition position, load position) to run among them:
     the loads between the load index points at the given positions of index_1, and the geometric middle
-    of each interval of index_1 at the first load point and at the middle one."""
+    of each interval of index_1 at the first load point and at the middle one. index_2 holds loads
+    outside the cell."""
     middles = [(low * high) ** 0.5 for low, high in zip(index_1, index_1[1:])]
     between_loads = bench_loads(index_2)
     _, middle = characterise.reading_point(index_1, index_2)
@@ -263,38 +304,69 @@ def run_states(circuit, corner, header, extracted, arc, runs, grid, transitions,
 
 
 def bench(name, corner, header, extracted, library, folder, positions=None, workers=1):
+    """Rows of three kinds of case for each combinational arc: between the load index points, at the
+    grid's first point, and, for a three-state output, at each index point less the pin's own
+    capacitance. Loads outside the cell come from the characteriser's grid, which the tables of an
+    ordinary output take as their index and those of a three-state output as their index less the pin's
+    own capacitance."""
     circuit = netlist.read_cell(ROOT / "cells", name)
     groups = read_groups(library, name)
     pairs = match(characterise.derive_arcs(circuit, characterise.cell_settings(name)), groups, library)
     if not pairs:
         raise BetweenError(f"{library}: {name} has no combinational arc")
     index_1 = groups[0].tables["cell_rise"].index_1
-    index_2 = groups[0].tables["cell_rise"].index_2
     for group in groups:
         for table in group.tables.values():
-            if (table.index_1, table.index_2) != (index_1, index_2):
-                raise BetweenError(f"{library}: the tables of {name} differ in their index")
-    transitions, loads, points = bench_points(index_1, index_2, positions_of(index_1, positions))
-    runs = [(i, j, rising) for i, j in points for rising in (True, False)]
+            if table.index_1 != index_1:
+                raise BetweenError(f"{library}: the tables of {name} differ in their transition index")
+    _, grid = characterise.library_grid()
+    chosen = positions_of(index_1, positions)
+    transitions, loads, points = bench_points(index_1, grid, chosen)
+    first = (0, loads.index(grid[0]))
 
     rows = []
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [(arc, group, pool.submit(run_states, circuit, corner, header, extracted, arc, runs, (index_1, index_2),
-                                         transitions, loads, folder / f"arc_{order}"))
-                for order, (arc, group) in enumerate(pairs)]
-        for arc, group, job in jobs:
+        jobs = []
+        for order, (arc, group) in enumerate(pairs):
+            extra = index_loads(group)
+            here = loads + extra
+            index_points = [(i, len(loads) + k) for i in chosen for k in range(len(extra))]
+            runs = [(i, j, rising) for i, j in points + [first] + index_points for rising in (True, False)]
+            jobs.append((arc, group, here, index_points,
+                         pool.submit(run_states, circuit, corner, header, extracted, arc, runs, (index_1, grid),
+                                     transitions, here, folder / f"arc_{order}")))
+        for arc, group, here, index_points, job in jobs:
             found, rising_out = job.result()
-            rows += cases(group, arc, found, rising_out, transitions, loads, points)
+            rows += cases(group, arc, found, rising_out, transitions, here, points)
+            rows += first_point_cases(group, found, rising_out, transitions, here, first)
+            rows += cases(group, arc, found, rising_out, transitions, here, index_points, "index")
     return rows
 
 
 def report(rows, path):
-    columns = ["pin", "related", "when", "table", "transition_ps", "load_ff", "liberty_ps", "transistors_ps",
+    columns = ["case", "pin", "related", "when", "table", "transition_ps", "load_ff", "liberty_ps", "transistors_ps",
                "error_pct", "miss"]
     lines = [",".join(columns)]
     for row in rows:
         lines.append(",".join(f"{row[key]:.3f}" if isinstance(row[key], float) else str(row[key]) for key in columns))
     path.write_text("\n".join(lines) + "\n")
+
+
+def figures(rows):
+    """The bench's figures: misses, cases and the worst error between the index points, misses at the
+    first grid point, and misses at the index points of a three-state output where the cell has one."""
+    kinds = {kind: [row for row in rows if row["case"] == kind] for kind in ("between", "first_point", "index")}
+    if not kinds["between"] or not kinds["first_point"]:
+        raise BetweenError("the bench gave no case between the index points or at the first grid point")
+    worst = max(kinds["between"], key=lambda row: (abs(row["error_pct"]), row["miss"]))
+    lines = [f"misses = {sum(row['miss'] for row in kinds['between'])}",
+             f"cases = {len(kinds['between'])}",
+             f"worst_pct = {worst['error_pct']:.3f}",
+             f"first_point_misses = {sum(row['miss'] for row in kinds['first_point'])}"]
+    if kinds["index"]:
+        lines.append(f"index_misses = {sum(row['miss'] for row in kinds['index'])}")
+        lines.append(f"index_cases = {len(kinds['index'])}")
+    return lines
 
 
 def main(argv=None):
@@ -326,15 +398,13 @@ def main(argv=None):
                 raise BetweenError(f"{path}: missing")
         rows = bench(args.cell, chosen[0], Path(args.header).resolve(), Path(args.netlist).resolve(), library,
                      Path(args.out) / "between", args.positions, args.workers)
+        lines = figures(rows)
     except (BetweenError, CharacteriseError, LibertyError, ExpressionError, netlist.NetlistError, ValueError) as error:
         print(f"{prefix}: {error}", file=sys.stderr)
         return 1
 
     report(rows, Path(args.out) / "between.csv")
-    worst = max(rows, key=lambda row: (abs(row["error_pct"]), row["miss"]))
-    print(f"misses = {sum(row['miss'] for row in rows)}")
-    print(f"cases = {len(rows)}")
-    print(f"worst_pct = {worst['error_pct']:.3f}")
+    print("\n".join(lines))
     return 0
 
 

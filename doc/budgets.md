@@ -13,7 +13,7 @@ CI must end within 45 minutes on a machine of 2 cores. `.ci/run` writes each sta
 | kit LVS | 90 | the kit's KLayout LVS on each logic cell between taps, one row a core |
 | second extraction | 30 | klayout-pex on axrail_sdmlp_1 |
 | extraction | 15 | `signoff extract` of the logic cells |
-| characterisation tt | 300 | the logic cells, 7 × 8 grids |
+| characterisation tt | 300 | the logic cells, 8 × 8 grids |
 | characterisation ss | 300 | the same at ss |
 | models | 60 | balance extraction, setup and hold of both SDMLp cells at once, Liberty, Verilog and datasheets |
 | block | 120 | OpenROAD-flow-scripts on the routed block, then its counts, margins, pair table and bench |
