@@ -230,8 +230,9 @@ def note(results, slew, loads):
              "We time a disable arc by the driver's release. The output is held at a rail and pulled toward the "
              f"other rail through {pull / 1e3:g} kOhm, with the load beside the pull as on a bus. A zero-volt source "
              "in series with the output pin carries the current the cell drives into the pull and the load, and "
-             "the delay runs from the enable's midpoint to the moment that current has fallen to "
-             f"{released * 100:g} % of its held value (`axrail.models.characterise`). A released output has no edge of "
+             "the delay runs from the enable's midpoint to the moment that the current, read with its sign, first "
+             f"falls to {released * 100:g} % of its held value; a swing below zero after that is not counted "
+             "(`axrail.models.characterise`). A released output has no edge of "
              "its own, so its transition repeats the delay, as in the kit's disable tables.", "",
              "Here that definition is run on the kit's sg13g2_einvn_2 and sg13g2_ebufn_2, extracted by "
              f"`signoff extract`, at an input transition of {slew * 1000:g} ps and a load of {grid:g} fF, a "
