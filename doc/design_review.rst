@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and the faults found are listed below with their fixes, which the plan now carries. A second review of the plan, by reading only, raised the cases S1 to S4. The review of the first release raised F1 to F11, the review of the changed plan R11 to R14, and the review of the second release plan R15 to R19, of which R15, the CI budget, is covered here and the others come with the parts they concern. Drawing axrail_mux4_1 raised M1 to M4, the routed tiled block B1 and B2, and select symmetry Y1 and Y2. The review of the first release's landed work raised L1 to L10, and the characteriser's tables C1. Where a covering test belongs to a part that is not built yet, the test is named by its row in ``signoff/pending``.
+The plan was reviewed before design work, and the faults found are listed below with their fixes, which the plan now carries. A second review of the plan, by reading only, raised the cases S1 to S4. The review of the first release raised F1 to F11, the review of the changed plan R11 to R14, and the review of the second release plan R15 to R19, of which R15, the CI budget, is covered here and the others come with the parts they concern. Drawing axrail_mux4_1 raised M1 to M4, the routed tiled block B1 and B2, and select symmetry Y1 and Y2. The review of the first release's landed work raised L1 to L10, and the characteriser's tables C1 and C2. Where a covering test belongs to a part that is not built yet, the test is named by its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +140,7 @@ The plan was reviewed before design work, and the faults found are listed below 
    * - F7
      - medium
      - The three-state disable arcs were timed by our own definition (a 10 kOhm pull and 10 % of the supply), which nothing had checked. Run on the kit's sg13g2_ebufn_2 it disagreed in sign with the kit's release from high, and our own disable cell_fall tables went down to -1.56 ns (axrail_ebufn_1 at ss), because the output under the pull moved before the enable's midpoint.
-     - A disable delay now runs from the enable's midpoint until the current the cell drives into the pull has fallen to 10 % of its held value, and the characteriser stops on a release before the midpoint. ``axrail.studies.neighbours`` reads a three-state output's kit table at the load plus the pin's capacitance.
+     - A disable delay now runs from the enable's midpoint until the current the cell drives into the pull, read with its sign, first falls to 10 % of its held value, and the characteriser stops on a release before the midpoint. ``axrail.studies.neighbours`` reads a three-state output's kit table at the load plus the pin's capacitance.
      - ``make disable-arcs`` runs the definition on sg13g2_einvn_2 and sg13g2_ebufn_2, and ``tests/test_disable_arcs.py`` holds each ratio to the kit's Liberty within 1.414 either way and each swapped edge outside it. Release from low holds at tt and ss (1.21 to 1.34). Release from high misses and is listed (``plan:liberty:disable_arcs``).
    * - F8
      - medium
@@ -257,3 +257,8 @@ The plan was reviewed before design work, and the faults found are listed below 
      - Between the kit's loads 1 and 23.4 fF, OpenSTA gave axrail_inv_1's rise 96.9 ps; transistors, 116.2 ps (329.4 ps, 5 fF, tt).
      - Our own index: loads 1 to 300 fF, ratio about 2.2; transition 42.4 ps added.
      - Signoff rows ``between_loads_CELL``.
+   * - C2
+     - high
+     - einvn_2's fall (18.6 ps, 1 fF, tt): table 37.09 ps, settled cell 39.32 ps; Z's tables as OpenSTA reads them up to 11.5 % slow.
+     - Each edge from its operating point; Z's index adds its own capacitance.
+     - Rows ``first_point_CELL``, ``index_loads_CELL``.

@@ -21,12 +21,12 @@ def arc(sides=({"B": 1},)):
 
 
 def point(run, delay=1e-10, high=1.2, last=0.0):
-    """A point line and its settled line as the deck echoes them."""
+    """A run's first and second edge lines as the deck echoes them."""
     index, i, j = run
-    values = [5e-10, 2e-9, 5e-10 + delay, 2e-9 + delay, 5.1e-10, 5.6e-10, 2.01e-9, 2.07e-9,
-              1e-14, 2e-15, 1e-20, 1e-9, 4e-10]
-    return (f"point {index} {i} {j} " + " ".join(f"{value:g}" for value in values) + "\n"
-            f"settled {index} {i} {j} {high:g} {last:g}")
+    first = [5e-10, 5e-10 + delay, 5.1e-10, 5.6e-10, 1e-14, 1e-20, 1e-9, 4e-10, high]
+    second = [5e-10, 5e-10 + delay, 5.1e-10, 5.7e-10, 2e-15, 2e-20, 1e-9, 4e-10, last]
+    return (f"first {index} {i} {j} " + " ".join(f"{value:g}" for value in first) + "\n"
+            f"second {index} {i} {j} " + " ".join(f"{value:g}" for value in second))
 
 
 def screened(values):
@@ -36,36 +36,38 @@ def screened(values):
 
 # DECKS
 
-def test_options_stand_in_the_netlist_and_each_run_is_a_transient_of_its_own():
+def test_options_stand_in_the_netlist_and_each_edge_is_a_transient_of_its_own():
     sides = [{"B": 1}, {"B": 0}]
     runs = [(0, 0, 0), (0, 2, 1), (1, 1, 2)]
     deck = characterise.arc_deck(cell(), CORNER, "cell.spice", arc(sides), sides, runs, *GRID)
     netlist_part, control = deck.split(".control\n")
     assert characterise.OPTIONS in netlist_part.splitlines()
     assert not any(line.startswith("option") for line in control.splitlines())
-    assert control.count("\ntran ") == 3 and "reset" not in control
+    assert control.count("\ntran ") == 6 and "reset" not in control and "uic" not in control
     # The held input is set again only where the side state changes
     assert [line for line in control.splitlines() if line.startswith("alter Vp_b")] == [
         "alter Vp_b dc = 1.2", "alter Vp_b dc = 0"]
-    full, first, second = characterise.windows(0.4, 0.05)
-    assert characterise.waveform("vin", [(0, 1.2), (0.5, 1.2), (0.5 + full, 0), (first[1], 0),
-                                         (first[1] + full, 1.2)]) in control
-    assert characterise.tran(second[1]) in control
+    # Each edge starts from the operating point with the input at the level the edge leaves
+    full, window = characterise.windows(0.4, 0.05)
+    lines = control.splitlines()
+    falling = lines.index(characterise.waveform("vin", [(0, 1.2), (0.5, 1.2), (0.5 + full, 0)]))
+    rising = lines.index(characterise.waveform("vin", [(0, 0), (0.5, 0), (0.5 + full, 1.2)]))
+    assert lines[falling + 1] == lines[rising + 1] == characterise.tran(window[1])
+    assert falling < rising and 'echo "first 0 2 1 ' in control and 'echo "second 1 1 2 ' in control
 
 
-def test_an_enable_run_stops_after_its_first_edge():
+def test_an_enable_run_has_its_first_edge_alone():
     deck = characterise.arc_deck(cell(), CORNER, "cell.spice", arc(), [{"B": 1}], [(0, 2, 1)], *GRID,
                                  rising_out=True)
-    _, first, second = characterise.windows(0.4, 0.05)
-    assert characterise.tran(first[1]) in deck and characterise.tran(second[1]) not in deck
-    assert ".ic v(out)=0" in deck and "let e2 = 0" in deck and "cross=2" not in deck
+    _, window = characterise.windows(0.4, 0.05)
+    assert deck.count("\ntran ") == 1 and characterise.tran(window[1]) in deck
+    assert ".ic v(out)=0" in deck and 'echo "first 0 2 1 ' in deck and 'echo "second' not in deck
 
 
-def test_windows_follow_the_slew_and_the_load():
-    full, first, second = characterise.windows(0.3, 0.1)
+def test_the_window_follows_the_slew_and_the_load():
+    full, window = characterise.windows(0.3, 0.1)
     assert full == pytest.approx(0.5)
-    assert first == pytest.approx((0.5, 0.5 + 0.5 + 1 + 0.5 + 4))
-    assert second == pytest.approx((first[1], first[1] + 0.5 + 5.5))
+    assert window == pytest.approx((0.5, 0.5 + 0.5 + 1 + 0.5 + 4))
 
 
 def test_each_capacitance_case_sets_every_driven_pin():
@@ -104,15 +106,16 @@ def test_points_are_read_by_side_and_grid_point():
     runs = [(0, 0, 0), (1, 2, 1)]
     points = characterise.read_points("\n".join(point(run) for run in runs), runs, "here", 1.2)
     assert set(points) == set(runs)
-    assert points[(1, 2, 1)][2] == pytest.approx(6e-10)
+    assert points[(1, 2, 1)]["first"][1] == pytest.approx(6e-10)
+    assert points[(1, 2, 1)]["second"][3] == pytest.approx(5.7e-10) and len(points[(1, 2, 1)]["second"]) == 8
 
 
 @pytest.mark.parametrize("output, message", [
     (point((0, 0, 0)), "no result for runs \\[\\(1, 0, 0\\)\\]"),
     (point((0, 0, 0)) + "\n" + point((1, 0, 0)).replace("1e-20", "$&eq"), "not a number"),
     (point((0, 0, 0)) + "\n" + point((1, 0, 0)).replace(" 1e-20", ""), "cannot read"),
-    (point((0, 0, 0)) + "\n" + point((1, 0, 0)).replace("settled 1 0 0", "settled 1 0"), "cannot read"),
-    (point((0, 0, 0)) + "\n" + point((1, 0, 0)).replace("point 1 0 0", "point 1 x 0"), "cannot read"),
+    (point((0, 0, 0)) + "\n" + point((1, 0, 0)).replace("second 1 0 0", "second 1 0"), "cannot read"),
+    (point((0, 0, 0)) + "\n" + point((1, 0, 0)).replace("first 1 0 0", "first 1 x 0"), "cannot read"),
     ("", "no result"),
 ])
 def test_a_missing_or_garbled_point_fails(output, message):
@@ -122,15 +125,16 @@ def test_a_missing_or_garbled_point_fails(output, message):
 
 @pytest.mark.parametrize("vdd", [1.2, None])
 @pytest.mark.parametrize("output, message", [
-    (point((0, 0, 0)) + "\n" + point((1, 0, 0)).split("\n")[0], "no settled line for runs \\[\\(1, 0, 0\\)\\]"),
-    (point((0, 0, 0)) + "\n" + point((1, 0, 0)).replace("settled 1 0 0", "settled 1 0"), "cannot read"),
-    (point((0, 0, 0)) + "\n" + point((1, 0, 0)).replace("settled 1 0 0", "settled 1 x 0"), "cannot read"),
+    (point((0, 0, 0)) + "\n" + point((1, 0, 0)).split("\n")[0], "no 2 edges for runs \\[\\(1, 0, 0\\)\\]"),
+    (point((0, 0, 0)) + "\n" + point((1, 0, 0)).split("\n")[1], "no 2 edges for runs \\[\\(1, 0, 0\\)\\]"),
+    (point((0, 0, 0)) + "\n" + point((1, 0, 0)).replace("second 1 0 0", "second 1 0"), "cannot read"),
+    (point((0, 0, 0)) + "\n" + point((1, 0, 0)).replace("second 1 0 0", "second 1 x 0"), "cannot read"),
     (point((0, 0, 0)) + "\n" + point((1, 0, 0)).replace("1e-20", "nan"), "'nan' is not finite"),
     (point((0, 0, 0)) + "\n" + point((1, 0, 0)).replace("1e-20", "inf"), "'inf' is not finite"),
     (point((0, 0, 0)) + "\n" + point((1, 0, 0)).replace("1e-20", "-inf"), "'-inf' is not finite"),
     (point((0, 0, 0), high=float("nan")), "'nan' is not finite"),
 ])
-def test_a_run_without_its_settled_line_or_with_a_figure_not_finite_fails(output, message, vdd):
+def test_a_run_without_an_edge_or_with_a_figure_not_finite_fails(output, message, vdd):
     with pytest.raises(CharacteriseError, match=message):
         characterise.read_points(output, [(0, 0, 0), (1, 0, 0)], "here", vdd)
 
@@ -150,6 +154,7 @@ def test_a_figure_that_is_not_finite_fails(text):
     (1.2, SETTLED * 1.2 * 1.001, 1, True),      # one edge: the second's end level is not read
 ])
 def test_an_output_just_either_side_of_settled(high, last, edges, good):
+    """The first edge must end within SETTLED of the high rail and the second within it of the low."""
     output = point((0, 0, 0), high=high, last=last)
     if good:
         characterise.read_points(output, [(0, 0, 0)], "here", 1.2, edges)
@@ -194,14 +199,20 @@ def test_a_missing_or_garbled_leakage_fails(output, message):
 # FIGURES
 
 def test_figures_of_a_run():
-    values = [5e-10, 2e-9, 6e-10, 2.1e-9, 5.5e-10, 6.5e-10, 2.05e-9, 2.2e-9, 1e-13, 2e-14, 4e-21, 1e-9, 4e-10]
+    values = {"first": [5e-10, 6e-10, 5.5e-10, 6.5e-10, 1e-13, 4e-21, 1e-9, 4e-10],
+              "second": [5e-10, 6e-10, 5.5e-10, 7e-10, 2e-14, 8e-21, 2e-9, 4e-10]}
     found = characterise.figures(values, CORNER, 0.3, 0.05, True)
     assert found["first_delay"] == pytest.approx(0.1) and found["second_delay"] == pytest.approx(0.1)
     assert found["first_slew"] == pytest.approx(0.1) and found["second_slew"] == pytest.approx(0.15)
-    # Leakage (1e-11 W over 1 ns) and the load's CV2 on the rising edge come off
+    # Each edge's own leakage (1e-11 W over 1 ns, then 2e-11 W over 2 ns) and the load's CV2 on the rising
+    # edge come off
     assert found["first_energy"] == pytest.approx((1e-13 - 1e-20 - 0.05e-12 * 1.44) * 1e12)
-    assert found["second_energy"] == pytest.approx((2e-14 - 1e-20) * 1e12)
-    assert characterise.figures(values, CORNER, 0.3, 0.05, True, edges=1)["second_delay"] == 0.0
+    assert found["second_energy"] == pytest.approx((2e-14 - 4e-20) * 1e12)
+    falling = characterise.figures(values, CORNER, 0.3, 0.05, False)
+    assert falling["first_energy"] == pytest.approx((1e-13 - 1e-20) * 1e12)
+    assert falling["second_energy"] == pytest.approx((2e-14 - 4e-20 - 0.05e-12 * 1.44) * 1e12)
+    one = characterise.figures({"first": values["first"]}, CORNER, 0.3, 0.05, True, edges=1)
+    assert (one["second_delay"], one["second_slew"], one["second_energy"]) == (0.0, 0.0, 0.0)
 
 
 @pytest.mark.parametrize("first, second", [(1.0, 2.0), (2.0, 1.0)])
@@ -373,9 +384,8 @@ def test_an_enable_arc_takes_the_slowest_state_and_the_most_energy(tmp_path, mon
     def lines(side):
         delay, slew, energy = figures[(side["A"], side["B"])]
         index = arc.sides.index(side)
-        values = [1e-9, 1e-9, 1e-9 + delay, 1e-9 + delay, 1e-9, 1e-9 + slew, 1e-9, 1e-9 + slew,
-                  energy, 0, 0, 1e-9, 4e-10]
-        return [f"point {index} 0 0 " + " ".join(f"{value:g}" for value in values), f"settled {index} 0 0 1.2 0"]
+        values = [1e-9, 1e-9 + delay, 1e-9, 1e-9 + slew, energy, 0, 1e-9, 4e-10, 1.2]
+        return [f"first {index} 0 0 " + " ".join(f"{value:g}" for value in values)]
 
     stand_in_decks(monkeypatch, arc, lines)
     found = characterise.characterise_arc(THREE_STATE, CORNER, "cell.spice", arc, [0.1], [0.01], tmp_path)

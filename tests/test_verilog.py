@@ -128,3 +128,79 @@ def test_disabled_output_floats(tmp_path):
     bench = ("  reg A = 1, TE_B = 1; wire Z; axrail_einvn_2 dut (.A(A), .TE_B(TE_B), .Z(Z));\n"
              "  initial begin #5 $display(\"%b\", Z); TE_B = 0; #5 $display(\"%b\", Z); end\n")
     assert simulate(tmp_path, "axrail_einvn_2", bench) == ["z", "0"]
+
+
+# LOAD INDEX
+# A 5 by 6 grid, so that POINT lies on it; Z's rise_capacitance is 3 fF and its fall_capacitance 4 fF
+SLEWS = [0.1, 0.2, 0.3, 0.4, 0.5]
+LOADS = [0.001, 0.002, 0.004, 0.008, 0.016, 0.032]
+
+
+def shifted(offset, last=0.0):
+    """The template's load index plus offset, its last point moved by last more, as Liberty text."""
+    values = [load + offset for load in LOADS]
+    values[-1] += last
+    return ", ".join(f"{value:.9g}" for value in values)
+
+
+def three_state_liberty(path, rise_index, fall_index, three_state=True):
+    """A one-cell Liberty whose Z has the given load indexes on its rise and fall tables."""
+    slews = ", ".join(f"{value:g}" for value in SLEWS)
+    tables = ""
+    for name, index in (("cell_rise", rise_index), ("cell_fall", fall_index)):
+        count = len(index.split(","))
+        values = ", ".join(['"' + ", ".join("1" for _ in range(count)) + '"'] * len(SLEWS))
+        tables += (f'        {name} (t) {{\n          index_1 ("{slews}");\n          index_2 ("{index}");\n'
+                   f'          values ({values});\n        }}\n')
+    path.write_text(
+        f'library (l) {{\n  lu_table_template (t) {{\n    index_1 ("{slews}");\n    index_2 ("{shifted(0)}");\n  }}\n'
+        '  cell (c) {\n    pin (A) {\n      direction : input;\n      capacitance : 0.002;\n    }\n'
+        '    pin (Z) {\n      direction : output;\n      function : "!A";\n'
+        + ('      three_state : "E";\n' if three_state else "") +
+        '      capacitance : 0.004;\n      rise_capacitance : 0.003;\n      fall_capacitance : 0.004;\n'
+        '      timing () {\n        related_pin : "A";\n        timing_type : combinational;\n'
+        + tables + '      }\n    }\n  }\n}\n')
+    return path
+
+
+def test_a_three_state_output_s_index_counts_its_own_capacitance_by_edge(tmp_path):
+    cell = verilog.read_liberty(three_state_liberty(tmp_path / "c.lib", shifted(0.003), shifted(0.004)), "c")
+    assert (cell.index_1, cell.index_2) == (SLEWS, LOADS)
+    assert cell.timings[0].tables["cell_fall"].index_2 == pytest.approx([load + 0.004 for load in LOADS])
+
+
+@pytest.mark.parametrize("rise, fall, three_state, message", [
+    # The fall table given the rise table's capacitance, and the other way round
+    (shifted(0.003), shifted(0.003), True, "cell_fall has another index_2 than the template's plus the pin's own "
+                                           "capacitance, 4 fF"),
+    (shifted(0.004), shifted(0.004), True, "cell_rise has another index_2 than the template's plus the pin's own "
+                                           "capacitance, 3 fF"),
+    # Just past the rounding of a printed number, either way
+    (shifted(0.003, 1.1e-6), shifted(0.004), True, "cell_rise has another index_2"),
+    (shifted(0.003, -1.1e-6), shifted(0.004), True, "cell_rise has another index_2"),
+    # An output that does not float takes the template's index as it is
+    (shifted(0.003), shifted(0.004), False, "cell_rise has another index_2 than the template's"),
+    (shifted(0.003) + ", 0.1", shifted(0.004), True, "cell_rise has another index_2"),
+])
+def test_a_table_off_the_template_s_index_fails(tmp_path, rise, fall, three_state, message):
+    path = three_state_liberty(tmp_path / "c.lib", rise, fall, three_state)
+    with pytest.raises(verilog.LibertyError, match=re.escape(message)):
+        verilog.read_liberty(path, "c")
+
+
+@pytest.mark.parametrize("last", [0.9e-6, -0.9e-6])
+def test_a_table_just_inside_the_rounding_reads(tmp_path, last):
+    path = three_state_liberty(tmp_path / "c.lib", shifted(0.003, last), shifted(0.004))
+    assert verilog.read_liberty(path, "c").timings[0].tables["cell_rise"].index_2[-1] == pytest.approx(0.035 + last)
+
+
+def test_an_ordinary_output_reads_on_the_template_s_index(tmp_path):
+    path = three_state_liberty(tmp_path / "c.lib", shifted(0), shifted(0), three_state=False)
+    assert verilog.read_liberty(path, "c").index_2 == LOADS
+
+
+def test_a_liberty_without_one_template_fails(tmp_path):
+    path = three_state_liberty(tmp_path / "c.lib", shifted(0.003), shifted(0.004))
+    path.write_text(path.read_text().replace("lu_table_template (t)", "other_group (t)"))
+    with pytest.raises(verilog.LibertyError, match="0 table templates, expected one"):
+        verilog.read_liberty(path, "c")

@@ -51,9 +51,10 @@ SCREENED = 2            # arcs with more side states are screened at the middle 
 MARGIN = (1e-3, 1e-4)
 TABLES = ("first_delay", "first_slew", "second_delay", "second_slew")
 PULL = 10e3             # ohm toward the other rail while a three-state output turns off
-# A three-state output counts as released once the current it drives into the pull has fallen to
-# this share of its held value. A fifth came nearer the kit's tables, but like the output's own travel
-# it went negative at ss under slow enables. A tenth stayed positive over the whole grid
+# A three-state output counts as released once the current it drives into the pull, read with its
+# sign, first falls to this share of its held value; a swing below zero after that is not counted. A
+# fifth came nearer the kit's tables, but like the output's own travel it gave negative delays at ss
+# under slow enables. A tenth gives a positive delay over the whole grid
 RELEASED = 0.1
 HELD = 0.5              # least current into the pull before the edge, as a share of vdd / PULL
 
@@ -80,6 +81,7 @@ class Arc:
     sides: list                 # side states; the table holds the slowest
     tables: dict = field(default_factory=dict)    # cell_rise, rise_transition, cell_fall, fall_transition
     energy: dict = field(default_factory=dict)    # rise, fall: internal energy in pJ
+    index_2: dict = field(default_factory=dict)   # by table, where its load index is not the grid's
 
 
 # INPUTS
@@ -260,17 +262,17 @@ def tran(stop, longest=LONGEST):
 
 
 def windows(slew, load):
-    """Ramp, first edge's window and second edge's window in ns."""
+    """Ramp and the edge's window in ns."""
     full = slew / (SLEW_HIGH - SLEW_LOW)
     settle = 1 + full + 40 * load
-    first = (QUIET, QUIET + full + settle)
-    return full, first, (first[1], first[1] + full + settle)
+    return full, (QUIET, QUIET + full + settle)
 
 
 def arc_deck(circuit, corner, extracted, arc, sides, runs, slews, loads, rising_out=None):
     """Both edges of the input, the first one raising the output, at each run of (side index, slew index,
-    load index). Each run is a transient of its own from its operating point, because a run that followed
-    another would start with the charge the last one left on the inner nodes.
+    load index). Each edge is a transient of its own from its operating point, because an edge that
+    followed another, or a run that followed another, would start with the charge the last one left on
+    the inner nodes before they had settled.
 
     For a three-state enable only the first edge is run: the output starts at the rail opposite to
     rising_out."""
@@ -288,40 +290,30 @@ def arc_deck(circuit, corner, extracted, arc, sides, runs, slews, loads, rising_
 
     low, high = SLEW_LOW * corner.vdd, SLEW_HIGH * corner.vdd
     mid = DELAY * corner.vdd
-    both = rising_out is None
+    edges = [("first", start, end)] + ([("second", end, start)] if rising_out is None else [])
     control = [".control", "set noaskquit", "set num_threads=1"]
     side = None
     for index, i, j in runs:
         if index != side:
             control += hold(sides[index], corner.vdd)
             side = index
-        full, first, second = windows(slews[i], loads[j])
-        control += [f"alter cload = {loads[j]}p",
-                    waveform("vin", [(0, start), (QUIET, start), (QUIET + full, end), (first[1], end),
-                                     (first[1] + full, start)]),
-                    tran(second[1] if both else first[1]),
-                    "let e = v(vdd) * (-i(Vdd))",
-                    f"meas tran tin1 when v(in)={mid} cross=1",
-                    f"meas tran tout1 when v(out)={mid} cross=1",
-                    f"meas tran a1 when v(out)={low} cross=1",
-                    f"meas tran b1 when v(out)={high} cross=1",
-                    f"meas tran e1 integ e from={first[0]:.6f}n to={first[1]:.6f}n",
-                    f"meas tran eq integ e from={QUIET * 0.1:.6f}n to={QUIET * 0.9:.6f}n",
-                    f"meas tran high find v(out) at={first[1] * 0.999:.6f}n"]
-        if both:
-            control += [f"meas tran tin2 when v(in)={mid} cross=2",
-                        f"meas tran tout2 when v(out)={mid} cross=2",
-                        f"meas tran a2 when v(out)={high} cross=2",
-                        f"meas tran b2 when v(out)={low} cross=2",
-                        f"meas tran e2 integ e from={second[0]:.6f}n to={second[1]:.6f}n",
-                        f"meas tran last find v(out) at={second[1] * 0.999:.6f}n"]
-        else:
-            # One edge: the second's fields repeat the first, and its energy and end level read 0
-            control += ["let tin2 = tin1", "let tout2 = tout1", "let a2 = a1", "let b2 = b1", "let e2 = 0",
-                        "let last = 0"]
-        control += [f'echo "point {index} {i} {j} $&tin1 $&tin2 $&tout1 $&tout2 $&a1 $&b1 $&a2 $&b2 '
-                    f'$&e1 $&e2 $&eq {(first[1] - first[0]) * 1e-9:.6e} {QUIET * 0.8e-9:.6e}"',
-                    f'echo "settled {index} {i} {j} $&high $&last"']
+        full, window = windows(slews[i], loads[j])
+        control.append(f"alter cload = {loads[j]}p")
+        for name, before, after in edges:
+            # The output's 20 % level comes first on a rise and last on a fall
+            first_level, last_level = (low, high) if (name == "first") == (rising_out is not False) else (high, low)
+            control += [waveform("vin", [(0, before), (QUIET, before), (QUIET + full, after)]),
+                        tran(window[1]),
+                        "let e = v(vdd) * (-i(Vdd))",
+                        f"meas tran tin when v(in)={mid} cross=1",
+                        f"meas tran tout when v(out)={mid} cross=1",
+                        f"meas tran a when v(out)={first_level} cross=1",
+                        f"meas tran b when v(out)={last_level} cross=1",
+                        f"meas tran en integ e from={window[0]:.6f}n to={window[1]:.6f}n",
+                        f"meas tran eq integ e from={QUIET * 0.1:.6f}n to={QUIET * 0.9:.6f}n",
+                        f"meas tran level find v(out) at={window[1] * 0.999:.6f}n",
+                        f'echo "{name} {index} {i} {j} $&tin $&tout $&a $&b $&en $&eq '
+                        f'{(window[1] - window[0]) * 1e-9:.6e} {QUIET * 0.8e-9:.6e} $&level"']
     control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -482,32 +474,30 @@ def number(text, where):
 
 
 def read_points(output, runs, where, vdd=None, edges=2):
-    """Each run's 13 figures by (side index, slew index, load index). Every run must have its settled
-    line, whose levels are checked where vdd is given."""
+    """Each run's edges by (side index, slew index, load index): for each of its first and, where edges
+    is 2, its second edge, the input's and output's crossings, the two slew crossings, the energy, the
+    quiet energy, the window, the quiet time and the output's level at the window's end. The first
+    edge raises the output and the second lowers it, which is checked where vdd is given."""
+    wanted = ("first", "second")[:edges]
     points = {}
-    settled = set()
     for line in output.splitlines():
         fields = line.split()
-        if line.startswith("settled "):
-            if len(fields) != 6 or not all(value.isdigit() for value in fields[1:4]):
-                raise CharacteriseError(f"{where}: cannot read {line!r}")
-            high, last = (number(value, where) for value in fields[4:6])
-            if vdd is not None and (high < (1 - SETTLED) * vdd or (edges == 2 and last > SETTLED * vdd)):
-                raise CharacteriseError(f"{where}: at grid point {fields[2]} {fields[3]} the output had not "
-                                        f"settled before the next edge ({high:.3f} V, {last:.3f} V)")
-            settled.add(tuple(int(value) for value in fields[1:4]))
+        if not fields or fields[0] not in wanted:
             continue
-        if line.startswith("point "):
-            if len(fields) != 17 or not all(value.isdigit() for value in fields[1:4]):
-                raise CharacteriseError(f"{where}: cannot read {line!r}")
-            values = [number(value, where) for value in fields[4:]]
-            points[tuple(int(value) for value in fields[1:4])] = values
+        if len(fields) != 13 or not all(value.isdigit() for value in fields[1:4]):
+            raise CharacteriseError(f"{where}: cannot read {line!r}")
+        values = [number(value, where) for value in fields[4:]]
+        level = values[-1]
+        if vdd is not None and (level < (1 - SETTLED) * vdd if fields[0] == "first" else level > SETTLED * vdd):
+            raise CharacteriseError(f"{where}: at grid point {fields[2]} {fields[3]} the output had not "
+                                    f"settled by the end of the {fields[0]} edge ({level:.3f} V)")
+        points.setdefault(tuple(int(value) for value in fields[1:4]), {})[fields[0]] = values[:-1]
     missing = [run for run in runs if run not in points]
     if missing:
         raise CharacteriseError(f"{where}: no result for runs {missing[:3]} (side, slew, load)")
-    unsettled = [run for run in runs if run not in settled]
-    if unsettled:
-        raise CharacteriseError(f"{where}: no settled line for runs {unsettled[:3]} (side, slew, load)")
+    partial = [run for run in runs if any(name not in points[run] for name in wanted)]
+    if partial:
+        raise CharacteriseError(f"{where}: no {edges} edges for runs {partial[:3]} (side, slew, load)")
     return points
 
 
@@ -519,17 +509,19 @@ def crossing_delay(t_in, t_out, full):
 
 
 def figures(values, corner, slew, load, rising_out_first, edges=2):
-    """Delays and slews in ns, and internal energies in pJ, of one run."""
-    tin1, tin2, tout1, tout2, a1, b1, a2, b2, e1, e2, eq, window, quiet = values
-    leakage = eq / quiet
+    """Delays and slews in ns, and internal energies in pJ, of one run's edges. Each edge's leakage is
+    taken before its own input edge; the load's CV2 comes off the edge that charges it."""
     charge = load * 1e-12 * corner.vdd ** 2
     full = slew / (SLEW_HIGH - SLEW_LOW) * 1e-9
-    return {"first_delay": crossing_delay(tin1, tout1, full) * 1e9,
-            "second_delay": crossing_delay(tin2, tout2, full) * 1e9 if edges == 2 else 0.0,
-            "first_slew": abs(b1 - a1) * 1e9,
-            "second_slew": abs(b2 - a2) * 1e9,
-            "first_energy": (e1 - leakage * window - (charge if rising_out_first else 0)) * 1e12,
-            "second_energy": (e2 - leakage * window - (0 if rising_out_first else charge)) * 1e12}
+    found = {}
+    for name, rising in (("first", rising_out_first), ("second", not rising_out_first))[:edges]:
+        tin, tout, a, b, energy, quiet_energy, window, quiet = values[name]
+        found[f"{name}_delay"] = crossing_delay(tin, tout, full) * 1e9
+        found[f"{name}_slew"] = abs(b - a) * 1e9
+        found[f"{name}_energy"] = (energy - quiet_energy / quiet * window - (charge if rising else 0)) * 1e12
+    for key in ("second_delay", "second_slew", "second_energy"):
+        found.setdefault(key, 0.0)
+    return found
 
 
 def slowest(tables):
@@ -729,6 +721,9 @@ def characterise(circuit, corner, extracted, folder, pool, grid=None):
             done.append(job.result())
     capacitance = {pin: value for job in capacitance for pin, value in job.result().items()}
     leakage = [(minterm(state), value) for state, value in zip(allowed, leakage.result())]
+    for arc in done:
+        if arc.pin in circuit.three_state:
+            arc.index_2 = own_index(arc.tables, loads, capacitance[arc.pin])
 
     return {
         "cell": circuit.name,
@@ -740,6 +735,19 @@ def characterise(circuit, corner, extracted, folder, pool, grid=None):
         "arcs": [asdict(arc) for arc in done],
         "leakage": leakage,
     }
+
+
+def own_index(tables, loads, capacitance):
+    """Load index of each table of a three-state output. Its runs put the grid's loads outside the
+    extracted cell, whose own output capacitance is in its netlist, while OpenSTA adds the pin's
+    capacitance to a net's load before it reads a table. So, as the kit's tables do, the index is the
+    load outside the cell plus the pin's rise_capacitance for the rise tables and its fall_capacitance
+    for the fall tables."""
+    found = {}
+    for name in tables:
+        edge = "rise" if name in ("cell_rise", "rise_transition") else "fall"
+        found[name] = [load + capacitance[edge] for load in loads]
+    return found
 
 
 def _toggle_legal(state, pin, legal):

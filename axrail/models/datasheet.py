@@ -101,8 +101,10 @@ def render(circuit, corners, size, sources, figures=()):
         raise DatasheetError(f"{ss.path}: the grid point {POINT} is not the tt file's")
     lines += ["## Timing", "",
               f"Delays and output transitions are the Liberty's table values at an input transition of "
-              f"{picoseconds(transition)} ps and a load of {femto(load)} fF, position {POINT[0]} of index_1 and "
-              f"{POINT[1]} of index_2, counted from 0.", ""]
+              f"{picoseconds(transition)} ps and a load of {femto(load)} fF outside the cell, position {POINT[0]} of "
+              f"index_1 and {POINT[1]} of index_2, counted from 0."
+              + "".join(f" {pin}'s load index also counts its own capacitance, as OpenSTA adds it to the net's load."
+                        for pin in circuit.three_state), ""]
     rows = []
     for at_tt, at_ss in zip(tt.timings, matching(tt.timings, timing_key, ss.timings, ss.path)):
         for edge in ("rise", "fall"):

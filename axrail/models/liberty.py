@@ -133,7 +133,8 @@ def cell_group(circuit, data, area, dont_use=False):
                     lines += [f'        when : "{arc["when"]}";', f'        sdf_cond : "{arc["when"]}";']
                 for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     if name in arc["tables"]:
-                        lines += table(name, template(data), data["index_1"], data["index_2"], arc["tables"][name], 8)
+                        index_2 = arc.get("index_2", {}).get(name, data["index_2"])
+                        lines += table(name, template(data), data["index_1"], index_2, arc["tables"][name], 8)
                 lines.append("      }")
             for arc in arcs:
                 if not arc["energy"]:

@@ -185,6 +185,30 @@ def scalar(group, name, path, item):
     return values[0]
 
 
+# A Liberty number has six significant figures, so a load index less the pin's capacitance is the
+# template's within this, in pF
+ROUNDING = 1e-6
+
+
+def own_load(pin, kind, path):
+    """What a table's load index adds to the template's: a three-state output's own capacitance for the
+    table's edge, else 0."""
+    if "three_state" not in pin.attributes:
+        return 0.0
+    name = "rise_capacitance" if kind in ("cell_rise", "rise_transition") else "fall_capacitance"
+    return numbers([attribute(pin, name, path, f"pin {pin.name}")], path, f"pin {pin.name} {name}")[0]
+
+
+def on_grid(table, grid, offset, path, item):
+    """Stop on a table whose index is not the template's, its load index less offset."""
+    if table.index_1 != grid.index_1:
+        raise LibertyError(f"{path}: {item} has another index_1 than the template")
+    loads = [value - offset for value in table.index_2]
+    if len(loads) != len(grid.index_2) or any(abs(a - b) > ROUNDING for a, b in zip(loads, grid.index_2)):
+        own = f" plus the pin's own capacitance, {offset * 1e3:g} fF" if offset else ""
+        raise LibertyError(f"{path}: {item} has another index_2 than the template's{own}")
+
+
 def read_liberty(path, name):
     """The parts of one cell's Liberty that the Verilog and datasheet writers use."""
     path = Path(path)
@@ -203,7 +227,17 @@ def read_liberty(path, name):
             leakage.append((when, numbers([attribute(child, "value", path, f"leakage_power {when}")],
                                           path, f"leakage_power {when}")[0]))
 
-    capacitance, timings, energies, grid = {}, [], [], None
+    # Every table's grid is the library's template; a three-state output's load index also counts the
+    # pin's own capacitance, rise_capacitance in the rise tables and fall_capacitance in the fall ones
+    templates = [template for library in libraries if library.kind == "library"
+                 for template in library.groups if template.kind == "lu_table_template"]
+    if len(templates) != 1:
+        raise LibertyError(f"{path}: {len(templates)} table templates, expected one")
+    item = f"lu_table_template {templates[0].name}"
+    grid = Table(numbers(attribute(templates[0], "index_1", path, item), path, f"{item} index_1"),
+                 numbers(attribute(templates[0], "index_2", path, item), path, f"{item} index_2"), [])
+
+    capacitance, timings, energies = {}, [], []
     for child in group.groups:
         if child.kind != "pin":
             continue
@@ -221,10 +255,7 @@ def read_liberty(path, name):
                     if table.kind in tables:
                         raise LibertyError(f"{path}: {label} has two {table.kind} tables")
                     tables[table.kind] = read_table(table, path, f"{label} {table.kind}")
-                    if grid is None:
-                        grid = tables[table.kind]
-                    elif (tables[table.kind].index_1, tables[table.kind].index_2) != (grid.index_1, grid.index_2):
-                        raise LibertyError(f"{path}: {label} {table.kind} has another index grid")
+                    on_grid(tables[table.kind], grid, own_load(child, table.kind, path), path, f"{label} {table.kind}")
             timings.append(Timing(child.name, related, attribute(timing, "timing_type", path, label), when, tables,
                                   label))
         for power in (entry for entry in child.groups if entry.kind == "internal_power"):
@@ -233,16 +264,6 @@ def read_liberty(path, name):
             label = f"{pin_item} internal_power from {related}" + (f" when {when}" if when else "")
             energies.append(Energy(child.name, related, when, scalar(power, "rise_power", path, label),
                                    scalar(power, "fall_power", path, label)))
-    if grid is None:
-        # A cell with no arc, such as a tie cell, takes the grid from the library's template
-        templates = [template for library in libraries if library.kind == "library"
-                     for template in library.groups if template.kind == "lu_table_template"]
-        if len(templates) != 1:
-            raise LibertyError(f"{path}: cell {name} has no timing table and no single table template")
-        item = f"lu_table_template {templates[0].name}"
-        index_1 = numbers(attribute(templates[0], "index_1", path, item), path, f"{item} index_1")
-        index_2 = numbers(attribute(templates[0], "index_2", path, item), path, f"{item} index_2")
-        grid = Table(index_1, index_2, [])
     return Cell(name, path, capacitance, leakage, timings, energies, grid.index_1, grid.index_2)
 
 
@@ -354,7 +375,8 @@ def render(circuit, cell, sources):
 
     # TIMING
     transition, load = cell.index_1[POINT[0]], cell.index_2[POINT[1]]
-    lines += ["", f"  // Liberty table values at input transition {number(transition)} ns and load {number(load)} pF",
+    lines += ["", f"  // Liberty table values at input transition {number(transition)} ns and load {number(load)} pF "
+              "outside the cell",
               "  specify"]
     for timing in cell.timings:
         lines += path_line(timing, cell)

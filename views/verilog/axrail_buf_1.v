@@ -8,9 +8,9 @@ module axrail_buf_1 (
 
   assign X = A;
 
-  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
+  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF outside the cell
   specify
-    (A => X) = (0.36706, 0.32848);
+    (A => X) = (0.36706, 0.32849);
   endspecify
 
 endmodule

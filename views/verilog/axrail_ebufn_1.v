@@ -9,9 +9,9 @@ module axrail_ebufn_1 (
 
   assign Z = TE_B ? 1'bz : A;
 
-  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
+  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF outside the cell
   specify
-    if (~TE_B) (A => Z) = (0.55551, 0.44604);
+    if (~TE_B) (A => Z) = (0.55551, 0.44778);
     // Six delays in the order 01, 10, 0z, z1, 1z, z0; 0z and 1z come from the disable group,
     // whose cell_rise is a low output let go and cell_fall a high one.
     (TE_B => Z) = (0.50899, 0.39749, 0.11071, 0.50899, 0.024772, 0.39749);

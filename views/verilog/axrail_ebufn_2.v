@@ -9,9 +9,9 @@ module axrail_ebufn_2 (
 
   assign Z = TE_B ? 1'bz : A;
 
-  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
+  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF outside the cell
   specify
-    if (~TE_B) (A => Z) = (0.3981, 0.34877);
+    if (~TE_B) (A => Z) = (0.3981, 0.35183);
     // Six delays in the order 01, 10, 0z, z1, 1z, z0; 0z and 1z come from the disable group,
     // whose cell_rise is a low output let go and cell_fall a high one.
     (TE_B => Z) = (0.3208, 0.29994, 0.165899, 0.3208, 0.044481, 0.29994);

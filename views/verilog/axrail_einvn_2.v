@@ -9,9 +9,9 @@ module axrail_einvn_2 (
 
   assign Z = TE_B ? 1'bz : ~A;
 
-  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
+  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF outside the cell
   specify
-    if (~TE_B) (A => Z) = (0.32804, 0.28185);
+    if (~TE_B) (A => Z) = (0.32804, 0.28329);
     // Six delays in the order 01, 10, 0z, z1, 1z, z0; 0z and 1z come from the disable group,
     // whose cell_rise is a low output let go and cell_fall a high one.
     (TE_B => Z) = (0.31991, 0.29026, 0.163807, 0.31991, 0.03959, 0.29026);

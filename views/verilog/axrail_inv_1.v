@@ -8,9 +8,9 @@ module axrail_inv_1 (
 
   assign Y = ~A;
 
-  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
+  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF outside the cell
   specify
-    (A => Y) = (0.37538, 0.3374);
+    (A => Y) = (0.37538, 0.33739);
   endspecify
 
 endmodule

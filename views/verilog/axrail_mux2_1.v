@@ -10,12 +10,12 @@ module axrail_mux2_1 (
 
   assign X = (A1 & S) | (A0 & ~S);
 
-  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
+  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF outside the cell
   specify
-    if (~S) (A0 => X) = (0.37321, 0.34226);
-    if (S) (A1 => X) = (0.3485, 0.33578);
-    if (A0 & ~A1) (S => X) = (0.41508, 0.39515);
-    if (~A0 & A1) (S => X) = (0.33395, 0.31899);
+    if (~S) (A0 => X) = (0.37321, 0.34717);
+    if (S) (A1 => X) = (0.3485, 0.33577);
+    if (A0 & ~A1) (S => X) = (0.41508, 0.39944);
+    if (~A0 & A1) (S => X) = (0.33395, 0.31902);
   endspecify
 
 endmodule

@@ -10,12 +10,12 @@ module axrail_mux2_2 (
 
   assign X = (A1 & S) | (A0 & ~S);
 
-  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
+  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF outside the cell
   specify
-    if (~S) (A0 => X) = (0.30895, 0.30245);
+    if (~S) (A0 => X) = (0.30895, 0.30701);
     if (S) (A1 => X) = (0.28727, 0.30033);
-    if (A0 & ~A1) (S => X) = (0.34904, 0.3549);
-    if (~A0 & A1) (S => X) = (0.26985, 0.28244);
+    if (A0 & ~A1) (S => X) = (0.34904, 0.35911);
+    if (~A0 & A1) (S => X) = (0.26985, 0.28248);
   endspecify
 
 endmodule

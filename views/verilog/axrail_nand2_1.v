@@ -9,10 +9,10 @@ module axrail_nand2_1 (
 
   assign Y = ~(A & B);
 
-  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
+  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF outside the cell
   specify
-    if (B) (A => Y) = (0.37847, 0.41109);
-    if (A) (B => Y) = (0.38166, 0.40423);
+    if (B) (A => Y) = (0.37847, 0.41122);
+    if (A) (B => Y) = (0.38166, 0.40483);
   endspecify
 
 endmodule

@@ -9,9 +9,9 @@ module axrail_nor2_1 (
 
   assign Y = ~(A | B);
 
-  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
+  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF outside the cell
   specify
-    if (~B) (A => Y) = (0.48944, 0.34026);
+    if (~B) (A => Y) = (0.48944, 0.34034);
     if (~A) (B => Y) = (0.48091, 0.34431);
   endspecify
 

@@ -12,7 +12,7 @@ module axrail_pdbuf_2 (
   assign S = D & CLK;
   assign SN = DN & CLK;
 
-  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
+  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF outside the cell
   specify
     if (CLK) (D => S) = (0.25889, 0.27631);
     if (D) (CLK => S) = (0.25919, 0.28855);

@@ -15,12 +15,12 @@ module axrail_sdmlps_1 (
   assign Out = (S & ~Ip1) | (SN & ~Ip2);
   assign Outbar = (S & ~Ip1N) | (SN & ~Ip2N);
 
-  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
+  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF outside the cell
   specify
-    if (~Ip1 & ~SN) (S => Out) = (0.39155, 0.44549);
-    if (~Ip2 & ~S) (SN => Out) = (0.39148, 0.44488);
-    if (~Ip1N & ~SN) (S => Outbar) = (0.39155, 0.44549);
-    if (~Ip2N & ~S) (SN => Outbar) = (0.39148, 0.44488);
+    if (~Ip1 & ~SN) (S => Out) = (0.39155, 0.44648);
+    if (~Ip2 & ~S) (SN => Out) = (0.39148, 0.44606);
+    if (~Ip1N & ~SN) (S => Outbar) = (0.39155, 0.44648);
+    if (~Ip2N & ~S) (SN => Outbar) = (0.39148, 0.44606);
   endspecify
 
 endmodule

@@ -9,7 +9,7 @@ module axrail_tie (
   assign HI = 1'b1;
   assign LO = 1'b0;
 
-  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF
+  // Liberty table values at input transition 0.3294 ns and load 0.0648 pF outside the cell
   specify
   endspecify
 

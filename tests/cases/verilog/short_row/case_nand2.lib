@@ -1,6 +1,12 @@
 library (case_nand2_tt) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);
+  lu_table_template (delay_5x6) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.1, 0.3, 0.6, 1.2");
+    index_2 ("0.001, 0.01, 0.03, 0.06, 0.1, 0.2");
+  }
   cell (case_nand2) {
     area : 1.8144;
     pin (A) {

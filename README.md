@@ -74,7 +74,7 @@ A dual-rail cell (`axrail/layout/mirror.py`) is drawn as one half, routed with i
 
 ## Characterisation
 
-`axrail.models.characterise` derives each cell's arcs from its function. An input's arc to an output holds in the states of the other inputs where toggling it toggles the output, and each group of those states that one product of literals covers becomes an arc with that product as its `when`, as the kit's sg13g2_mux4_1 has two arcs a sense from each select. Every arc is run over an 8 x 8 grid of our own: input transitions of 18.6, 42.4, 96.6, 174, 329.4, 640.8, 1263 and 2507.4 ps, and loads of 1, 2.3, 5.3, 12.2, 28.2, 64.8, 139.4 and 300 fF. The kit's own grid puts 1 and 23.4 fF side by side, and 18.6 and 96.6 ps, too far apart for the straight line that OpenSTA reads between two points to follow a small cell's delay, so our grid holds the kit's points and adds these. The grid's middle point is the kit grid's, 329.4 ps and 64.8 fF: side states are screened there, internal energy is taken there, and the Verilog and datasheets read the tables there. An arc's table is the slowest over its side states, point by point. An arc with two side states runs both at the grid's four corners and its middle point first, and the whole grid on the state with the larger sum of both edges' delays at the middle point. The other state also runs the whole grid if it is slower at one of those five points in one of the four tables by more than 0.1 % or 0.1 ps. An arc with more than two side states (the data and select arcs of axrail_mux4_1) is first run on every side state at the grid's middle point, and the whole grid is run on the state with the largest sum of both edges' delays there. No state runs a grid point twice. Each run starts from its own operating point, and ngspice's truncation error sets its step, so the edges get short steps and the settled tails long ones.
+`axrail.models.characterise` derives each cell's arcs from its function. An input's arc to an output holds in the states of the other inputs where toggling it toggles the output, and each group of those states that one product of literals covers becomes an arc with that product as its `when`, as the kit's sg13g2_mux4_1 has two arcs a sense from each select. Every arc is run over an 8 x 8 grid of our own: input transitions of 18.6, 42.4, 96.6, 174, 329.4, 640.8, 1263 and 2507.4 ps, and loads of 1, 2.3, 5.3, 12.2, 28.2, 64.8, 139.4 and 300 fF. The kit's own grid puts 1 and 23.4 fF side by side, and 18.6 and 96.6 ps, too far apart for the straight line that OpenSTA reads between two points to follow a small cell's delay, so our grid holds the kit's points and adds these. The grid's middle point is the kit grid's, 329.4 ps and 64.8 fF: side states are screened there, internal energy is taken there, and the Verilog and datasheets read the tables there. An arc's table is the slowest over its side states, point by point. An arc with two side states runs both at the grid's four corners and its middle point first, and the whole grid on the state with the larger sum of both edges' delays at the middle point. The other state also runs the whole grid if it is slower at one of those five points in one of the four tables by more than 0.1 % or 0.1 ps. An arc with more than two side states (the data and select arcs of axrail_mux4_1) is first run on every side state at the grid's middle point, and the whole grid is run on the state with the largest sum of both edges' delays there. No state runs a grid point twice. Each edge of each run is a transient of its own from its operating point, so it starts from a settled cell, and ngspice's truncation error sets its step, so the edges get short steps and the settled tails long ones. A three-state output's runs put the grid's load outside the extracted cell, whose own output capacitance is in its netlist. OpenSTA adds the pin's capacitance to a net's load before it reads a table, so, as in the kit's tables, a three-state output's load index is the load outside the cell plus the pin's rise_capacitance in its rise tables and its fall_capacitance in its fall tables.
 
 `axrail.models.between` runs each combinational arc again between the index points: at 3, 5 and 10 fF and the geometric middle of each load interval that holds none of them, at the first, middle and last input transition of the grid, and at the geometric middle of each transition interval, at the first load point and the middle one. Each edge starts from the cell's operating point. The tables are read as OpenSTA reads them, linear between index points and with the output pin's own capacitance added to the load, and `tests/test_between.py` compares that reading with OpenSTA's at one point. It also runs each arc at the grid's first point, 18.6 ps and 1 fF outside the cell, against each table's first value, and a three-state output at each load index point less the output's own capacitance, where OpenSTA reads the table at that point. An arc with more than two side states runs on the state that is slowest at the grid's middle point, whose table the characteriser writes. signoff runs the bench for each logic cell at tt and ss, and the rows `between_loads_CELL`, `first_point_CELL` and `index_loads_CELL` hold every case to 5 % or 2 ps.
 

@@ -12,12 +12,12 @@ The cell is 1.92 um wide and 3.78 um high, an area of 7.2576 um².
 
 ## Timing
 
-Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF, position 4 of index_1 and 5 of index_2, counted from 0.
+Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF outside the cell, position 4 of index_1 and 5 of index_2, counted from 0.
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
 | A to X |  | rise | 367.1 | 547.2 | 332.7 | 513.3 |
-| A to X |  | fall | 328.5 | 504.9 | 253.1 | 420.3 |
+| A to X |  | fall | 328.5 | 504.9 | 253.4 | 420.4 |
 
 ## Energy
 

@@ -13,12 +13,12 @@ The cell is 3.36 um wide and 3.78 um high, an area of 12.7008 um².
 
 ## Timing
 
-Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF, position 4 of index_1 and 5 of index_2, counted from 0.
+Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF outside the cell, position 4 of index_1 and 5 of index_2, counted from 0. Z's load index also counts its own capacitance, as OpenSTA adds it to the net's load.
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
 | A to Z | !TE_B | rise | 555.5 | 842.1 | 547.6 | 849.6 |
-| A to Z | !TE_B | fall | 446.0 | 691.1 | 373.3 | 615.8 |
+| A to Z | !TE_B | fall | 447.8 | 693.4 | 373.5 | 615.8 |
 | TE_B to Z, enable |  | rise from z | 509.0 | 738.8 | 547.4 | 849.0 |
 | TE_B to Z, enable |  | fall from z | 397.5 | 626.0 | 373.3 | 615.2 |
 | TE_B to Z |  | low to z | 110.7 | 148.2 | 110.7 | 148.2 |
@@ -31,7 +31,7 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
 | A to Z | !TE_B | rise | 6.60 | 5.19 |
-| A to Z | !TE_B | fall | 9.74 | 7.70 |
+| A to Z | !TE_B | fall | 9.90 | 7.81 |
 | TE_B to Z |  | rise | 8.29 | 6.51 |
 | TE_B to Z |  | fall | 8.46 | 6.70 |
 

@@ -13,12 +13,12 @@ The cell is 4.8 um wide and 3.78 um high, an area of 18.144 um².
 
 ## Timing
 
-Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF, position 4 of index_1 and 5 of index_2, counted from 0.
+Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF outside the cell, position 4 of index_1 and 5 of index_2, counted from 0. Z's load index also counts its own capacitance, as OpenSTA adds it to the net's load.
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
 | A to Z | !TE_B | rise | 398.1 | 581.4 | 284.5 | 440.8 |
-| A to Z | !TE_B | fall | 348.8 | 512.3 | 197.4 | 323.4 |
+| A to Z | !TE_B | fall | 351.8 | 516.4 | 197.2 | 323.3 |
 | TE_B to Z, enable |  | rise from z | 320.8 | 442.1 | 299.7 | 440.9 |
 | TE_B to Z, enable |  | fall from z | 299.9 | 446.9 | 196.9 | 323.2 |
 | TE_B to Z |  | low to z | 165.9 | 201.9 | 165.9 | 201.9 |
@@ -31,7 +31,7 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
 | A to Z | !TE_B | rise | 11.77 | 9.29 |
-| A to Z | !TE_B | fall | 14.59 | 11.60 |
+| A to Z | !TE_B | fall | 15.03 | 11.92 |
 | TE_B to Z |  | rise | 13.21 | 10.54 |
 | TE_B to Z |  | fall | 13.02 | 10.46 |
 

@@ -13,12 +13,12 @@ The cell is 4.32 um wide and 3.78 um high, an area of 16.3296 um².
 
 ## Timing
 
-Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF, position 4 of index_1 and 5 of index_2, counted from 0.
+Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF outside the cell, position 4 of index_1 and 5 of index_2, counted from 0. Z's load index also counts its own capacitance, as OpenSTA adds it to the net's load.
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
 | A to Z | !TE_B | rise | 328.0 | 466.5 | 292.3 | 440.6 |
-| A to Z | !TE_B | fall | 281.8 | 397.1 | 209.1 | 324.7 |
+| A to Z | !TE_B | fall | 283.3 | 399.3 | 208.6 | 324.4 |
 | TE_B to Z, enable |  | rise from z | 319.9 | 440.4 | 300.9 | 441.7 |
 | TE_B to Z, enable |  | fall from z | 290.3 | 435.4 | 196.1 | 322.5 |
 | TE_B to Z |  | low to z | 163.8 | 209.2 | 163.8 | 209.2 |
@@ -31,7 +31,7 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
 | A to Z | !TE_B | rise | 11.24 | 8.96 |
-| A to Z | !TE_B | fall | 3.05 | 2.64 |
+| A to Z | !TE_B | fall | 3.27 | 2.80 |
 | TE_B to Z |  | rise | 11.80 | 9.39 |
 | TE_B to Z |  | fall | 11.28 | 9.05 |
 

@@ -12,12 +12,12 @@ The cell is 1.44 um wide and 3.78 um high, an area of 5.4432 um².
 
 ## Timing
 
-Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF, position 4 of index_1 and 5 of index_2, counted from 0.
+Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF outside the cell, position 4 of index_1 and 5 of index_2, counted from 0.
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
 | A to Y |  | rise | 375.4 | 513.2 | 335.2 | 508.6 |
-| A to Y |  | fall | 337.4 | 468.3 | 257.3 | 413.7 |
+| A to Y |  | fall | 337.4 | 468.2 | 257.3 | 414.0 |
 
 ## Energy
 
@@ -26,7 +26,7 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
 | A to Y |  | rise | 3.41 | 2.72 |
-| A to Y |  | fall | -0.29 | -0.17 |
+| A to Y |  | fall | -0.29 | -0.15 |
 
 ## Figures
 

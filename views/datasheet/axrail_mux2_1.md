@@ -14,18 +14,18 @@ The cell is 4.32 um wide and 3.78 um high, an area of 16.3296 um².
 
 ## Timing
 
-Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF, position 4 of index_1 and 5 of index_2, counted from 0.
+Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF outside the cell, position 4 of index_1 and 5 of index_2, counted from 0.
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
 | A0 to X | !S | rise | 373.2 | 543.6 | 271.8 | 420.2 |
-| A0 to X | !S | fall | 342.3 | 517.3 | 205.5 | 338.8 |
+| A0 to X | !S | fall | 347.2 | 523.2 | 205.7 | 338.7 |
 | A1 to X | S | rise | 348.5 | 511.8 | 270.7 | 418.3 |
-| A1 to X | S | fall | 335.8 | 500.3 | 206.1 | 339.1 |
+| A1 to X | S | fall | 335.8 | 500.3 | 206.3 | 338.9 |
 | S to X | A0&!A1 | rise | 415.1 | 622.5 | 271.2 | 420.1 |
-| S to X | A0&!A1 | fall | 395.1 | 602.8 | 204.7 | 338.9 |
+| S to X | A0&!A1 | fall | 399.4 | 607.7 | 204.8 | 338.8 |
 | S to X | !A0&A1 | rise | 334.0 | 498.2 | 270.5 | 417.8 |
-| S to X | !A0&A1 | fall | 319.0 | 478.9 | 206.6 | 339.1 |
+| S to X | !A0&A1 | fall | 319.0 | 479.0 | 206.7 | 338.9 |
 
 ## Energy
 
@@ -34,13 +34,13 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
 | A0 to X | !S | rise | 6.37 | 5.19 |
-| A0 to X | !S | fall | 12.52 | 9.93 |
+| A0 to X | !S | fall | 12.74 | 10.09 |
 | A1 to X | S | rise | 4.47 | 3.47 |
 | A1 to X | S | fall | 11.34 | 8.84 |
 | S to X | A0&!A1 | rise | 15.36 | 12.44 |
-| S to X | A0&!A1 | fall | 13.21 | 10.53 |
+| S to X | A0&!A1 | fall | 13.63 | 10.80 |
 | S to X | !A0&A1 | rise | 6.24 | 4.94 |
-| S to X | !A0&A1 | fall | 16.00 | 12.35 |
+| S to X | !A0&A1 | fall | 16.07 | 12.41 |
 
 ## Figures
 

@@ -14,18 +14,18 @@ The cell is 4.8 um wide and 3.78 um high, an area of 18.144 um².
 
 ## Timing
 
-Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF, position 4 of index_1 and 5 of index_2, counted from 0.
+Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF outside the cell, position 4 of index_1 and 5 of index_2, counted from 0.
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
 | A0 to X | !S | rise | 308.9 | 435.5 | 145.4 | 222.9 |
-| A0 to X | !S | fall | 302.4 | 441.0 | 118.7 | 190.6 |
+| A0 to X | !S | fall | 307.0 | 446.5 | 118.5 | 190.6 |
 | A1 to X | S | rise | 287.3 | 407.0 | 145.0 | 221.9 |
-| A1 to X | S | fall | 300.3 | 426.9 | 119.2 | 190.9 |
+| A1 to X | S | fall | 300.3 | 426.9 | 119.2 | 190.8 |
 | S to X | A0&!A1 | rise | 349.0 | 518.0 | 143.3 | 222.4 |
-| S to X | A0&!A1 | fall | 354.9 | 530.6 | 116.8 | 190.6 |
+| S to X | A0&!A1 | fall | 359.1 | 535.5 | 116.6 | 190.4 |
 | S to X | !A0&A1 | rise | 269.8 | 390.5 | 143.8 | 220.1 |
-| S to X | !A0&A1 | fall | 282.4 | 404.5 | 120.0 | 190.8 |
+| S to X | !A0&A1 | fall | 282.5 | 404.5 | 119.9 | 190.8 |
 
 ## Energy
 
@@ -34,13 +34,13 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
 | A0 to X | !S | rise | 9.83 | 7.95 |
-| A0 to X | !S | fall | 16.14 | 12.80 |
+| A0 to X | !S | fall | 16.36 | 12.97 |
 | A1 to X | S | rise | 7.61 | 6.00 |
-| A1 to X | S | fall | 15.12 | 11.88 |
+| A1 to X | S | fall | 15.11 | 11.87 |
 | S to X | A0&!A1 | rise | 19.35 | 15.57 |
-| S to X | A0&!A1 | fall | 17.40 | 13.89 |
+| S to X | A0&!A1 | fall | 17.81 | 14.14 |
 | S to X | !A0&A1 | rise | 9.44 | 7.53 |
-| S to X | !A0&A1 | fall | 19.68 | 15.32 |
+| S to X | !A0&A1 | fall | 19.76 | 15.39 |
 
 ## Figures
 

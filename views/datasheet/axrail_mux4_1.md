@@ -17,34 +17,34 @@ The cell is 11.04 um wide and 3.78 um high, an area of 41.7312 um².
 
 ## Timing
 
-Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF, position 4 of index_1 and 5 of index_2, counted from 0.
+Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF outside the cell, position 4 of index_1 and 5 of index_2, counted from 0.
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
 | A0 to X | !S0&!S1 | rise | 591.8 | 887.2 | 533.4 | 826.6 |
-| A0 to X | !S0&!S1 | fall | 428.7 | 652.4 | 289.0 | 472.6 |
+| A0 to X | !S0&!S1 | fall | 433.9 | 658.5 | 288.8 | 472.3 |
 | A1 to X | S0&!S1 | rise | 571.0 | 861.1 | 532.8 | 827.6 |
-| A1 to X | S0&!S1 | fall | 425.9 | 638.5 | 289.1 | 472.3 |
+| A1 to X | S0&!S1 | fall | 426.0 | 638.5 | 289.1 | 472.5 |
 | A2 to X | !S0&S1 | rise | 607.5 | 914.1 | 551.8 | 855.9 |
-| A2 to X | !S0&S1 | fall | 426.4 | 654.3 | 285.0 | 467.2 |
+| A2 to X | !S0&S1 | fall | 433.9 | 664.1 | 284.9 | 467.2 |
 | A3 to X | S0&S1 | rise | 587.1 | 888.0 | 551.1 | 856.1 |
-| A3 to X | S0&S1 | fall | 425.1 | 642.1 | 285.2 | 467.2 |
+| A3 to X | S0&S1 | fall | 428.3 | 646.7 | 285.2 | 467.3 |
 | S0 to X | A2&!A3&S1 | rise | 649.2 | 994.2 | 551.1 | 856.0 |
-| S0 to X | A2&!A3&S1 | fall | 474.4 | 734.5 | 284.9 | 466.9 |
+| S0 to X | A2&!A3&S1 | fall | 480.8 | 743.3 | 284.9 | 467.0 |
 | S0 to X | A0&!A1&!S1 | rise | 625.0 | 956.9 | 532.2 | 826.5 |
-| S0 to X | A0&!A1&!S1 | fall | 467.8 | 721.4 | 288.7 | 472.3 |
+| S0 to X | A0&!A1&!S1 | fall | 471.6 | 726.3 | 288.6 | 472.6 |
 | S0 to X | !A2&A3&S1 | rise | 569.7 | 870.6 | 550.9 | 854.7 |
-| S0 to X | !A2&A3&S1 | fall | 405.6 | 617.7 | 285.5 | 467.0 |
+| S0 to X | !A2&A3&S1 | fall | 408.8 | 622.4 | 285.2 | 467.2 |
 | S0 to X | !A0&A1&!S1 | rise | 556.9 | 849.1 | 532.9 | 827.6 |
-| S0 to X | !A0&A1&!S1 | fall | 412.5 | 621.6 | 289.7 | 472.6 |
+| S0 to X | !A0&A1&!S1 | fall | 412.5 | 621.6 | 289.5 | 472.2 |
 | S1 to X | A1&!A3&S0 | rise | 505.1 | 731.8 | 533.6 | 828.3 |
-| S1 to X | A1&!A3&S0 | fall | 334.0 | 467.6 | 297.3 | 465.6 |
+| S1 to X | A1&!A3&S0 | fall | 340.5 | 479.5 | 295.1 | 466.2 |
 | S1 to X | A0&!A2&!S0 | rise | 505.1 | 731.8 | 533.6 | 828.2 |
-| S1 to X | A0&!A2&!S0 | fall | 333.9 | 467.6 | 297.2 | 465.4 |
-| S1 to X | !A1&A3&S0 | rise | 556.8 | 843.2 | 554.2 | 859.4 |
-| S1 to X | !A1&A3&S0 | fall | 383.9 | 581.3 | 287.9 | 471.4 |
+| S1 to X | A0&!A2&!S0 | fall | 340.5 | 479.5 | 295.1 | 466.2 |
+| S1 to X | !A1&A3&S0 | rise | 556.8 | 843.2 | 554.3 | 859.4 |
+| S1 to X | !A1&A3&S0 | fall | 390.4 | 591.6 | 287.7 | 471.4 |
 | S1 to X | !A0&A2&!S0 | rise | 556.8 | 843.2 | 554.3 | 859.4 |
-| S1 to X | !A0&A2&!S0 | fall | 383.9 | 581.4 | 287.7 | 471.2 |
+| S1 to X | !A0&A2&!S0 | fall | 390.4 | 591.6 | 287.7 | 471.4 |
 
 ## Energy
 
@@ -53,29 +53,29 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
 | A0 to X | !S0&!S1 | rise | 9.75 | 7.86 |
-| A0 to X | !S0&!S1 | fall | 16.78 | 13.48 |
+| A0 to X | !S0&!S1 | fall | 17.16 | 13.74 |
 | A1 to X | S0&!S1 | rise | 8.32 | 6.56 |
 | A1 to X | S0&!S1 | fall | 15.19 | 12.09 |
 | A2 to X | !S0&S1 | rise | 13.92 | 11.20 |
-| A2 to X | !S0&S1 | fall | 14.83 | 11.95 |
+| A2 to X | !S0&S1 | fall | 15.20 | 12.20 |
 | A3 to X | S0&S1 | rise | 12.11 | 9.57 |
-| A3 to X | S0&S1 | fall | 14.04 | 11.20 |
+| A3 to X | S0&S1 | fall | 14.13 | 11.26 |
 | S0 to X | A2&!A3&S1 | rise | 36.67 | 29.06 |
-| S0 to X | A2&!A3&S1 | fall | 16.68 | 13.36 |
+| S0 to X | A2&!A3&S1 | fall | 17.69 | 14.03 |
 | S0 to X | A0&!A1&!S1 | rise | 32.83 | 25.89 |
-| S0 to X | A0&!A1&!S1 | fall | 17.59 | 13.96 |
+| S0 to X | A0&!A1&!S1 | fall | 18.36 | 14.50 |
 | S0 to X | !A2&A3&S1 | rise | 15.02 | 11.71 |
-| S0 to X | !A2&A3&S1 | fall | 31.50 | 24.56 |
+| S0 to X | !A2&A3&S1 | fall | 31.72 | 24.69 |
 | S0 to X | !A0&A1&!S1 | rise | 10.91 | 8.43 |
-| S0 to X | !A0&A1&!S1 | fall | 33.88 | 26.39 |
+| S0 to X | !A0&A1&!S1 | fall | 33.98 | 26.45 |
 | S1 to X | A1&!A3&S0 | rise | 11.86 | 9.30 |
-| S1 to X | A1&!A3&S0 | fall | 0.02 | 0.06 |
+| S1 to X | A1&!A3&S0 | fall | 1.14 | 1.05 |
 | S1 to X | A0&!A2&!S0 | rise | 11.83 | 9.27 |
-| S1 to X | A0&!A2&!S0 | fall | 0.05 | 0.08 |
+| S1 to X | A0&!A2&!S0 | fall | 1.17 | 1.08 |
 | S1 to X | !A1&A3&S0 | rise | 7.25 | 5.86 |
-| S1 to X | !A1&A3&S0 | fall | 12.59 | 9.84 |
+| S1 to X | !A1&A3&S0 | fall | 13.13 | 10.35 |
 | S1 to X | !A0&A2&!S0 | rise | 7.20 | 5.83 |
-| S1 to X | !A0&A2&!S0 | fall | 12.65 | 9.87 |
+| S1 to X | !A0&A2&!S0 | fall | 13.20 | 10.39 |
 
 ## Figures
 

@@ -13,14 +13,14 @@ The cell is 1.92 um wide and 3.78 um high, an area of 7.2576 um².
 
 ## Timing
 
-Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF, position 4 of index_1 and 5 of index_2, counted from 0.
+Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF outside the cell, position 4 of index_1 and 5 of index_2, counted from 0.
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
 | A to Y | B | rise | 378.5 | 518.9 | 337.4 | 514.0 |
-| A to Y | B | fall | 411.1 | 598.8 | 366.5 | 599.8 |
+| A to Y | B | fall | 411.2 | 598.9 | 367.0 | 600.0 |
 | B to Y | A | rise | 381.7 | 522.7 | 340.5 | 518.9 |
-| B to Y | A | fall | 404.2 | 599.6 | 366.3 | 600.4 |
+| B to Y | A | fall | 404.8 | 600.7 | 365.6 | 600.6 |
 
 ## Energy
 
@@ -29,7 +29,7 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
 | A to Y | B | rise | 4.43 | 3.56 |
-| A to Y | B | fall | -0.22 | -0.08 |
+| A to Y | B | fall | -0.22 | -0.09 |
 | B to Y | A | rise | 5.49 | 4.34 |
 | B to Y | A | fall | -0.16 | -0.04 |
 

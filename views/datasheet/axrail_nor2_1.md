@@ -13,14 +13,14 @@ The cell is 1.92 um wide and 3.78 um high, an area of 7.2576 um².
 
 ## Timing
 
-Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF, position 4 of index_1 and 5 of index_2, counted from 0.
+Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF outside the cell, position 4 of index_1 and 5 of index_2, counted from 0.
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
 | A to Y | !B | rise | 489.4 | 706.4 | 505.0 | 784.2 |
-| A to Y | !B | fall | 340.3 | 473.7 | 260.0 | 418.7 |
+| A to Y | !B | fall | 340.3 | 473.4 | 259.5 | 418.6 |
 | B to Y | !A | rise | 480.9 | 707.8 | 505.6 | 785.1 |
-| B to Y | !A | fall | 344.3 | 479.9 | 262.4 | 424.0 |
+| B to Y | !A | fall | 344.3 | 479.9 | 262.6 | 424.0 |
 
 ## Energy
 
@@ -29,9 +29,9 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
 | A to Y | !B | rise | 4.59 | 3.65 |
-| A to Y | !B | fall | -0.11 | 0.02 |
+| A to Y | !B | fall | -0.11 | 0.01 |
 | B to Y | !A | rise | 6.11 | 4.84 |
-| B to Y | !A | fall | 0.09 | 0.23 |
+| B to Y | !A | fall | 0.08 | 0.21 |
 
 ## Figures
 

@@ -15,18 +15,18 @@ The cell is 6.24 um wide and 3.78 um high, an area of 23.5872 um².
 
 ## Timing
 
-Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF, position 4 of index_1 and 5 of index_2, counted from 0.
+Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF outside the cell, position 4 of index_1 and 5 of index_2, counted from 0.
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
 | D to S | CLK | rise | 258.9 | 371.5 | 143.0 | 220.0 |
-| D to S | CLK | fall | 276.3 | 387.4 | 114.0 | 182.8 |
+| D to S | CLK | fall | 276.3 | 387.4 | 114.1 | 182.8 |
 | CLK to S | D | rise | 259.2 | 376.2 | 143.1 | 219.6 |
-| CLK to S | D | fall | 288.5 | 401.9 | 113.9 | 183.5 |
+| CLK to S | D | fall | 288.5 | 401.9 | 114.0 | 183.6 |
 | DN to SN | CLK | rise | 258.9 | 371.5 | 143.0 | 220.0 |
-| DN to SN | CLK | fall | 276.3 | 387.4 | 114.0 | 182.8 |
+| DN to SN | CLK | fall | 276.3 | 387.4 | 114.1 | 182.8 |
 | CLK to SN | DN | rise | 259.2 | 376.2 | 143.1 | 219.6 |
-| CLK to SN | DN | fall | 288.5 | 401.9 | 113.9 | 183.5 |
+| CLK to SN | DN | fall | 288.5 | 401.9 | 114.0 | 183.6 |
 
 ## Energy
 
@@ -37,11 +37,11 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 | D to S | CLK | rise | 7.53 | 5.94 |
 | D to S | CLK | fall | 11.60 | 9.11 |
 | CLK to S | D | rise | 15.50 | 12.29 |
-| CLK to S | D | fall | 25.75 | 20.03 |
+| CLK to S | D | fall | 25.75 | 20.04 |
 | DN to SN | CLK | rise | 7.53 | 5.94 |
 | DN to SN | CLK | fall | 11.60 | 9.11 |
 | CLK to SN | DN | rise | 15.50 | 12.29 |
-| CLK to SN | DN | fall | 25.75 | 20.03 |
+| CLK to SN | DN | fall | 25.75 | 20.04 |
 
 ## Figures
 

@@ -18,18 +18,18 @@ The cell is 8.16 um wide and 3.78 um high, an area of 30.8448 um².
 
 ## Timing
 
-Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF, position 4 of index_1 and 5 of index_2, counted from 0.
+Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF outside the cell, position 4 of index_1 and 5 of index_2, counted from 0.
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
 | S to Out | !Ip1&!SN | rise | 381.4 | 569.3 | 354.5 | 546.5 |
-| S to Out | !Ip1&!SN | fall | 441.4 | 679.6 | 310.6 | 518.1 |
+| S to Out | !Ip1&!SN | fall | 442.5 | 681.2 | 310.6 | 518.2 |
 | SN to Out | !Ip2&!S | rise | 377.9 | 566.2 | 354.5 | 547.4 |
-| SN to Out | !Ip2&!S | fall | 458.5 | 692.2 | 310.6 | 518.1 |
+| SN to Out | !Ip2&!S | fall | 458.4 | 692.1 | 310.6 | 518.3 |
 | S to Outbar | !Ip1N&!SN | rise | 381.4 | 569.3 | 354.5 | 546.5 |
-| S to Outbar | !Ip1N&!SN | fall | 441.4 | 679.6 | 310.6 | 518.1 |
+| S to Outbar | !Ip1N&!SN | fall | 442.5 | 681.2 | 310.6 | 518.2 |
 | SN to Outbar | !Ip2N&!S | rise | 377.9 | 566.2 | 354.5 | 547.4 |
-| SN to Outbar | !Ip2N&!S | fall | 458.5 | 692.2 | 310.6 | 518.1 |
+| SN to Outbar | !Ip2N&!S | fall | 458.4 | 692.1 | 310.6 | 518.3 |
 
 ## Energy
 
@@ -38,13 +38,13 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
 | S to Out | !Ip1&!SN | rise | 1.97 | 1.60 |
-| S to Out | !Ip1&!SN | fall | 9.00 | 7.15 |
+| S to Out | !Ip1&!SN | fall | 10.04 | 7.69 |
 | SN to Out | !Ip2&!S | rise | 1.72 | 1.39 |
-| SN to Out | !Ip2&!S | fall | 8.77 | 6.90 |
+| SN to Out | !Ip2&!S | fall | 9.83 | 7.60 |
 | S to Outbar | !Ip1N&!SN | rise | 1.97 | 1.60 |
-| S to Outbar | !Ip1N&!SN | fall | 9.00 | 7.15 |
+| S to Outbar | !Ip1N&!SN | fall | 10.04 | 7.69 |
 | SN to Outbar | !Ip2N&!S | rise | 1.72 | 1.39 |
-| SN to Outbar | !Ip2N&!S | fall | 8.77 | 6.90 |
+| SN to Outbar | !Ip2N&!S | fall | 9.83 | 7.60 |
 
 ## Figures
 

@@ -18,18 +18,18 @@ The cell is 12 um wide and 3.78 um high, an area of 45.36 um².
 
 ## Timing
 
-Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF, position 4 of index_1 and 5 of index_2, counted from 0.
+Delays and output transitions are the Liberty's table values at an input transition of 329.4 ps and a load of 64.80 fF outside the cell, position 4 of index_1 and 5 of index_2, counted from 0.
 
 | arc | when | output | delay tt (ps) | delay ss (ps) | transition tt (ps) | transition ss (ps) |
 |---|---|---|---|---|---|---|
 | S to Out | !Ip1&!SN | rise | 391.6 | 584.2 | 354.9 | 550.0 |
-| S to Out | !Ip1&!SN | fall | 445.5 | 686.5 | 311.2 | 519.6 |
+| S to Out | !Ip1&!SN | fall | 446.5 | 688.1 | 311.2 | 519.5 |
 | SN to Out | !Ip2&!S | rise | 391.5 | 583.8 | 355.8 | 548.5 |
-| SN to Out | !Ip2&!S | fall | 444.9 | 685.8 | 311.2 | 519.5 |
+| SN to Out | !Ip2&!S | fall | 446.1 | 687.2 | 311.1 | 519.7 |
 | S to Outbar | !Ip1N&!SN | rise | 391.6 | 584.2 | 354.9 | 550.0 |
-| S to Outbar | !Ip1N&!SN | fall | 445.5 | 686.5 | 311.2 | 519.6 |
+| S to Outbar | !Ip1N&!SN | fall | 446.5 | 688.1 | 311.2 | 519.5 |
 | SN to Outbar | !Ip2N&!S | rise | 391.5 | 583.8 | 355.8 | 548.5 |
-| SN to Outbar | !Ip2N&!S | fall | 444.9 | 685.8 | 311.2 | 519.5 |
+| SN to Outbar | !Ip2N&!S | fall | 446.1 | 687.2 | 311.1 | 519.7 |
 
 ## Energy
 
@@ -38,13 +38,13 @@ Internal energy per output edge, from the Liberty's internal_power groups.
 | arc | when | output | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|
 | S to Out | !Ip1&!SN | rise | 1.57 | 1.33 |
-| S to Out | !Ip1&!SN | fall | 10.83 | 8.63 |
+| S to Out | !Ip1&!SN | fall | 11.98 | 9.31 |
 | SN to Out | !Ip2&!S | rise | 2.22 | 1.84 |
-| SN to Out | !Ip2&!S | fall | 10.16 | 8.08 |
+| SN to Out | !Ip2&!S | fall | 11.30 | 8.75 |
 | S to Outbar | !Ip1N&!SN | rise | 1.57 | 1.33 |
-| S to Outbar | !Ip1N&!SN | fall | 10.83 | 8.63 |
+| S to Outbar | !Ip1N&!SN | fall | 11.98 | 9.31 |
 | SN to Outbar | !Ip2N&!S | rise | 2.22 | 1.84 |
-| SN to Outbar | !Ip2N&!S | fall | 10.16 | 8.08 |
+| SN to Outbar | !Ip2N&!S | fall | 11.30 | 8.75 |
 
 ## Figures
 
