@@ -99,15 +99,15 @@ The same margins are measured in ngspice by the bench before routing (`tiler_pro
 | edge | bound | STA tt | ngspice tt, routed | ngspice tt, before | STA ss | ngspice ss, routed | ngspice ss, before |
 |---|---|---|---|---|---|---|---|
 | u_n0 over u_n3 | rise | 148.7 | 140 | 135 | 240.9 | 225 | 220 |
-| u_n0 over u_n3 | fall | 139.2 | 140 | 130 | 225.7 | 225 | 205 |
+| u_n0 over u_n3 | fall | 139.3 | 140 | 130 | 225.6 | 225 | 205 |
 | u_n0 over u_n1 | rise | 369.2 | 365 | 345 | 598.5 | 585 | 565 |
-| u_n0 over u_n1 | fall | 146.7 | 150 | 140 | 238.1 | 240 | 225 |
+| u_n0 over u_n1 | fall | 147.8 | 150 | 140 | 239.9 | 240 | 225 |
 | u_n1 over u_n2 | rise | 156.8 | 145 | 140 | 253.3 | 235 | 225 |
-| u_n1 over u_n2 | fall | 137.2 | 140 | 125 | 223.2 | 230 | 205 |
+| u_n1 over u_n2 | fall | 138.3 | 140 | 125 | 224.9 | 230 | 205 |
 | u_n3 over u_n1 | rise | 157.9 | 145 | 135 | 255.0 | 230 | 225 |
-| u_n3 over u_n1 | fall | 133.1 | 140 | 130 | 216.4 | 220 | 210 |
+| u_n3 over u_n1 | fall | 134.2 | 140 | 130 | 218.2 | 220 | 210 |
 
-The STA columns are from `make block` on commit 7eeacfc, on 8 cores, and the ngspice columns from the benches `routed_proof` and `tiler_proof` of `signoff run signoff/axrail.toml --only spec` on commit f0bed20 on 2 cores, with the committed Liberty and the cells that signoff extracts. The routed wires of both runs are the same (the pair table below is equal). STA and the routed simulation agree within 13 ps on every edge at tt and 25 ps at ss. The least margins are 148.7 ps (rise) and 133.1 ps (fall) at tt, and 240.9 and 216.4 ps at ss, so none is negative. `tests/test_margins.py` holds a fresh tt run to the STA tt column within 0.2 ps. The fall margin is about one SDMLp pre-discharge, because the parent's and the child's selects fall through equal paths. The rise margin is about one buffer, which is what the chain's 1.5 of an evaluation at the heavy Liberty point leaves once a routed SDMLp evaluates in about 60 ps at tt and 240 ps at ss.
+The STA columns are from `make block` on commit 6b7808b, on 8 cores, and the ngspice columns from the benches `routed_proof` and `tiler_proof` of `signoff run signoff/axrail.toml --only spec` on commit f0bed20 on 2 cores, with the committed Liberty and the cells that signoff extracts. The routed wires of both runs are the same (the pair table below is equal). STA and the routed simulation agree within 13 ps on every edge at tt and 25 ps at ss. The least margins are 148.7 ps (rise) and 134.2 ps (fall) at tt, and 240.9 and 218.2 ps at ss, so none is negative. `tests/test_margins.py` holds a fresh tt run to the STA tt column within 0.2 ps. The fall margin is about one SDMLp pre-discharge, because the parent's and the child's selects fall through equal paths. The rise margin is about one buffer, which is what the chain's 1.5 of an evaluation at the heavy Liberty point leaves once a routed SDMLp evaluates in about 60 ps at tt and 240 ps at ss.
 
 ## Simulation after routing
 
