@@ -22,7 +22,7 @@ CI must end within 45 minutes on a machine of 2 cores. `.ci/run` writes each sta
 | test | 1530 | pytest, then `signoff run` with its fault replays |
 | whole run | 2700 | |
 
-Characterisation costs about 10 s of CPU per timing group and corner (47 groups, 480 s of CPU a corner, measured on 4 workers). On 2 cores a cell added later therefore costs about 5 s of wall time per timing group in each characterisation stage, 10 s for both corners. signoff's `arcs` and `logic` checks grow with the cells as well. The next release's 66 groups would add about 11 minutes to characterisation alone, so the release that adds them must cut elsewhere or state its overrun.
+Characterisation on the 8 × 8 grid, each edge a transient of its own, costs about 7.5 s of CPU per timing group and corner (47 groups, 697 s of CPU for both corners in `make char` of commit 6b7808b on 8 workers). On 2 cores a cell added later therefore costs about 4 s of wall time per timing group in each characterisation stage, 8 s for both corners. signoff's `arcs` and `logic` checks and the between bench grow with the cells as well. The next release's 66 groups would add about 8 minutes to characterisation alone, so the release that adds them must cut elsewhere or state its overrun.
 
 ## Runs after the cuts
 
@@ -130,3 +130,27 @@ The characterisation tables moved with the new step. Against the tables of the 1
 - `tiler_first_wiring` replays the tiler bench at both corners on one core, 371 s in the 2-core run, after every other check.
 - axrail_mux4_1 costs about 20 s of CPU per group and corner against 6.5 s for the other cells, because it has 30 devices and screens every side state of its arcs at the grid's middle point.
 - The three tests of `test_kit_lvs.py` that run the kit's LVS take about 35 s on 2 cores.
+
+## Runs of the characteriser's own grid and settled edges
+
+The characteriser's own 8 × 8 grid, each edge from its operating point and the between bench's added cases made the characterisation and the bench runs longer. `.ci/run` on two clean clones of commit 803d017 with an empty HOME, started together: one pinned with `taskset -c 0,1`, the other with `taskset -c 2-7`. The 2-core run ended green in 1,624 s (27 minutes) and the 6-core run in 928 s (15 minutes). Both ended SIGNOFF OPEN with `arcs` open on the three-state cells' 'tool:' rows and `routed_pair_balance` and the goal `area_ratio_mux4_1` open, each in `signoff/pending`. The views stage, whose work did not change, took 36 s against 77 s in the 2-core run of 293a1fc, so this machine is faster than the one of that run, and the columns do not measure the change alone.
+
+| stage | 803d017, 2 cores (s) | 803d017, 6 cores (s) |
+|---|---|---|
+| tools | 0 | 1 |
+| environment | 8 | 4 |
+| views | 36 | 23 |
+| layout | 20 | 19 |
+| kit LVS | 26 | 11 |
+| second extraction | 9 | 8 |
+| extraction | 3 | 2 |
+| characterisation tt | 183 | 68 |
+| characterisation ss | 186 | 71 |
+| models | 21 | 25 |
+| block | 44 | 44 |
+| disable arcs beside the kit | 2 | 2 |
+| tiler | 3 | 3 |
+| test | 1083 | 647 |
+| whole run | 1624 | 928 |
+
+In the 2-core run pytest took 79 s for 960 tests and `signoff run` about 1,000 s: `arcs` 687 s, `spec` 692 s and `logic` 130 s side by side, then `faults` 311 s. On 6 cores signoff's report gave `spec` 315 s, `arcs` 56 s and `faults` 247 s.
