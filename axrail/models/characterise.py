@@ -50,6 +50,8 @@ SCREENED = 2            # arcs with more side states are screened at the middle 
 # than this share or this many ns
 MARGIN = (1e-3, 1e-4)
 TABLES = ("first_delay", "first_slew", "second_delay", "second_slew")
+# The output edge of each Liberty table
+TABLE_EDGES = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
 PULL = 10e3             # ohm toward the other rail while a three-state output turns off
 # A three-state output counts as released once the current it drives into the pull, read with its
 # sign, first falls to this share of its held value; a swing below zero after that is not counted. A
@@ -300,15 +302,13 @@ def arc_deck(circuit, corner, extracted, arc, sides, runs, slews, loads, rising_
         full, window = windows(slews[i], loads[j])
         control.append(f"alter cload = {loads[j]}p")
         for name, before, after in edges:
-            # The output's 20 % level comes first on a rise and last on a fall
-            first_level, last_level = (low, high) if (name == "first") == (rising_out is not False) else (high, low)
             control += [waveform("vin", [(0, before), (QUIET, before), (QUIET + full, after)]),
                         tran(window[1]),
                         "let e = v(vdd) * (-i(Vdd))",
                         f"meas tran tin when v(in)={mid} cross=1",
                         f"meas tran tout when v(out)={mid} cross=1",
-                        f"meas tran a when v(out)={first_level} cross=1",
-                        f"meas tran b when v(out)={last_level} cross=1",
+                        f"meas tran a when v(out)={low} cross=1",
+                        f"meas tran b when v(out)={high} cross=1",
                         f"meas tran en integ e from={window[0]:.6f}n to={window[1]:.6f}n",
                         f"meas tran eq integ e from={QUIET * 0.1:.6f}n to={QUIET * 0.9:.6f}n",
                         f"meas tran level find v(out) at={window[1] * 0.999:.6f}n",
@@ -743,11 +743,7 @@ def own_index(tables, loads, capacitance):
     capacitance to a net's load before it reads a table. So, as the kit's tables do, the index is the
     load outside the cell plus the pin's rise_capacitance for the rise tables and its fall_capacitance
     for the fall tables."""
-    found = {}
-    for name in tables:
-        edge = "rise" if name in ("cell_rise", "rise_transition") else "fall"
-        found[name] = [load + capacitance[edge] for load in loads]
-    return found
+    return {name: [load + capacitance[TABLE_EDGES[name]] for load in loads] for name in tables}
 
 
 def _toggle_legal(state, pin, legal):

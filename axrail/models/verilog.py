@@ -195,7 +195,7 @@ def own_load(pin, kind, path):
     table's edge, else 0."""
     if "three_state" not in pin.attributes:
         return 0.0
-    name = "rise_capacitance" if kind in ("cell_rise", "rise_transition") else "fall_capacitance"
+    name = f"{characterise.TABLE_EDGES[kind]}_capacitance"
     return numbers([attribute(pin, name, path, f"pin {pin.name}")], path, f"pin {pin.name} {name}")[0]
 
 
